@@ -1,0 +1,56 @@
+# the kit is fixed; an inherited PDK names some other kit
+PDK = ihp-sg13g2
+export PDK
+
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+# xschem exits 1 with no output where HOME has no .xschem folder
+XSCHEM_HOME = $(if $(HOME),$(HOME),$(abspath build/home))
+# undo in memory: xschem runs started in the same second clash on disk
+XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+# signoff starts the benches' post scripts as python3: the venv comes first
+export PATH := $(abspath $(VENV)/bin):$(PATH)
+
+CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: netlist venv test sim signoff clean
+netlist: $(NETLISTS)
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: venv netlist
+	$(PYTHON) -m pytest tests -q
+
+# the chain at typical in both modes, 0 and +6 dBm, and its spectrum
+sim: venv netlist
+	signoff sim signoff/mapquad.toml chain --corner tt --samples 0
+	$(PYTHON) -m mapquad.plot build/signoff/mapquad.sim.chain/spec/chain build/sim/spectrum_tt.png
+
+# every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop
+signoff: venv netlist
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build
+
+# xschem exits 0 on most failures, a missing symbol included, so the
+# netlist itself is checked
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@test -f $(XSCHEMRC) || { echo "no xschemrc at $(XSCHEMRC): set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	@rm -f $@
+	$(XSCHEM) -o $(abspath $(@D)) $< >$@.log 2>&1 || { cat $@.log >&2; exit 1; }
+	@grep -Eq '^\.subckt $*( |$$)' $@ && grep -q '^\.ends' $@ || \
+	  { cat $@.log >&2; rm -f $@; echo "$*: no .subckt $* in the netlist" >&2; exit 1; }
+	@! grep -q 'IS MISSING' $@ || \
+	  { grep 'IS MISSING' $@ >&2; rm -f $@; echo "$*: symbols not found" >&2; exit 1; }

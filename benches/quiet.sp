@@ -1,0 +1,34 @@
+mapquad quiet: a 1 ns burst at 0 dbm, then silence; whatever the output still carries is oscillation
+.include ../spice/mapquad.sp
+.include ../spice/passives.sp
+
+.param mode=1 imb=0
+.param fin=15g
+.param vpeak={2*sqrt(2*50*1e-3)}
+
+vvcc vcc 0 {vdd}
+vref refsup 0 {vdd}
+iref refsup iref 20u
+rref refsup iref 200k
+
+vmode modesrc 0 {vdd*mode}
+rmode modesrc mode 1k
+
+* burst from 1 ns to 2 ns with 100 ps ramps
+bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)*min(max((2.1n-time)/100p, 0), 1)
+rsrc src rfin 50
+
+xdut vcc 0 rfin lo_out mode iref mapquad imb={imb}
+rload lo_out 0 50
+
+* only what the figures need
+.save v(lo_out)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
+tran 0.5p 25n 0 0.5p
+let vout = v(lo_out)
+write quiet.raw vout
+.endc
+.end

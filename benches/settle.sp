@@ -1,0 +1,33 @@
+mapquad settle: 0 dbm at 15 ghz; mode to high-output at 5 ns and back to low-power at 35 ns
+.include ../spice/mapquad.sp
+.include ../spice/passives.sp
+
+.param imb=0
+.param fin=15g
+.param vpeak={2*sqrt(2*50*1e-3)}
+
+vvcc vcc 0 {vdd}
+vref refsup 0 {vdd}
+iref refsup iref 20u
+rref refsup iref 200k
+
+vmode modesrc 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0)
+rmode modesrc mode 1k
+
+bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)
+rsrc src rfin 50
+
+xdut vcc 0 rfin lo_out mode iref mapquad imb={imb}
+rload lo_out 0 50
+
+* only what the figures need
+.save v(lo_out)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
+tran 0.5p 65n 0 0.5p
+let vout = v(lo_out)
+write settle.raw vout
+.endc
+.end

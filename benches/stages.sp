@@ -1,0 +1,63 @@
+mapquad stages: the core with a metered supply for each stage, driven through its real source
+.include ../spice/mapquad.sp
+.include ../spice/passives.sp
+
+.param mode=1 pin_dbm=0 imb=0
+.param fin=15g
+.param vpeak={2*sqrt(2*50*1e-3*pwr(10,pin_dbm/10))}
+
+* one supply per stage, all at {vdd}
+vbias vbias 0 {vdd}
+vdbl1 vdbl1 0 {vdd}
+vdbl2 vdbl2 0 {vdd}
+vbuf vbuf 0 {vdd}
+vref refsup 0 {vdd}
+iref refsup iref 20u
+rref refsup iref 200k
+
+vmode modesrc 0 {vdd*mode}
+rmode modesrc mode 1k
+
+bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)
+rsrc src rfin 50
+
+xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode iref mq_core imb={imb}
+rload lo_out 0 50
+
+* only what the figures need
+.save i(vbias) i(vdbl1) i(vdbl2) i(vbuf)
+.save v(xcore.c1) v(xcore.xdbl1.e) v(xcore.c2) v(xcore.xdbl2.e) v(xcore.c3) v(xcore.xbuf.e) v(xcore.xbias.buf_sense) v(xcore.xbias.buf_emitter) v(xcore.xbias.dbl1_sense) v(xcore.xbias.dbl1_emitter) v(xcore.xbias.dbl2_sense) v(xcore.xbias.dbl2_emitter)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
+tran 0.5p 12n 0 0.5p
+let i_bias = -i(vbias)
+let i_dbl1 = -i(vdbl1)
+let i_dbl2 = -i(vdbl2)
+let i_buf = -i(vbuf)
+* VCE-LIST-BEGIN
+let vce_xdbl1_xq1 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl1_xq2 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl1_xq3 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl1_xq4 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl1_xq5 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl1_xq6 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl1_xq7 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl1_xq8 = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl2_xq1 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xdbl2_xq2 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xdbl2_xq3 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xdbl2_xq4 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xdbl2_xq5 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xdbl2_xq6 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xdbl2_xq7 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xdbl2_xq8 = v(xcore.c2) - v(xcore.xdbl2.e)
+let vce_xbuf_xq1 = v(xcore.c3) - v(xcore.xbuf.e)
+let vce_xbias_xqbuf_replica = v(xcore.xbias.buf_sense) - v(xcore.xbias.buf_emitter)
+let vce_xbias_xqdbl1_replica = v(xcore.xbias.dbl1_sense) - v(xcore.xbias.dbl1_emitter)
+let vce_xbias_xqdbl2_replica = v(xcore.xbias.dbl2_sense) - v(xcore.xbias.dbl2_emitter)
+* VCE-LIST-END
+write stages.raw i_bias i_dbl1 i_dbl2 i_buf vce_xdbl1_xq1 vce_xdbl1_xq2 vce_xdbl1_xq3 vce_xdbl1_xq4 vce_xdbl1_xq5 vce_xdbl1_xq6 vce_xdbl1_xq7 vce_xdbl1_xq8 vce_xdbl2_xq1 vce_xdbl2_xq2 vce_xdbl2_xq3 vce_xdbl2_xq4 vce_xdbl2_xq5 vce_xdbl2_xq6 vce_xdbl2_xq7 vce_xdbl2_xq8 vce_xbuf_xq1 vce_xbias_xqbuf_replica vce_xbias_xqdbl1_replica vce_xbias_xqdbl2_replica
+.endc
+.end

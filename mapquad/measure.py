@@ -1,0 +1,210 @@
+"""Time-domain measurements on non-uniformly stepped records."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from mapquad.errors import MeasurementError
+from mapquad.harmonics import (
+    BIN_TOLERANCE,
+    FLOOR_DBM,
+    FLOOR_W,
+    _check_positive,
+    check_record,
+    resample,
+    watts_to_dbm,
+)
+
+
+def _window(t, t_start, t_stop):
+    t_start = float(t[0]) if t_start is None else float(t_start)
+    t_stop = float(t[-1]) if t_stop is None else float(t_stop)
+    if not (math.isfinite(t_start) and math.isfinite(t_stop)) or t_stop <= t_start:
+        raise MeasurementError(f"window {t_start:.6g} to {t_stop:.6g} s is empty")
+    slack = 1e-9 * (t[-1] - t[0])
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
+        raise MeasurementError(
+            f"window {t_start * 1e9:.6g} to {t_stop * 1e9:.6g} ns reaches outside the record "
+            f"{t[0] * 1e9:.6g} to {t[-1] * 1e9:.6g} ns"
+        )
+    return max(t_start, float(t[0])), min(t_stop, float(t[-1]))
+
+
+def _clip(t, y, t_start, t_stop):
+    # the window's samples with linearly interpolated end points
+    inside = (t > t_start) & (t < t_stop)
+    edges = np.interp([t_start, t_stop], t, y)
+    t_window = np.concatenate(([t_start], t[inside], [t_stop]))
+    y_window = np.concatenate(([edges[0]], y[inside], [edges[1]]))
+    return t_window, y_window
+
+
+def _integral(t, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def time_average(t, y, t_start=None, t_stop=None):
+    """Time-weighted mean of y over the window (trapezoid rule)."""
+    t, y = check_record(t, y, "vector")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    t_window, y_window = _clip(t, y, t_start, t_stop)
+    return _integral(t_window, y_window) / (t_stop - t_start)
+
+
+def mean_power_dbm(t, v, t_start=None, t_stop=None, load=50.0):
+    """Mean of v^2/load over the window in dBm; an exactly silent window reads FLOOR_DBM."""
+    t, v = check_record(t, v)
+    load = _check_positive(load, "load")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    t_window, v_window = _clip(t, v, t_start, t_stop)
+    return watts_to_dbm(_integral(t_window, v_window * v_window) / (t_stop - t_start) / load)
+
+
+def zero_crossing_frequency(t, v, t_start=None, t_stop=None, hysteresis=0.1):
+    """Frequency from the rising zero crossings of v less its mean over the window.
+
+    A crossing counts only when v has fallen below -hysteresis times its
+    peak since the last one, so ripple near zero is not counted twice.
+    """
+    t, v = check_record(t, v)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    if not 0.0 <= hysteresis < 1.0:
+        raise MeasurementError(f"hysteresis must be from 0 to below 1, got {hysteresis}")
+    t_window, v_window = _clip(t, v, t_start, t_stop)
+    v_window = v_window - _integral(t_window, v_window) / (t_stop - t_start)
+    peak = float(np.max(np.abs(v_window)))
+    if peak == 0.0:
+        raise MeasurementError("signal is constant over the window, no zero crossings")
+    rising = np.flatnonzero((v_window[:-1] < 0.0) & (v_window[1:] >= 0.0))
+    armed = np.flatnonzero(v_window < -hysteresis * peak)
+    crossings = []
+    last = -1
+    for i in rising:
+        # an arming sample after the last counted crossing and at or before i
+        position = np.searchsorted(armed, last, side="right")
+        if position < armed.size and armed[position] <= i:
+            crossings.append(i)
+            last = i
+    if len(crossings) < 3:
+        raise MeasurementError(f"{len(crossings)} rising zero crossings in the window, need at least 3")
+    i = np.array(crossings)
+    times = t_window[i] - v_window[i] * (t_window[i + 1] - t_window[i]) / (v_window[i + 1] - v_window[i])
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def max_of(vectors):
+    """Largest value over a set of vectors."""
+    vectors = list(vectors)
+    if not vectors:
+        raise MeasurementError("no vectors to take the maximum of")
+    peaks = []
+    for vector in vectors:
+        vector = np.asarray(vector, dtype=np.float64)
+        if vector.size == 0:
+            raise MeasurementError("empty vector")
+        if not np.all(np.isfinite(vector)):
+            raise MeasurementError("vector holds non-finite values")
+        peaks.append(float(np.max(vector)))
+    return max(peaks)
+
+
+def flatness(values_db):
+    """Peak minus least of a list of dB values."""
+    values = np.asarray(list(values_db), dtype=np.float64)
+    if values.size == 0:
+        raise MeasurementError("no values for flatness")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("flatness of non-finite values")
+    return float(np.max(values) - np.min(values))
+
+
+@dataclass(frozen=True)
+class Envelope:
+    """Carrier power in dBm against time; each point averages one span centred on t."""
+
+    t: np.ndarray
+    dbm: np.ndarray
+    span: float
+    fc: float
+    f0: float
+
+
+def carrier_envelope(t, v, fc, f0, load=50.0, points=64):
+    """Power of the tone at fc against time, averaged over one period of f0.
+
+    v is resampled uniformly with a whole number of samples in 1/f0 and at
+    least `points` a period of fc, mixed down by exp(-j 2 pi fc t) and
+    averaged over exactly 1/f0, which removes every other multiple of f0.
+    fc must be a multiple of f0.
+    """
+    t, v = check_record(t, v)
+    fc = _check_positive(fc, "fc")
+    f0 = _check_positive(f0, "f0")
+    load = _check_positive(load, "load")
+    ratio = fc / f0
+    if abs(ratio - round(ratio)) > BIN_TOLERANCE * ratio:
+        raise MeasurementError(f"carrier {fc / 1e9:.6g} GHz is not a multiple of {f0 / 1e9:.6g} GHz")
+    per_period = int(math.ceil(points * ratio))
+    step = 1.0 / (f0 * per_period)
+    count = int(math.floor((t[-1] - t[0]) / step * (1.0 + 1e-12))) + 1
+    if count <= per_period:
+        raise MeasurementError(f"record is shorter than one period of {f0 / 1e9:.6g} GHz")
+    grid = t[0] + np.arange(count) * step
+    grid[-1] = min(grid[-1], t[-1])
+    mixed = resample(t, v, grid) * np.exp(-2j * np.pi * fc * (grid - t[0]))
+    total = np.concatenate(([0.0], np.cumsum(mixed)))
+    mean = (total[per_period:] - total[:-per_period]) / per_period
+    amplitude = 2.0 * np.abs(mean)
+    power = amplitude * amplitude / (2.0 * load)
+    dbm = np.where(power < FLOOR_W, FLOOR_DBM, 10.0 * np.log10(np.maximum(power, FLOOR_W) / 1e-3))
+    centres = grid[: mean.size] + 0.5 * (per_period - 1) * step
+    return Envelope(t=centres, dbm=dbm, span=1.0 / f0, fc=fc, f0=f0)
+
+
+def settling_time(envelope, t_event, t_end, tol_db=1.0, final_periods=10):
+    """Time from t_event after which the envelope stays within tol_db of its final value.
+
+    The final value is the mean power over the last final_periods periods
+    of f0 before t_end. Only points whose averaging span ends by t_end are
+    used. An envelope still outside the band at the last point raises.
+    """
+    t = envelope.t
+    dbm = envelope.dbm
+    half = 0.5 * envelope.span
+    t_event = float(t_event)
+    t_end = float(t_end)
+    tol_db = _check_positive(tol_db, "tolerance")
+    if not t_end > t_event:
+        raise MeasurementError(f"segment end {t_end * 1e9:.6g} ns is not after the event {t_event * 1e9:.6g} ns")
+    last_centre = t_end - half
+    # the last centre may fall up to a grid step short of the record's end
+    slack = 2.0 * (t[1] - t[0]) if t.size > 1 else 0.0
+    if t_event < t[0] or last_centre > t[-1] + slack:
+        raise MeasurementError(
+            f"segment {t_event * 1e9:.6g} to {t_end * 1e9:.6g} ns is not inside the envelope "
+            f"{(t[0] - half) * 1e9:.6g} to {(t[-1] + half) * 1e9:.6g} ns"
+        )
+    final_start = last_centre - final_periods * envelope.span
+    if final_start < t_event:
+        raise MeasurementError(f"segment is shorter than the {final_periods} periods the final value needs")
+    segment = (t >= t_event) & (t <= last_centre + 1e-9 * envelope.span)
+    tail = segment & (t >= final_start)
+    if np.count_nonzero(tail) < 2:
+        raise MeasurementError("too few envelope points for the final value")
+    final = watts_to_dbm(float(np.mean(10.0 ** (dbm[tail] / 10.0))) * 1e-3)
+    ts = t[segment]
+    deviation = dbm[segment] - final
+    outside = np.flatnonzero(np.abs(deviation) > tol_db)
+    if outside.size == 0:
+        return 0.0
+    j = int(outside[-1])
+    if j == ts.size - 1:
+        raise MeasurementError(
+            f"envelope is {deviation[j]:+.3g} dB off its final value at {ts[j] * 1e9:.6g} ns, "
+            f"not settled within {tol_db:g} dB"
+        )
+    edge = math.copysign(tol_db, deviation[j])
+    fraction = (deviation[j] - edge) / (deviation[j] - deviation[j + 1])
+    crossing = ts[j] + fraction * (ts[j + 1] - ts[j])
+    return max(crossing - t_event, 0.0)

@@ -1,0 +1,226 @@
+"""Figures of the Mapquad benches from their ngspice raw files."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from mapquad.errors import MeasurementError
+from mapquad.harmonics import spectrum
+from mapquad.measure import (
+    carrier_envelope,
+    flatness,
+    max_of,
+    mean_power_dbm,
+    settling_time,
+    time_average,
+    zero_crossing_frequency,
+)
+from mapquad.rawfile import read_raw
+
+SPURS = {"spur15_dbc": 1, "spur30_dbc": 2, "spur45_dbc": 3, "spur75_dbc": 5}
+CARRIER = 4
+GHZ = 1e9
+NS = 1e-9
+
+
+def _bare(name):
+    # ngspice writes a let vector of voltage or current type as v(name) or i(name)
+    match = re.fullmatch(r"[vi]\(([^,()]+)\)", name)
+    return match.group(1) if match else name
+
+
+def load_vectors(path):
+    """Vectors of a raw file by bare lower-case name, time first."""
+    vectors = {}
+    for name, values in read_raw(path).items():
+        bare = _bare(name)
+        if bare in vectors:
+            raise MeasurementError(f"{path}: vectors {bare} and a v() or i() form of it both present")
+        vectors[bare] = values
+    if "time" not in vectors:
+        raise MeasurementError(f"{path}: no time vector (has {', '.join(vectors)})")
+    return vectors
+
+
+def need(vectors, name, path):
+    if name not in vectors:
+        raise MeasurementError(f"{path}: no vector {name} (has {', '.join(vectors)})")
+    return vectors[name]
+
+
+def vce_vectors(vectors, path):
+    found = [values for name, values in vectors.items() if name.startswith("vce_")]
+    if not found:
+        raise MeasurementError(f"{path}: no vce_* vectors")
+    return found
+
+
+def chain(args, folder):
+    path = folder / "chain.raw"
+    vectors = load_vectors(path)
+    t = vectors["time"]
+    vout = need(vectors, "vout", path)
+    pdc = need(vectors, "pdc", path)
+    fin = args.fin_ghz * GHZ
+    analysis = spectrum(t, vout, fin, periods=args.periods, load=args.load)
+    carrier = CARRIER * fin
+    figures = {
+        "fout_ghz": zero_crossing_frequency(t, vout, analysis.t_start, analysis.t_stop) / GHZ,
+        "pout_dbm": analysis.tone_dbm(carrier),
+    }
+    for name, harmonic in SPURS.items():
+        figures[name] = analysis.dbc(harmonic * fin, carrier)
+    figures["spur_dbc"] = min(figures[name] for name in SPURS)
+    figures["spurnh_dbc"] = analysis.nonharmonic(carrier)[1]
+    figures["pdc_mw"] = time_average(t, pdc, analysis.t_start, analysis.t_stop) * 1e3
+    figures["vce_max_v"] = max_of(vce_vectors(vectors, path))
+    return figures
+
+
+def band(args, folder):
+    fins = _frequencies(args.fin_ghz)
+    if len(fins) < 2:
+        raise MeasurementError("flatness needs at least two input frequencies")
+    figures = {}
+    powers = []
+    vce = []
+    for index, fin in enumerate(fins):
+        path = folder / f"band_{index}.raw"
+        vectors = load_vectors(path)
+        vout = need(vectors, "vout", path)
+        analysis = spectrum(vectors["time"], vout, fin, periods=args.periods, load=args.load)
+        power = analysis.tone_dbm(CARRIER * fin)
+        figures[f"pout_dbm_{index}"] = power
+        powers.append(power)
+        vce.extend(vce_vectors(vectors, path))
+    figures["flat_db"] = flatness(powers)
+    figures["vce_max_v"] = max_of(vce)
+    return figures
+
+
+def quiet(args, folder):
+    path = folder / "quiet.raw"
+    vectors = load_vectors(path)
+    t = vectors["time"]
+    vout = need(vectors, "vout", path)
+    window = args.window_ns * NS
+    if not window > 0.0:
+        raise MeasurementError(f"window {args.window_ns} ns is not positive")
+    if t[-1] - window < t[0]:
+        raise MeasurementError(f"{path}: record is shorter than the {args.window_ns:g} ns window")
+    return {"osc_dbm": mean_power_dbm(t, vout, t[-1] - window, t[-1], load=args.load)}
+
+
+def settle(args, folder):
+    path = folder / "settle.raw"
+    vectors = load_vectors(path)
+    t = vectors["time"]
+    vout = need(vectors, "vout", path)
+    fin = args.fin_ghz * GHZ
+    to_ho = args.to_ho_ns * NS
+    to_lp = args.to_lp_ns * NS
+    if not t[0] <= to_ho < to_lp < t[-1]:
+        raise MeasurementError(
+            f"{path}: events at {args.to_ho_ns:g} and {args.to_lp_ns:g} ns do not fall in order "
+            f"inside the record {t[0] / NS:.6g} to {t[-1] / NS:.6g} ns"
+        )
+    envelope = carrier_envelope(t, vout, CARRIER * fin, fin, load=args.load)
+    keywords = {"tol_db": args.tol_db, "final_periods": args.final_periods}
+    return {
+        "settle_ho_ns": settling_time(envelope, to_ho, to_lp, **keywords) / NS,
+        "settle_lp_ns": settling_time(envelope, to_lp, t[-1], **keywords) / NS,
+    }
+
+
+def stages(args, folder):
+    path = folder / "stages.raw"
+    vectors = load_vectors(path)
+    t = vectors["time"]
+    t_stop = t[-1]
+    t_start = t_stop - args.periods / (args.fin_ghz * GHZ)
+    if t_start < t[0]:
+        raise MeasurementError(f"{path}: record is shorter than {args.periods} input periods")
+    supplies = {name[2:]: values for name, values in vectors.items() if name.startswith("i_")}
+    if not supplies:
+        raise MeasurementError(f"{path}: no i_* supply vectors")
+    figures = {}
+    for stage, current in supplies.items():
+        figures[f"i{stage}_ma"] = time_average(t, current, t_start, t_stop) * 1e3
+    groups = {}
+    for name, values in vectors.items():
+        if name.startswith("vce_"):
+            groups.setdefault(name.split("_")[1], []).append(values)
+    if not groups:
+        raise MeasurementError(f"{path}: no vce_* vectors")
+    for stage, found in groups.items():
+        figures[f"vce_{stage}_v"] = max_of(found)
+    figures["vce_max_v"] = max(figures[f"vce_{stage}_v"] for stage in groups)
+    return figures
+
+
+def _frequencies(text):
+    try:
+        values = [float(item) * GHZ for item in text.split(",") if item.strip()]
+    except ValueError as error:
+        raise MeasurementError(f"bad frequency list {text!r}") from error
+    if not values or not all(math.isfinite(v) and v > 0.0 for v in values):
+        raise MeasurementError(f"bad frequency list {text!r}")
+    return values
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else the current one)")
+    common.add_argument("--load", type=float, default=50.0, help="load resistance in ohm")
+    main = argparse.ArgumentParser(prog="python3 -m mapquad.post", description=__doc__)
+    benches = main.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    one = benches.add_parser("chain", parents=[common], help="tone, spurs, DC power and peak Vce")
+    one.add_argument("--fin-ghz", type=float, default=15.0)
+    one.add_argument("--periods", type=int, default=30)
+
+    many = benches.add_parser("band", parents=[common], help="output power flatness over the band")
+    many.add_argument("--fin-ghz", required=True, help="input frequencies, comma separated, one per band_<i>.raw")
+    many.add_argument("--periods", type=int, default=30)
+
+    still = benches.add_parser("quiet", parents=[common], help="output power after the input stops")
+    still.add_argument("--window-ns", type=float, default=5.0)
+
+    step = benches.add_parser("settle", parents=[common], help="settling after mode changes")
+    step.add_argument("--fin-ghz", type=float, default=15.0)
+    step.add_argument("--to-ho-ns", type=float, required=True)
+    step.add_argument("--to-lp-ns", type=float, required=True)
+    step.add_argument("--tol-db", type=float, default=1.0)
+    step.add_argument("--final-periods", type=int, default=10)
+    split = benches.add_parser("stages", parents=[common], help="supply current and peak Vce of each stage")
+    split.add_argument("--fin-ghz", type=float, default=15.0)
+    split.add_argument("--periods", type=int, default=30)
+    return main
+
+
+BENCHES = {"chain": chain, "band": band, "quiet": quiet, "settle": settle, "stages": stages}
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        if not math.isfinite(args.load) or args.load <= 0.0:
+            raise MeasurementError(f"load {args.load} ohm is not positive")
+        figures = BENCHES[args.bench](args, folder)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} came out as {value}")
+    except (MeasurementError, OSError) as error:
+        print(f"mapquad.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+import math
+
+import numpy as np
+import pytest
+
+from mapquad import (
+    MeasurementError,
+    carrier_envelope,
+    flatness,
+    max_of,
+    mean_power_dbm,
+    settling_time,
+    time_average,
+    zero_crossing_frequency,
+)
+
+F0 = 15e9
+FC = 60e9
+
+
+def jittered_time(duration, step, seed=5):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.0, int(2 * duration / step) + 10) * step
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < duration - 0.1 * step], duration)
+
+
+def test_zero_crossing_frequency_with_spurs():
+    t = jittered_time(2.5e-9, 0.5e-12)
+    v = (
+        0.2 * np.sin(2 * np.pi * FC * t + 0.3)
+        + 0.02 * np.sin(2 * np.pi * 15e9 * t)
+        + 0.02 * np.sin(2 * np.pi * 45e9 * t + 1.0)
+        + 0.01 * np.sin(2 * np.pi * 75e9 * t)
+        + 0.5
+    )
+    f = zero_crossing_frequency(t, v, 0.5e-9, 2.5e-9)
+    assert f == pytest.approx(FC, rel=1e-4)
+
+
+def test_zero_crossing_ripple_counted_once():
+    t = np.linspace(0, 1e-9, 20001)
+    base = np.sin(2 * np.pi * 10e9 * t)
+    ripple = 0.02 * np.sin(2 * np.pi * 500e9 * t)
+    assert zero_crossing_frequency(t, base + ripple) == pytest.approx(10e9, rel=1e-3)
+
+
+def test_zero_crossing_needs_three():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.sin(2 * np.pi * 1.5e9 * t)
+    with pytest.raises(MeasurementError, match="crossings"):
+        zero_crossing_frequency(t, v)
+    with pytest.raises(MeasurementError):
+        zero_crossing_frequency(t, np.ones_like(t))
+
+
+def test_mean_power_of_known_tone():
+    t = jittered_time(2e-9, 0.5e-12)
+    v = 0.1 * np.sin(2 * np.pi * FC * t)
+    # whole periods of 60 GHz in the window: mean of v^2 is 0.005 V^2
+    assert mean_power_dbm(t, v, 0.5e-9, 1.5e-9) == pytest.approx(-10.0, abs=0.01)
+    assert mean_power_dbm(t, v, 0.5e-9, 1.5e-9, load=100) == pytest.approx(-13.0103, abs=0.01)
+
+
+def test_mean_power_of_silence_reads_the_floor():
+    t = np.linspace(0, 1e-9, 101)
+    assert mean_power_dbm(t, np.zeros_like(t)) == -300.0
+
+
+def test_time_average_on_non_uniform_steps():
+    # 1 until 0.5, then 3; the second half sampled ten times as densely
+    t = np.concatenate((np.linspace(0.0, 0.5, 11), np.linspace(0.5, 1.0, 101)[1:]))
+    y = np.where(t <= 0.5, 1.0, 3.0)
+    y[10] = 1.0
+    exact = (0.5 * 1.0 + 0.5 * 3.0 - 0.5 * 2.0 * 0.005) / 1.0
+    assert time_average(t, y) == pytest.approx(exact, rel=1e-12)
+    assert np.mean(y) == pytest.approx(2.8, abs=0.05)
+    # window ends between samples, interpolated
+    assert time_average(t, y, 0.025, 0.975) == pytest.approx((0.475 * 1.0 + 0.475 * 3.0 - 0.005) / 0.95, rel=1e-12)
+
+
+def test_time_average_of_pulsed_power():
+    t = jittered_time(2e-9, 0.5e-12)
+    p = 0.02 + 0.01 * np.sin(2 * np.pi * FC * t) ** 2
+    assert time_average(t, p, 0.5e-9, 1.5e-9) == pytest.approx(0.025, rel=1e-4)
+
+
+def test_window_outside_the_record_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError, match="outside"):
+        time_average(t, t, -1e-10, 5e-10)
+    with pytest.raises(MeasurementError, match="empty"):
+        time_average(t, t, 5e-10, 5e-10)
+
+
+def test_max_of_vectors():
+    assert max_of([np.array([0.1, 1.3, 0.2]), np.array([1.45, -3.0]), [0.0]]) == 1.45
+    with pytest.raises(MeasurementError):
+        max_of([])
+    with pytest.raises(MeasurementError):
+        max_of([np.array([1.0, np.nan])])
+
+
+def test_flatness():
+    assert flatness([-10.0, -8.5, -11.0]) == pytest.approx(2.5)
+    with pytest.raises(MeasurementError):
+        flatness([])
+
+
+def stepped_carrier(t, amplitude):
+    return (
+        amplitude(t) * np.cos(2 * np.pi * FC * t + 0.5)
+        + 0.05 * np.cos(2 * np.pi * F0 * t)
+        + 0.03 * np.cos(2 * np.pi * 2 * F0 * t + 1.0)
+        + 0.02 * np.cos(2 * np.pi * 3 * F0 * t)
+        + 0.2
+    )
+
+
+def test_envelope_reads_the_carrier_alone():
+    t = jittered_time(4e-9, 0.5e-12)
+    envelope = carrier_envelope(t, stepped_carrier(t, lambda t: np.where(t < 2e-9, 0.1, 0.02)), FC, F0)
+    early = (envelope.t > 0.2e-9) & (envelope.t < 1.9e-9)
+    late = envelope.t > 2.1e-9
+    np.testing.assert_allclose(envelope.dbm[early], -10.0, atol=0.01)
+    np.testing.assert_allclose(envelope.dbm[late], -10.0 + 20 * np.log10(0.2), atol=0.02)
+    with pytest.raises(MeasurementError, match="multiple"):
+        carrier_envelope(t, t, 50e9, F0)
+
+
+@pytest.mark.parametrize("start, final", [(0.02, 0.1), (0.1, 0.02)])
+def test_settling_of_an_exponential(start, final):
+    tau = 0.5e-9
+    t_event = 2e-9
+    t_end = 14e-9
+
+    def amplitude(t):
+        after = np.clip(t - t_event, 0.0, None)
+        return np.where(t < t_event, start, final + (start - final) * np.exp(-after / tau))
+
+    t = jittered_time(t_end, 1e-12)
+    envelope = carrier_envelope(t, stepped_carrier(t, amplitude), FC, F0)
+    # amplitude ratio to final reaches 10^(+-1/20) here
+    edge = 10 ** (1 / 20) if start > final else 10 ** (-1 / 20)
+    expected = tau * math.log((start - final) / (final * (edge - 1.0)))
+    measured = settling_time(envelope, t_event, t_end)
+    # one-period averaging leaves a few ps of bias, far below the half-period 33 ps
+    assert measured == pytest.approx(expected, abs=5e-12)
+    looser = tau * math.log((start - final) / (final * (10 ** (math.copysign(3, edge - 1) / 20) - 1.0)))
+    assert settling_time(envelope, t_event, t_end, tol_db=3.0) == pytest.approx(looser, abs=5e-12)
+
+
+def test_settling_already_inside_is_zero():
+    t = jittered_time(6e-9, 1e-12)
+    envelope = carrier_envelope(t, stepped_carrier(t, lambda t: 0.1 + 0 * t), FC, F0)
+    assert settling_time(envelope, 2e-9, 6e-9) == 0.0
+
+
+def test_never_settling_fails():
+    t = jittered_time(6e-9, 1e-12)
+    # 3 dB swing in the last periods: never within 1 dB
+    wobble = lambda t: 0.1 * (1 + 0.4 * np.sin(2 * np.pi * 2.5e9 * t))
+    envelope = carrier_envelope(t, stepped_carrier(t, wobble), FC, F0)
+    with pytest.raises(MeasurementError, match="settled"):
+        settling_time(envelope, 2e-9, 6e-9)
+
+
+def test_settling_segment_must_fit():
+    t = jittered_time(6e-9, 1e-12)
+    envelope = carrier_envelope(t, stepped_carrier(t, lambda t: 0.1 + 0 * t), FC, F0)
+    with pytest.raises(MeasurementError):
+        settling_time(envelope, 2e-9, 7e-9)
+    with pytest.raises(MeasurementError):
+        settling_time(envelope, 2e-9, 2.3e-9)

@@ -1,0 +1,302 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mapquad import post
+from rawwriter import raw_bytes, write_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+GHZ = 1e9
+
+
+def jittered_time(duration, step, seed=11):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.0, int(2 * duration / step) + 10) * step
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < duration - 0.1 * step], duration)
+
+
+def level(carrier, dbc):
+    return carrier * 10 ** (-dbc / 20)
+
+
+def run(argv, capsys, monkeypatch, folder=None):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    if folder is not None:
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main(argv)
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def figures(out):
+    result = {}
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        result[name] = float(value)
+    return result
+
+
+SPUR_DBC = {15: 30.0, 30: 35.0, 45: 28.0, 75: 40.0}
+
+
+def chain_vectors(fin=15 * GHZ, duration=3e-9):
+    t = jittered_time(duration, 0.5e-12)
+    w = 2 * np.pi * t
+    carrier = 0.1
+    vout = carrier * np.cos(w * 4 * fin + 0.3) + level(carrier, 45.0) * np.cos(w * 50 * GHZ)
+    for ghz, dbc in SPUR_DBC.items():
+        vout += level(carrier, dbc) * np.cos(w * (ghz / 15) * fin + ghz / 10)
+    pdc = 0.02 + 0.005 * np.sin(w * 4 * fin) ** 2
+    pdc[t < 0.5e-9] = 0.1
+    vce_a = 0.9 + 0.3 * np.sin(w * fin)
+    vce_b = 0.8 + 0.2 * np.sin(w * fin)
+    vce_b[np.argmin(np.abs(t - 0.2e-9))] = 1.37
+    return {"time": t, "v(vout)": vout, "pdc": pdc, "vce_q1": vce_a, "v(vce_q2)": vce_b}
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_chain_figures(tmp_path, capsys, monkeypatch, binary):
+    write_raw(tmp_path / "chain.raw", chain_vectors(), binary=binary)
+    code, out, err = run(["chain", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    got = figures(out)
+    assert list(got) == [
+        "fout_ghz",
+        "pout_dbm",
+        "spur15_dbc",
+        "spur30_dbc",
+        "spur45_dbc",
+        "spur75_dbc",
+        "spur_dbc",
+        "spurnh_dbc",
+        "pdc_mw",
+        "vce_max_v",
+    ]
+    assert got["fout_ghz"] == pytest.approx(60.0, abs=0.01)
+    assert got["pout_dbm"] == pytest.approx(-10.0, abs=0.05)
+    for ghz, dbc in SPUR_DBC.items():
+        assert got[f"spur{ghz}_dbc"] == pytest.approx(dbc, abs=0.05)
+    assert got["spur_dbc"] == pytest.approx(28.0, abs=0.05)
+    assert got["spurnh_dbc"] == pytest.approx(45.0, abs=0.05)
+    assert got["pdc_mw"] == pytest.approx(22.5, rel=1e-4)
+    assert got["vce_max_v"] == 1.37
+
+
+def test_chain_names_mean_harmonics_at_any_input(tmp_path, capsys, monkeypatch):
+    write_raw(tmp_path / "chain.raw", chain_vectors(fin=14.5 * GHZ))
+    code, out, err = run(["chain", "--fin-ghz", "14.5", "--dir", str(tmp_path)], capsys, monkeypatch)
+    assert code == 0, err
+    got = figures(out)
+    assert got["fout_ghz"] == pytest.approx(58.0, abs=0.01)
+    assert got["spur45_dbc"] == pytest.approx(28.0, abs=0.05)
+
+
+def test_dir_option_beats_environment(tmp_path, capsys, monkeypatch):
+    good = tmp_path / "good"
+    empty = tmp_path / "empty"
+    good.mkdir()
+    empty.mkdir()
+    write_raw(good / "chain.raw", chain_vectors())
+    assert run(["chain"], capsys, monkeypatch, empty)[0] == 1
+    assert run(["chain", "--dir", str(good)], capsys, monkeypatch, empty)[0] == 0
+    monkeypatch.chdir(good)
+    assert run(["chain"], capsys, monkeypatch)[0] == 0
+
+
+def damage(vectors, how):
+    if how == "nan":
+        vectors["v(vout)"][-10] = np.nan
+    elif how == "no vce":
+        del vectors["vce_q1"], vectors["v(vce_q2)"]
+    elif how == "no pdc":
+        del vectors["pdc"]
+    elif how == "short":
+        keep = vectors["time"] < 1.5e-9
+        for name in vectors:
+            vectors[name] = vectors[name][keep]
+    return vectors
+
+
+@pytest.mark.parametrize("how", ["nan", "no vce", "no pdc", "short"])
+def test_chain_bad_data_fails(tmp_path, capsys, monkeypatch, how):
+    write_raw(tmp_path / "chain.raw", damage(chain_vectors(), how))
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    assert code != 0
+    assert out == ""
+    assert err.strip()
+
+
+def test_chain_truncated_or_missing_fails(tmp_path, capsys, monkeypatch):
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "") and "chain.raw" in err
+    data = raw_bytes(chain_vectors())
+    (tmp_path / "chain.raw").write_bytes(data[: len(data) * 3 // 4])
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "") and "truncated" in err
+
+
+def test_command_line(tmp_path):
+    write_raw(tmp_path / "chain.raw", chain_vectors())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run(
+        [sys.executable, "-m", "mapquad.post", "chain", "--fin-ghz", "15", "--periods", "30", "--load", "50"],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["pout_dbm"] == pytest.approx(-10.0, abs=0.05)
+    failed = subprocess.run(
+        [sys.executable, "-m", "mapquad.post", "quiet"],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert failed.returncode != 0 and failed.stdout == "" and "quiet.raw" in failed.stderr
+
+
+def test_band(tmp_path, capsys, monkeypatch):
+    fins = [14.25, 15.0, 15.75]
+    powers = [-10.0, -11.5, -9.2]
+    for index, (fin, power) in enumerate(zip(fins, powers)):
+        t = jittered_time(2.5e-9, 0.5e-12, seed=index)
+        amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+        vout = amplitude * np.sin(2 * np.pi * 4 * fin * GHZ * t) + 0.01 * np.sin(2 * np.pi * fin * GHZ * t)
+        vce = 1.0 + 0.1 * index + 0.2 * np.sin(2 * np.pi * fin * GHZ * t)
+        write_raw(tmp_path / f"band_{index}.raw", {"time": t, "v(vout)": vout, "vce_q1": vce})
+    code, out, err = run(["band", "--fin-ghz", "14.25,15,15.75"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    got = figures(out)
+    for index, power in enumerate(powers):
+        assert got[f"pout_dbm_{index}"] == pytest.approx(power, abs=0.02)
+    assert got["flat_db"] == pytest.approx(2.3, abs=0.02)
+    assert got["vce_max_v"] == pytest.approx(1.4, abs=1e-3)
+    code, out, err = run(["band", "--fin-ghz", "14.25,15,15.75,16"], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "") and "band_3.raw" in err
+
+
+def test_quiet(tmp_path, capsys, monkeypatch):
+    t = jittered_time(20e-9, 2e-12)
+    vout = np.where(t < 5e-9, 0.3, 1e-4) * np.sin(2 * np.pi * 60 * GHZ * t)
+    write_raw(tmp_path / "quiet.raw", {"time": t, "v(vout)": vout})
+    code, out, err = run(["quiet", "--window-ns", "5"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    # 1e-4 V peak into 50 ohm: 1e-10 W
+    assert figures(out) == {"osc_dbm": pytest.approx(-70.0, abs=0.05)}
+    code, out, err = run(["quiet", "--window-ns", "25"], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "")
+
+
+def test_settle(tmp_path, capsys, monkeypatch):
+    low, high = 0.02, 0.12
+    to_ho, to_lp, end = 2e-9, 15e-9, 35e-9
+    tau_ho, tau_lp = 1e-9, 1.5e-9
+    t = jittered_time(end, 1e-12)
+    amplitude = np.full_like(t, low)
+    rise = (t >= to_ho) & (t < to_lp)
+    amplitude[rise] = high + (low - high) * np.exp(-(t[rise] - to_ho) / tau_ho)
+    fall = t >= to_lp
+    amplitude[fall] = low + (high - low) * np.exp(-(t[fall] - to_lp) / tau_lp)
+    w = 2 * np.pi * 15 * GHZ * t
+    vout = amplitude * np.cos(4 * w) + 0.03 * np.cos(w) + 0.02 * np.cos(3 * w + 1)
+    write_raw(tmp_path / "settle.raw", {"time": t, "v(vout)": vout})
+    code, out, err = run(
+        ["settle", "--fin-ghz", "15", "--to-ho-ns", "2", "--to-lp-ns", "15"], capsys, monkeypatch, tmp_path
+    )
+    assert code == 0, err
+    got = figures(out)
+    ho = tau_ho * math.log((high - low) / (high * (1 - 10 ** (-1 / 20))))
+    lp = tau_lp * math.log((high - low) / (low * (10 ** (1 / 20) - 1)))
+    assert got["settle_ho_ns"] == pytest.approx(ho * 1e9, abs=0.005)
+    assert got["settle_lp_ns"] == pytest.approx(lp * 1e9, abs=0.005)
+    code, out, err = run(
+        ["settle", "--fin-ghz", "15", "--to-ho-ns", "2", "--to-lp-ns", "40"], capsys, monkeypatch, tmp_path
+    )
+    assert (code, out) == (1, "")
+
+
+CHAIN_DECK = """tones into a load
+vc out n1 sin(0 0.1 60g 0 0 90)
+v15 n1 n2 sin(0 3.1622776601683794e-3 15g)
+v30 n2 n3 sin(0 1.7782794100389228e-3 30g)
+v45 n3 n4 sin(0 3.9810717055349725e-3 45g)
+v75 n4 n5 sin(0 1e-3 75g)
+v50 n5 0 sin(0 1e-3 50g)
+rload out 0 50
+vsup vdd 0 1.2
+rsup vdd 0 72
+.tran 0.2p 3n 0 0.2p
+.control
+set num_threads=1
+run
+let vout = v(out)
+let pdc = -v(vdd) * i(vsup)
+let vce_q1 = v(out) + 1
+set filetype={filetype}
+write {path} vout pdc vce_q1
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("filetype", ["binary", "ascii"])
+def test_chain_on_real_ngspice_output(tmp_path, capsys, monkeypatch, filetype):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = tmp_path / "chain.cir"
+    deck.write_text(CHAIN_DECK.format(filetype=filetype, path=tmp_path / "chain.raw"))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    got = figures(out)
+    assert got["fout_ghz"] == pytest.approx(60.0, abs=0.01)
+    assert got["pout_dbm"] == pytest.approx(-10.0, abs=0.05)
+    expected = {"spur15_dbc": 30.0, "spur30_dbc": 35.0, "spur45_dbc": 28.0, "spur75_dbc": 40.0}
+    for name, dbc in expected.items():
+        assert got[name] == pytest.approx(dbc, abs=0.1)
+    assert got["spur_dbc"] == pytest.approx(28.0, abs=0.1)
+    assert got["spurnh_dbc"] == pytest.approx(40.0, abs=0.1)
+    # 1.2 V across 72 ohm
+    assert got["pdc_mw"] == pytest.approx(20.0, rel=1e-6)
+    assert 1.1 < got["vce_max_v"] < 1.12
+
+
+def test_stages_currents_and_vce(tmp_path, capsys, monkeypatch):
+    t = jittered_time(3e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    ramp = np.clip(t / 1e-9, 0.0, 1.0)
+    vectors = {
+        "time": t,
+        "i_dbl1": 2e-3 * ramp + 1e-3 * np.sin(w * 30 * GHZ),
+        "i_buf": 8e-3 * ramp,
+        "vce_dbl1_xq1": 1.0 + 0.3 * np.sin(w * 30 * GHZ),
+        "vce_dbl1_xq5": 1.0 + 0.35 * np.sin(w * 30 * GHZ),
+        "vce_buf_xq1": 1.2 + 0.1 * np.sin(w * 60 * GHZ),
+    }
+    write_raw(tmp_path / "stages.raw", vectors)
+    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    result = figures(out)
+    assert result["idbl1_ma"] == pytest.approx(2.0, abs=0.01)
+    assert result["ibuf_ma"] == pytest.approx(8.0, abs=0.01)
+    assert result["vce_dbl1_v"] == pytest.approx(1.35, abs=0.002)
+    assert result["vce_buf_v"] == pytest.approx(1.3, abs=0.002)
+    assert result["vce_max_v"] == pytest.approx(1.35, abs=0.002)
+
+
+def test_stages_without_supplies_fails(tmp_path, capsys, monkeypatch):
+    t = np.linspace(0.0, 3e-9, 3001)
+    write_raw(tmp_path / "stages.raw", {"time": t, "vce_buf_xq1": np.ones_like(t)})
+    code, out, err = run(["stages"], capsys, monkeypatch, tmp_path)
+    assert code != 0 and out == "" and "i_*" in err

@@ -1,0 +1,69 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {150 ff coupling} 130 -200 0 0 0.25 0.25 {}
+T {650 ohm base feed} 140 -436 0 0 0.25 0.25 {}
+T {nx=6 for output current} 470 -262 0 0 0.25 0.25 {}
+T {0.94 pf emitter bypass} 340 -100 0 0 0.25 0.25 {}
+T {9.2 ohm, holds dc current} 580 -100 0 0 0.25 0.25 {}
+T {when overdriven} 580 -80 0 0 0.25 0.25 {}
+N 100 -300 170 -300 {lab=in}
+N 230 -300 300 -300 {lab=b}
+N 300 -300 340 -300 {lab=b}
+N 340 -300 380 -300 {lab=b}
+N 300 -390 300 -300 {lab=b}
+N 300 -450 300 -490 {lab=vbb}
+N 300 -490 240 -490 {lab=vbb}
+N 420 -330 420 -350 {lab=out}
+N 420 -350 700 -350 {lab=out}
+N 420 -300 450 -300 {lab=gnd}
+N 420 -270 420 -220 {lab=e}
+N 420 -220 360 -220 {lab=e}
+N 420 -220 620 -220 {lab=e}
+N 420 -160 420 -120 {lab=gnd}
+N 620 -160 620 -120 {lab=gnd}
+N 420 -120 620 -120 {lab=gnd}
+N 620 -120 760 -120 {lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 200 -300 3 0 {name=c1
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X}
+C {devices/ipin.sym} 100 -300 0 0 {name=p2 lab=in}
+C {devices/lab_pin.sym} 340 -300 0 1 {name=l1 sig_type=std_logic lab=b}
+C {sg13g2_pr/rppd.sym} 300 -420 0 0 {name=r1
+w=0.5e-6
+l=1e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/ipin.sym} 240 -490 0 0 {name=p1 lab=vbb}
+C {sg13g2_pr/npn13G2.sym} 400 -300 0 0 {name=q1
+model=npn13G2
+spiceprefix=X
+Nx=6}
+C {devices/opin.sym} 700 -350 0 0 {name=p3 lab=out}
+C {devices/lab_pin.sym} 450 -300 0 1 {name=l2 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 360 -220 0 0 {name=l3 sig_type=std_logic lab=e}
+C {sg13g2_pr/cap_cmim.sym} 420 -190 0 0 {name=c2
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 620 -190 0 0 {name=r2
+w=4e-6
+l=4e-6
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/iopin.sym} 760 -120 0 0 {name=p4 lab=gnd}

@@ -1,0 +1,87 @@
+# Mapquad
+
+Mapquad is an x4 LO multiplier for a 60 GHz radar sensor on IHP SG13G2. It takes the PLL's
+15 GHz tone and drives 57 to 64 GHz into the chip's 50 ohm LO line. Two push-push npn13G2
+doublers, biased a little below class B (about 120 degrees of conduction), are joined by passive
+baluns with no interstage amplifier, and a class-A buffer drives the output. A mode pin selects
+high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26 V and -40 to
+85 C, with 0 to +6 dBm at its input.
+
+```
+          15 GHz          15 GHz diff      30 GHz          30 GHz diff      60 GHz         60 GHz
+ rfin ──► input balun ──► doubler one ───► interstage ───► doubler two ───► buffer ──────► match ──► lo_out
+ 50 ohm   tuned both      push-push pair   balun, tuned    push-push pair   common         series C
+          windings        emitter          both windings,  on a shunt       emitter,       shunt L
+                          self-bias        damped          tank             inductive load
+              ▲ vb1 (centre tap)               ▲ vb2 (centre tap)              ▲ vbb
+ iref ──► ┌───┴───────────────────────────────────┴───────────────────────────────┴──────┐
+ mode ──► │ bias generator: NMOS reference diode, mirrors into npn13G2 replica loops,    │
+          │ replica trims switched by the mode; one inverter for mode_b                  │
+          └──────────────────────────────────────────────────────────────────────────────┘
+```
+
+## Ports
+
+| port | kind | level |
+|---|---|---|
+| vcc, gnd | supply | 1.14 to 1.26 V |
+| rfin | RF in | 14.25 to 16 GHz, 0 to +6 dBm available from 50 ohm; DC-blocked inside |
+| lo_out | RF out | 57 to 64 GHz into 50 ohm; DC-blocked inside |
+| mode | CMOS in | 0 = low-power, 1 = high-output, full swing |
+| iref | bias in | 20 uA sourced into the pin; the pin sits near 0.55 V |
+
+## Results
+
+RESULTS-TABLE
+
+## Getting started
+
+On a fresh machine with the EDA tools of this project's image (ngspice 45, xschem, the IHP
+SG13G2 kit under `PDK_ROOT`, and `signoff`), two commands do everything, set-up included:
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the Python environment and the netlists, runs the chain at the typical corner in both modes at 0 and +6 dBm, prints output power, spurs, DC power and peak Vce, and writes the output spectrum to `build/sim/spectrum_tt.png` |
+| `make test` | builds the same, then runs the tests (pytest): the harmonic measurement, the bench post-processing, the netlists, the passive models and the Vce coverage of the benches |
+
+`make signoff` runs `signoff run` whole on each configuration in `signoff/`. CI (`.ci/run`) runs
+`make test`, then `make signoff`, then prints `signoff/pending`.
+
+`signoff` is the project's sign-off tool and is needed to run the benches at the corners. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list, which is the state of this release: see below.
+
+The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest, from PyPI
+(`requirements.txt`), installed into `build/venv`.
+
+## Design
+
+| block | contents |
+|---|---|
+| `mq_bias` | 20 uA reference sunk by an NMOS diode and mirrored into three npn13G2 replica loops (buffer base, doubler one and doubler two bases); each loop drives its line through a PMOS output stage, so base current never reaches the replica; the mode switches trim resistors on the replica side only |
+| `mq_dbl1`, `mq_dbl2` | push-push pairs, four separate npn13G2 (Nx = 1) on each side, joined emitters on an rsil (170 and 128 ohm) bypassed by 0.6 pF |
+| `mq_buf` | common-emitter npn13G2 (Nx = 6), 150 fF input coupling, 650 ohm base feed, 9.2 ohm emitter rsil bypassed by 0.94 pF |
+| top cell (`spice/mapquad.sp`) | the four leaf cells, the input network, interstage, tank and output network, collector feeds, decoupling and estimated wire loads |
+| passives (`spice/passives.sp`) | coupled-inductor models of the baluns and the 60 GHz windings, each winding with Q = 12 at its centre (15.1, 30.2 and 60.4 GHz); `imb = 1` puts 0.5 dB and 5 degrees on both baluns |
+
+Each collector winding is fed from vcc at its cold end through an rppd decoupled in 15 to 30 ps,
+so its DC level follows the drive and the peak collector-emitter voltage stays under 1.5 V when
+the input switches on. The interstage is tuned on both windings and damped by 400 ohm across its
+secondary, which sets the band's flatness, because doubler two multiplies every dB of its drive.
+The design review (its table is in `doc/design_review.rst`) lists the faults found in the plan
+and what covers each; the design notes in `doc/design_notes.md` record each failure met on the
+way.
+
+## Benches
+
+Plain ngspice decks in `benches/`; the post-processing is the `mapquad` package
+(`python3 -m mapquad.post BENCH`).
+
+| bench | what it does | figures |
+|---|---|---|
+| chain | the top cell between a 50 ohm source and a 50 ohm load; input off until 1 ns, ramped on in 100 ps; mode switched into its final state at 3 ns; window the last 30 input periods, from 23 ns | fout_ghz, pout_dbm, spur15/30/45/75_dbc, spur_dbc, spurnh_dbc, pdc_mw, vce_max_v (whole record, every npn13G2) |
+| band | eight inputs from 14.25 to 16 GHz, final mode from the start | flat_db, vce_max_v |
+| quiet | a 1 ns burst at 0 dBm, then silence | osc_dbm (last 5 ns of 25 ns) |
+| settle | 0 dBm; mode to high-output at 5 ns, back at 35 ns | settle_ho_ns, settle_lp_ns |
+| stages | the core with a metered supply for each stage | each stage's DC current and peak Vce |
+| bias | the bias generator loaded by the buffer and the doubler bias feeds, toggling mode | ibuf_ma, vb1_v, vb2_v, vbb_v, iref_shift_mv, iref_headroom_v |
