@@ -30,6 +30,11 @@ ict2 ct2 0 20u
 .include ../build/netlist/mq_bias.spice
 .include ../build/netlist/mq_buf.spice
 
+* the buffer replica loop: ngspice misses its operating point at some corners and
+* mismatch draws unless it starts near it
+.nodeset v(xbias.pgate)=0.55 v(xbias.buf_sense)=0.71 v(xbias.buf_drive)=0.8
+.nodeset v(xbias.buf_line)=0.9 v(xbias.buf_base)=0.9 v(xbias.buf_emitter)=0.07
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
