@@ -31,7 +31,7 @@ rload lo_out 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
+option method=gear reltol=1e-4 klu rshunt=1e8 gmin=1e-9
 compose inputs values 14.25e9 14.5e9 14.75e9 15e9 15.25e9 15.5e9 15.75e9 16e9
 let step = 0
 while step < 8

@@ -30,7 +30,7 @@ rload lo_out 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
+option method=gear reltol=1e-4 klu rshunt=1e8 gmin=1e-9
 tran 0.5p 65n 0 0.5p
 let vout = v(lo_out)
 write settle.raw vout

@@ -35,7 +35,7 @@ rload lo_out 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
+option method=gear reltol=1e-4 klu rshunt=1e8 gmin=1e-9
 tran 0.5p 12n 0 0.5p
 let i_bias = -i(vbias)
 let i_dbl1 = -i(vdbl1)
