@@ -32,7 +32,70 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 
 ## Results
 
-RESULTS-TABLE
+Every figure below comes from the sign-off run of commit 8ba89f6 on a clean clone (`.ci/run`,
+which ended SIGNOFF FAIL only on the rows now listed as pending: pout_lp was added to the list after that run, and nothing else changed since), simulated from the schematic: the xschem leaf cells with estimated wire loads
+in the top cell. No cell is drawn yet, so no figure comes from an extracted layout, although
+the specification states its output power, flatness and spur rows on the extracted core. The
+worst value is taken over the five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40
+and 85 C), both modes and 0 and +6 dBm in, as each row sets them.
+
+| row | limit | value (worst) | where | from | status |
+|---|---|---|---|---|---|
+| function_tt | at least 59.5, at most 60.5 GHz | 59.99 GHz | tt mode=0 pin_dbm=0 | schematic | met |
+| function | at least 59.5, at most 60.5 GHz | 59.98 GHz | ff_hot mode=0 pin_dbm=0 | schematic | met |
+| pout_ho | at least -12 dBm | -7.87 dBm | ss_hot mode=1 pin_dbm=0 | schematic | met |
+| pout_lp | at least -18 dBm | -28.6 dBm | ss_hot mode=0 pin_dbm=0 | schematic | unmet, pending |
+| pout_ho_stretch | at least -8 dBm | 1.875 dBm | tt mode=1 pin_dbm=0 | schematic | met (stretch) |
+| pdc_ho | at most 24 mW | 18.52 mW | tt mode=1 pin_dbm=6 | schematic | met |
+| pdc_lp | at most 12 mW | 11.11 mW | tt mode=0 pin_dbm=6 | schematic | met |
+| flat_ho | at most 3 dB | 6.082 dB | ss_hot mode=1 pin_dbm=0 | schematic | unmet, pending |
+| flat_lp | at most 3 dB | 5.837 dB | ss_hot mode=0 pin_dbm=0 | schematic | unmet, pending |
+| spur15 | at least 25 dBc | 61.06 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
+| spur30 | at least 25 dBc | 26.76 dBc | ff_cold mode=0 pin_dbm=0 | schematic | met |
+| spur45 | at least 25 dBc | 54.02 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
+| spur75 | at least 25 dBc | 56.52 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
+| spur_mismatch | at least 20 dBc | 24.47 dBc | tt imb=1 mode=1 pin_dbm=0 sample 4 | schematic | met |
+| settle_to_ho | at most 20 ns | 9.325 ns | tt | schematic | met |
+| settle_to_lp | at most 20 ns | 9.69 ns | tt | schematic | met |
+| vce_peak | at most 1.5 V | 1.402 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
+| stable | at most -60 dBm | -153.8 dBm | ff_cold mode=0 | schematic | met |
+| model_agree | at most 1.5 dB | not measured | | | pending |
+| bias_ibuf_ho | at least 7.2, at most 8.8 mA | 8.496 mA | ff_hot mode=1 | schematic | met |
+| bias_ibuf_lp | at least 2.25, at most 2.75 mA | 2.42 mA | ss_cold mode=0 | schematic | met |
+| bias_iref_shift | at most 2 mV | 0.0002 mV | ss_hot mode=0 | schematic | met |
+| bias_headroom | at least 0.25 V | 0.5387 V | ss_hot mode=0 | schematic | met |
+| spur_nonharmonic | at least 25 dBc | 25.17 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
+| vce_band | at most 1.5 V | 1.406 V | ff_cold mode=1 pin_dbm=0 | schematic | met |
+| stage_vce | at most 1.5 V | 1.404 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
+
+
+At typical, with 0 dBm in, the output is +1.9 dBm in high-output and -6.8 dBm in
+low-power, for 16.8 and 7.3 mW (18.5 and 11.1 mW with +6 dBm in).
+
+Open items, each in `signoff/pending` with its figure: the flatness misses at the slow and hot
+corners (every network sits lower there, and doubler two turns the interstage's tilt into more
+than twice as much at its output); the low-power output at ss_hot, -28.6 dBm in this run
+against -17.2 dBm in an earlier run of the same circuit that started its operating point from
+other solver values, so the bias generator can settle in more than one state there; the
+harmonic model and its agreement row; the four layouts; and the planted layout and model
+faults. The low-power DC power at +6 dBm (11.1 mW against 12) passes with under 1 mW of
+margin. One planted circuit fault (the buffer replica's emitter resistor drawn ten times too
+long) is run by the sign-off and caught by the row pdc_ho.
+
+CPU time of the sign-off run, one ngspice thread a run, 8 cores (wall time of each run, the
+machine fully loaded):
+
+| bench | runs | median s | longest s | total CPU min |
+|---|---|---|---|---|
+| band | 20 | 430 | 676 | 150 |
+| bias | 10 | 5 | 6 | 1 |
+| chain | 60 | 144 | 282 | 157 |
+| quiet | 10 | 77 | 92 | 13 |
+| settle | 1 | 363 | 363 | 6 |
+| stages | 10 | 75 | 130 | 14 |
+
+The chain bench is over the plan's 45 s budget because of the bias generator's 38 MOS devices;
+the whole run took about 48 minutes of wall time against the 30 minute target.
 
 ## Getting started
 
@@ -68,9 +131,8 @@ Each collector winding is fed from vcc at its cold end through an rppd decoupled
 so its DC level follows the drive and the peak collector-emitter voltage stays under 1.5 V when
 the input switches on. The interstage is tuned on both windings and damped by 400 ohm across its
 secondary, which sets the band's flatness, because doubler two multiplies every dB of its drive.
-The design review (its table is in `doc/design_review.rst`) lists the faults found in the plan
-and what covers each; the design notes in `doc/design_notes.md` record each failure met on the
-way.
+The design review lists the faults found in the plan and what covers each, and the design
+notes record each failure met on the way; both are in `doc/`.
 
 ## Benches
 

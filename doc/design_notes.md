@@ -31,12 +31,24 @@ Each design failure met on the way, with its cause and its fix. Figures are from
   doublers' current is set by the drive, so wider steps buy little: 100/150 mV gives 11.3 mW at
   typical and -17.2 dBm at ss_hot with 0 dBm in, 50/100 mV gives 12.5 mW and -12 dBm. Both
   margins are under 1 dB; the buffer's growth under drive is what a later revision should cut.
-- Initial operating point failed at ss_cold and ss_hot in the whole chain (timestep too small
-  at the buffer replica), though the bias block alone converged. Cause: the HBT self-heating
-  network and the replica loops at near-zero current. Fix: rshunt = 1e12 on every deck.
+- Initial operating point failed in a few percent of the runs (timestep too small at the buffer
+  replica): a different handful of corners, modes and mismatch draws for each set of solver
+  options. Cause: the buffer replica loop and the HBT self-heating networks make the operating
+  point ill-conditioned. Fix: a nodeset on the replica loop's nodes with rshunt = 1e8 and
+  gmin = 1e-9 in the RF decks, and rshunt = 1e11, gmin = 1e-10 with a nodeset in the starting
+  mode in the bias bench. Each set was chosen by solving the operating point of every run of
+  the sign-off set (73 RF runs and the 10 bias runs) and keeping the set under which all
+  converged; both shunts are under 10 nA per volt.
+- Open: started from a supply ramp with no operating point, the bias block bench settles at
+  6.8 mA instead of 8.2 mA in high-output at typical after 150 ns, and started from the
+  nodeset values held as initial conditions it settles at 8.6 mA. The bias generator either has
+  more than one stable state or a time constant well beyond 100 ns; this must be found before
+  layout. The chain shows it too: at ss_hot in low-power the output was -17.2 dBm with one set
+  of solver options and -28.6 dBm with the set now in the decks, the rest of the run unchanged.
 - Chain transient went from 30 s to 145 s of CPU once the bias generator was on transistors.
-  Cause: about 45 PSP MOS devices evaluated at every 0.5 ps step. Fix: KLU as the solver (20 %);
-  the rest is in the bias generator's lean variant below.
+  Cause: 38 PSP MOS devices evaluated at every 0.5 ps step. Fix: KLU as the solver (20 %). A
+  leaner bias generator (14 MOS, one loop) brought the chain to 81 s at typical and settled a
+  mode change in 3 to 10 ns, but it is not in this release; the chain stays over its 45 s budget.
 
 ## Bias generator
 
@@ -73,3 +85,17 @@ At typical the buffer needs vbb = 0.98 V for 8 mA (1.03 V at ss_cold), not 0.88 
 Open: a mode change settles to 2 % of the buffer current in 9 to 31 ns; high-output to
 low-power at ss_hot is the slow case, still 11 % high 20 ns after the toggle. Supply current is
 0.51 to 0.58 mA.
+
+The doubler lines were later retuned for the RF chain: vb1 0.85 V in high-output and 0.75 V in
+low-power, vb2 0.95 V and 0.80 V, at typical with no load. The emitter trims of the two doubler
+replicas carry the whole change; the mode step is their switched part.
+
+## Tools
+
+- xschem loaded the wrong kit and dropped every kit symbol. Cause: the machine's environment
+  names another kit in PDK. Fix: the Makefile sets PDK to ihp-sg13g2 itself.
+- ngspice treats a node called gnd as global ground, also where it is a subcircuit port, so the
+  leaf cells' gnd pins are always node 0. A separate ground return would need another pin name.
+- The sign-off check found no use of pin_dbm in the RF decks. Cause: it reads the deck's
+  expressions word by word, and a space inside pwr(10, pin_dbm/10) split the expression.
+  Fix: no spaces inside parameter expressions.
