@@ -24,14 +24,10 @@ rload lo_out 0 50
 .save v(lo_out)
 .save v(xdut.xcore.c1) v(xdut.xcore.xdbl1.e) v(xdut.xcore.c2) v(xdut.xcore.xdbl2.e) v(xdut.xcore.c3) v(xdut.xcore.xbuf.e) v(xdut.xcore.xbias.buf_sense) v(xdut.xcore.xbias.buf_emitter) v(xdut.xcore.xbias.dbl1_sense) v(xdut.xcore.xbias.dbl1_emitter) v(xdut.xcore.xbias.dbl2_sense) v(xdut.xcore.xbias.dbl2_emitter)
 
-* the buffer replica loop: ngspice misses its operating point at some corners and
-* mismatch draws unless it starts near it
-.nodeset v(xdut.xcore.xbias.pgate)=0.55 v(xdut.xcore.xbias.buf_sense)=0.71 v(xdut.xcore.xbias.buf_drive)=0.8
-.nodeset v(xdut.xcore.xbias.buf_line)=0.9 v(xdut.xcore.xbias.buf_base)=0.9 v(xdut.xcore.xbias.buf_emitter)=0.07
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e8 gmin=1e-9
+option method=gear reltol=1e-4 klu
 compose inputs values 14.25e9 14.5e9 14.75e9 15e9 15.25e9 15.5e9 15.75e9 16e9
 let step = 0
 while step < 8

@@ -30,14 +30,10 @@ ict2 ct2 0 20u
 .include ../build/netlist/mq_bias.spice
 .include ../build/netlist/mq_buf.spice
 
-* the buffer replica loop: ngspice misses its operating point at some corners and
-* mismatch draws unless it starts near it, in the mode it starts in
-.nodeset v(xbias.pgate)=0.55 v(xbias.buf_sense)=0.71 v(xbias.buf_drive)=0.8
-.nodeset v(xbias.buf_line)={0.86+0.12*mode} v(xbias.buf_base)={0.856+0.12*mode} v(xbias.buf_emitter)={0.068+0.117*mode}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e11 gmin=1e-10
+option method=gear reltol=1e-4 klu
 tran 0.1n 400n
 let ibuf = (v(vs)-v(out))/20
 meas tran ibuf_a avg ibuf from=150n to=200n

@@ -27,14 +27,10 @@ rload lo_out 0 50
 .save v(lo_out) v(vcc) v(iref) i(vvcc) i(vref)
 .save v(xdut.xcore.c1) v(xdut.xcore.xdbl1.e) v(xdut.xcore.c2) v(xdut.xcore.xdbl2.e) v(xdut.xcore.c3) v(xdut.xcore.xbuf.e) v(xdut.xcore.xbias.buf_sense) v(xdut.xcore.xbias.buf_emitter) v(xdut.xcore.xbias.dbl1_sense) v(xdut.xcore.xbias.dbl1_emitter) v(xdut.xcore.xbias.dbl2_sense) v(xdut.xcore.xbias.dbl2_emitter)
 
-* the buffer replica loop: ngspice misses its operating point at some corners and
-* mismatch draws unless it starts near it
-.nodeset v(xdut.xcore.xbias.pgate)=0.55 v(xdut.xcore.xbias.buf_sense)=0.71 v(xdut.xcore.xbias.buf_drive)=0.8
-.nodeset v(xdut.xcore.xbias.buf_line)=0.9 v(xdut.xcore.xbias.buf_base)=0.9 v(xdut.xcore.xbias.buf_emitter)=0.07
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e8 gmin=1e-9
+option method=gear reltol=1e-4 klu
 tran 0.5p 25n 0 0.5p
 let vout = v(lo_out)
 let pdc = v(vcc)*(-i(vvcc)) + v(iref)*(-i(vref))

@@ -24,14 +24,10 @@ rload lo_out 0 50
 * only what the figures need
 .save v(lo_out)
 
-* the buffer replica loop: ngspice misses its operating point at some corners and
-* mismatch draws unless it starts near it
-.nodeset v(xdut.xcore.xbias.pgate)=0.55 v(xdut.xcore.xbias.buf_sense)=0.71 v(xdut.xcore.xbias.buf_drive)=0.8
-.nodeset v(xdut.xcore.xbias.buf_line)=0.9 v(xdut.xcore.xbias.buf_base)=0.9 v(xdut.xcore.xbias.buf_emitter)=0.07
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e8 gmin=1e-9
+option method=gear reltol=1e-4 klu
 tran 0.5p 25n 0 0.5p
 let vout = v(lo_out)
 write quiet.raw vout

@@ -28,14 +28,10 @@ rload lo_out 0 50
 .save i(vbias) i(vdbl1) i(vdbl2) i(vbuf)
 .save v(xcore.c1) v(xcore.xdbl1.e) v(xcore.c2) v(xcore.xdbl2.e) v(xcore.c3) v(xcore.xbuf.e) v(xcore.xbias.buf_sense) v(xcore.xbias.buf_emitter) v(xcore.xbias.dbl1_sense) v(xcore.xbias.dbl1_emitter) v(xcore.xbias.dbl2_sense) v(xcore.xbias.dbl2_emitter)
 
-* the buffer replica loop: ngspice misses its operating point at some corners and
-* mismatch draws unless it starts near it
-.nodeset v(xcore.xbias.pgate)=0.55 v(xcore.xbias.buf_sense)=0.71 v(xcore.xbias.buf_drive)=0.8
-.nodeset v(xcore.xbias.buf_line)=0.9 v(xcore.xbias.buf_base)=0.9 v(xcore.xbias.buf_emitter)=0.07
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu rshunt=1e8 gmin=1e-9
+option method=gear reltol=1e-4 klu
 tran 0.5p 12n 0 0.5p
 let i_bias = -i(vbias)
 let i_dbl1 = -i(vdbl1)
