@@ -33,7 +33,8 @@ set num_threads=1
 option method=gear reltol=1e-4 klu
 tran 0.5p 25n 0 0.5p
 let vout = v(lo_out)
-let pdc = v(vcc)*(-i(vvcc)) + v(iref)*(-i(vref))
+let isup = -i(vvcc)
+let pdc = v(vcc)*isup + v(iref)*(-i(vref))
 * VCE-LIST-BEGIN
 let vce_xdbl1_xq1 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
 let vce_xdbl1_xq2 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
@@ -56,6 +57,6 @@ let vce_xbias_xqbuf_replica = v(xdut.xcore.xbias.buf_sense) - v(xdut.xcore.xbias
 let vce_xbias_xqdbl1_replica = v(xdut.xcore.xbias.dbl1_sense) - v(xdut.xcore.xbias.dbl1_emitter)
 let vce_xbias_xqdbl2_replica = v(xdut.xcore.xbias.dbl2_sense) - v(xdut.xcore.xbias.dbl2_emitter)
 * VCE-LIST-END
-write chain.raw vout pdc vce_xdbl1_xq1 vce_xdbl1_xq2 vce_xdbl1_xq3 vce_xdbl1_xq4 vce_xdbl1_xq5 vce_xdbl1_xq6 vce_xdbl1_xq7 vce_xdbl1_xq8 vce_xdbl2_xq1 vce_xdbl2_xq2 vce_xdbl2_xq3 vce_xdbl2_xq4 vce_xdbl2_xq5 vce_xdbl2_xq6 vce_xdbl2_xq7 vce_xdbl2_xq8 vce_xbuf_xq1 vce_xbias_xqbuf_replica vce_xbias_xqdbl1_replica vce_xbias_xqdbl2_replica
+write chain.raw vout pdc isup vce_xdbl1_xq1 vce_xdbl1_xq2 vce_xdbl1_xq3 vce_xdbl1_xq4 vce_xdbl1_xq5 vce_xdbl1_xq6 vce_xdbl1_xq7 vce_xdbl1_xq8 vce_xdbl2_xq1 vce_xdbl2_xq2 vce_xdbl2_xq3 vce_xdbl2_xq4 vce_xdbl2_xq5 vce_xdbl2_xq6 vce_xdbl2_xq7 vce_xdbl2_xq8 vce_xbuf_xq1 vce_xbias_xqbuf_replica vce_xbias_xqdbl1_replica vce_xbias_xqdbl2_replica
 .endc
 .end

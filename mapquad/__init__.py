@@ -3,22 +3,27 @@
 from mapquad.errors import MeasurementError
 from mapquad.harmonics import Spectrum, spectrum, watts_to_dbm
 from mapquad.measure import (
+    Drift,
     Envelope,
     carrier_envelope,
+    check_settled,
     flatness,
     max_of,
     mean_power_dbm,
     settling_time,
     time_average,
+    window_drift,
     zero_crossing_frequency,
 )
 from mapquad.rawfile import read_raw, read_raw_plots
 
 __all__ = [
+    "Drift",
     "Envelope",
     "MeasurementError",
     "Spectrum",
     "carrier_envelope",
+    "check_settled",
     "flatness",
     "max_of",
     "mean_power_dbm",
@@ -28,5 +33,6 @@ __all__ = [
     "spectrum",
     "time_average",
     "watts_to_dbm",
+    "window_drift",
     "zero_crossing_frequency",
 ]

@@ -198,8 +198,8 @@ class Spectrum:
         return float(self.freqs[where]), carrier - power
 
 
-def spectrum(t, v, f0, periods=30, load=50.0, fmax=None, points=64):
-    """Spectrum of the last `periods` periods of 1/f0 in the record (t, v).
+def spectrum(t, v, f0, periods=30, load=50.0, fmax=None, points=64, t_stop=None):
+    """Spectrum of the `periods` periods of 1/f0 that end at t_stop (default: the record's end).
 
     The window is resampled on a uniform grid of at least `points` samples
     a period of fmax (default 10 f0) and transformed whole, so every
@@ -216,7 +216,13 @@ def spectrum(t, v, f0, periods=30, load=50.0, fmax=None, points=64):
         raise MeasurementError(f"points must be a whole number of at least 4, got {points}")
     per_period = int(math.ceil(points * fmax / f0))
     duration = periods / f0
-    t_stop = float(t[-1])
+    if t_stop is None:
+        t_stop = float(t[-1])
+    else:
+        t_stop = float(t_stop)
+        if not math.isfinite(t_stop) or t_stop > t[-1] + 1e-9 * duration:
+            raise MeasurementError(f"window end {t_stop * 1e9:.6g} ns is not inside the record")
+        t_stop = min(t_stop, float(t[-1]))
     t_start = t_stop - duration
     if t_start < t[0] - 1e-9 * duration:
         raise MeasurementError(

@@ -13,8 +13,13 @@ from mapquad.harmonics import (
     _check_positive,
     check_record,
     resample,
+    spectrum,
     watts_to_dbm,
 )
+
+# a window is settled when its halves agree this well
+SETTLED_TONE_DB = 0.1
+SETTLED_SUPPLY = 0.01
 
 
 def _window(t, t_start, t_stop):
@@ -208,3 +213,51 @@ def settling_time(envelope, t_event, t_end, tol_db=1.0, final_periods=10):
     fraction = (deviation[j] - edge) / (deviation[j] - deviation[j + 1])
     crossing = ts[j] + fraction * (ts[j + 1] - ts[j])
     return max(crossing - t_event, 0.0)
+
+
+@dataclass(frozen=True)
+class Drift:
+    """Second half of a window against its first: tone change in dB, relative supply current change."""
+
+    tone_db: float
+    supply: float
+
+
+def window_drift(t, v, supply, f0, harmonic, periods, load=50.0):
+    """How the tone at harmonic*f0 in v and the mean of supply move between the halves of the window.
+
+    The window is the last `periods` periods of 1/f0; each half holds
+    periods // 2 whole periods, so the tone falls on a bin in both.
+    """
+    t, v = check_record(t, v)
+    t, supply = check_record(t, supply, "supply")
+    f0 = _check_positive(f0, "f0")
+    if isinstance(periods, bool) or int(periods) != periods or periods < 2:
+        raise MeasurementError(f"a window split in halves needs at least 2 periods, got {periods}")
+    half = int(periods) // 2
+    t_stop = float(t[-1])
+    t_mid = t_stop - half / f0
+    carrier = harmonic * f0
+    first = spectrum(t, v, f0, periods=half, load=load, t_stop=t_mid).tone_dbm(carrier)
+    second = spectrum(t, v, f0, periods=half, load=load).tone_dbm(carrier)
+    early = time_average(t, supply, t_mid - half / f0, t_mid)
+    late = time_average(t, supply, t_mid, t_stop)
+    if not early > 0.0:
+        raise MeasurementError(f"mean supply current over the first half of the window is {early:.3g} A, not positive")
+    return Drift(tone_db=second - first, supply=(late - early) / early)
+
+
+def check_settled(drift, tone_db=SETTLED_TONE_DB, supply=SETTLED_SUPPLY):
+    """Raise unless the window's halves agree within tone_db and the relative supply change."""
+    if not (math.isfinite(drift.tone_db) and math.isfinite(drift.supply)):
+        raise MeasurementError(f"window drift is not finite: {drift}")
+    if abs(drift.tone_db) > tone_db:
+        raise MeasurementError(
+            f"window not settled: the tone moves {drift.tone_db:+.3g} dB between its halves (at most {tone_db:g})"
+        )
+    if abs(drift.supply) > supply:
+        raise MeasurementError(
+            f"window not settled: the supply current moves {100 * drift.supply:+.3g} % between its halves "
+            f"(at most {100 * supply:g} %)"
+        )
+    return drift

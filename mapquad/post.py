@@ -11,11 +11,13 @@ from mapquad.errors import MeasurementError
 from mapquad.harmonics import spectrum
 from mapquad.measure import (
     carrier_envelope,
+    check_settled,
     flatness,
     max_of,
     mean_power_dbm,
     settling_time,
     time_average,
+    window_drift,
     zero_crossing_frequency,
 )
 from mapquad.rawfile import read_raw
@@ -24,6 +26,27 @@ SPURS = {"spur15_dbc": 1, "spur30_dbc": 2, "spur45_dbc": 3, "spur75_dbc": 5}
 CARRIER = 4
 GHZ = 1e9
 NS = 1e-9
+
+# ngspice falls back to a transient start when the operating point fails, and carries on
+FAILED_OPERATING_POINT = (
+    "transient op started",
+    "operating point could not be simulated",
+    "source stepping failed",
+)
+
+
+def check_run_log(folder):
+    """Raise unless the simulator's log (run.log beside the raw files) shows every operating point found."""
+    path = folder / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{path}: no simulator log to check the operating point ({error})") from error
+    for number, line in enumerate(text.splitlines(), start=1):
+        lowered = line.lower()
+        for marker in FAILED_OPERATING_POINT:
+            if marker in lowered:
+                raise MeasurementError(f"{path}:{number}: operating point failed: {line.strip()}")
 
 
 def _bare(name):
@@ -64,7 +87,9 @@ def chain(args, folder):
     t = vectors["time"]
     vout = need(vectors, "vout", path)
     pdc = need(vectors, "pdc", path)
+    supply = need(vectors, "isup", path)
     fin = args.fin_ghz * GHZ
+    check_settled(window_drift(t, vout, supply, fin, CARRIER, args.periods, load=args.load))
     analysis = spectrum(t, vout, fin, periods=args.periods, load=args.load)
     carrier = CARRIER * fin
     figures = {
@@ -91,6 +116,11 @@ def band(args, folder):
         path = folder / f"band_{index}.raw"
         vectors = load_vectors(path)
         vout = need(vectors, "vout", path)
+        supply = need(vectors, "isup", path)
+        try:
+            check_settled(window_drift(vectors["time"], vout, supply, fin, CARRIER, args.periods, load=args.load))
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {error}") from error
         analysis = spectrum(vectors["time"], vout, fin, periods=args.periods, load=args.load)
         power = analysis.tone_dbm(CARRIER * fin)
         figures[f"pout_dbm_{index}"] = power
@@ -210,6 +240,7 @@ def main(argv=None):
     try:
         if not math.isfinite(args.load) or args.load <= 0.0:
             raise MeasurementError(f"load {args.load} ohm is not positive")
+        check_run_log(folder)
         figures = BENCHES[args.bench](args, folder)
         for name, value in figures.items():
             if not math.isfinite(value):

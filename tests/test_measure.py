@@ -4,13 +4,16 @@ import numpy as np
 import pytest
 
 from mapquad import (
+    Drift,
     MeasurementError,
     carrier_envelope,
+    check_settled,
     flatness,
     max_of,
     mean_power_dbm,
     settling_time,
     time_average,
+    window_drift,
     zero_crossing_frequency,
 )
 
@@ -172,3 +175,42 @@ def test_settling_segment_must_fit():
         settling_time(envelope, 2e-9, 7e-9)
     with pytest.raises(MeasurementError):
         settling_time(envelope, 2e-9, 2.3e-9)
+
+
+def stepped(first, second, supply_first, supply_second, f0=15e9, periods=30):
+    t = np.linspace(0.0, 3e-9, 60001)
+    t_mid = t[-1] - (periods // 2) / f0
+    amplitude = np.where(t < t_mid, first, second)
+    v = amplitude * np.cos(2 * np.pi * 4 * f0 * t + 0.4) + 0.01 * np.cos(2 * np.pi * f0 * t)
+    supply = np.where(t < t_mid, supply_first, supply_second)
+    return t, v, supply
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.12), (0.12, 0.1)])
+def test_window_drift_reads_each_half(first, second):
+    t, v, supply = stepped(first, second, 10e-3, 10.3e-3)
+    drift = window_drift(t, v, supply, 15e9, 4, 30)
+    assert drift.tone_db == pytest.approx(20 * math.log10(second / first), abs=0.02)
+    assert drift.supply == pytest.approx(0.03, rel=0.01)
+    t, v, supply = stepped(first, second, 10.3e-3, 10e-3)
+    assert window_drift(t, v, supply, 15e9, 4, 30).supply == pytest.approx(-0.3 / 10.3, rel=0.01)
+
+
+def test_check_settled_limits_both_ways():
+    assert check_settled(Drift(0.09, -0.009)).tone_db == 0.09
+    for bad in (Drift(0.11, 0.0), Drift(-0.11, 0.0), Drift(0.0, 0.011), Drift(0.0, -0.011), Drift(math.nan, 0.0)):
+        with pytest.raises(MeasurementError):
+            check_settled(bad)
+
+
+def test_window_drift_bad_input():
+    t, v, supply = stepped(0.1, 0.1, 0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        window_drift(t, v, supply, 15e9, 4, 30)
+    t, v, supply = stepped(0.1, 0.1, 1e-3, 1e-3)
+    with pytest.raises(MeasurementError):
+        window_drift(t, v, supply, 15e9, 4, 1)
+    with pytest.raises(MeasurementError):
+        window_drift(t, v, supply[:-5], 15e9, 4, 30)
+    with pytest.raises(MeasurementError):
+        window_drift(t[:2000], v[:2000], supply[:2000], 15e9, 4, 30)

@@ -26,10 +26,22 @@ def level(carrier, dbc):
     return carrier * 10 ** (-dbc / 20)
 
 
-def run(argv, capsys, monkeypatch, folder=None):
+CLEAN_LOG = """Circuit: mapquad chain
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Using KLU as Direct Linear Solver
+Initial Transient Solution
+No. of Data Rows : 60001
+"""
+
+
+def run(argv, capsys, monkeypatch, folder=None, log=True):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     if folder is not None:
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if log:
+        target = Path(argv[argv.index("--dir") + 1]) if "--dir" in argv else folder or Path.cwd()
+        if target.is_dir() and not (target / "run.log").exists():
+            (target / "run.log").write_text(CLEAN_LOG)
     code = post.main(argv)
     captured = capsys.readouterr()
     return code, captured.out, captured.err
@@ -59,7 +71,8 @@ def chain_vectors(fin=15 * GHZ, duration=3e-9):
     vce_a = 0.9 + 0.3 * np.sin(w * fin)
     vce_b = 0.8 + 0.2 * np.sin(w * fin)
     vce_b[np.argmin(np.abs(t - 0.2e-9))] = 1.37
-    return {"time": t, "v(vout)": vout, "pdc": pdc, "vce_q1": vce_a, "v(vce_q2)": vce_b}
+    isup = 0.015 + 0.002 * np.sin(w * 4 * fin)
+    return {"time": t, "v(vout)": vout, "pdc": pdc, "isup": isup, "vce_q1": vce_a, "v(vce_q2)": vce_b}
 
 
 @pytest.mark.parametrize("binary", [True, False])
@@ -118,6 +131,8 @@ def damage(vectors, how):
         del vectors["vce_q1"], vectors["v(vce_q2)"]
     elif how == "no pdc":
         del vectors["pdc"]
+    elif how == "no isup":
+        del vectors["isup"]
     elif how == "short":
         keep = vectors["time"] < 1.5e-9
         for name in vectors:
@@ -125,7 +140,7 @@ def damage(vectors, how):
     return vectors
 
 
-@pytest.mark.parametrize("how", ["nan", "no vce", "no pdc", "short"])
+@pytest.mark.parametrize("how", ["nan", "no vce", "no pdc", "no isup", "short"])
 def test_chain_bad_data_fails(tmp_path, capsys, monkeypatch, how):
     write_raw(tmp_path / "chain.raw", damage(chain_vectors(), how))
     code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
@@ -145,6 +160,7 @@ def test_chain_truncated_or_missing_fails(tmp_path, capsys, monkeypatch):
 
 def test_command_line(tmp_path):
     write_raw(tmp_path / "chain.raw", chain_vectors())
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run(
         [sys.executable, "-m", "mapquad.post", "chain", "--fin-ghz", "15", "--periods", "30", "--load", "50"],
@@ -175,7 +191,8 @@ def test_band(tmp_path, capsys, monkeypatch):
         amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
         vout = amplitude * np.sin(2 * np.pi * 4 * fin * GHZ * t) + 0.01 * np.sin(2 * np.pi * fin * GHZ * t)
         vce = 1.0 + 0.1 * index + 0.2 * np.sin(2 * np.pi * fin * GHZ * t)
-        write_raw(tmp_path / f"band_{index}.raw", {"time": t, "v(vout)": vout, "vce_q1": vce})
+        isup = np.full_like(t, 0.015)
+        write_raw(tmp_path / f"band_{index}.raw", {"time": t, "v(vout)": vout, "isup": isup, "vce_q1": vce})
     code, out, err = run(["band", "--fin-ghz", "14.25,15,15.75"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     got = figures(out)
@@ -243,9 +260,10 @@ set num_threads=1
 run
 let vout = v(out)
 let pdc = -v(vdd) * i(vsup)
+let isup = -i(vsup)
 let vce_q1 = v(out) + 1
 set filetype={filetype}
-write {path} vout pdc vce_q1
+write {path} vout pdc isup vce_q1
 .endc
 .end
 """
@@ -256,7 +274,8 @@ def test_chain_on_real_ngspice_output(tmp_path, capsys, monkeypatch, filetype):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / "chain.cir"
     deck.write_text(CHAIN_DECK.format(filetype=filetype, path=tmp_path / "chain.raw"))
-    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    (tmp_path / "run.log").write_bytes(done.stdout + done.stderr)
     code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     got = figures(out)
@@ -300,3 +319,86 @@ def test_stages_without_supplies_fails(tmp_path, capsys, monkeypatch):
     write_raw(tmp_path / "stages.raw", {"time": t, "vce_buf_xq1": np.ones_like(t)})
     code, out, err = run(["stages"], capsys, monkeypatch, tmp_path)
     assert code != 0 and out == "" and "i_*" in err
+
+
+def drifting(vectors, tone_db=0.0, supply=0.0, fin=15 * GHZ):
+    """Scale the carrier by tone_db and the supply by (1 + supply) linearly over the last 30 periods."""
+    t = vectors["time"]
+    start = t[-1] - 30 / fin
+    ramp = np.clip((t - start) / (t[-1] - start), 0.0, 1.0)
+    w = 2 * np.pi * t
+    carrier = 0.1 * np.cos(w * 4 * fin + 0.3)
+    vectors["v(vout)"] = vectors["v(vout)"] + carrier * (10 ** (tone_db * ramp / 20) - 1)
+    vectors["isup"] = vectors["isup"] * (1 + supply * ramp)
+    return vectors
+
+
+# a linear ramp over the window moves the halves' means by half the ramp
+@pytest.mark.parametrize(
+    "tone_db, supply",
+    [(0.3, 0.0), (-0.3, 0.0), (0.0, 0.03), (0.0, -0.03)],
+)
+def test_chain_refuses_a_drifting_window(tmp_path, capsys, monkeypatch, tone_db, supply):
+    write_raw(tmp_path / "chain.raw", drifting(chain_vectors(), tone_db, supply))
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "")
+    assert "not settled" in err
+
+
+@pytest.mark.parametrize("tone_db, supply", [(0.1, 0.0), (-0.1, 0.0), (0.0, 0.01), (0.0, -0.01)])
+def test_chain_takes_a_window_that_barely_moves(tmp_path, capsys, monkeypatch, tone_db, supply):
+    write_raw(tmp_path / "chain.raw", drifting(chain_vectors(), tone_db, supply))
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+
+
+def test_band_refuses_a_drifting_step(tmp_path, capsys, monkeypatch):
+    fins = [14.25, 15.0]
+    for index, fin in enumerate(fins):
+        t = jittered_time(2.5e-9, 0.5e-12, seed=index)
+        grow = 1 + 0.1 * np.clip((t - 0.5e-9) / 2e-9, 0, 1) if index == 1 else 1.0
+        vout = 0.1 * grow * np.sin(2 * np.pi * 4 * fin * GHZ * t)
+        vectors = {"time": t, "v(vout)": vout, "isup": np.full_like(t, 0.015), "vce_q1": np.ones_like(t)}
+        write_raw(tmp_path / f"band_{index}.raw", vectors)
+    code, out, err = run(["band", "--fin-ghz", "14.25,15"], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "")
+    assert "band_1.raw" in err and "not settled" in err
+
+
+FAILED_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+@pytest.mark.parametrize("bench, raw", [("chain", "chain.raw"), ("quiet", "quiet.raw")])
+def test_failed_operating_point_fails_the_run(tmp_path, capsys, monkeypatch, bench, raw):
+    if bench == "chain":
+        write_raw(tmp_path / raw, chain_vectors())
+    else:
+        t = jittered_time(20e-9, 2e-12)
+        write_raw(tmp_path / raw, {"time": t, "v(vout)": 1e-4 * np.sin(2 * np.pi * 60 * GHZ * t)})
+    (tmp_path / "run.log").write_text(CLEAN_LOG + FAILED_LOG)
+    code, out, err = run([bench], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "")
+    assert "operating point failed" in err and "run.log:" in err
+
+
+def test_gmin_stepping_that_succeeds_is_a_found_operating_point(tmp_path, capsys, monkeypatch):
+    write_raw(tmp_path / "chain.raw", chain_vectors())
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                                      "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+
+
+def test_missing_log_fails(tmp_path, capsys, monkeypatch):
+    write_raw(tmp_path / "chain.raw", chain_vectors())
+    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path, log=False)
+    assert (code, out) == (1, "")
+    assert "run.log" in err
