@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV)/bin):$(PATH)
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist venv test sim signoff clean
+.PHONY: netlist venv test sim signoff crossings clean
 netlist: $(NETLISTS)
 
 venv: $(VENV)/.done
@@ -54,3 +54,23 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  { cat $@.log >&2; rm -f $@; echo "$*: no .subckt $* in the netlist" >&2; exit 1; }
 	@! grep -q 'IS MISSING' $@ || \
 	  { grep 'IS MISSING' $@ >&2; rm -f $@; echo "$*: symbols not found" >&2; exit 1; }
+
+# crossings of the corners, once and outside CI: slow at the high supply, fast at
+# the low one, and the passives' inductance 5 % off at both process ends
+CROSS_SUPPLY = ss_cold:1.26 ss_hot:1.26 ff_cold:1.14 ff_hot:1.14
+CROSS_PASSIVES = ss_hot:0.95 ss_hot:1.05 ff_cold:0.95 ff_cold:1.05
+CROSS = build/crossings
+
+crossings: venv netlist
+	@rm -rf $(CROSS); mkdir -p $(CROSS)
+	@for case in $(CROSS_SUPPLY); do corner=$${case%:*}; vdd=$${case#*:}; \
+	  for bench in bias loop stages; do out=$(CROSS)/$$bench-$$corner-vdd$$vdd; mkdir -p $$out; \
+	    echo "signoff sim $$bench --corner $$corner --at vdd=$$vdd" | tee $$out/case; \
+	    signoff sim signoff/mapquad.toml $$bench --corner $$corner --at vdd=$$vdd --out $$out/sim \
+	      >$$out/sim.log 2>&1; echo $$? >$$out/status; done; done
+	@for case in $(CROSS_PASSIVES); do corner=$${case%:*}; scale=$${case#*:}; \
+	  out=$(CROSS)/band-$$corner-lscale$$scale; mkdir -p $$out; \
+	  echo "signoff sim band --corner $$corner --at lscale=$$scale --at pin_dbm=0" | tee $$out/case; \
+	  signoff sim signoff/mapquad.toml band --corner $$corner --at lscale=$$scale --at pin_dbm=0 --out $$out/sim \
+	    >$$out/sim.log 2>&1; echo $$? >$$out/status; done
+	$(PYTHON) -m mapquad.crossings $(CROSS) >doc/crossings.md
