@@ -99,3 +99,20 @@ replicas carry the whole change; the mode step is their switched part.
 - The sign-off check found no use of pin_dbm in the RF decks. Cause: it reads the deck's
   expressions word by word, and a space inside pwr(10, pin_dbm/10) split the expression.
   Fix: no spaces inside parameter expressions.
+- Every run printed the HBT model's 'temperature limiting function received NaN' once. Cause:
+  at the first Newton iteration of the operating point every inner node starts at 0 V, and the
+  npn13G2 card's self-heating evaluates its temperature limit for a device that dissipates
+  nothing. A lone npn13G2 with its base held at 0 V prints the same line, with its base at
+  0.85 V it does not, and a first-cut chain run at typical (low-power, 0 dBm) printed it with the
+  sparse solver as with KLU, with the same figures to 0.001 dB. Not a circuit fault; left as it is.
+- rppd and rsil 'vmax' and 'jmax' warnings in slow-hot runs. Cause: the kit's R3_CMC cards leave
+  vmax and jmax at their defaults of 9.9e9 V and 100 A/um, so the warnings mean that a node went
+  past 1e10 V or a current past 100 A/um during a failing operating-point search (they came
+  between 'gmin stepping failed' and 'source stepping failed'). Fix: an operating point that
+  converges without aids; the posts now fail a run whose log shows a failed operating point.
+- KLU gave no speed: the same first-cut chain run took 124 s of CPU with KLU and 126 s without;
+  a maximum step of 1 ps in place of 0.5 ps took longer (164 s against 150 s), because the
+  truncation-error control, not the step limit, sets the step (about 0.42 ps on average).
+- The chain's window was not settled in the first cut: at typical in low-power the 60 GHz tone
+  rose 0.31 dB between the two halves of the window, 20 ns after the mode toggle (the bias
+  generator's 48 to 54 ns settling). The posts now refuse such a window.
