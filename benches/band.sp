@@ -22,7 +22,7 @@ rload lo_out 0 50
 
 * only what the figures need
 .save v(lo_out)
-.save v(xdut.xcore.c1) v(xdut.xcore.xdbl1.e) v(xdut.xcore.c2) v(xdut.xcore.xdbl2.e) v(xdut.xcore.c3) v(xdut.xcore.xbuf.e) v(xdut.xcore.xbias.buf_sense) v(xdut.xcore.xbias.buf_emitter) v(xdut.xcore.xbias.dbl1_sense) v(xdut.xcore.xbias.dbl1_emitter) v(xdut.xcore.xbias.dbl2_sense) v(xdut.xcore.xbias.dbl2_emitter)
+.save v(xdut.xcore.c1) v(xdut.xcore.xdbl1.emitter1) v(xdut.xcore.xdbl1.emitter2) v(xdut.xcore.xdbl1.emitter3) v(xdut.xcore.xdbl1.emitter4) v(xdut.xcore.xdbl1.emitter5) v(xdut.xcore.xdbl1.emitter6) v(xdut.xcore.xdbl1.emitter7) v(xdut.xcore.xdbl1.emitter8) v(xdut.xcore.c2) v(xdut.xcore.xdbl2.emitter1) v(xdut.xcore.xdbl2.emitter2) v(xdut.xcore.xdbl2.emitter3) v(xdut.xcore.xdbl2.emitter4) v(xdut.xcore.xdbl2.emitter5) v(xdut.xcore.xdbl2.emitter6) v(xdut.xcore.xdbl2.emitter7) v(xdut.xcore.xdbl2.emitter8) v(xdut.xcore.c3) v(xdut.xcore.xbuf.e) v(xdut.xcore.xbias.buf_sense) v(xdut.xcore.xbias.buf_emitter) v(xdut.xcore.xbias.dbl1_sense) v(xdut.xcore.xbias.dbl1_emitter) v(xdut.xcore.xbias.dbl2_sense) v(xdut.xcore.xbias.dbl2_emitter)
 
 
 .control
@@ -37,22 +37,22 @@ while step < 8
   tran 0.5p 8n 0 0.5p
   let vout = v(lo_out)
   * VCE-LIST-BEGIN
-  let vce_xdbl1_xq1 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl1_xq2 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl1_xq3 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl1_xq4 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl1_xq5 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl1_xq6 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl1_xq7 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl1_xq8 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
-  let vce_xdbl2_xq1 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
-  let vce_xdbl2_xq2 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
-  let vce_xdbl2_xq3 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
-  let vce_xdbl2_xq4 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
-  let vce_xdbl2_xq5 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
-  let vce_xdbl2_xq6 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
-  let vce_xdbl2_xq7 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
-  let vce_xdbl2_xq8 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
+  let vce_xdbl1_xq1 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter1)
+  let vce_xdbl1_xq2 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter2)
+  let vce_xdbl1_xq3 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter3)
+  let vce_xdbl1_xq4 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter4)
+  let vce_xdbl1_xq5 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter5)
+  let vce_xdbl1_xq6 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter6)
+  let vce_xdbl1_xq7 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter7)
+  let vce_xdbl1_xq8 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter8)
+  let vce_xdbl2_xq1 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter1)
+  let vce_xdbl2_xq2 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter2)
+  let vce_xdbl2_xq3 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter3)
+  let vce_xdbl2_xq4 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter4)
+  let vce_xdbl2_xq5 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter5)
+  let vce_xdbl2_xq6 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter6)
+  let vce_xdbl2_xq7 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter7)
+  let vce_xdbl2_xq8 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter8)
   let vce_xbuf_xq1 = v(xdut.xcore.c3) - v(xdut.xcore.xbuf.e)
   let vce_xbias_xqbuf_replica = v(xdut.xcore.xbias.buf_sense) - v(xdut.xcore.xbias.buf_emitter)
   let vce_xbias_xqdbl1_replica = v(xdut.xcore.xbias.dbl1_sense) - v(xdut.xcore.xbias.dbl1_emitter)

@@ -22,6 +22,9 @@ from mapquad.rawfile import read_raw
 
 SPURS = {"spur15_dbc": 1, "spur30_dbc": 2, "spur45_dbc": 3, "spur75_dbc": 5}
 CARRIER = 4
+# stage bench: the harmonic read at each point, and each stage's input and output point
+TONES = {"s12": 1, "c1": 2, "s34": 2, "c2": 4, "out": 4}
+STAGE_TONES = {"dbl1": ("s12", "c1"), "dbl2": ("s34", "c2"), "buf": ("c2", "out")}
 GHZ = 1e9
 NS = 1e-9
 
@@ -158,6 +161,17 @@ def stages(args, folder):
     for stage, found in groups.items():
         figures[f"vce_{stage}_v"] = max_of(found)
     figures["vce_max_v"] = max(figures[f"vce_{stage}_v"] for stage in groups)
+    fin = args.fin_ghz * GHZ
+    levels = {}
+    for point, harmonic in TONES.items():
+        analysis = spectrum(t, need(vectors, f"tone_{point}", path), fin, periods=args.periods)
+        amplitude = analysis.amplitudes[analysis.bin(harmonic * fin)]
+        if not amplitude > 0.0:
+            raise MeasurementError(f"{path}: no tone at {harmonic} x {args.fin_ghz:g} GHz on {point}")
+        levels[point] = 20.0 * math.log10(amplitude)
+        figures[f"v{point}_dbv"] = levels[point]
+    for stage, (into, out) in STAGE_TONES.items():
+        figures[f"g{stage}_db"] = levels[out] - levels[into]
     return figures
 
 
@@ -195,7 +209,7 @@ def parser():
     step.add_argument("--to-lp-ns", type=float, required=True)
     step.add_argument("--tol-db", type=float, default=1.0)
     step.add_argument("--final-periods", type=int, default=10)
-    split = benches.add_parser("stages", parents=[common], help="supply current and peak Vce of each stage")
+    split = benches.add_parser("stages", parents=[common], help="supply current, peak Vce and conversion gain of each stage")
     split.add_argument("--fin-ghz", type=float, default=15.0)
     split.add_argument("--periods", type=int, default=30)
     return main

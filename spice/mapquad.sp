@@ -15,9 +15,9 @@ xdec vcc gnd cap_cmim w=60e-6 l=60e-6 m=4
 + wl_mq_bias=1 wl_mq_dbl1=1 wl_mq_dbl2=1 wl_mq_buf=1
 xbias vbias gnd iref mode vb1 vb2 vbb mq_bias
 xin rfin s1 s2 vb1 gnd mq_input imb={imb}
-xdbl1 s1 s2 c1 gnd mq_dbl1
+xdbl1 s1 s2 c1 gnd mode mq_dbl1
 xmid c1 s3 s4 vb2 vdbl1 gnd mq_interstage imb={imb}
-xdbl2 s3 s4 c2 gnd mq_dbl2
+xdbl2 s3 s4 c2 gnd mode mq_dbl2
 xtank c2 vdbl2 gnd mq_tank
 xbuf c2 vbb c3 gnd mq_buf
 xout c3 lo_out vbuf gnd mq_output

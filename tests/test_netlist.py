@@ -15,10 +15,10 @@ KIT = {
     "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
     "dantenna", "dpantenna", "ntap1", "ptap1",
 }
-TERMINALS = {"npn13g2": 4, "rsil": 3, "rppd": 3, "cap_cmim": 2}
+TERMINALS = {"npn13g2": 4, "rsil": 3, "rppd": 3, "cap_cmim": 2, "sg13_lv_nmos": 4}
 
-DOUBLER_PORTS = ["bp", "bn", "c", "gnd"]
-DOUBLER_DEVICES = {"npn13g2": 8, "rsil": 1, "cap_cmim": 1}
+DOUBLER_PORTS = ["bp", "bn", "c", "gnd", "mode"]
+DOUBLER_DEVICES = {"npn13g2": 8, "rsil": 8, "rppd": 2, "cap_cmim": 1, "sg13_lv_nmos": 1}
 CELLS = {
     "mq_dbl1": (DOUBLER_PORTS, DOUBLER_DEVICES),
     "mq_dbl2": (DOUBLER_PORTS, DOUBLER_DEVICES),
@@ -149,9 +149,19 @@ def test_doubler_wiring(cells, name):
     npn = cell.of("npn13g2")
     assert Counter(device.nodes[1] for device in npn) == {"bp": 4, "bn": 4}
     assert {device.nodes[0] for device in npn} == {"c"}
-    assert {device.nodes[2] for device in npn} == {"e"}
     assert {device.nodes[3] for device in npn} == {"gnd"}
-    assert cell.of("rsil")[0].nodes == ["e", "gnd", "gnd"]
+    # each unit has its own emitter resistor into the joined, bypassed self-bias node
+    emitters = [device.nodes[2] for device in npn]
+    assert len(set(emitters)) == 8 and "e" not in emitters
+    degeneration = cell.of("rsil")
+    assert sorted(device.nodes[0] for device in degeneration) == sorted(emitters)
+    assert {device.nodes[1] for device in degeneration} == {"e"}
+    assert {(device.params["w"], device.params["l"]) for device in degeneration} == {
+        (degeneration[0].params["w"], degeneration[0].params["l"])}
+    # self-bias: one rppd always, a second switched in by the mode for high-output
+    assert sorted(device.nodes for device in cell.of("rppd")) == [["e", "gnd", "gnd"], ["e", "shunt", "gnd"]]
+    (switch,) = cell.of("sg13_lv_nmos")
+    assert switch.nodes == ["shunt", "mode", "gnd", "gnd"]
     assert sorted(cell.of("cap_cmim")[0].nodes) == ["e", "gnd"]
 
 

@@ -284,15 +284,66 @@ def test_stages_currents_and_vce(tmp_path, capsys, monkeypatch):
         "vce_dbl1_xq5": 1.0 + 0.35 * np.sin(w * 30 * GHZ),
         "vce_buf_xq1": 1.2 + 0.1 * np.sin(w * 60 * GHZ),
     }
+    vectors.update(stage_tones(w))
     write_raw(tmp_path / "stages.raw", vectors)
     code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     result = figures(out)
+    # each point also carries a stronger tone at another harmonic, which must not be read
+    assert result["vs12_dbv"] == pytest.approx(20 * math.log10(0.4), abs=0.01)
+    assert result["gdbl1_db"] == pytest.approx(20 * math.log10(0.1 / 0.4), abs=0.01)
+    assert result["gdbl2_db"] == pytest.approx(20 * math.log10(0.1 / 0.2), abs=0.01)
+    assert result["gbuf_db"] == pytest.approx(20 * math.log10(0.4 / 0.1), abs=0.01)
     assert result["idbl1_ma"] == pytest.approx(2.0, abs=0.01)
     assert result["ibuf_ma"] == pytest.approx(8.0, abs=0.01)
     assert result["vce_dbl1_v"] == pytest.approx(1.35, abs=0.002)
     assert result["vce_buf_v"] == pytest.approx(1.3, abs=0.002)
     assert result["vce_max_v"] == pytest.approx(1.35, abs=0.002)
+
+
+def stage_tones(w):
+    return {
+        "tone_s12": 0.4 * np.sin(w * 15 * GHZ) + 0.05 * np.sin(w * 30 * GHZ),
+        "tone_c1": 0.1 * np.cos(w * 30 * GHZ) + 0.3 * np.sin(w * 15 * GHZ),
+        "tone_s34": 0.2 * np.sin(w * 30 * GHZ + 1.0) + 0.3 * np.sin(w * 60 * GHZ),
+        "tone_c2": 0.1 * np.sin(w * 60 * GHZ) + 0.2 * np.sin(w * 30 * GHZ),
+        "tone_out": 0.4 * np.sin(w * 60 * GHZ) + 0.6 * np.sin(w * 45 * GHZ),
+    }
+
+
+def test_stages_gain_reads_output_over_input(tmp_path, capsys, monkeypatch):
+    # buffer output below its input this time: the sign must follow
+    t = jittered_time(3e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
+    vectors.update(stage_tones(w))
+    vectors["tone_out"] = 0.025 * np.sin(w * 60 * GHZ)
+    write_raw(tmp_path / "stages.raw", vectors)
+    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    assert figures(out)["gbuf_db"] == pytest.approx(20 * math.log10(0.025 / 0.1), abs=0.01)
+
+
+def test_stages_without_tone_fails(tmp_path, capsys, monkeypatch):
+    t = jittered_time(3e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
+    vectors.update(stage_tones(w))
+    del vectors["tone_s34"]
+    write_raw(tmp_path / "stages.raw", vectors)
+    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code != 0 and out == "" and "tone_s34" in err
+
+
+def test_stages_silent_point_fails(tmp_path, capsys, monkeypatch):
+    t = jittered_time(3e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
+    vectors.update(stage_tones(w))
+    vectors["tone_c2"] = np.zeros_like(t)
+    write_raw(tmp_path / "stages.raw", vectors)
+    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code != 0 and out == "" and "c2" in err
 
 
 def test_stages_without_supplies_fails(tmp_path, capsys, monkeypatch):

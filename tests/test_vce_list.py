@@ -99,4 +99,5 @@ def test_npn_walk_finds_the_pairs(cells):
     wanted = expected(cells, "mapquad", "xdut")
     doubler_one = [inst for inst in wanted if ".xdbl1." in inst]
     assert len(doubler_one) == 8
-    assert {wanted[inst] for inst in doubler_one} == {("xdut.xcore.c1", "xdut.xcore.xdbl1.e")}
+    assert {wanted[inst] for inst in doubler_one} == {
+        ("xdut.xcore.c1", f"xdut.xcore.xdbl1.emitter{k}") for k in range(1, 9)}

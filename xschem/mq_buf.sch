@@ -9,7 +9,7 @@ T {150 ff coupling} 130 -200 0 0 0.25 0.25 {}
 T {650 ohm base feed} 140 -436 0 0 0.25 0.25 {}
 T {nx=6 for output current} 470 -262 0 0 0.25 0.25 {}
 T {0.94 pf emitter bypass} 340 -100 0 0 0.25 0.25 {}
-T {9.2 ohm, holds dc current} 580 -100 0 0 0.25 0.25 {}
+T {9.2 ohm, holds dc current; 8 um wide for 10 ma} 580 -100 0 0 0.25 0.25 {}
 T {when overdriven} 580 -80 0 0 0.25 0.25 {}
 N 100 -300 170 -300 {lab=in}
 N 230 -300 300 -300 {lab=b}
@@ -59,8 +59,8 @@ l=25e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 620 -190 0 0 {name=r2
-w=4e-6
-l=4e-6
+w=8e-6
+l=9.2e-6
 model=rsil
 body=gnd
 spiceprefix=X

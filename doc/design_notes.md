@@ -50,6 +50,114 @@ Each design failure met on the way, with its cause and its fix. Figures are from
   leaner bias generator (14 MOS, one loop) brought the chain to 81 s at typical and settled a
   mode change in 3 to 10 ns, but it is not in this release; the chain stays over its 45 s budget.
 
+### Stage gains over the corners, first cut and revision
+
+Each stage's conversion gain is its output tone over its input tone, in volts: doubler one from
+15 GHz across s1-s2 to 30 GHz at c1, doubler two from 30 GHz across s3-s4 to 60 GHz at c2, the
+buffer from 60 GHz at c2 to lo_out. The slope (dB out per dB in, in brackets) is taken between
+0 and +1 dBm in. All runs are the stage bench on the schematic, 0 dBm, mode held from the start;
+lo_out is the power into 50 ohm. Currents are each stage's mean supply current over the window.
+
+First cut (commit a9d2192, the bias generator on transistors; stage runs of the sign-off tool at
+tt, ss_hot and ff_hot, and the same tt deck with one .lib, .temp or supply line changed):
+
+| case | dbl1 / dbl2 / buf mA | dbl1 dB (dB/dB) | dbl2 dB (dB/dB) | buf dB (dB/dB) | lo_out dBm |
+|---|---|---|---|---|---|
+| tt, high-output | 1.99 / 2.26 / 9.09 | -8.1 (0.74) | -7.5 (0.98) | 5.7 (0.51) | 2.0 |
+| tt, low-power | 1.53 / 1.11 / 3.38 | -10.0 (1.17) | -10.1 (1.20) | 2.3 (0.83) | -5.8 |
+| ss_hot, high-output | no operating point with the bias generator; with the stand-in law of the first cut: 1.46 / 1.38 / 8.06 | -11.8 | -11.6 | 5.7 | -6.0 |
+| ss_hot, low-power | 1.08 / 0.51 / 2.58 | -13.9 (1.24) | -16.0 (1.38) | 1.9 (0.96) | -16.3 |
+| ff_hot, high-output | 1.84 / 1.96 / 9.34 | -9.0 (1.01) | -7.7 (0.91) | 6.4 (0.67) | 1.8 |
+| ff_hot, low-power | 1.40 / 0.88 / 2.88 | -11.1 (1.30) | -12.7 (1.30) | 2.6 (0.91) | -9.2 |
+
+One factor at a time from tt, high-output:
+
+| case | dbl1 / dbl2 / buf mA | dbl1 dB (dB/dB) | dbl2 dB (dB/dB) | buf dB (dB/dB) | lo_out dBm |
+|---|---|---|---|---|---|
+| tt at -40 C | 2.54 / 3.30 / 9.88 | -6.5 | -6.5 | 4.6 | 3.5 |
+| tt at 85 C | 1.62 / 1.60 / 8.53 | -9.9 | -9.7 | 6.3 | -1.5 |
+| tt at 1.14 V | 1.96 / 2.20 / 8.76 | -8.3 | -7.7 | 5.6 | 1.6 |
+| tt at 1.26 V | 2.01 / 2.31 / 9.41 | -8.0 | -7.3 | 5.8 | 2.4 |
+| res wcs | 1.85 / 2.14 / 9.57 | -8.3 | -8.0 | 6.1 | 1.8 |
+| res bcs | 2.17 / 2.41 / 8.62 | -7.9 | -7.0 | 5.2 | 2.1 |
+| cap wcs | 2.00 / 2.16 / 8.99 | -8.5 | -7.7 | 6.2 | 1.7 |
+| cap bcs | 1.97 / 2.28 / 8.99 | -8.2 | -7.6 | 5.5 | 1.8 |
+| hbt wcs | 1.92 / 2.03 / 7.97 | -9.0 | -8.8 | 5.3 | -0.7 |
+| hbt bcs | 2.05 / 2.47 / 10.51 | -7.4 | -6.8 | 5.8 | 3.6 |
+| mos ss (bias only) | 1.96 / 2.19 / 8.83 | -8.2 | -7.5 | 5.7 | 1.8 |
+| mos ff (bias only) | 2.02 / 2.32 / 9.33 | -8.0 | -7.5 | 5.8 | 2.2 |
+
+The process share is the HBT corner: hbt wcs alone costs 2.7 dB (doubler one 0.9, interstage
+drive 0.5, doubler two 1.3, buffer 0.5), against 0.2 dB for res wcs, 0.3 dB for cap wcs and
+0.2 dB for the bias generator's MOS corner. It is the transistor's speed at the tones (cje +17 %,
+cjc +13 %, tf +11 %, re +27 % in the kit's wcs set), not its bias: the pairs' currents move by 5 %.
+Temperature (3.5 dB at 85 C) was the larger share, and it was bias: the pairs' currents fell by
+19 and 29 %, because the self-bias resistors were rsil (+3100 ppm/K, +18 % at 85 C), and because
+the self-bias node sat only 0.07 to 0.34 V above ground, so each volt of drive lost by doubler one
+came off that small margin in doubler two (the drop compounds). In low-power at ss_hot doubler
+two ran at 0.5 mA against 1.1 mA at tt.
+
+Revision (stand-in bias, see below; scratch runs of the stage bench with the committed doublers
+and buffer):
+
+| case | dbl1 / dbl2 / buf mA | dbl1 dB (dB/dB) | dbl2 dB (dB/dB) | buf dB (dB/dB) | lo_out dBm |
+|---|---|---|---|---|---|
+| tt, high-output | 2.01 / 2.22 / 8.78 | -9.0 (0.77) | -7.6 (0.93) | 6.1 (0.65) | 1.4 |
+| tt, low-power | 1.48 / 1.00 / 3.15 | -11.0 (0.90) | -10.7 (0.83) | 2.6 (0.84) | -7.1 |
+| ss_hot, high-output | 2.00 / 2.11 / 8.08 | -11.0 (0.52) | -11.1 (1.03) | 5.6 (0.93) | -4.7 |
+| ss_hot, low-power | 1.51 / 1.02 / 2.69 | -12.6 (0.78) | -12.5 (0.97) | 1.7 (0.91) | -11.6 |
+| ff_hot, high-output | 2.33 / 2.67 / 9.53 | -8.5 (0.76) | -6.3 (0.99) | 5.7 (0.53) | 2.9 |
+| ff_hot, low-power | 1.72 / 1.22 / 3.31 | -10.6 (0.88) | -10.2 (0.89) | 2.4 (0.90) | -6.4 |
+| ss_cold, high-output | 1.70 / 1.67 / 8.22 | -10.5 | -9.2 | 6.5 | -1.5 |
+| ss_cold, low-power | 1.25 / 0.74 / 2.82 | -12.7 | -11.9 | 3.3 | -9.5 |
+
+One factor at a time from tt, high-output:
+
+| case | dbl1 / dbl2 / buf mA | dbl1 dB (dB/dB) | dbl2 dB (dB/dB) | buf dB (dB/dB) | lo_out dBm |
+|---|---|---|---|---|---|
+| tt at -40 C | 1.81 / 1.92 / 9.07 | -9.1 | -7.2 | 6.4 | 2.1 |
+| tt at 85 C | 2.16 / 2.43 / 8.50 | -9.1 | -8.4 | 5.9 | 0.2 |
+| tt at 1.14 V | 2.00 / 2.20 / 8.70 | -9.1 | -7.9 | 6.1 | 1.1 |
+| tt at 1.26 V | 2.01 / 2.24 / 8.85 | -8.9 | -7.4 | 6.1 | 1.6 |
+| res wcs | 1.91 / 2.20 / 8.73 | -9.0 | -7.7 | 6.1 | 1.3 |
+| res bcs | 2.12 / 2.25 / 8.84 | -8.9 | -7.6 | 6.1 | 1.4 |
+| cap wcs | 2.02 / 2.15 / 8.64 | -9.4 | -8.1 | 6.6 | 0.9 |
+| cap bcs | 1.99 / 2.23 / 8.71 | -9.1 | -7.6 | 5.8 | 1.2 |
+| hbt wcs | 1.96 / 2.05 / 8.23 | -9.8 | -9.2 | 5.6 | -1.6 |
+| hbt bcs | 2.05 / 2.39 / 9.92 | -8.3 | -6.2 | 5.9 | 3.4 |
+
+What changed, and why:
+- Self-bias resistors in rppd (+170 ppm/K) instead of rsil: the pairs' DC current no longer falls
+  with temperature; 85 C alone now costs 1.2 dB instead of 3.5 dB.
+- The mode switches the self-bias resistor (an sg13_lv NMOS adds a parallel rppd in high-output)
+  instead of moving the base lines: doubler one 170 / 250 ohm, doubler two 128 / 300 ohm. The
+  self-bias node then sits near 0.3 V in both modes, so a given loss of drive or shift of Vbe is a
+  small part of it. With the base lines stepped down by 130 and 170 mV for low-power instead
+  (and a PTAT share of +1.5 mV/K), low-power at ss_cold fell to -16.8 dBm, doubler two at 0.29 mA.
+- Each unit has its own rsil emitter resistor (50 ohm in doubler one, 30 ohm in doubler two)
+  ahead of the joined node: 40 to 60 mV at the unit's peak current in high-output, and rsil's
+  temperature coefficient keeps that drop near a fixed number of VT, so the pulse shape holds.
+- Doubler two's slope at the low-power drive is now 0.8 to 1.0 dB/dB (1.2 to 1.4 before).
+- The buffer's emitter rsil is 8 um wide (was 4 um): at 9 to 10 mA the 4 um one ran past the
+  kit's current density limit.
+- What is left is the HBT corner (hbt wcs alone 3.0 dB, all of it speed at 30 and 60 GHz): no
+  bias law recovers it, since more current at ss_hot raised the pairs' current by 15 % and the
+  output by 0.4 dB only. High-output therefore still moves 6.1 dB from tt to ss_hot on the
+  stage bench, against the 5 dB budget.
+
+Bias law the doublers need (found with a stand-in for the bias generator: a diode-connected
+npn13G2, Nx = 1, at 100 uA, plus an rppd offset, buffered; vbb set per corner and mode for 8.0 and
+2.5 mA in the buffer):
+- vb1 = 0.916 V and vb2 = 0.995 V at tt, the same in both modes (the mode acts in the doublers).
+- Flat in temperature: 0.912 / 0.916 / 0.917 V for vb1 at -40 / 27 / 85 C. The replica's Vbe
+  falls by 0.97 mV/K, so the offset must rise by about +1.0 mV/K: a PTAT share is needed. The
+  stand-in offsets were 0.12 V (vb1) and 0.20 V (vb2) at 27 C plus +1.0 mV/K.
+- Across process the lines follow the replica's Vbe (hbt corner) and the rppd offset (res
+  corner): vb1 0.939 V at ss_hot, 0.896 V at ff_hot, 0.930 V at ss_cold.
+- Steeper laws were tried in high-output with the same doublers: base lines rising by
+  +1.5 mV/K more than flat gave 17 % more current in doubler two at ss_hot and 0.4 dB more
+  output, and lost 5.5 dB at ss_cold. Flat is the choice.
+
 ## Bias generator
 
 The 20 uA reference is sunk by a self-cascode NMOS pair and copied by self-cascode NMOS and PMOS
