@@ -59,7 +59,9 @@ buffer from 60 GHz at c2 to lo_out. The slope (dB out per dB in, in brackets) is
 lo_out is the power into 50 ohm. Currents are each stage's mean supply current over the window.
 
 First cut (commit a9d2192, the bias generator on transistors; stage runs of the sign-off tool at
-tt, ss_hot and ff_hot, and the same tt deck with one .lib, .temp or supply line changed):
+tt, ss_hot and ff_hot, and the same tt deck with one .lib, .temp or supply line changed; at
+ss_hot in high-output the bias generator found no operating point, so that row has the stand-in
+below set to the first cut's lines, vb1 0.85 / 0.75 V and vb2 0.95 / 0.80 V at tt, no PTAT share):
 
 | case | dbl1 / dbl2 / buf mA | dbl1 dB (dB/dB) | dbl2 dB (dB/dB) | buf dB (dB/dB) | lo_out dBm |
 |---|---|---|---|---|---|
@@ -157,6 +159,49 @@ npn13G2, Nx = 1, at 100 uA, plus an rppd offset, buffered; vbb set per corner an
 - Steeper laws were tried in high-output with the same doublers: base lines rising by
   +1.5 mV/K more than flat gave 17 % more current in doubler two at ss_hot and 0.4 dB more
   output, and lost 5.5 dB at ss_cold. Flat is the choice.
+
+Chain with the revised doublers and buffer (the chain bench on the schematic, scratch runs with
+the same stand-in bias law; the stand-in draws 0.2 mA from the supply where the bias generator
+draws 0.55 mA, so add about 0.4 mW to the pdc column):
+
+| corner | mode | in dBm | pout dBm | worst spur dBc | off-grid dBc | pdc mW | peak Vce V |
+|---|---|---|---|---|---|---|---|
+| tt | high-output | +0 | 1.4 | 39.1 | 82 | 15.8 | 1.230 |
+| tt | high-output | +6 | 2.5 | 44.3 | 106 | 17.3 | 1.241 |
+| tt | low-power | +0 | -7.1 | 37.1 | 110 | 7.0 | 1.247 |
+| tt | low-power | +6 | -4.7 | 62.9 | 72 | 8.5 | 1.246 |
+| ss_hot | high-output | +0 | -4.7 | 48.6 | 80 | 14.1 | 1.058 |
+| ss_hot | high-output | +6 | -3.5 | 42.0 | 68 | 14.5 | 1.070 |
+| ss_hot | low-power | +0 | -11.6 | 46.4 | 84 | 6.2 | 1.150 |
+| ss_hot | low-power | +6 | -9.9 | 54.5 | 77 | 6.8 | 1.144 |
+| ff_hot | high-output | +0 | 2.9 | 38.9 | 77 | 18.5 | 1.312 |
+| ff_hot | low-power | +0 | -6.4 | 34.3 | 77 | 8.1 | 1.315 |
+| ss_cold | high-output | +0 | -1.5 | 38.9 | 83 | 13.4 | 1.135 |
+| ss_cold | low-power | +0 | -9.5 | 39.2 | 88 | 5.7 | 1.182 |
+| ff_cold | high-output | +0 | 3.8 | 32.8 | 81 | 18.1 | 1.348 |
+| ff_cold | high-output | +6 | 4.7 | 38.1 | 68 | 21.8 | 1.383 |
+| ff_cold | low-power | +0 | -6.1 | 29.6 | 111 | 7.4 | 1.361 |
+| ff_cold | low-power | +6 | -1.8 | 60.7 | 102 | 10.7 | 1.389 |
+
+From tt to the worst corner at 0 dBm: high-output 6.1 dB (ss_hot), low-power 4.5 dB (ss_hot).
+The worst corners are -4.7 and -11.6 dBm. The worst spur is the 30 GHz line, 29.6 dBc at ff_cold
+in low-power. Peak Vce stays at 1.39 V or less.
+
+Still open after this revision:
+- High-output moves 6.1 dB from tt to ss_hot against the 5 dB budget; the rest is the HBT
+  corner at 30 and 60 GHz (above).
+- Saturation at ss_cold, 1.14 V, 0 dBm: doubler one's base peaks at 1.33 V while its collector
+  dips to 0.71 V, 0.32 V past the limit of base peak minus 0.3 V (first cut: 0.45 V past, same
+  stand-in law). Doubler two now passes in low-power (+0.13 V) and misses by 0.07 V in
+  high-output (first cut: 0.32 V past). The 0.4 V a side of drive at doubler one's bases sits
+  above a collector that the 1.14 V supply and the feed drop hold near 0.95 V.
+- Conduction at tt, +3 dBm, high-output: 123 degrees in doubler two, but 97 degrees in doubler
+  one (equivalent truncated-cosine angle from a unit's mean and peak current).
+- The bias generator in this release still steps vb1 and vb2 down for low-power (0.85 / 0.75 V
+  and 0.95 / 0.80 V at tt); with it the doublers run far below their design current in
+  low-power until the generator gives the law above. Chain at tt, 0 dBm, with the bias
+  generator on transistors (sign-off tool's chain runs of this change): high-output +0.1 dBm,
+  15.4 mW; low-power -15.8 dBm, 5.3 mW.
 
 ## Bias generator
 
