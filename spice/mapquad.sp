@@ -27,7 +27,7 @@ cw_vb1 vb1 gnd {wl_mq_bias*5f}
 cw_vb2 vb2 gnd {wl_mq_bias*5f}
 cw_vbb vbb gnd {wl_mq_bias*5f}
 cw_iref iref gnd {wl_mq_bias*5f}
-cw_mode mode gnd {wl_mq_bias*5f}
+cw_mode mode gnd {wl_mq_bias*5f + wl_mq_dbl1*3f + wl_mq_dbl2*3f}
 cw_s1 s1 gnd {wl_mq_dbl1*5f}
 cw_s2 s2 gnd {wl_mq_dbl1*5f}
 cw_c1 c1 gnd {wl_mq_dbl1*8f}

@@ -175,9 +175,13 @@ draws 0.55 mA, so add about 0.4 mW to the pdc column):
 | ss_hot | low-power | +0 | -11.6 | 46.4 | 84 | 6.2 | 1.150 |
 | ss_hot | low-power | +6 | -9.9 | 54.5 | 77 | 6.8 | 1.144 |
 | ff_hot | high-output | +0 | 2.9 | 38.9 | 77 | 18.5 | 1.312 |
+| ff_hot | high-output | +6 | 3.9 | 40.0 | 59 | 20.5 | 1.323 |
 | ff_hot | low-power | +0 | -6.4 | 34.3 | 77 | 8.1 | 1.315 |
+| ff_hot | low-power | +6 | -3.4 | 54.5 | 106 | 10.2 | 1.329 |
 | ss_cold | high-output | +0 | -1.5 | 38.9 | 83 | 13.4 | 1.135 |
+| ss_cold | high-output | +6 | 0.1 | 44.1 | 65 | 14.5 | 1.154 |
 | ss_cold | low-power | +0 | -9.5 | 39.2 | 88 | 5.7 | 1.182 |
+| ss_cold | low-power | +6 | -7.3 | 46.1 | 84 | 6.9 | 1.175 |
 | ff_cold | high-output | +0 | 3.8 | 32.8 | 81 | 18.1 | 1.348 |
 | ff_cold | high-output | +6 | 4.7 | 38.1 | 68 | 21.8 | 1.383 |
 | ff_cold | low-power | +0 | -6.1 | 29.6 | 111 | 7.4 | 1.361 |
