@@ -1,16 +1,17 @@
-mq_bias block bench: bias lines, buffer current and reference headroom in both modes
+mq_bias block bench: operating point, start from a supply ramp, mode toggle
 .param mode=1
 
-vsupply vs 0 {vdd}
+* supply and reference ramp from 0 V in 100 ns; the operating point takes the dc values
+vsupply vs 0 dc {vdd} pwl(0 0 100n {vdd})
 vmeter vs vcc 0
 xbias vcc 0 iref mode vb1 vb2 vbb mq_bias
 
 * reference: pmos mirror output with its output resistance, ahead of the meter
-iref vs iref 20u
+iref vs iref dc 20u pwl(0 0 100n 20u)
 rref vs iref 200k
 
-* mode pin toggles to the other mode at 200 ns
-vmode mset 0 pwl(0 {mode*vdd} 200n {mode*vdd} 201n {(1-mode)*vdd})
+* mode pin follows the supply, toggles to the other mode at 1.2 us
+vmode mset 0 dc {mode*vdd} pwl(0 0 100n {mode*vdd} 1.2u {mode*vdd} 1.2001u {(1-mode)*vdd})
 rmode mset mode 1k
 
 * buffer stage with its collector held near 1 V
@@ -18,47 +19,58 @@ xbuf in vbb out 0 mq_buf
 rin in 0 50
 rcol vs out 20
 
-* doubler centre taps
+* doubler centre-tap feeds, a few uA of rectified base current each
 xrct1 vb1 ct1 0 rppd w=0.5e-6 l=3.62e-6
 xcct1 ct1 0 cap_cmim w=20e-6 l=20e-6
-ict1 ct1 0 20u
+ict1 ct1 0 5u
 xrct2 vb2 ct2 0 rppd w=0.5e-6 l=3.62e-6
 xcct2 ct2 0 cap_cmim w=20e-6 l=20e-6
-ict2 ct2 0 20u
-
+ict2 ct2 0 5u
 
 .include ../build/netlist/mq_bias.spice
 .include ../build/netlist/mq_buf.spice
 
-
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.1n 400n
+save vs out vb1 vb2 vbb iref vcc vmeter#branch
+
+* operating point, no initial guess given
+op
+let ibuf_op = (v(vs)-v(out))/20
+let vb1_op = v(vb1)
+let vb2_op = v(vb2)
+let vbb_op = v(vbb)
+let viref_op = v(iref)
+let headroom_op = v(vcc)-v(iref)
+let ibias_op = i(vmeter)
+
+* start from 0 V with no solution; 1 us after the ramp, against the operating point
+tran 0.1n 1.5u uic
 let ibuf = (v(vs)-v(out))/20
-meas tran ibuf_a avg ibuf from=150n to=200n
-meas tran ibuf_b avg ibuf from=350n to=400n
-meas tran vb1_a avg v(vb1) from=150n to=200n
-meas tran vb2_a avg v(vb2) from=150n to=200n
-meas tran vbb_a avg v(vbb) from=150n to=200n
-meas tran viref_a avg v(iref) from=150n to=200n
-meas tran viref_b avg v(iref) from=350n to=400n
-meas tran vcc_a avg v(vcc) from=150n to=200n
-meas tran ibias_a avg i(vmeter) from=150n to=200n
-* settle: last exit from a 2 % band on the buffer current
-let band = 0.02*ibuf_b
-let late = abs(ibuf-ibuf_b) gt band
+meas tran ibuf_start find ibuf at=1.1u
+meas tran vb1_start find v(vb1) at=1.1u
+meas tran vb2_start find v(vb2) at=1.1u
+meas tran ibuf_other avg ibuf from=1.45u to=1.5u
+meas tran viref_other avg v(iref) from=1.45u to=1.5u
+
+* settle: last exit from a 2 % band on the buffer current after the toggle
+let band = 0.02*ibuf_other
+let late = abs(ibuf-ibuf_other) gt band
 meas tran tlast when late=0.5 fall=last
-let ibuf_ma = ibuf_a*1000
-let vb1_v = vb1_a
-let vb2_v = vb2_a
-let vbb_v = vbb_a
-let viref_v = viref_a
-let iref_headroom_v = vcc_a-viref_a
-let ibias_ma = ibias_a*1000
-let iref_shift_mv = abs(viref_a-viref_b)*1000
-let settle_ns = (tlast-201n)*1e9
+
+let ibuf_ma = op1.ibuf_op*1000
+let vb1_v = op1.vb1_op
+let vb2_v = op1.vb2_op
+let vbb_v = op1.vbb_op
+let viref_v = op1.viref_op
+let iref_headroom_v = op1.headroom_op
+let ibias_ma = op1.ibias_op*1000
+let iref_shift_mv = abs(op1.viref_op-viref_other)*1000
+let settle_ns = (tlast-1.2u)*1e9
+let start_ibuf_err_pct = abs(ibuf_start/op1.ibuf_op-1)*100
+let start_vb_err_mv = max(abs(vb1_start-op1.vb1_op),abs(vb2_start-op1.vb2_op))*1000
 print ibuf_ma vb1_v vb2_v vbb_v viref_v iref_headroom_v ibias_ma
-print iref_shift_mv settle_ns
+print iref_shift_mv settle_ns start_ibuf_err_pct start_vb_err_mv
 .endc
 .end

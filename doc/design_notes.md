@@ -52,43 +52,67 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 
 ## Bias generator
 
-The 20 uA reference is sunk by a self-cascode NMOS pair and copied by self-cascode NMOS and PMOS
-mirrors into three replica loops: the buffer base (vbb) and the two doubler bases (vb1, vb2).
-Each loop holds its npn13G2 replica at a fixed collector current (93 uA for the buffer, 70 uA
-for the doublers) and drives its line through a PMOS output stage, so base current drawn from
-the line does not reach the replica. The buffer replica is the buffer scaled by 1/91: rsil
-emitter, base resistor scaled with the 650 ohm feed. Mode switches act on the replica's emitter
-and base resistors only; the reference node moves by under 1 uV between modes.
+The 20 uA reference is sunk by a long NMOS diode (the pin sits near 0.57 V at typical) and
+copied once, 1:1, into the drive node of a single replica loop. The replica is an npn13G2
+(Nx = 1) scaled from the buffer by about 1/70: rsil emitter, rppd base resistor in place of
+the 650 ohm feed, both switched with the mode. Its collector is loaded by a PMOS diode
+(Msense), and a one-fifth copy of that diode (Mgain) is compared with the NMOS sink at the
+drive node, so the loop holds the replica at five times the reference, about 117 uA at
+typical, in both modes. The drive node sets the PMOS output stage on vbb, which also carries
+the replica's base current, so the buffer's base current never reaches the replica. The
+dominant pole is a Miller capacitor from vbb to the drive node with a zero resistor; a second
+capacitor is switched in for low-power, where the replica's smaller emitter resistor raises
+the loop gain by about 2.3.
 
-At typical the buffer needs vbb = 0.98 V for 8 mA (1.03 V at ss_cold), not 0.88 V.
+The doubler base lines are Vbe multipliers fed from Msense's gate (four-fifths of the replica
+current, about 95 uA each), so they follow an npn13G2 Vbe and present about 0.4 kohm to the
+centre-tap feeds. Each line is Vbe(1 + Rtop/Rbottom), where Rtop is the rsil slope resistor,
+the rppd level resistor and, in high-output only, the rppd step resistor.
 
-- Diode replica fed straight from a PMOS mirror: buffer current -20 % at ss_hot and +14 % at
-  ff_cold in high-output. Cause: the buffer's beta is 220 to 1900 at 8 mA, so up to 36 uA of
-  base current came out of a 100 to 200 uA replica; at ss_cold vbb sits 0.11 V below vcc and
-  the PMOS source leaves saturation. Fix: replica inside a loop with a PMOS output stage.
-- Loop oscillated, phase margin -20 degrees. Cause: the replica base pole and the output pole
-  sat near crossover with a 40 fF Miller cap. Fix: 4:1 sense mirror, Miller cap with an 8 to
-  12 kohm zero resistor, small cap across the replica base resistor.
-- Latch at ff_hot in high-output, 24 mA in the buffer. Cause: the sense diode held the replica
-  collector at 0.28 V; the saturated replica could not pull its current, and the loop drove vbb
-  up. Fix: long narrow sense devices hold the node at 0.6 to 0.8 V.
-- Buffer current -9 % at ss_cold. Cause: plain mirrors moved 3 to 5 % with drain voltage,
-  which follows vcc and process. Fix: self-cascode mirrors, under 1 % over the corners.
-- Mode change took 80 ns. Cause: one replica per mode; the newly enabled replica built its base
-  drop through 160 kohm, and the Miller cap slewed on a 3 uA pull-up. Fix: one replica with
-  switched emitter and base trims, 47 uA standing sense current, and a second Miller cap
-  switched in for low-power only. The base trim and Miller switches are PMOS: their nodes sit
-  near 0.9 V, where an NMOS has no gate drive.
-- Doubler loops unstable with no load, margin 0 degrees at ss_hot. Cause: output stage at 13 uA.
-  Fix: 25 kohm load resistor keeps it near 30 uA.
+| line | high-output level | low-power level | temperature slope |
+|---|---|---|---|
+| vbb | Rbase_step and Remit_step (added in high-output) | Rbase_low and Remit_low | set by the buffer scaling: rsil emitter |
+| vb1 | Rvb1_step, 14.5 um | Rvb1_level, 3.24 um | Rvb1_slope (rsil) against Rvb1_level |
+| vb2 | Rvb2_step, 21.5 um | Rvb2_level, 10.2 um | Rvb2_slope (rsil) against Rvb2_level |
 
-Open: a mode change settles to 2 % of the buffer current in 9 to 31 ns; high-output to
-low-power at ss_hot is the slow case, still 11 % high 20 ns after the toggle. Supply current is
-0.51 to 0.58 mA.
+Each level is one length with the lines below it held. The slope is the rsil share of Rtop: rsil
+rises 3100 ppm/K and rppd 170 ppm/K, so moving all of Rtop into rsil flattens a line by about
+0.0031 times its drop across Rtop per kelvin (0.4 and 0.7 mV/K for vb1 and vb2 in high-output,
+0.1 and 0.3 mV/K in low-power), from about -1.4 mV/K with rppd alone. Levels at typical with 5
+uA drawn at each centre tap: vb1 0.850 and 0.752 V, vb2 0.949 and 0.801 V, vbb 0.979 and 0.864
+V. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to 0.39 mA.
 
-The doubler lines were later retuned for the RF chain: vb1 0.85 V in high-output and 0.75 V in
-low-power, vb2 0.95 V and 0.80 V, at typical with no load. The emitter trims of the two doubler
-replicas carry the whole change; the mode step is their switched part.
+- Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
+  the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
+  Miller capacitor around the gain stage; the crossover sat above the second pole. Fix: a PMOS
+  diode as the replica's load, so the collector is a low-impedance node, the comparison moved
+  to the drive node against the NMOS sink, and the Miller capacitor from vbb to the drive node.
+- Buffer current 10 % lower at ss_cold than at ff_hot in high-output. Cause: the NMOS mirror
+  from the reference ran at 0.48 V drain against 0.65 to 0.77 V, and short devices let the copy
+  move with the drain. Fix: 4 um long reference and sink; the spread fell to 7.50 to 8.43 mA.
+- Replica emitter partly in rppd to trim the temperature drift: 9.3 mA at ss_cold and 11.3 mA
+  at ff_cold against 8.9 mA at typical. Cause: the buffer's own emitter is rsil, so an rppd
+  share breaks the scaling with temperature. Fix: the replica emitter stays rsil.
+- Doubler lines taken from vbb by resistor drops followed vbb at -0.37 mV/K instead of a Vbe.
+  Cause: vbb holds the buffer's current through its rsil emitter, not a base-emitter voltage.
+  Fix: lines from their own npn13G2.
+- A diode with a resistor string made each line 2 to 6 kohm, which adds to the 2 kohm feed
+  that sets the doublers' self-bias under drive. Fix: Vbe multipliers at 95 uA, about 0.4 kohm.
+- Loop bench read 425 degrees in low-power. Cause: the loop was opened at the output stage's
+  gate, which left the local loop through the Miller capacitor closed, so the return ratio had a
+  right-half-plane pole. Fix: the loop is opened at the gain stage's drain, on the drive net,
+  where both loops pass.
+- Phase margin 37 to 40 degrees at ff_cold, low-power first and then high-output. Cause: the
+  low-power crossover is about 2.3 times the high-output one, and one capacitor served both.
+  Fix: a 6.6 kohm zero resistor and a Miller capacitor switched in for low-power only; the
+  worst margin is 58.8 degrees (ff_cold, high-output).
+- Open: after a mode toggle the buffer current is inside 2 % of its final value in 5.6 to
+  15.4 ns over the corners, not 10 ns everywhere; high-output at ss_hot has the lowest
+  crossover (34 MHz).
+- Open: over 20 mismatch samples at typical the high-output buffer current spans 7.48 to
+  8.97 mA. Mirrors twice as long and as large did not narrow it, which points at the
+  npn13G2's 10 % area spread on the replica and on the buffer (about 3 % of the current a
+  sigma between them, by arithmetic).
 
 ## Tools
 
