@@ -1,4 +1,4 @@
-"""Loop gain of the bias generator's replica loop, broken in place (Middlebrook's double injection)."""
+"""Loop gain of every feedback loop of the bias generator, broken in place (Middlebrook's double injection)."""
 
 import os
 import re
@@ -12,11 +12,36 @@ from mapquad.errors import MeasurementError
 
 CELL = "mq_bias"
 
-# the replica loop and the local loop through the miller capacitor share
-# the gain stage's drain, so both are opened there: the pmos whose drain is
-# on drive; the net keeps the name drive in the layout
-FORWARD_NET = "drive"
-RETURN_NET = "drive_return"
+
+
+class Break:
+    """One loop, opened at one pin of the one device of a kind that has that pin on a net."""
+
+    def __init__(self, name, kind, pin, net, side):
+        self.name, self.kind, self.pin, self.net, self.side = name, kind, pin, net, side
+
+    @property
+    def split(self):
+        return f"{self.net}_{self.side}"
+
+    @property
+    def forward(self):
+        return self.split if self.side == "forward" else self.net
+
+    @property
+    def back(self):
+        return self.split if self.side == "return" else self.net
+
+
+# the replica loop and the local loop through the miller capacitor share the
+# gain stage's drain (pin 1 of the pmos on drive), so both open there; each
+# line's vbe multiplier opens at its npn's base (pin 2). drive, vb1_base and
+# vb2_base are labelled nets, to be labelled in the layout too
+LOOPS = [
+    Break("replica", "pmos", 1, "drive", "return"),
+    Break("vb1", "npn13g2", 2, "vb1_base", "forward"),
+    Break("vb2", "npn13g2", 2, "vb2_base", "forward"),
+]
 
 
 def combine(tv, ti):
@@ -98,27 +123,26 @@ def read_wrdata(path, columns):
     return freq, vectors
 
 
-def broken_cell(netlist):
-    """A copy of the cell with the gain stage's drain split off the drive net, both halves as pins."""
+def broken_cell(netlist, loop):
+    """A copy of the cell with one device pin split off its net, both halves as pins."""
     match = re.search(rf"^\.subckt\s+{CELL}\b(.*?)^\.ends\b", netlist, re.M | re.S | re.I)
     if not match:
         raise MeasurementError(f"no .subckt {CELL} in the netlist")
-    body = match.group(0)
-    lines = body.split("\n")
+    lines = match.group(0).split("\n")
     hits = []
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) >= 5 and words[0][0] in "Xx" and any("pmos" in word for word in words):
-            if words[1] == FORWARD_NET:
+        if len(words) > loop.pin and words[0][0] in "Xx" and any(loop.kind in word.lower() for word in words):
+            if words[loop.pin] == loop.net:
                 hits.append(index)
     if len(hits) != 1:
-        raise MeasurementError(f"expected one pmos with its drain on {FORWARD_NET}, found {len(hits)}")
+        raise MeasurementError(f"loop {loop.name}: expected one {loop.kind} with pin {loop.pin} on {loop.net}, found {len(hits)}")
     words = lines[hits[0]].split()
-    words[1] = RETURN_NET
+    words[loop.pin] = loop.split
     lines[hits[0]] = " ".join(words)
     header = lines[0].split()
-    header[1] = f"{CELL}_broken"
-    lines[0] = " ".join(header + [FORWARD_NET, RETURN_NET])
+    header[1] = f"{CELL}_{loop.name}"
+    lines[0] = " ".join(header + [loop.forward, loop.back])
     return "\n".join(lines)
 
 
@@ -126,8 +150,8 @@ def broken_cell(netlist):
 FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no convergence|iteration limit", re.I | re.M)
 
 
-def deck(header, cell, root, vdd, mode, folder):
-    return f"""{CELL} loop gain, opened at the gain stage's drain
+def deck(header, cell, loop, root, vdd, mode, folder):
+    return f"""{CELL} loop gain of {loop.name}, opened at {loop.net}
 .include {header}
 {cell}
 .include {root}/build/netlist/mq_buf.spice
@@ -136,11 +160,11 @@ vsupply vcc 0 {vdd}
 iref vcc iref 20u
 rref vcc iref 200k
 vmode mode 0 {mode * vdd}
-xbias vcc 0 iref mode vb1 vb2 vbb {FORWARD_NET} {RETURN_NET} {CELL}_broken
+xbias vcc 0 iref mode vb1 vb2 vbb {loop.forward} {loop.back} {CELL}_{loop.name}
 
 * probe: series source from the return side to the forward side, current into the forward side
-vprobe {FORWARD_NET} {RETURN_NET} dc 0 ac 1
-iprobe 0 {FORWARD_NET} dc 0 ac 0
+vprobe {loop.forward} {loop.back} dc 0 ac 1
+iprobe 0 {loop.forward} dc 0 ac 0
 
 xbuf in vbb out 0 mq_buf
 rin in 0 50
@@ -156,37 +180,39 @@ ict2 ct2 0 5u
 set num_threads=1
 set wr_singlescale=false
 ac dec 40 10k 20g
-wrdata {folder}/voltage.txt v({RETURN_NET}) v({FORWARD_NET})
+wrdata {folder}/{loop.name}_voltage.txt v({loop.back}) v({loop.forward})
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 10k 20g
-wrdata {folder}/current.txt i(vprobe)
+wrdata {folder}/{loop.name}_current.txt i(vprobe)
 .endc
 .end
 """
 
 
-def run(folder):
+def run(folder, loop):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     netlist_text = Path(netlist).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    mode = float(os.environ.get("SIGNOFF_MODE", "1"))
+    mode = float(os.environ["SIGNOFF_MODE"])
     root = Path.cwd().resolve()
     folder = Path(folder).resolve()
-    (folder / "loop.sp").write_text(deck(header, broken_cell(netlist_text), root, vdd, mode, folder))
-    for name in ("voltage.txt", "current.txt"):
-        (folder / name).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(result.stdout + result.stderr)
+    name = f"loop_{loop.name}"
+    voltage, current = (folder / f"{loop.name}_{kind}.txt" for kind in ("voltage", "current"))
+    for path in (voltage, current):
+        path.unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck(header, broken_cell(netlist_text, loop), loop, root, vdd, mode, folder))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or FAILURE.search(result.stdout + result.stderr):
-        raise MeasurementError(f"ngspice failed, see {folder / 'loop.log'}")
-    freq, (v_return, v_forward) = read_wrdata(folder / "voltage.txt", 2)
-    freq_i, (i_probe,) = read_wrdata(folder / "current.txt", 1)
+        raise MeasurementError(f"ngspice failed, see {folder / name}.log")
+    freq, (v_return, v_forward) = read_wrdata(voltage, 2)
+    freq_i, (i_probe,) = read_wrdata(current, 1)
     if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
-        raise MeasurementError("the two injections were swept over different frequencies")
+        raise MeasurementError(f"loop {loop.name}: the two injections were swept over different frequencies")
     tv, ti = loop_gains(v_return, v_forward, i_probe)
     return phase_margin(freq, combine(tv, ti))
 
@@ -194,10 +220,14 @@ def run(folder):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        margin, crossover = worst_loop([("replica", *run(folder))])[1:]
+        margins = [(loop.name, *run(folder, loop)) for loop in LOOPS]
+        name, margin, crossover = worst_loop(margins)
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
+    for each, each_margin, each_crossover in margins:
+        print(f"pm_{each}_deg = {each_margin:.4g}")
+        print(f"crossover_{each}_mhz = {each_crossover / 1e6:.4g}")
     print(f"pm_deg = {margin:.4g}")
     print(f"crossover_mhz = {crossover / 1e6:.4g}")
     return 0

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mapquad import MeasurementError
-from mapquad.loop import broken_cell, combine, loop_gains, phase_margin, read_wrdata, worst_loop
+from mapquad.loop import LOOPS, broken_cell, combine, loop_gains, phase_margin, read_wrdata, worst_loop
 
 FREQ = np.logspace(3, 10, 701)
 
@@ -115,21 +115,36 @@ def test_read_complex_columns(tmp_path):
 CELL = """.subckt mq_bias vcc gnd iref mode vb1 vb2 vbb
 XMgain drive sense vcc vcc sg13_lv_pmos w=8u l=0.5u ng=1 m=1
 XMout vbb drive vcc vcc sg13_lv_pmos w=15u l=0.25u ng=2 m=1
+XQvb1 vb1 vb1_base gnd gnd npn13G2 Nx=10
+XRvb1_bottom vb1_base gnd gnd rppd w=0.5e-6 l=100e-6 m=1 b=0
+XQvb2 vb2 vb2_base gnd gnd npn13G2 Nx=10
 .ends
 """
+REPLICA, LINE_ONE, LINE_TWO = LOOPS
 
 
 def test_broken_cell_splits_gain_drain():
-    text = broken_cell(CELL)
+    text = broken_cell(CELL, REPLICA)
     assert text.split("\n")[0].split()[-2:] == ["drive", "drive_return"]
     assert "XMgain drive_return sense vcc vcc" in text
     assert "XMout vbb drive vcc vcc" in text
+    assert "XQvb1 vb1 vb1_base gnd" in text
 
 
-def test_broken_cell_without_output_stage_fails():
+def test_broken_cell_splits_multiplier_base():
+    text = broken_cell(CELL, LINE_ONE)
+    assert text.split("\n")[0].split()[-2:] == ["vb1_base_forward", "vb1_base"]
+    assert "XQvb1 vb1 vb1_base_forward gnd gnd" in text
+    assert "XRvb1_bottom vb1_base gnd" in text
+    assert "XQvb2 vb2 vb2_base gnd" in text
+
+
+def test_broken_cell_without_its_device_fails():
     with pytest.raises(MeasurementError):
-        broken_cell(CELL.replace("XMgain drive", "XMgain other"))
+        broken_cell(CELL.replace("XMgain drive", "XMgain other"), REPLICA)
     with pytest.raises(MeasurementError):
-        broken_cell(CELL.replace("XMout vbb drive", "XMout drive drive"))
+        broken_cell(CELL.replace("XMout vbb drive", "XMout drive drive"), REPLICA)
     with pytest.raises(MeasurementError):
-        broken_cell("* empty\n")
+        broken_cell(CELL.replace("XQvb2 vb2 vb2_base", "XQvb2 vb2 other"), LINE_TWO)
+    with pytest.raises(MeasurementError):
+        broken_cell("* empty\n", LINE_ONE)

@@ -75,12 +75,13 @@ the rppd level resistor and, in high-output only, the rppd step resistor.
 | vb1 | Rvb1_step, 14.5 um | Rvb1_level, 3.24 um | Rvb1_slope (rsil) against Rvb1_level |
 | vb2 | Rvb2_step, 21.5 um | Rvb2_level, 10.2 um | Rvb2_slope (rsil) against Rvb2_level |
 
-Each level is one length with the lines below it held. The slope is the rsil share of Rtop: rsil
-rises 3100 ppm/K and rppd 170 ppm/K, so moving all of Rtop into rsil flattens a line by about
-0.0031 times its drop across Rtop per kelvin (0.4 and 0.7 mV/K for vb1 and vb2 in high-output,
-0.1 and 0.3 mV/K in low-power), from about -1.4 mV/K with rppd alone. Levels at typical with 5
-uA drawn at each centre tap: vb1 0.850 and 0.752 V, vb2 0.949 and 0.801 V, vbb 0.979 and 0.864
-V. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to 0.39 mA.
+Each mode's level is set by one length once the resistors below it are fixed. The slope is the
+rsil share of Rtop: rsil rises 3100 ppm/K and rppd 170 ppm/K, so moving all of Rtop into rsil
+flattens a line by about 0.0031 times its drop across Rtop per kelvin (0.4 and 0.7 mV/K for vb1
+and vb2 in high-output, 0.1 and 0.3 mV/K in low-power), from about -1.4 mV/K with rppd alone.
+Levels at typical with 5 uA drawn at each centre tap: vb1 0.850 and 0.752 V, vb2 0.949 and 0.801
+V, vbb 0.979 and 0.864 V. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to
+0.39 mA.
 
 - Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
   the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
