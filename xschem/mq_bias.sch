@@ -85,13 +85,13 @@ C {lab_pin.sym} 640 -140 0 1 {name=l27 sel=true lab=rbase}
 N 620 -110 740 -110 {lab=vcc}
 C {lab_pin.sym} 740 -110 0 1 {name=l28 sel=true lab=vcc}
 T {on in low-power} 710 -172 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 600 40 0 0 {name=Remit_low w=0.5e-6 l=37.6e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 40 0 0 {name=Remit_low w=0.5e-6 l=36.2e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 600 10 600 -10 {lab=remit}
 C {lab_pin.sym} 600 -10 0 0 {name=l29 sel=true lab=remit}
 N 600 70 600 90 {lab=emit_trim}
 C {lab_pin.sym} 600 90 0 0 {name=l30 sel=true lab=emit_trim}
 T {rsil like the buffer emitter} 710 -22 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 600 190 0 0 {name=Remit_step w=0.5e-6 l=71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 190 0 0 {name=Remit_step w=0.5e-6 l=72.4e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 600 160 600 140 {lab=emit_trim}
 C {lab_pin.sym} 600 140 0 0 {name=l31 sel=true lab=emit_trim}
 N 600 220 600 240 {lab=gnd}

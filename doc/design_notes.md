@@ -84,7 +84,7 @@ V, vbb 0.979 and 0.864 V. The cell has 14 sg13_lv devices and three npn13G2 and 
 0.39 mA. The loop bench opens three loops, each at one pin on a labelled net: the replica loop
 at the gain stage's drain (drive), where the local loop through the Miller capacitor also
 passes, and each multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the
-replica loop's, 58.8 degrees at ff_cold in high-output; the multipliers keep 80 degrees or more.
+replica loop's, 57.3 degrees at ff_cold in low-power; the multipliers keep 80 degrees or more.
 
 - Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
   the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
@@ -109,9 +109,9 @@ replica loop's, 58.8 degrees at ff_cold in high-output; the multipliers keep 80 
 - Phase margin 37 to 40 degrees at ff_cold, low-power first and then high-output. Cause: the
   low-power crossover is about 2.3 times the high-output one, and one capacitor served both.
   Fix: a 6.6 kohm zero resistor and a Miller capacitor switched in for low-power only; the
-  worst margin is 58.8 degrees (ff_cold, high-output).
+  worst margin is 57.3 degrees (ff_cold, low-power).
 - Open: after a mode toggle the buffer current is inside 2 % of its final value in 5.6 to
-  15.4 ns over the corners, not 10 ns everywhere; high-output at ss_hot has the lowest
+  15.3 ns over the corners, not 10 ns everywhere; high-output at ss_hot has the lowest
   crossover (34 MHz).
 - Open: over 20 mismatch samples at typical the high-output buffer current spans 7.48 to
   8.97 mA. Mirrors twice as long and as large did not narrow it, which points at the
