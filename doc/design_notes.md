@@ -80,7 +80,7 @@ rsil share of Rtop: rsil rises 3100 ppm/K and rppd 170 ppm/K, so moving all of R
 flattens a line by about 0.0031 times its drop across Rtop per kelvin (0.4 and 0.7 mV/K for vb1
 and vb2 in high-output, 0.1 and 0.3 mV/K in low-power), from about -1.4 mV/K with rppd alone.
 Levels at typical with 5 uA drawn at each centre tap: vb1 0.850 and 0.752 V, vb2 0.949 and 0.801
-V, vbb 0.979 and 0.864 V. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to
+V, vbb 0.979 and 0.862 V. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to
 0.39 mA. The loop bench opens three loops, each at one pin on a labelled net: the replica loop
 at the gain stage's drain (drive), where the local loop through the Miller capacitor also
 passes, and each multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the
@@ -110,7 +110,7 @@ replica loop's, 57.3 degrees at ff_cold in low-power; the multipliers keep 80 de
   low-power crossover is about 2.3 times the high-output one, and one capacitor served both.
   Fix: a 6.6 kohm zero resistor and a Miller capacitor switched in for low-power only; the
   worst margin is 57.3 degrees (ff_cold, low-power).
-- Open: after a mode toggle the buffer current is inside 2 % of its final value in 5.6 to
+- Open: after a mode toggle the buffer current is inside 2 % of its final value in 5.5 to
   15.3 ns over the corners, not 10 ns everywhere; high-output at ss_hot has the lowest
   crossover (34 MHz).
 - Open: over 20 mismatch samples at typical the high-output buffer current spans 7.48 to
