@@ -80,11 +80,13 @@ rsil share of Rtop: rsil rises 3100 ppm/K and rppd 170 ppm/K, so moving all of R
 flattens a line by about 0.0031 times its drop across Rtop per kelvin (0.4 and 0.7 mV/K for vb1
 and vb2 in high-output, 0.1 and 0.3 mV/K in low-power), from about -1.4 mV/K with rppd alone.
 Levels at typical with 5 uA drawn at each centre tap: vb1 0.850 and 0.752 V, vb2 0.949 and 0.801
-V, vbb 0.979 and 0.862 V. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to
-0.39 mA. The loop bench opens three loops, each at one pin on a labelled net: the replica loop
-at the gain stage's drain (drive), where the local loop through the Miller capacitor also
-passes, and each multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the
-replica loop's, 57.3 degrees at ff_cold in low-power; the multipliers keep 80 degrees or more.
+V, vbb 0.979 and 0.862 V. 10 nA into any node of the cell moves no line by more than 0.5 mV (the
+replica base in high-output), and each doubler line has 0.4 to 0.5 kohm output resistance at
+typical. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to 0.39 mA. The loop
+bench opens three loops, each at one pin on a labelled net: the replica loop at the gain stage's
+drain (drive), where the local loop through the Miller capacitor also passes, and each
+multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the replica loop's,
+57.3 degrees at ff_cold in low-power; the multipliers keep 80 degrees or more.
 
 - Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
   the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
