@@ -27,7 +27,7 @@ rload lo_out 0 50
 * only what the figures need
 .save i(vbias) i(vdbl1) i(vdbl2) i(vbuf)
 .save v(xcore.s1) v(xcore.s2) v(xcore.s3) v(xcore.s4) v(lo_out)
-.save v(xcore.c1) v(xcore.xdbl1.emitter1) v(xcore.xdbl1.emitter2) v(xcore.xdbl1.emitter3) v(xcore.xdbl1.emitter4) v(xcore.xdbl1.emitter5) v(xcore.xdbl1.emitter6) v(xcore.xdbl1.emitter7) v(xcore.xdbl1.emitter8) v(xcore.c2) v(xcore.xdbl2.emitter1) v(xcore.xdbl2.emitter2) v(xcore.xdbl2.emitter3) v(xcore.xdbl2.emitter4) v(xcore.xdbl2.emitter5) v(xcore.xdbl2.emitter6) v(xcore.xdbl2.emitter7) v(xcore.xdbl2.emitter8) v(xcore.c3) v(xcore.xbuf.e) v(xcore.xbias.buf_sense) v(xcore.xbias.buf_emitter) v(xcore.xbias.dbl1_sense) v(xcore.xbias.dbl1_emitter) v(xcore.xbias.dbl2_sense) v(xcore.xbias.dbl2_emitter)
+.save v(xcore.c1) v(xcore.xdbl1.emitter1) v(xcore.xdbl1.emitter2) v(xcore.xdbl1.emitter3) v(xcore.xdbl1.emitter4) v(xcore.xdbl1.emitter5) v(xcore.xdbl1.emitter6) v(xcore.xdbl1.emitter7) v(xcore.xdbl1.emitter8) v(xcore.c2) v(xcore.xdbl2.emitter1) v(xcore.xdbl2.emitter2) v(xcore.xdbl2.emitter3) v(xcore.xdbl2.emitter4) v(xcore.xdbl2.emitter5) v(xcore.xdbl2.emitter6) v(xcore.xdbl2.emitter7) v(xcore.xdbl2.emitter8) v(xcore.c3) v(xcore.xbuf.e) v(xcore.xbias.sense) v(xcore.xbias.remit) v(xcore.vb1) v(xcore.vb2)
 
 
 .control
@@ -62,10 +62,10 @@ let vce_xdbl2_xq6 = v(xcore.c2) - v(xcore.xdbl2.emitter6)
 let vce_xdbl2_xq7 = v(xcore.c2) - v(xcore.xdbl2.emitter7)
 let vce_xdbl2_xq8 = v(xcore.c2) - v(xcore.xdbl2.emitter8)
 let vce_xbuf_xq1 = v(xcore.c3) - v(xcore.xbuf.e)
-let vce_xbias_xqbuf_replica = v(xcore.xbias.buf_sense) - v(xcore.xbias.buf_emitter)
-let vce_xbias_xqdbl1_replica = v(xcore.xbias.dbl1_sense) - v(xcore.xbias.dbl1_emitter)
-let vce_xbias_xqdbl2_replica = v(xcore.xbias.dbl2_sense) - v(xcore.xbias.dbl2_emitter)
+let vce_xbias_xqreplica = v(xcore.xbias.sense) - v(xcore.xbias.remit)
+let vce_xbias_xqvb1 = v(xcore.vb1)
+let vce_xbias_xqvb2 = v(xcore.vb2)
 * VCE-LIST-END
-write stages.raw i_bias i_dbl1 i_dbl2 i_buf tone_s12 tone_c1 tone_s34 tone_c2 tone_out vce_xdbl1_xq1 vce_xdbl1_xq2 vce_xdbl1_xq3 vce_xdbl1_xq4 vce_xdbl1_xq5 vce_xdbl1_xq6 vce_xdbl1_xq7 vce_xdbl1_xq8 vce_xdbl2_xq1 vce_xdbl2_xq2 vce_xdbl2_xq3 vce_xdbl2_xq4 vce_xdbl2_xq5 vce_xdbl2_xq6 vce_xdbl2_xq7 vce_xdbl2_xq8 vce_xbuf_xq1 vce_xbias_xqbuf_replica vce_xbias_xqdbl1_replica vce_xbias_xqdbl2_replica
+write stages.raw i_bias i_dbl1 i_dbl2 i_buf tone_s12 tone_c1 tone_s34 tone_c2 tone_out vce_xdbl1_xq1 vce_xdbl1_xq2 vce_xdbl1_xq3 vce_xdbl1_xq4 vce_xdbl1_xq5 vce_xdbl1_xq6 vce_xdbl1_xq7 vce_xdbl1_xq8 vce_xdbl2_xq1 vce_xdbl2_xq2 vce_xdbl2_xq3 vce_xdbl2_xq4 vce_xdbl2_xq5 vce_xdbl2_xq6 vce_xdbl2_xq7 vce_xdbl2_xq8 vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
 .endc
 .end
