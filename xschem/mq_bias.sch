@@ -152,7 +152,7 @@ N 600 1270 600 1290 {lab=gnd}
 C {lab_pin.sym} 600 1290 0 0 {name=l52 sel=true lab=gnd}
 T {keeps the output stage on} 710 1178 0 0 0.25 0.25 {}
 T {doubler one base line: vbe multiplier} 1140 -1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -860 0 0 {name=Mvb1_source w=8u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -860 0 0 {name=Mvb1_source w=8u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -830 1240 -830 {lab=vb1}
 C {lab_pin.sym} 1240 -830 0 1 {name=l53 sel=true lab=vb1}
 N 1180 -860 1160 -860 {lab=sense}
@@ -162,41 +162,19 @@ C {lab_pin.sym} 1240 -890 0 1 {name=l55 sel=true lab=vcc}
 N 1220 -860 1340 -860 {lab=vcc}
 C {lab_pin.sym} 1340 -860 0 1 {name=l56 sel=true lab=vcc}
 T {4/5 of the replica, about 95 uA} 1310 -922 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1200 -710 0 0 {name=Rvb1_step w=0.5e-6 l=14.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 1200 -740 1200 -760 {lab=vb1}
-C {lab_pin.sym} 1200 -760 0 0 {name=l57 sel=true lab=vb1}
-N 1200 -680 1200 -660 {lab=vb1_high}
-C {lab_pin.sym} 1200 -660 0 0 {name=l58 sel=true lab=vb1_high}
-T {high-output level} 1310 -772 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=Mvb1_switch w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1220 -530 1240 -530 {lab=vb1}
-C {lab_pin.sym} 1240 -530 0 1 {name=l59 sel=true lab=vb1}
-N 1180 -560 1160 -560 {lab=mode}
-C {lab_pin.sym} 1160 -560 0 0 {name=l60 sel=true lab=mode}
-N 1220 -590 1240 -590 {lab=vb1_high}
-C {lab_pin.sym} 1240 -590 0 1 {name=l61 sel=true lab=vb1_high}
-N 1220 -560 1340 -560 {lab=vcc}
-C {lab_pin.sym} 1340 -560 0 1 {name=l62 sel=true lab=vcc}
-T {on in low-power} 1310 -622 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1200 -410 0 0 {name=Rvb1_level w=0.5e-6 l=3.24e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 1200 -440 1200 -460 {lab=vb1_high}
-C {lab_pin.sym} 1200 -460 0 0 {name=l63 sel=true lab=vb1_high}
-N 1200 -380 1200 -360 {lab=vb1_slope}
-C {lab_pin.sym} 1200 -360 0 0 {name=l64 sel=true lab=vb1_slope}
-T {low-power level} 1310 -472 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1200 -260 0 0 {name=Rvb1_slope w=0.5e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-N 1200 -290 1200 -310 {lab=vb1_slope}
-C {lab_pin.sym} 1200 -310 0 0 {name=l65 sel=true lab=vb1_slope}
-N 1200 -230 1200 -210 {lab=vb1_base}
-C {lab_pin.sym} 1200 -210 0 0 {name=l66 sel=true lab=vb1_base}
-T {rsil share sets the slope} 1310 -322 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1200 -110 0 0 {name=Rvb1_bottom w=0.5e-6 l=100e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 -410 0 0 {name=Rvb1_level w=0.5e-6 l=97e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1200 -440 1200 -460 {lab=vb1}
+C {lab_pin.sym} 1200 -460 0 0 {name=l63 sel=true lab=vb1}
+N 1200 -380 1200 -360 {lab=vb1_base}
+C {lab_pin.sym} 1200 -360 0 0 {name=l64 sel=true lab=vb1_base}
+T {level, both modes} 1310 -472 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1200 -110 0 0 {name=Rvb1_bottom w=0.5e-6 l=15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1200 -140 1200 -160 {lab=vb1_base}
 C {lab_pin.sym} 1200 -160 0 0 {name=l67 sel=true lab=vb1_base}
 N 1200 -80 1200 -60 {lab=gnd}
 C {lab_pin.sym} 1200 -60 0 0 {name=l68 sel=true lab=gnd}
 T {one vbe across 47 kohm} 1310 -172 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1200 40 0 0 {name=Qvb1 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1200 40 0 0 {name=Qvb1 model=npn13G2 spiceprefix=X Nx=1}
 N 1220 10 1240 10 {lab=vb1}
 C {lab_pin.sym} 1240 10 0 1 {name=l69 sel=true lab=vb1}
 N 1180 40 1160 40 {lab=vb1_base}
@@ -207,7 +185,7 @@ N 1220 40 1340 40 {lab=gnd}
 C {lab_pin.sym} 1340 40 0 1 {name=l72 sel=true lab=gnd}
 T {8 uA an emitter, about 400 ohm out} 1310 -22 0 0 0.25 0.25 {}
 T {doubler two base line: vbe multiplier} 1740 -1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -860 0 0 {name=Mvb2_source w=8u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -860 0 0 {name=Mvb2_source w=8u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 1820 -830 1840 -830 {lab=vb2}
 C {lab_pin.sym} 1840 -830 0 1 {name=l73 sel=true lab=vb2}
 N 1780 -860 1760 -860 {lab=sense}
@@ -217,41 +195,19 @@ C {lab_pin.sym} 1840 -890 0 1 {name=l75 sel=true lab=vcc}
 N 1820 -860 1940 -860 {lab=vcc}
 C {lab_pin.sym} 1940 -860 0 1 {name=l76 sel=true lab=vcc}
 T {4/5 of the replica, about 95 uA} 1910 -922 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1800 -710 0 0 {name=Rvb2_step w=0.5e-6 l=21.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 1800 -740 1800 -760 {lab=vb2}
-C {lab_pin.sym} 1800 -760 0 0 {name=l77 sel=true lab=vb2}
-N 1800 -680 1800 -660 {lab=vb2_high}
-C {lab_pin.sym} 1800 -660 0 0 {name=l78 sel=true lab=vb2_high}
-T {high-output level} 1910 -772 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -560 0 0 {name=Mvb2_switch w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1820 -530 1840 -530 {lab=vb2}
-C {lab_pin.sym} 1840 -530 0 1 {name=l79 sel=true lab=vb2}
-N 1780 -560 1760 -560 {lab=mode}
-C {lab_pin.sym} 1760 -560 0 0 {name=l80 sel=true lab=mode}
-N 1820 -590 1840 -590 {lab=vb2_high}
-C {lab_pin.sym} 1840 -590 0 1 {name=l81 sel=true lab=vb2_high}
-N 1820 -560 1940 -560 {lab=vcc}
-C {lab_pin.sym} 1940 -560 0 1 {name=l82 sel=true lab=vcc}
-T {on in low-power} 1910 -622 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1800 -410 0 0 {name=Rvb2_level w=0.5e-6 l=10.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 1800 -440 1800 -460 {lab=vb2_high}
-C {lab_pin.sym} 1800 -460 0 0 {name=l83 sel=true lab=vb2_high}
-N 1800 -380 1800 -360 {lab=vb2_slope}
-C {lab_pin.sym} 1800 -360 0 0 {name=l84 sel=true lab=vb2_slope}
-T {low-power level} 1910 -472 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1800 -260 0 0 {name=Rvb2_slope w=0.5e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-N 1800 -290 1800 -310 {lab=vb2_slope}
-C {lab_pin.sym} 1800 -310 0 0 {name=l85 sel=true lab=vb2_slope}
-N 1800 -230 1800 -210 {lab=vb2_base}
-C {lab_pin.sym} 1800 -210 0 0 {name=l86 sel=true lab=vb2_base}
-T {rsil share sets the slope} 1910 -322 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1800 -110 0 0 {name=Rvb2_bottom w=0.5e-6 l=100e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1800 -410 0 0 {name=Rvb2_level w=0.5e-6 l=155e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1800 -440 1800 -460 {lab=vb2}
+C {lab_pin.sym} 1800 -460 0 0 {name=l83 sel=true lab=vb2}
+N 1800 -380 1800 -360 {lab=vb2_base}
+C {lab_pin.sym} 1800 -360 0 0 {name=l84 sel=true lab=vb2_base}
+T {level, both modes} 1910 -472 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1800 -110 0 0 {name=Rvb2_bottom w=0.5e-6 l=15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1800 -140 1800 -160 {lab=vb2_base}
 C {lab_pin.sym} 1800 -160 0 0 {name=l87 sel=true lab=vb2_base}
 N 1800 -80 1800 -60 {lab=gnd}
 C {lab_pin.sym} 1800 -60 0 0 {name=l88 sel=true lab=gnd}
 T {one vbe across 47 kohm} 1910 -172 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1800 40 0 0 {name=Qvb2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1800 40 0 0 {name=Qvb2 model=npn13G2 spiceprefix=X Nx=1}
 N 1820 10 1840 10 {lab=vb2}
 C {lab_pin.sym} 1840 10 0 1 {name=l89 sel=true lab=vb2}
 N 1780 40 1760 40 {lab=vb2_base}
