@@ -98,3 +98,131 @@ names what covers it in CI: a row of the locked limits, a row of the project's o
      - serious
      - The chain reports the strongest tone off the 15 GHz grid.
      - Project row ``spur_nonharmonic`` (25 dBc, both modes, 0 and +6 dBm, every corner).
+   * - R5
+     - ss_hot, 0 dBm: high-output fell from +1.9 dBm at tt to -7.9 dBm and low-power from -6.8 dBm
+       to -17 to -29 dBm; the band tilted 6.1 dB. One factor at a time, 85 C alone cost 3.8 dB and
+       the slow process corners 4.6 dB.
+     - serious
+     - Measured first on the stage bench: the temperature share was bias (rsil self-bias +18 % at
+       85 C on a self-bias node only 0.07 to 0.34 V above ground, compounded by doubler two), the
+       process share the HBT corner (speed at 30 and 60 GHz, not bias). Fix: rsil degeneration on
+       each unit (50 and 30 ohm) ahead of an rppd self-bias node near 0.3 V, whose resistor is
+       switched with the mode inside each doubler; doubler base lines from Vbe multipliers whose
+       rsil ratio flattens them to -0.66 and -0.48 mV/K. The HBT corner's 3 dB has no bias cure:
+       tt to ss_hot still moves 7.1 dB (high-output) and 5.8 dB (low-power) against the plan's 5 dB,
+       with every output row met with more than 2 dB to spare.
+     - Stage bench (each stage's conversion gain, design notes "RF chain", before and after);
+       rows ``pout_ho`` and ``pout_lp`` at every corner; ``flat_ho`` and ``flat_lp``.
+   * - R6
+     - The first bias generator needed a nodeset, rshunt = 1e8 and gmin = 1e-9 to find its
+       operating point, settled with a 48 to 54 ns time constant, and moved 4.8 % under rshunt.
+     - serious
+     - New bias generator: one replica loop for the buffer line, Vbe multipliers for the doubler
+       lines, 12 MOS devices in place of 38; no solver aid anywhere; 10 nA into any node moves no
+       line by more than 0.5 mV.
+     - Locked rows ``start_ibuf``, ``start_vb`` (bench ``bias``) and ``loop_pm`` (bench ``loop``,
+       Tian's injection at three labelled nets), every corner and mode.
+   * - R7
+     - A chain or band window whose bias is still moving is read without complaint, and a failed
+       operating point silently becomes a transient start.
+     - serious
+     - The chain and band posts refuse a window whose 60 GHz tone moves by more than 0.1 dB or whose
+       supply current moves by more than 1 % between its halves; every post fails a run whose log
+       shows a failed operating point. A first-cut chain run at tt in low-power was refused by it
+       (+0.31 dB).
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` (drifting records both ways, a failed
+       operating point, a missing log); every chain and band run.
+   * - R8
+     - ss_hot, 1.14 V, low-power: typical targets of -6 and -14 dBm with 5 dB lost to the corner
+       would leave -19 dBm against -18 dBm.
+     - serious
+     - Typical +1.3 dBm high-output and -7.1 dBm low-power; ss_hot -5.8 and -12.9 dBm.
+     - Rows ``pout_ho`` and ``pout_lp`` at every corner.
+   * - R9
+     - Per-side degeneration raises the base line and costs swing at ss_cold and Vce at ff_cold.
+     - serious
+     - Per-unit drop 40 to 60 mV in high-output; the self-bias node near 0.3 V. Peak Vce 1.40 V at
+       ff_cold +6 dBm. The ss_cold swing check is not met (see V1).
+     - Rows ``vce_peak`` and ``stage_vce``; the saturation check stays an open point (V1).
+   * - R10
+     - ss_hot with every centre 3 % off: loaded Q 1.5 / 2 / 2.5 / 3 gives 3.5 dB of tilt.
+     - serious
+     - Networks retuned (see the design notes, "Networks").
+     - Rows ``flat_ho`` and ``flat_lp`` at every corner; the crossings at plus and minus 5 %
+       inductance (``make crossings``).
+   * - R11
+     - A chain shortened to 60 s would read its window 7.7 ns after the toggle.
+     - serious
+     - The chain keeps its 25 ns record and its window from 23 ns; its CPU fell from about 145 s to
+       80 to 100 s a run with the 12-device bias generator, still over the 60 s budget.
+     - Bench ``chain`` as written; the posts' settled-window check.
+   * - R12
+     - The mismatch samples were counted at all five corners.
+     - wrong
+     - None needed: mismatch samples run at the typical corner only.
+     - CPU per bench from the CI run, in the README.
+
+The revision moved the mode switch from the doubler base lines into the doublers and replaced
+the doubler replica loops by Vbe multipliers, so it went to one more reviewer, who had the
+specification, the plan and a description of the revision with its figures, and worked cases by
+arithmetic on the kit's model cards (no simulation). Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - ss_cold, 1.14 V, 0 dBm, high-output: doubler two's collector sits near 0.90 V against a base
+       line near 1.03 V before any drive, so the plan's saturation check (collector minimum above
+       the base peak less 0.3 V) fails by about 0.45 V, as doubler one's does by 0.32 V. Lowering
+       the lines trades directly against peak Vce at ff_cold.
+     - serious
+     - Open: the window between the ss_cold swing and the ff_cold Vce is to be re-budgeted. No
+       locked row is missed (output power at ss_cold is -1.0 and -8.8 dBm).
+     - Open point in the design notes; not yet a printed figure.
+   * - V2
+     - Low-power, doubler two: 1.0 mA over eight units gives a peak of 0.56 to 0.69 mA a unit and a
+       degeneration drop of 17 to 21 mV, under one VT, so low-power conduction is set in VT again.
+     - serious
+     - Open: switch the degeneration with the mode (about 120 ohm a unit in low-power), or run the
+       doublers at one current in both modes. Low-power still meets its row at ss_hot with 5.1 dB
+       to spare.
+     - Stage bench in low-power, tt against 85 C; row ``pout_lp``.
+   * - V3
+     - Lowering the 60 GHz networks' loaded Q for flatness costs 3 to 5 dB of rejection at 15 and
+       30 GHz, which would take ff_cold's 29.3 dBc worst spur under 25 dBc.
+     - serious
+     - The spur rows are run at every corner on the retuned networks before they are taken.
+     - Rows ``spur15`` to ``spur75`` and ``spur_mismatch``.
+   * - V4
+     - ss_cold, 1.14 V: the multipliers' feed PMOS keep 0.11 V (vb2) and 0.17 V (vb1) across them,
+       under the plan's 0.2 V, so near triode the feed follows the supply.
+     - minor
+     - Open: a wider feed device or a lower vb2. The lines at ss_cold measured 0.966 and 1.027 V.
+     - Bias bench at ss_cold; the crossings at ss_cold with 1.26 V.
+   * - V5
+     - The lines are set by a ratio of rsil to rppd, whose statistical spreads are independent
+       (4.67 % and 3.3 % a sigma) while the corner files move them together: at three sigma vb2
+       moves by about 37 mV.
+     - minor
+     - Open: resistors of one kind in the ratio, which costs the temperature slope.
+     - Not covered yet: the mismatch run draws devices, not the resistors' global spread.
+   * - V6
+     - The replica and the buffer are single npn13G2 instances with 10 % area spread each: the
+       buffer current moves 7.6 % a sigma in low-power.
+     - minor
+     - Open: split both into separate instances, more degeneration in low-power.
+     - The buffer-current rows take no mismatch samples; ``spur_mismatch`` and ``pdc`` see it.
+   * - V7
+     - The replica was said to carry 117 uA with its base current: at beta of 500 or more the base
+       current is under 0.25 uA, so the 17 % offset from 5 x 20 uA lies in the mirror ratios.
+     - wrong
+     - The design notes give the 117 uA as measured, with no base-current reason; by arithmetic the
+       offset lies in the NMOS copy and the PMOS diode ratio at their drain voltages (not isolated
+       in simulation).
+     - Bias bench figures.

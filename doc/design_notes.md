@@ -221,29 +221,29 @@ dominant pole is a Miller capacitor from vbb to the drive node with a zero resis
 capacitor is switched in for low-power, where the replica's smaller emitter resistor raises
 the loop gain by about 2.3.
 
-The doubler base lines are Vbe multipliers fed from Msense's gate (four-fifths of the replica
-current, about 95 uA each), so they follow an npn13G2 Vbe and present about 0.4 kohm to the
-centre-tap feeds. Each line is Vbe(1 + Rtop/Rbottom), where Rtop is the rsil slope resistor,
-the rppd level resistor and, in high-output only, the rppd step resistor.
+The doubler base lines are Vbe multipliers on an npn13G2 (Nx = 1), each fed from Msense's
+gate (eight-fifths of the replica current, about 190 uA). The mode acts inside the doublers
+(their self-bias resistors), so each line has one level in both modes: Vbe(1 + Rlevel/Rbottom),
+with Rlevel in rsil (vb1 97 um, vb2 155 um, 0.5 um wide) and Rbottom in rppd (15 um). rsil rises
+3100 ppm/K and rppd 170 ppm/K, so the ratio grows with temperature and takes back part of the
+Vbe's fall. Levels at typical with 5 uA drawn at each centre tap, from the bias bench: vb1
+0.914 V and vb2 0.990 V in both modes, vbb 0.979 and 0.862 V. Over the slow corners (-40 to
+85 C) vb1 falls 0.66 mV/K and vb2 0.48 mV/K.
 
-| line | high-output level | low-power level | temperature slope |
-|---|---|---|---|
-| vbb | Rbase_step and Remit_step (added in high-output) | Rbase_low and Remit_low | set by the buffer scaling: rsil emitter |
-| vb1 | Rvb1_step, 14.5 um | Rvb1_level, 3.24 um | Rvb1_slope (rsil) against Rvb1_level |
-| vb2 | Rvb2_step, 21.5 um | Rvb2_level, 10.2 um | Rvb2_slope (rsil) against Rvb2_level |
+| line | level | temperature slope |
+|---|---|---|
+| vbb | Rbase_step and Remit_step (added in high-output), Rbase_low and Remit_low | set by the buffer scaling: rsil emitter |
+| vb1 | Rvb1_level (rsil) against Rvb1_bottom (rppd) | the rsil share of the ratio |
+| vb2 | Rvb2_level (rsil) against Rvb2_bottom (rppd) | the rsil share of the ratio |
 
-Each mode's level is set by one length once the resistors below it are fixed. The slope is the
-rsil share of Rtop: rsil rises 3100 ppm/K and rppd 170 ppm/K, so moving all of Rtop into rsil
-flattens a line by about 0.0031 times its drop across Rtop per kelvin (0.4 and 0.7 mV/K for vb1
-and vb2 in high-output, 0.1 and 0.3 mV/K in low-power), from about -1.4 mV/K with rppd alone.
-Levels at typical with 5 uA drawn at each centre tap: vb1 0.850 and 0.752 V, vb2 0.949 and 0.801
-V, vbb 0.979 and 0.862 V. 10 nA into any node of the cell moves no line by more than 0.5 mV (the
+10 nA into any node of the cell moves no line by more than 0.5 mV (the
 replica base in high-output), and each doubler line has 0.4 to 0.5 kohm output resistance at
-typical. The cell has 14 sg13_lv devices and three npn13G2 and draws 0.33 to 0.39 mA. The loop
+typical. The cell has 12 sg13_lv devices and three npn13G2 and draws 0.48 to 0.58 mA. The loop
 bench opens three loops, each at one pin on a labelled net: the replica loop at the gain stage's
 drain (drive), where the local loop through the Miller capacitor also passes, and each
 multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the replica loop's,
-57.3 degrees at ff_cold in low-power; the multipliers keep 80 degrees or more.
+51.7 degrees at ff_cold in high-output (the multipliers' larger feed devices load the sense
+node); the multipliers keep 96 degrees or more.
 
 - Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
   the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
@@ -261,6 +261,14 @@ multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the r
   Fix: lines from their own npn13G2.
 - A diode with a resistor string made each line 2 to 6 kohm, which adds to the 2 kohm feed
   that sets the doublers' self-bias under drive. Fix: Vbe multipliers at 95 uA, about 0.4 kohm.
+- Doubler lines fell 1.45 mV/K (vb1 1.011 V at ss_cold, 0.830 V at ss_hot), while the revised
+  doublers want flat lines (see RF chain): the chain gave -15.0 dBm in low-power at ss_hot.
+  Cause: a multiplier on a low-density Nx = 10 npn13G2 with an rppd ratio multiplies the
+  Vbe's -1.15 mV/K by 1.29. Fix: the npn13G2 at Nx = 1 (higher density, smaller slope), the
+  whole top resistor in rsil and the bottom in rppd at a tenth of the impedance, fed with
+  190 uA: -0.66 and -0.48 mV/K, and -12.9 dBm at ss_hot in low-power. Flat lines need a
+  current-mode reference (a Vbe current plus a PTAT current into a resistor), since a Vbe plus
+  a PTAT voltage is flat only near 1.2 V, above what 1.14 V leaves.
 - Loop bench read 425 degrees in low-power. Cause: the loop was opened at the output stage's
   gate, which left the local loop through the Miller capacitor closed, so the return ratio had a
   right-half-plane pole. Fix: the loop is opened at the gain stage's drain, on the drive net,
