@@ -37,10 +37,15 @@ cw_c2 c2 gnd {wl_mq_dbl2*8f + wl_mq_buf*5f}
 cw_c3 c3 gnd {wl_mq_buf*8f}
 .ends
 
-* tuning and damping of the networks
-.param cpri15=150f csec15=20f rdamp15=10k
-.param cpri30=40f csec30=30f rdamp30=400
-.param ctank=10f rdamptank=10k cload=20f cmatch=100f
+* tuning and damping of the networks, one line a network; inductances in the passives
+* input balun, centred at 15.1 ghz
+.param cpri15=135f csec15=22f rdamp15=6.6k
+* interstage, double tuned
+.param cpri30=21f csec30=26f rdamp30=545 rpri30=1k
+* tank
+.param ctank=10f rdamptank=1.5k
+* buffer load and output match
+.param cload=18f cmatch=77f
 
 * input network: dc block, balun tuned on both sides, base bias into the centre tap
 * the 2 kohm bias feed is part of doubler one's self-bias: rectified base current lowers the tap under drive
@@ -56,9 +61,13 @@ xcb ct gnd cap_cmim w=20e-6 l=20e-6
 
 * interstage: 30 ghz balun from doubler one's collector, fed at its cold end
 * feed 100 ohm with 0.2 pf: 20 ps, so the feed drop follows the drive and caps vce at turn-on
-.subckt mq_interstage c1 s3 s4 vb2 vcc gnd imb=0 cpri={cpri30} csec={csec30} rdamp={rdamp30}
+* both windings are tuned and damped and coupled loosely (k about 1/q), so the response is flat
+* topped; every centre moves about 5 % with the cap and hbt corners, which a single tuned
+* interstage turned into several db of tilt through doubler two
+.subckt mq_interstage c1 s3 s4 vb2 vcc gnd imb=0 cpri={cpri30} csec={csec30} rdamp={rdamp30} rpri={rpri30}
 xcp c1 cold cap_cmim w={sqrt(cpri/1.5e-15)*1e-6} l={sqrt(cpri/1.5e-15)*1e-6}
 xbal c1 cold s3 ct s4 mq_balun30 imb={imb}
+xrp c1 cold gnd rppd w=1e-6 l={(rpri-70)/258.4*1e-6}
 xrf vcc cold gnd rppd w=2e-6 l=0.5e-6
 xcf cold gnd cap_cmim w=11.5e-6 l=11.5e-6
 xcs s3 s4 cap_cmim w={sqrt(csec/1.5e-15)*1e-6} l={sqrt(csec/1.5e-15)*1e-6}
@@ -68,6 +77,7 @@ xcb ct gnd cap_cmim w=20e-6 l=20e-6
 .ends
 
 * doubler two's 60 ghz shunt tank; feed 100 ohm with 0.15 pf
+* the buffer input sets most of its q; the damping trades about 1 db of gain for 1 db of corner tilt
 .subckt mq_tank c2 vcc gnd ctun={ctank} rdamp={rdamptank}
 xl c2 cold mq_tank60
 xct c2 gnd cap_cmim w={sqrt(ctun/1.5e-15)*1e-6} l={sqrt(ctun/1.5e-15)*1e-6}

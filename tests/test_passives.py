@@ -46,6 +46,21 @@ def test_q_is_not_12_off_centre(tmp_path):
     assert quality(tmp_path, "xw a 0 mq_tank60", 30.2e9) == pytest.approx(6.0, rel=0.01)
 
 
+def reactance(tmp_path, circuit, fc):
+    values = ngspice(tmp_path, f"vin a 0 dc 0 ac 1\n{circuit}",
+                     f"ac lin 1 {fc} {fc}\nlet z = v(a)/(-i(vin))\nlet xim = imag(z)\nprint xim")
+    return values["xim"]
+
+
+@pytest.mark.parametrize("circuit, fc", [WINDINGS[0], WINDINGS[3], WINDINGS[4]])
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+def test_lscale_moves_inductance_and_keeps_q(tmp_path, circuit, fc, scale):
+    nominal = reactance(tmp_path, circuit, fc)
+    scaled = reactance(tmp_path, f"{circuit}\n.param lscale={scale}", fc)
+    assert scaled / nominal == pytest.approx(scale, rel=0.002)
+    assert quality(tmp_path, f"{circuit}\n.param lscale={scale}", fc) == pytest.approx(12.0, rel=0.01)
+
+
 def imbalance(tmp_path, balun, fc, imb):
     circuit = (f"vin src 0 dc 0 ac 1\nrs src p1 50\nxb p1 0 s1 0 s2 {balun} imb={imb}\n"
                "ra s1 0 100\nrb s2 0 100")

@@ -50,6 +50,62 @@ Each design failure met on the way, with its cause and its fix. Figures are from
   leaner bias generator (14 MOS, one loop) brought the chain to 81 s at typical and settled a
   mode change in 3 to 10 ns, but it is not in this release; the chain stays over its 45 s budget.
 
+## Networks
+
+Figures in this section are from the schematic. Band flatness (peak less least of the eight
+band steps, 0 dBm in) is from the band bench run by `signoff sim` at each corner with every block
+as transistors. Network shapes are from small-signal AC decks of the core, loaded by the real
+devices at their bias, and stage slopes from transients with the bias lines held by ideal
+sources; those decks are exploration only and no committed figure comes from them.
+
+| corner | low-power before | low-power after | high-output before | high-output after | output at 60 GHz after, low-power / high-output |
+|---|---|---|---|---|---|
+| tt | 2.13 dB | 0.86 dB | 2.36 dB | 1.16 dB | -7.9 / +0.7 dBm |
+| ss_hot | 5.84 dB | 1.47 dB | 6.08 dB | 2.45 dB | -17.7 / -7.6 dBm |
+| ff_hot | 5.28 dB | 2.38 dB | 1.64 dB | 0.77 dB | -10.5 / +0.2 dBm |
+| ff_cold | 3.93 dB | 2.44 dB | 0.21 dB | 0.35 dB | +0.8 / +4.4 dBm |
+
+- Band tilt of 5 to 6 dB at ss_hot and ff_hot. Cause: at the wcs and bcs corners cap_cmim moves
+  by 10 % and the npn13G2 junction capacitances by 11 to 17 %, so every network's centre moves
+  by about 5 %, not the 3 % of the budget; the buffer's input capacitance moves the tank by a
+  further 4.5 % between the modes (60.5 GHz in low-power, 57.5 GHz in high-output at tt). The
+  interstage (single tuned, loaded Q about 4) and the tank (loaded Q 4.4 to 5.6) turned those
+  shifts into a falling band at ss_hot and a rising one at ff_hot. Fix: the interstage is
+  double tuned with both windings damped (primary 1 kohm, alone at 31.5 GHz, Q 4.8; secondary
+  545 ohm, alone at 25.5 GHz, Q 2.8; k = 0.37), flat within 0.5 dB from 28.5 to 32 GHz at every
+  corner and placed so that its slight slope opposes the tank's; the input balun is centred at
+  15.1 to 15.3 GHz (it sat at 16.7 GHz) with loaded Q about 1; the tank is damped by 1.5 kohm
+  and the output match restaggered.
+- The tank cannot be flattened for free. Cause: its Q is set mostly by the buffer's input (the
+  coupling cap in series with the base), so widening it is limited by gain-bandwidth: in AC, a
+  coupled damped resonator on the tank bought 1 dB of band flatness for each 2 to 2.5 dB of
+  transimpedance, no better than damping. Fix: none beyond the 1.5 kohm damping; a second resonator
+  between doubler two and the buffer input (double tuning across the coupling cap) would need
+  the buffer's input node, which is outside the networks.
+- The cost of the retune is 1.3 to 2.2 dB of output (low-power -8.0 dBm at tt, -18.0 dBm at
+  ss_hot at the edge of its limit), mostly from the tank damping and the output match.
+- The small-signal AC of the whole chain predicted 5.7 dB of tilt at tt where the transient
+  showed 2.5 dB. Cause: doubler two's output follows its 30 GHz drive with a slope of only 1.1 to
+  1.3 dB/dB in low-power at tt and far less in high-output, where it is compressed, while the AC
+  cascade had weighted the interstage by 2.5. Fix: each network was shaped in AC, and the
+  weights were taken from transients at 0 and +1 dBm. In high-output doubler two is compressed,
+  so only the tank and the output match act on the band there.
+- A 100 kohm rppd across the interstage primary, meant to disable it, moved the interstage by
+  2 GHz. Cause: the parasitic capacitance of a 390 um rppd. Fix: damping resistors are short
+  (under 30 um) and sized in place.
+- The band bench was cut from 8 ns to 4 ns a step, a window of 15 input periods at the end. A
+  1 ps time step, tried to save CPU, misread the band by 0.23 dB against 0.5 ps (ff_cold,
+  low-power, bias lines held by ideal sources) and 2 ps by about 1 dB. Cause: gear integration
+  damps the 64 GHz end more than the 57 GHz end, so the error tilts the band, in either
+  direction. Fix: the step stays 0.5 ps; it cost no more CPU than 1 ps with the bias generator's
+  devices in the run.
+- With the input switched on at 1 ns the supply power still moved by 1.0 to 1.3 % between the
+  window's halves at ff_cold (0.15 dB on the 60 GHz tone in low-power). Cause: the bias
+  generator's loops restore vb1, vb2 and vbb against the rectified base current over 1 to 2 ns;
+  with ideal bias lines the supply settles 0.6 ns after the input. Fix: the input comes on at
+  0.2 ns, because the operating point is already the settled bias of the final mode, which
+  leaves 2.8 ns to settle in the same 4 ns.
+
 ## Bias generator
 
 The 20 uA reference is sunk by a self-cascode NMOS pair and copied by self-cascode NMOS and PMOS
