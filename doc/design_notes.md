@@ -53,17 +53,20 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 ## Networks
 
 Figures in this section are from the schematic. Band flatness (peak less least of the eight
-band steps, 0 dBm in) is from the band bench run by `signoff sim` at each corner with every block
-as transistors. Network shapes are from small-signal AC decks of the core, loaded by the real
-devices at their bias, and stage slopes from transients with the bias lines held by ideal
-sources; those decks are exploration only and no committed figure comes from them.
+band steps, 0 dBm in) comes from the band bench, run by `signoff sim signoff/mapquad.toml band
+--corner CORNER --at mode=MODE --at pin_dbm=0` with every block as transistors: before, the
+first cut's sign-off run (commit 8ba89f6); after, this retune with the band bench as committed
+with it. The output at 60 GHz is the band step at 15 GHz in. Network shapes are from small-signal
+AC decks of the core, loaded by the real devices at their bias, and stage slopes from transients
+with the bias lines held by ideal sources; those decks are exploration only, and no figure in
+the table comes from them.
 
 | corner | low-power before | low-power after | high-output before | high-output after | output at 60 GHz after, low-power / high-output |
 |---|---|---|---|---|---|
-| tt | 2.13 dB | 0.86 dB | 2.36 dB | 1.16 dB | -7.9 / +0.7 dBm |
-| ss_hot | 5.84 dB | 1.47 dB | 6.08 dB | 2.45 dB | -17.7 / -7.6 dBm |
-| ff_hot | 5.28 dB | 2.38 dB | 1.64 dB | 0.77 dB | -10.5 / +0.2 dBm |
-| ff_cold | 3.93 dB | 2.44 dB | 0.21 dB | 0.35 dB | +0.8 / +4.4 dBm |
+| tt | 2.13 dB | 0.82 dB | 2.36 dB | 1.18 dB | -7.9 / +0.7 dBm |
+| ss_hot | 5.84 dB | 1.47 dB | 6.08 dB | 2.45 dB | -17.8 / -7.7 dBm |
+| ff_hot | 5.28 dB | 2.33 dB | 1.64 dB | 0.76 dB | -10.4 / +0.2 dBm |
+| ff_cold | 3.93 dB | 2.38 dB | 0.21 dB | 0.32 dB | +0.8 / +4.4 dBm |
 
 - Band tilt of 5 to 6 dB at ss_hot and ff_hot. Cause: at the wcs and bcs corners cap_cmim moves
   by 10 % and the npn13G2 junction capacitances by 11 to 17 %, so every network's centre moves
@@ -82,10 +85,10 @@ sources; those decks are exploration only and no committed figure comes from the
   transimpedance, no better than damping. Fix: none beyond the 1.5 kohm damping; a second resonator
   between doubler two and the buffer input (double tuning across the coupling cap) would need
   the buffer's input node, which is outside the networks.
-- The cost of the retune is 1.3 to 2.2 dB of output (low-power -8.0 dBm at tt, -18.0 dBm at
-  ss_hot at the edge of its limit), mostly from the tank damping and the output match.
-- The small-signal AC of the whole chain predicted 5.7 dB of tilt at tt where the transient
-  showed 2.5 dB. Cause: doubler two's output follows its 30 GHz drive with a slope of only 1.1 to
+- The retune costs 1 to 2 dB of output (low-power -7.9 dBm at tt, -17.8 dBm at ss_hot, against
+  the specification's -18 dBm), mostly through the tank damping and the output match.
+- The small-signal AC of the whole chain predicted 5.7 dB of tilt at tt in high-output where
+  the transient showed 2.5 dB. Cause: doubler two's output follows its 30 GHz drive with a slope of only 1.1 to
   1.3 dB/dB in low-power at tt and far less in high-output, where it is compressed, while the AC
   cascade had weighted the interstage by 2.5. Fix: each network was shaped in AC, and the
   weights were taken from transients at 0 and +1 dBm. In high-output doubler two is compressed,
