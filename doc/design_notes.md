@@ -64,6 +64,7 @@ the table comes from them.
 | corner | low-power before | low-power after | high-output before | high-output after | output at 60 GHz after, low-power / high-output |
 |---|---|---|---|---|---|
 | tt | 2.13 dB | 0.82 dB | 2.36 dB | 1.18 dB | -7.9 / +0.7 dBm |
+| ss_cold | 4.25 dB | 1.21 dB | 2.67 dB | 1.95 dB | -5.5 / +1.0 dBm |
 | ss_hot | 5.84 dB | 1.47 dB | 6.08 dB | 2.45 dB | -17.8 / -7.7 dBm |
 | ff_hot | 5.28 dB | 2.33 dB | 1.64 dB | 0.76 dB | -10.4 / +0.2 dBm |
 | ff_cold | 3.93 dB | 2.38 dB | 0.21 dB | 0.32 dB | +0.8 / +4.4 dBm |
