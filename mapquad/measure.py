@@ -223,11 +223,12 @@ class Drift:
     supply: float
 
 
-def window_drift(t, v, supply, f0, harmonic, periods, load=50.0):
+def window_drift(t, v, supply, f0, harmonic, periods, load=50.0, t_stop=None):
     """How the tone at harmonic*f0 in v and the mean of supply move between the halves of the window.
 
-    The window is the last `periods` periods of 1/f0; each half holds
-    periods // 2 whole periods, so the tone falls on a bin in both.
+    The window is the `periods` periods of 1/f0 that end at t_stop (default:
+    the record's end); each half holds periods // 2 whole periods, so the
+    tone falls on a bin in both.
     """
     t, v = check_record(t, v)
     t, supply = check_record(t, supply, "supply")
@@ -235,11 +236,11 @@ def window_drift(t, v, supply, f0, harmonic, periods, load=50.0):
     if isinstance(periods, bool) or int(periods) != periods or periods < 2:
         raise MeasurementError(f"a window split in halves needs at least 2 periods, got {periods}")
     half = int(periods) // 2
-    t_stop = float(t[-1])
+    t_stop = float(t[-1]) if t_stop is None else float(t_stop)
     t_mid = t_stop - half / f0
     carrier = harmonic * f0
     first = spectrum(t, v, f0, periods=half, load=load, t_stop=t_mid).tone_dbm(carrier)
-    second = spectrum(t, v, f0, periods=half, load=load).tone_dbm(carrier)
+    second = spectrum(t, v, f0, periods=half, load=load, t_stop=t_stop).tone_dbm(carrier)
     early = time_average(t, supply, t_mid - half / f0, t_mid)
     late = time_average(t, supply, t_mid, t_stop)
     if not early > 0.0:

@@ -112,25 +112,36 @@ def band(args, folder):
     fins = _frequencies(args.fin_ghz)
     if len(fins) < 2:
         raise MeasurementError("flatness needs at least two input frequencies")
+    first = args.first_ns * NS
+    step = args.step_ns * NS
+    if not (first > 0.0 and step > 0.0):
+        raise MeasurementError(f"step times {args.first_ns:g} and {args.step_ns:g} ns are not positive")
+    path = folder / "band.raw"
+    vectors = load_vectors(path)
+    t = vectors["time"]
+    vout = need(vectors, "vout", path)
+    supply = need(vectors, "isup", path)
     figures = {}
     powers = []
-    vce = []
     for index, fin in enumerate(fins):
-        path = folder / f"band_{index}.raw"
-        vectors = load_vectors(path)
-        vout = need(vectors, "vout", path)
-        supply = need(vectors, "isup", path)
+        # each input is held until its window ends
+        end = first + index * step
+        start = end - args.periods / fin
+        if start < (end - step if index else 0.0) or end > t[-1] * (1.0 + 1e-9):
+            raise MeasurementError(
+                f"{path}: the window of input {index} ({start / NS:.4g} to {end / NS:.4g} ns) is not inside "
+                f"its step or the record (ends {t[-1] / NS:.6g} ns)"
+            )
         try:
-            check_settled(window_drift(vectors["time"], vout, supply, fin, CARRIER, args.periods, load=args.load))
+            check_settled(window_drift(t, vout, supply, fin, CARRIER, args.periods, load=args.load, t_stop=end))
         except MeasurementError as error:
-            raise MeasurementError(f"{path}: {error}") from error
-        analysis = spectrum(vectors["time"], vout, fin, periods=args.periods, load=args.load)
+            raise MeasurementError(f"{path}: input {index} ({fin / GHZ:g} GHz): {error}") from error
+        analysis = spectrum(t, vout, fin, periods=args.periods, load=args.load, t_stop=end)
         power = analysis.tone_dbm(CARRIER * fin)
         figures[f"pout_dbm_{index}"] = power
         powers.append(power)
-        vce.extend(vce_vectors(vectors, path))
     figures["flat_db"] = flatness(powers)
-    figures["vce_max_v"] = max_of(vce)
+    figures["vce_max_v"] = max_of(vce_vectors(vectors, path))
     return figures
 
 
@@ -227,8 +238,10 @@ def parser():
     one.add_argument("--periods", type=int, default=30)
 
     many = benches.add_parser("band", parents=[common], help="output power flatness over the band")
-    many.add_argument("--fin-ghz", required=True, help="input frequencies, comma separated, one per band_<i>.raw")
-    many.add_argument("--periods", type=int, default=30)
+    many.add_argument("--fin-ghz", required=True, help="input frequencies, comma separated, in the order of the steps")
+    many.add_argument("--first-ns", type=float, required=True, help="end of the first input's window")
+    many.add_argument("--step-ns", type=float, required=True, help="how long each later input is held")
+    many.add_argument("--periods", type=int, default=15)
 
     still = benches.add_parser("quiet", parents=[common], help="output power after the input stops")
     still.add_argument("--window-ns", type=float, default=5.0)

@@ -183,25 +183,53 @@ def test_command_line(tmp_path):
     assert failed.returncode != 0 and failed.stdout == "" and "quiet.raw" in failed.stderr
 
 
+def stepped_band(fins, powers, first=6e-9, step=2e-9, grow=None):
+    """One record whose input steps through fins; grow scales the carrier of one step over its window."""
+    stop = first + (len(fins) - 1) * step
+    t = jittered_time(stop, 0.5e-12, seed=3)
+    vout = np.zeros_like(t)
+    vce = np.full_like(t, 1.0)
+    for index, (fin, power) in enumerate(zip(fins, powers)):
+        begin = 0.0 if index == 0 else first + (index - 1) * step
+        end = first + index * step
+        inside = (t >= begin) & (t < end) if index < len(fins) - 1 else t >= begin
+        amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+        if grow is not None and grow[0] == index:
+            amplitude = amplitude * (1 + grow[1] * np.clip((t - (end - 1e-9)) / 1e-9, 0, 1))
+        w = 2 * np.pi * fin * GHZ * (t - begin)
+        part = amplitude * np.sin(4 * w + 0.2 * index) + 0.01 * np.sin(w)
+        vout = np.where(inside, part, vout)
+        vce = np.where(inside, 1.0 + 0.1 * index + 0.2 * np.sin(w), vce)
+    return {"time": t, "v(vout)": vout, "isup": np.full_like(t, 0.015), "vce_q1": vce}
+
+
+BAND_ARGS = ["--first-ns", "6", "--step-ns", "2", "--periods", "15"]
+
+
 def test_band(tmp_path, capsys, monkeypatch):
     fins = [14.25, 15.0, 15.75]
     powers = [-10.0, -11.5, -9.2]
-    for index, (fin, power) in enumerate(zip(fins, powers)):
-        t = jittered_time(2.5e-9, 0.5e-12, seed=index)
-        amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
-        vout = amplitude * np.sin(2 * np.pi * 4 * fin * GHZ * t) + 0.01 * np.sin(2 * np.pi * fin * GHZ * t)
-        vce = 1.0 + 0.1 * index + 0.2 * np.sin(2 * np.pi * fin * GHZ * t)
-        isup = np.full_like(t, 0.015)
-        write_raw(tmp_path / f"band_{index}.raw", {"time": t, "v(vout)": vout, "isup": isup, "vce_q1": vce})
-    code, out, err = run(["band", "--fin-ghz", "14.25,15,15.75"], capsys, monkeypatch, tmp_path)
+    write_raw(tmp_path / "band.raw", stepped_band(fins, powers))
+    code, out, err = run(["band", "--fin-ghz", "14.25,15,15.75", *BAND_ARGS], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     got = figures(out)
     for index, power in enumerate(powers):
         assert got[f"pout_dbm_{index}"] == pytest.approx(power, abs=0.02)
     assert got["flat_db"] == pytest.approx(2.3, abs=0.02)
     assert got["vce_max_v"] == pytest.approx(1.4, abs=1e-3)
-    code, out, err = run(["band", "--fin-ghz", "14.25,15,15.75,16"], capsys, monkeypatch, tmp_path)
-    assert (code, out) == (1, "") and "band_3.raw" in err
+    # a fourth input would end after the record
+    code, out, err = run(["band", "--fin-ghz", "14.25,15,15.75,16", *BAND_ARGS], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "") and "input 3" in err
+
+
+def test_band_reads_each_step_not_its_neighbour(tmp_path, capsys, monkeypatch):
+    # swapping the powers of two steps swaps their readings
+    for powers in ([-10.0, -13.0], [-13.0, -10.0]):
+        write_raw(tmp_path / "band.raw", stepped_band([14.5, 15.5], powers))
+        code, out, err = run(["band", "--fin-ghz", "14.5,15.5", *BAND_ARGS], capsys, monkeypatch, tmp_path)
+        assert code == 0, err
+        got = figures(out)
+        assert [got["pout_dbm_0"], got["pout_dbm_1"]] == pytest.approx(powers, abs=0.02)
 
 
 def test_quiet(tmp_path, capsys, monkeypatch):
@@ -404,16 +432,10 @@ def test_chain_takes_a_window_that_barely_moves(tmp_path, capsys, monkeypatch, t
 
 
 def test_band_refuses_a_drifting_step(tmp_path, capsys, monkeypatch):
-    fins = [14.25, 15.0]
-    for index, fin in enumerate(fins):
-        t = jittered_time(2.5e-9, 0.5e-12, seed=index)
-        grow = 1 + 0.1 * np.clip((t - 0.5e-9) / 2e-9, 0, 1) if index == 1 else 1.0
-        vout = 0.1 * grow * np.sin(2 * np.pi * 4 * fin * GHZ * t)
-        vectors = {"time": t, "v(vout)": vout, "isup": np.full_like(t, 0.015), "vce_q1": np.ones_like(t)}
-        write_raw(tmp_path / f"band_{index}.raw", vectors)
-    code, out, err = run(["band", "--fin-ghz", "14.25,15"], capsys, monkeypatch, tmp_path)
+    write_raw(tmp_path / "band.raw", stepped_band([14.25, 15.0], [-10.0, -10.0], grow=(1, 0.1)))
+    code, out, err = run(["band", "--fin-ghz", "14.25,15", *BAND_ARGS], capsys, monkeypatch, tmp_path)
     assert (code, out) == (1, "")
-    assert "band_1.raw" in err and "not settled" in err
+    assert "input 1" in err and "not settled" in err
 
 
 FAILED_LOG = """Note: Starting dynamic gmin stepping
