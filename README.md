@@ -121,18 +121,22 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest, from PyP
 
 | block | contents |
 |---|---|
-| `mq_bias` | 20 uA reference sunk by an NMOS diode and mirrored into three npn13G2 replica loops (buffer base, doubler one and doubler two bases); each loop drives its line through a PMOS output stage, so base current never reaches the replica; the mode switches trim resistors on the replica side only |
-| `mq_dbl1`, `mq_dbl2` | push-push pairs, four separate npn13G2 (Nx = 1) on each side, joined emitters on an rsil (170 and 128 ohm) bypassed by 0.6 pF |
-| `mq_buf` | common-emitter npn13G2 (Nx = 6), 150 fF input coupling, 650 ohm base feed, 9.2 ohm emitter rsil bypassed by 0.94 pF |
+| `mq_bias` | 20 uA reference sunk by an NMOS diode and copied once into one replica loop: an npn13G2 scaled about 1/70 from the buffer, held at five times the reference, drives vbb through a PMOS output stage, so the buffer's base current never reaches the replica; the mode switches the replica's emitter and base resistors. vb1 and vb2 are Vbe multipliers on their own npn13G2, rsil over rppd, so they fall only 0.5 to 0.7 mV/K. 12 sg13_lv devices, 0.48 to 0.58 mA |
+| `mq_dbl1`, `mq_dbl2` | push-push pairs, four separate npn13G2 (Nx = 1) on each side, each unit with its own rsil emitter resistor (50 and 30 ohm) into a joined self-bias node on rppd bypassed by 0.6 pF; the mode switches a second rppd in parallel (170 / 250 ohm and 128 / 300 ohm in high-output / low-power) |
+| `mq_buf` | common-emitter npn13G2 (Nx = 6), 150 fF input coupling, 650 ohm base feed, 9.2 ohm emitter rsil (8 um wide) bypassed by 0.94 pF |
 | top cell (`spice/mapquad.sp`) | the four leaf cells, the input network, interstage, tank and output network, collector feeds, decoupling and estimated wire loads |
-| passives (`spice/passives.sp`) | coupled-inductor models of the baluns and the 60 GHz windings, each winding with Q = 12 at its centre (15.1, 30.2 and 60.4 GHz); `imb = 1` puts 0.5 dB and 5 degrees on both baluns |
+| passives (`spice/passives.sp`) | coupled-inductor models of the baluns and the 60 GHz windings, each winding with Q = 12 at its centre (15.1, 30.2 and 60.4 GHz); `imb = 1` puts 0.5 dB and 5 degrees on both baluns; `lscale` scales every inductance (default 1) |
 
-Each collector winding is fed from vcc at its cold end through an rppd decoupled in 15 to 30 ps,
-so its DC level follows the drive and the peak collector-emitter voltage stays under 1.5 V when
-the input switches on. The interstage is tuned on both windings and damped by 400 ohm across its
-secondary, which sets the band's flatness, because doubler two multiplies every dB of its drive.
-The design review lists the faults found in the plan and what covers each, and the design
-notes record each failure met on the way; both are in `doc/`.
+Each pair's conduction is set in volts: the per-unit emitter resistors drop 40 to 60 mV at a
+unit's peak current in high-output, and the self-bias node sits near 0.3 V in both modes,
+because the mode acts on the self-bias resistor and not on the base lines. Each collector
+winding is fed from vcc at its cold end through an rppd decoupled in 15 to 30 ps, so its DC
+level follows the drive and the peak collector-emitter voltage stays under 1.5 V when the input
+switches on. The input balun is centred near 15.2 GHz with a loaded Q near 1; the interstage is
+double tuned (primary and secondary damped and staggered, k = 0.37); the 60 GHz tank is damped
+by 1.5 kohm and the output match is staggered against it. The design review lists the faults
+found in the plan and in the revision and what covers each, and the design notes record each
+failure met on the way; both are in `doc/`.
 
 ## Benches
 
@@ -142,8 +146,18 @@ Plain ngspice decks in `benches/`; the post-processing is the `mapquad` package
 | bench | what it does | figures |
 |---|---|---|
 | chain | the top cell between a 50 ohm source and a 50 ohm load; input off until 1 ns, ramped on in 100 ps; mode switched into its final state at 3 ns; window the last 30 input periods, from 23 ns | fout_ghz, pout_dbm, spur15/30/45/75_dbc, spur_dbc, spurnh_dbc, pdc_mw, vce_max_v (whole record, every npn13G2) |
-| band | eight inputs from 14.25 to 16 GHz, final mode from the start | flat_db, vce_max_v |
+| band | eight inputs from 14.25 to 16 GHz in one 20 ns record, final mode from the start, input on at 0.2 ns; the first input held 6 ns, each later one 2 ns, the input's phase continuous across each step; a window of 15 input periods at the end of each step | flat_db, pout_dbm_0 to _7, vce_max_v |
 | quiet | a 1 ns burst at 0 dBm, then silence | osc_dbm (last 5 ns of 25 ns) |
 | settle | 0 dBm; mode to high-output at 5 ns, back at 35 ns | settle_ho_ns, settle_lp_ns |
-| stages | the core with a metered supply for each stage | each stage's DC current and peak Vce |
-| bias | the bias generator loaded by the buffer and the doubler bias feeds, toggling mode | ibuf_ma, vb1_v, vb2_v, vbb_v, iref_shift_mv, iref_headroom_v |
+| stages | the core with a metered supply for each stage | each stage's DC current, peak Vce, tone levels and conversion gain |
+| bias | the bias generator loaded by the buffer and the doubler bias feeds: operating point in both modes, a mode toggle, and a start from a 100 ns supply ramp with no initial solution | ibuf_ma, vb1_v, vb2_v, vbb_v, iref_shift_mv, iref_headroom_v, settle_ns, start_ibuf_err_pct, start_vb_err_mv |
+| loop | command bench (`python3 -m mapquad.loop`): a copy of the bias generator's netlist with each of its three loops opened at one pin on a labelled net, Tian's current and voltage injection in .ac | pm_deg (the worst loop), each loop's margin and crossover |
+
+The chain and band posts refuse a window whose 60 GHz tone moves by more than 0.1 dB, or whose
+supply current moves by more than 1 %, between its two halves, and every post fails a run whose
+simulator log shows a failed operating point. No deck carries a nodeset, an rshunt or a raised
+gmin.
+
+`make crossings` runs, once and outside CI, the bias, loop and stage benches at the slow corners
+with 1.26 V and the fast corners with 1.14 V, and the band bench with the inductances 5 % low
+and high at ss_hot and ff_cold; it writes `doc/crossings.md`.

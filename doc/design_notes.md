@@ -32,23 +32,19 @@ Each design failure met on the way, with its cause and its fix. Figures are from
   typical and -17.2 dBm at ss_hot with 0 dBm in, 50/100 mV gives 12.5 mW and -12 dBm. Both
   margins are under 1 dB; the buffer's growth under drive is what a later revision should cut.
 - Initial operating point failed in a few percent of the runs (timestep too small at the buffer
-  replica): a different handful of corners, modes and mismatch draws for each set of solver
-  options. Cause: the buffer replica loop and the HBT self-heating networks make the operating
-  point ill-conditioned. Fix: a nodeset on the replica loop's nodes with rshunt = 1e8 and
-  gmin = 1e-9 in the RF decks, and rshunt = 1e11, gmin = 1e-10 with a nodeset in the starting
-  mode in the bias bench. Each set was chosen by solving the operating point of every run of
-  the sign-off set (73 RF runs and the 10 bias runs) and keeping the set under which all
-  converged; both shunts are under 10 nA per volt.
-- Open: started from a supply ramp with no operating point, the bias block bench settles at
-  6.8 mA instead of 8.2 mA in high-output at typical after 150 ns, and started from the
-  nodeset values held as initial conditions it settles at 8.6 mA. The bias generator either has
-  more than one stable state or a time constant well beyond 100 ns; this must be found before
-  layout. The chain shows it too: at ss_hot in low-power the output was -17.2 dBm with one set
-  of solver options and -28.6 dBm with the set now in the decks, the rest of the run unchanged.
-- Chain transient went from 30 s to 145 s of CPU once the bias generator was on transistors.
-  Cause: 38 PSP MOS devices evaluated at every 0.5 ps step. Fix: KLU as the solver (20 %). A
-  leaner bias generator (14 MOS, one loop) brought the chain to 81 s at typical and settled a
-  mode change in 3 to 10 ns, but it is not in this release; the chain stays over its 45 s budget.
+  replica). Cause: the first bias generator's buffer replica loop, with 130 kohm in its base
+  path, was ill-conditioned. The first cut hid it with a nodeset, rshunt = 1e8 and gmin = 1e-9,
+  which moved the buffer current by 4.8 %. Fix: the bias generator was redrawn (see Bias
+  generator); every deck now runs with plain options and ngspice's own gmin stepping.
+- At ss_hot in low-power the first cut gave -17.2 dBm with one set of solver options and
+  -28.6 dBm with another. Cause: with the aids the operating point was not the circuit's own,
+  and the 48 to 54 ns settling of the old bias generator left the 25 ns record far from it.
+  Fix: the new bias generator, started from a supply ramp, reaches its operating point within
+  1e-3 % (rows start_ibuf and start_vb); the chain at ss_hot in low-power now reads -14.0 dBm.
+- Chain transient went from 30 s to 145 s of CPU once the first bias generator was on
+  transistors. Cause: 38 PSP MOS devices evaluated at every step. Fix: the new bias generator
+  has 12; the chain takes 80 to 100 s a run, still over its 60 s budget. The per-unit emitter
+  resistors of the revised doublers add 16 R3_CMC devices to every step.
 
 ### Stage gains over the corners, first cut and revision
 
@@ -243,8 +239,10 @@ the table comes from them.
   transimpedance, no better than damping. Fix: none beyond the 1.5 kohm damping; a second resonator
   between doubler two and the buffer input (double tuning across the coupling cap) would need
   the buffer's input node, which is outside the networks.
-- The retune costs 1 to 2 dB of output (low-power -7.9 dBm at tt, -17.8 dBm at ss_hot, against
-  the specification's -18 dBm), mostly through the tank damping and the output match.
+- The retune costs 1 to 2 dB of output (with the first-cut doublers and bias generator,
+  low-power -7.9 dBm at tt and -17.8 dBm at ss_hot, against the specification's -18 dBm),
+  mostly through the tank damping and the output match. With the revised doublers and bias
+  generator the chain reads -14.0 dBm there.
 - The small-signal AC of the whole chain predicted 5.7 dB of tilt at tt in high-output where
   the transient showed 2.5 dB. Cause: doubler two's output follows its 30 GHz drive with a slope of only 1.1 to
   1.3 dB/dB in low-power at tt and far less in high-output, where it is compressed, while the AC
@@ -266,6 +264,17 @@ the table comes from them.
   with ideal bias lines the supply settles 0.6 ns after the input. Fix: the input comes on at
   0.2 ns, because the operating point is already the settled bias of the final mode, which
   leaves 2.8 ns to settle in the same 4 ns.
+- With the revised doublers and bias generator, the 4 ns steps were still not settled at
+  ff_cold: at 14.25 GHz the supply current moved 1.44 % between the window's halves in
+  high-output and the tone 0.14 dB in low-power, and the post refused both. Cause: after the
+  input comes on, the supply current overshoots and comes back over 4 to 6 ns (in high-output
+  15.8 mA at 2.2 ns, 15.1 mA at 4 ns), as the centre-tap self-bias (2 kohm with 0.6 pF) and the
+  vbb loop (crossover 130 to 210 MHz at ff_cold) take up the rectified base current. Fix: the
+  eight inputs run in one 20 ns record; the input's phase runs on without a jump as the
+  frequency steps, the first input is held 6 ns and each later one 2 ns (1 ns to settle after a
+  step in frequency, which moves the drive by a fraction of a dB, and a window of 15 periods).
+  ss_hot read the same band as with eight separate records (2.764 against 2.777 dB in
+  high-output, 1.790 against 1.792 dB in low-power), and a run costs about as much as a chain.
 
 ## Bias generator
 
