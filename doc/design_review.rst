@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and arithmetic only, and a second
-review added four cases later. Every finding below is taken into the design. The last column
+review added four cases later (R1 to R4). The first cut was then measured and its revision
+reviewed (R5 to R12), and the revision as built went to one more reviewer (V1 to V7, below the
+first table). Every finding of the first table is taken into the design; the second table says
+which findings are still open. The last column
 names what covers it in CI: a row of the locked limits, a row of the project's own configuration
 (``signoff/mapquad.toml``), a bench or a test. A row that is still unmet is listed in
 ``signoff/pending`` with its figure.
@@ -197,7 +200,10 @@ arithmetic on the kit's model cards (no simulation). Its findings:
      - Lowering the 60 GHz networks' loaded Q for flatness costs 3 to 5 dB of rejection at 15 and
        30 GHz, which would take ff_cold's 29.3 dBc worst spur under 25 dBc.
      - serious
-     - The spur rows are run at every corner on the retuned networks before they are taken.
+     - The spur rows were run at every corner on the retuned networks: the worst line is 36.9 dBc
+       (ff_cold, +6 dBm), because the double-tuned interstage and the revised doublers reject the
+       15 and 30 GHz lines better than the first cut did, which outweighs the 60 GHz networks'
+       lower Q.
      - Rows ``spur15`` to ``spur75`` and ``spur_mismatch``.
    * - V4
      - ss_cold, 1.14 V: the multipliers' feed PMOS keep 0.11 V (vb2) and 0.17 V (vb1) across them,

@@ -46,6 +46,41 @@ Each design failure met on the way, with its cause and its fix. Figures are from
   has 12; the chain takes 80 to 100 s a run, still over its 60 s budget. The per-unit emitter
   resistors of the revised doublers add 16 R3_CMC devices to every step.
 
+### Margins before drawing
+
+The revision was checked against the margins that the cells must keep before they are drawn
+(2 dB on output power, 3 dB on spurs, 0.5 dB on flatness, 1 mW on DC power, 50 mV on peak Vce),
+with `signoff sim` runs of the chain and band benches at the five corners, commit d7e436e, on
+the schematic. Worst over the corners:
+
+| row | limit | worst | where | margin kept |
+|---|---|---|---|---|
+| pout_ho | at least -12 dBm | -6.55 dBm | ss_hot | 5.4 dB |
+| pout_lp | at least -18 dBm | -14.03 dBm | ss_hot | 4.0 dB |
+| flat_ho | at most 3 dB | 2.76 dB | ss_hot | 0.24 dB, short of 0.5 dB |
+| flat_lp | at most 3 dB | 2.13 dB | ff_hot | 0.87 dB |
+| spurs, every line, 0 and +6 dBm | at least 25 dBc | 36.9 dBc | ff_cold, +6 dBm | 11.9 dB |
+| off-grid tone | at least 25 dBc | 60.6 dBc | ss_hot, low-power | 35.6 dB |
+| pdc_ho, pdc_lp (tt) | at most 24 and 12 mW | 16.9 and 8.2 mW | +6 dBm | 7.1 and 3.8 mW |
+| peak Vce, chain | at most 1.5 V | 1.385 V | ff_cold, low-power, +6 dBm | 115 mV |
+
+At typical the output is -0.3 dBm in high-output and -9.1 dBm in low-power (targets -3 and
+-10 dBm); from tt to ss_hot it moves 6.3 dB in high-output, against the plan's 5 dB, and 4.9 dB
+in low-power. Shortfalls, each kept open:
+- flat_ho keeps 0.24 dB at ss_hot, not 0.5 dB. In high-output the band peaks near 57 GHz at
+  tt and the slow corners (the buffer's larger input capacitance at 8 mA pulls the tank about
+  4.5 % lower than in low-power), so it falls 1.6 dB across the band at tt and 2.6 to 2.8 dB at
+  ss_cold and ss_hot, while low-power rises at the fast corners. A tank tuned for high-output
+  alone would tilt low-power the other way at ff_hot; a mode-switched tank capacitor is the
+  next step.
+- tt to ss_hot in high-output moves 6.3 dB: the HBT corner alone costs about 3 dB (speed at 30
+  and 60 GHz, see the stage table) and no bias law recovers it.
+- The chain takes 80 to 100 s of CPU a run against the 60 s budget.
+- The plan's saturation check at ss_cold, 1.14 V (collector minimum above the base peak less
+  0.3 V) fails by 0.32 V in doubler one and, by the reviewer's arithmetic, by about 0.45 V in
+  doubler two; no row is missed there (ss_cold gives -2.1 and -10.3 dBm).
+- Doubler one conducts 97 degrees at typical, +3 dBm, high-output, not 120.
+
 ### Stage gains over the corners, first cut and revision
 
 Each stage's conversion gain is its output tone over its input tone, in volts: doubler one from
