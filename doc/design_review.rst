@@ -124,7 +124,7 @@ names what covers it in CI: a row of the locked limits, a row of the project's o
        lines, 12 MOS devices in place of 38; no solver aid anywhere; 10 nA into any node moves no
        line by more than 0.5 mV.
      - Locked rows ``start_ibuf``, ``start_vb`` (bench ``bias``) and ``loop_pm`` (bench ``loop``,
-       Tian's injection at three labelled nets), every corner and mode.
+       Middlebrook's double injection at three labelled nets), every corner and mode.
    * - R7
      - A chain or band window whose bias is still moving is read without complaint, and a failed
        operating point silently becomes a transient start.

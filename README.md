@@ -105,7 +105,7 @@ SG13G2 kit under `PDK_ROOT`, and `signoff`), two commands do everything, set-up 
 | command | what it does |
 |---|---|
 | `make sim` | builds the Python environment and the netlists, runs the chain at the typical corner in both modes at 0 and +6 dBm, prints output power, spurs, DC power and peak Vce, and writes the output spectrum to `build/sim/spectrum_tt.png` |
-| `make test` | builds the same, then runs the tests (pytest): the harmonic measurement, the bench post-processing, the netlists, the passive models and the Vce coverage of the benches |
+| `make test` | builds the same, then runs the tests (pytest): the harmonic measurement, the bench post-processing with its settled-window and operating-point checks, the loop-gain phase margin, the netlists, the passive models, the Vce coverage of the benches and the crossings report |
 
 `make signoff` runs `signoff run` whole on each configuration in `signoff/`. CI (`.ci/run`) runs
 `make test`, then `make signoff`, then prints `signoff/pending`.
@@ -151,7 +151,7 @@ Plain ngspice decks in `benches/`; the post-processing is the `mapquad` package
 | settle | 0 dBm; mode to high-output at 5 ns, back at 35 ns | settle_ho_ns, settle_lp_ns |
 | stages | the core with a metered supply for each stage | each stage's DC current, peak Vce, tone levels and conversion gain |
 | bias | the bias generator loaded by the buffer and the doubler bias feeds: operating point in both modes, a mode toggle, and a start from a 100 ns supply ramp with no initial solution | ibuf_ma, vb1_v, vb2_v, vbb_v, iref_shift_mv, iref_headroom_v, settle_ns, start_ibuf_err_pct, start_vb_err_mv |
-| loop | command bench (`python3 -m mapquad.loop`): a copy of the bias generator's netlist with each of its three loops opened at one pin on a labelled net, Tian's current and voltage injection in .ac | pm_deg (the worst loop), each loop's margin and crossover |
+| loop | command bench (`python3 -m mapquad.loop`): a copy of the bias generator's netlist with each of its three loops opened at one pin on a labelled net, Middlebrook's double injection (current and voltage) in .ac | pm_deg (the worst loop), each loop's margin and crossover |
 
 The chain and band posts refuse a window whose 60 GHz tone moves by more than 0.1 dB, or whose
 supply current moves by more than 1 %, between its two halves, and every post fails a run whose
