@@ -71,8 +71,10 @@ in low-power. Shortfalls, each kept open:
   tt and the slow corners (the buffer's larger input capacitance at 8 mA pulls the tank about
   4.5 % lower than in low-power), so it falls 1.6 dB across the band at tt and 2.6 to 2.8 dB at
   ss_cold and ss_hot, while low-power rises at the fast corners. A tank tuned for high-output
-  alone would tilt low-power the other way at ff_hot; a mode-switched tank capacitor is the
-  next step.
+  alone would tilt low-power the other way at ff_hot: with the tank at 119 pH instead of
+  123 pH (band runs at the four outer corners, scratch), flat_ho fell to 2.52 dB at ss_hot and
+  flat_lp rose to 2.83 dB at ff_hot and 2.67 dB at ff_cold. A mode-switched tank capacitor is
+  the next step.
 - tt to ss_hot in high-output moves 6.3 dB: the HBT corner alone costs about 3 dB (speed at 30
   and 60 GHz, see the stage table) and no bias law recovers it.
 - The chain takes 80 to 100 s of CPU a run against the 60 s budget.
