@@ -182,8 +182,10 @@ arithmetic on the kit's model cards (no simulation). Its findings:
    * - V1
      - ss_cold, 1.14 V, 0 dBm, high-output: doubler two's collector sits near 0.90 V against a base
        line near 1.03 V before any drive, so the plan's saturation check (collector minimum above
-       the base peak less 0.3 V) fails by about 0.45 V, as doubler one's does by 0.32 V. Lowering
-       the lines trades directly against peak Vce at ff_cold.
+       the base peak less 0.3 V) fails by about 0.45 V by arithmetic, as doubler one's does by
+       0.32 V. Lowering the lines trades directly against peak Vce at ff_cold. A stage-bench run
+       with stand-in bias lines at the same levels read doubler two 0.07 V past the check in
+       high-output and 0.13 V inside it in low-power, doubler one 0.32 V past.
      - serious
      - Open: the window between the ss_cold swing and the ff_cold Vce is to be re-budgeted. No
        locked row is missed (output power at ss_cold is -1.0 and -8.8 dBm).

@@ -234,11 +234,12 @@ Still open after this revision:
   above a collector that the 1.14 V supply and the feed drop hold near 0.95 V.
 - Conduction at tt, +3 dBm, high-output: 123 degrees in doubler two, but 97 degrees in doubler
   one (equivalent truncated-cosine angle from a unit's mean and peak current).
-- The bias generator in this release still steps vb1 and vb2 down for low-power (0.85 / 0.75 V
-  and 0.95 / 0.80 V at tt); with it the doublers run far below their design current in
-  low-power until the generator gives the law above. Chain at tt, 0 dBm, with the bias
-  generator on transistors (sign-off tool's chain runs of this change): high-output +0.1 dBm,
-  15.4 mW; low-power -15.8 dBm, 5.3 mW.
+- The bias generator of that moment still stepped vb1 and vb2 down for low-power (0.85 / 0.75 V
+  and 0.95 / 0.80 V at tt), which left the doublers far below their design current in
+  low-power: the chain at tt gave +0.1 dBm and -15.8 dBm. Its lines were then set to one
+  level in both modes (vb1 0.914 V, vb2 0.990 V at tt), falling 0.66 and 0.48 mV/K rather than
+  flat (see Bias generator); with them and the retuned networks the chain reads -0.3 and
+  -9.1 dBm at tt and -6.55 and -14.03 dBm at ss_hot.
 
 ## Networks
 
