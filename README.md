@@ -10,14 +10,15 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 ```
           15 GHz          15 GHz diff      30 GHz          30 GHz diff      60 GHz         60 GHz
  rfin ──► input balun ──► doubler one ───► interstage ───► doubler two ───► buffer ──────► match ──► lo_out
- 50 ohm   tuned both      push-push pair   balun, tuned    push-push pair   common         series C
-          windings        emitter          both windings,  on a shunt       emitter,       shunt L
-                          self-bias        damped          tank             inductive load
-              ▲ vb1 (centre tap)               ▲ vb2 (centre tap)              ▲ vbb
- iref ──► ┌───┴───────────────────────────────────┴───────────────────────────────┴──────┐
- mode ──► │ bias generator: NMOS reference diode, mirrors into npn13G2 replica loops,    │
-          │ replica trims switched by the mode; one inverter for mode_b                  │
-          └──────────────────────────────────────────────────────────────────────────────┘
+ 50 ohm   tuned both      push-push pair,  balun, double   push-push pair   common         series C
+          windings        degenerated,     tuned, both     on a damped      emitter,       shunt L
+                          self-bias        windings damped shunt tank       inductive load
+              ▲ vb1 (centre tap)   ▲ mode      ▲ vb2 (centre tap)  ▲ mode      ▲ vbb
+ iref ──► ┌───┴────────────────────────────────────┴──────────────────────────────┴───────┐
+ mode ──► │ bias generator: NMOS reference diode, one npn13G2 replica loop for vbb,       │
+          │ Vbe multipliers for vb1 and vb2; the mode trims the replica and, in each      │
+          │ doubler, switches the self-bias resistor; one inverter for mode_b             │
+          └───────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Ports
@@ -32,70 +33,79 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 8ba89f6 on a clean clone (`.ci/run`,
-which ended SIGNOFF FAIL only on the rows now listed as pending: pout_lp was added to the list after that run, and nothing else changed since), simulated from the schematic: the xschem leaf cells with estimated wire loads
-in the top cell. No cell is drawn yet, so no figure comes from an extracted layout, although
-the specification states its output power, flatness and spur rows on the extracted core. The
-worst value is taken over the five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40
-and 85 C), both modes and 0 and +6 dBm in, as each row sets them.
+Every figure below comes from the sign-off run of commit 5b0f8c7 on a clean clone (`.ci/run`,
+which ended SIGNOFF OPEN: every failing item is in `signoff/pending`), simulated from the
+schematic: the xschem leaf cells with estimated wire loads in the top cell. The commits after
+it change only documents. No cell is drawn yet, so no figure comes from an extracted layout,
+although the specification states its output power, flatness and spur rows on the extracted
+core. The worst value is taken over the five corners (tt; ss at 1.14 V, -40 and 85 C; ff at
+1.26 V, -40 and 85 C), both modes and 0 and +6 dBm in, as each row sets them.
 
 | row | limit | value (worst) | where | from | status |
 |---|---|---|---|---|---|
-| function_tt | at least 59.5, at most 60.5 GHz | 59.99 GHz | tt mode=0 pin_dbm=0 | schematic | met |
-| function | at least 59.5, at most 60.5 GHz | 59.98 GHz | ff_hot mode=0 pin_dbm=0 | schematic | met |
-| pout_ho | at least -12 dBm | -7.87 dBm | ss_hot mode=1 pin_dbm=0 | schematic | met |
-| pout_lp | at least -18 dBm | -28.6 dBm | ss_hot mode=0 pin_dbm=0 | schematic | unmet, pending |
-| pout_ho_stretch | at least -8 dBm | 1.875 dBm | tt mode=1 pin_dbm=0 | schematic | met (stretch) |
-| pdc_ho | at most 24 mW | 18.52 mW | tt mode=1 pin_dbm=6 | schematic | met |
-| pdc_lp | at most 12 mW | 11.11 mW | tt mode=0 pin_dbm=6 | schematic | met |
-| flat_ho | at most 3 dB | 6.082 dB | ss_hot mode=1 pin_dbm=0 | schematic | unmet, pending |
-| flat_lp | at most 3 dB | 5.837 dB | ss_hot mode=0 pin_dbm=0 | schematic | unmet, pending |
-| spur15 | at least 25 dBc | 61.06 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
-| spur30 | at least 25 dBc | 26.76 dBc | ff_cold mode=0 pin_dbm=0 | schematic | met |
-| spur45 | at least 25 dBc | 54.02 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
-| spur75 | at least 25 dBc | 56.52 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
-| spur_mismatch | at least 20 dBc | 24.47 dBc | tt imb=1 mode=1 pin_dbm=0 sample 4 | schematic | met |
-| settle_to_ho | at most 20 ns | 9.325 ns | tt | schematic | met |
-| settle_to_lp | at most 20 ns | 9.69 ns | tt | schematic | met |
-| vce_peak | at most 1.5 V | 1.402 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
-| stable | at most -60 dBm | -153.8 dBm | ff_cold mode=0 | schematic | met |
+| function_tt | at least 59.5, at most 60.5 GHz | 60.002 GHz | tt mode=0 pin_dbm=0 | schematic | met |
+| function | at least 59.5, at most 60.5 GHz | 59.996 GHz | ff_cold mode=0 pin_dbm=6 | schematic | met |
+| pout_ho | at least -12 dBm | -6.55 dBm | ss_hot mode=1 pin_dbm=0 | schematic | met |
+| pout_lp | at least -18 dBm | -14.03 dBm | ss_hot mode=0 pin_dbm=0 | schematic | met |
+| pout_ho_stretch | at least -8 dBm | -0.30 dBm | tt mode=1 pin_dbm=0 | schematic | met (stretch) |
+| pdc_ho | at most 24 mW | 16.89 mW | tt mode=1 pin_dbm=6 | schematic | met |
+| pdc_lp | at most 12 mW | 8.20 mW | tt mode=0 pin_dbm=6 | schematic | met |
+| flat_ho | at most 3 dB | 2.764 dB | ss_hot mode=1 pin_dbm=0 | schematic | met |
+| flat_lp | at most 3 dB | 2.134 dB | ff_hot mode=0 pin_dbm=0 | schematic | met |
+| spur15 | at least 25 dBc | 78.9 dBc | ss_cold mode=1 pin_dbm=6 | schematic | met |
+| spur30 | at least 25 dBc | 36.9 dBc | ff_cold mode=1 pin_dbm=6 | schematic | met |
+| spur45 | at least 25 dBc | 80.3 dBc | ss_hot mode=1 pin_dbm=6 | schematic | met |
+| spur75 | at least 25 dBc | 81.0 dBc | ss_cold mode=1 pin_dbm=6 | schematic | met |
+| spur_mismatch | at least 20 dBc | 26.7 dBc | tt imb=1 mode=0 pin_dbm=0 sample 11 | schematic | met |
+| settle_to_ho | at most 20 ns | 4.62 ns | tt | schematic | met |
+| settle_to_lp | at most 20 ns | 1.97 ns | tt | schematic | met |
+| vce_peak | at most 1.5 V | 1.385 V | ff_cold mode=0 pin_dbm=6 | schematic | met |
+| stable | at most -60 dBm | -167.8 dBm | ff_cold mode=0 | schematic | met |
+| loop_pm | at least 45 deg | 51.7 deg | ff_cold mode=1 | schematic | met |
+| start_ibuf | at most 2 % | 0.0003 % | ff_cold mode=0 | schematic | met |
+| start_vb | at most 5 mV | 0.0035 mV | ff_hot mode=0 | schematic | met |
 | model_agree | at most 1.5 dB | not measured | | | pending |
-| bias_ibuf_ho | at least 7.2, at most 8.8 mA | 8.496 mA | ff_hot mode=1 | schematic | met |
-| bias_ibuf_lp | at least 2.25, at most 2.75 mA | 2.42 mA | ss_cold mode=0 | schematic | met |
-| bias_iref_shift | at most 2 mV | 0.0002 mV | ss_hot mode=0 | schematic | met |
-| bias_headroom | at least 0.25 V | 0.5387 V | ss_hot mode=0 | schematic | met |
-| spur_nonharmonic | at least 25 dBc | 25.17 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
-| vce_band | at most 1.5 V | 1.406 V | ff_cold mode=1 pin_dbm=0 | schematic | met |
-| stage_vce | at most 1.5 V | 1.404 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
+| bias_ibuf_ho | at least 7.2, at most 8.8 mA | 8.545 mA (7.476 least) | ff_hot mode=1 | schematic | met |
+| bias_ibuf_lp | at least 2.25, at most 2.75 mA | 2.590 mA (2.462 least) | ff_cold mode=0 | schematic | met |
+| bias_iref_shift | at most 2 mV | 0.00005 mV | ff_cold mode=0 | schematic | met |
+| bias_headroom | at least 0.25 V | 0.506 V | ss_hot mode=0 | schematic | met |
+| spur_nonharmonic | at least 25 dBc | 60.6 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
+| vce_band | at most 1.5 V | 1.384 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
+| stage_vce | at most 1.5 V | 1.385 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
+| flat_ho_inductance_high | at most 3 dB | 3.171 dB | ss_hot lscale=1.05 mode=1 pin_dbm=0 | schematic | unmet, pending |
 
+At typical, with 0 dBm in, the output is -0.3 dBm in high-output and -9.1 dBm in low-power,
+for 15.9 and 7.2 mW (16.9 and 8.2 mW with +6 dBm in). From tt to ss_hot the output falls
+6.3 dB in high-output and 4.9 dB in low-power; the HBT corner alone accounts for about 3 dB.
 
-At typical, with 0 dBm in, the output is +1.9 dBm in high-output and -6.8 dBm in
-low-power, for 16.8 and 7.3 mW (18.5 and 11.1 mW with +6 dBm in).
+Open items, each in `signoff/pending` with its figure: flatness in high-output at ss_hot with
+every inductance 5 % high (a crossing run once outside CI, kept as the project row
+`flat_ho_inductance_high`); the harmonic model and its agreement row; the four layouts; and
+the planted layout and model faults. Short of the margins that the cells should keep before
+they are drawn: flat_ho keeps 0.24 dB at ss_hot (0.5 dB wanted), and the tt-to-worst move in
+high-output is 6.3 dB (5 dB wanted); both are analysed in the design notes ("Margins before
+drawing"). One planted circuit fault (the buffer replica's low-power emitter resistor drawn ten
+times too long) is run by the sign-off and caught by the row pdc_ho.
 
-Open items, each in `signoff/pending` with its figure: the flatness misses at the slow and hot
-corners (every network sits lower there, and doubler two turns the interstage's tilt into more
-than twice as much at its output); the low-power output at ss_hot, -28.6 dBm in this run
-against -17.2 dBm in an earlier run of the same circuit that started its operating point from
-other solver values, so the bias generator can settle in more than one state there; the
-harmonic model and its agreement row; the four layouts; and the planted layout and model
-faults. The low-power DC power at +6 dBm (11.1 mW against 12) passes with under 1 mW of
-margin. One planted circuit fault (the buffer replica's emitter resistor drawn ten times too
-long) is run by the sign-off and caught by the row pdc_ho.
-
-CPU time of the sign-off run, one ngspice thread a run, 8 cores (wall time of each run, the
-machine fully loaded):
+CPU time of the sign-off run, one ngspice thread a run, 8 cores, nothing else running (wall
+time of each run, from its deck's and its last output's file times):
 
 | bench | runs | median s | longest s | total CPU min |
 |---|---|---|---|---|
-| band | 20 | 430 | 676 | 150 |
-| bias | 10 | 5 | 6 | 1 |
-| chain | 60 | 144 | 282 | 157 |
-| quiet | 10 | 77 | 92 | 13 |
-| settle | 1 | 363 | 363 | 6 |
-| stages | 10 | 75 | 130 | 14 |
+| band | 21 | 73 | 114 | 26.7 |
+| bias | 10 | 8 | 9 | 1.3 |
+| chain | 60 | 87 | 112 | 87.8 |
+| loop | 10 | 2 | 2 | 0.3 |
+| quiet | 10 | 56 | 61 | 9.3 |
+| settle | 1 | 233 | 233 | 3.9 |
+| stages | 10 | 52 | 58 | 8.4 |
+| fault replica_emitter_long | 2 | 99 | 103 | 3.3 |
 
-The chain bench is over the plan's 45 s budget because of the bias generator's 38 MOS devices;
-the whole run took about 48 minutes of wall time against the 30 minute target.
+The whole `.ci/run` took 20 minutes of wall time and 137 CPU-minutes, within the 200 CPU-minute
+budget, so it fits CI's 120 minutes on 2 cores. The chain is over its plan budget of 60 s a
+run (87 s median): the 12-device bias generator took it down from 144 s, and the revised
+doublers' 16 emitter resistors added to every step. The stage bench, which runs the whole core,
+is over the 30 s of a block bench.
 
 ## Getting started
 
