@@ -16,8 +16,19 @@ export PATH := $(abspath $(VENV)/bin):$(PATH)
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist venv test sim signoff crossings clean
+.PHONY: netlist layout venv test sim signoff crossings clean
 netlist: $(NETLISTS)
+
+# one magic tcl script a drawn cell, run in build/layout, which writes CELL.gds there
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { cat $*.log >&2; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log >&2; echo "$*: no $@ written" >&2; exit 1; }
 
 venv: $(VENV)/.done
 
@@ -36,7 +47,7 @@ sim: venv netlist
 	$(PYTHON) -m mapquad.plot build/signoff/mapquad.sim.chain/spec/chain build/sim/spectrum_tt.png
 
 # every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop
-signoff: venv netlist
+signoff: venv netlist layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
