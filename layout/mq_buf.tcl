@@ -21,7 +21,7 @@ for {set i 0} {$i < 6} {incr i} {
 
     # collector and base straps
     rect m1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 5.6
-    rect m1 [expr {$x - 0.975}] -4.4 [expr {$x + 0.975}] -1.02
+    rect m1 [expr {$x - 0.25}] -4.4 [expr {$x + 0.25}] -1.02
 
     # emitter plate up to the emitter bus
     rect via2 [expr {$x - 0.8}] -0.66 [expr {$x + 0.8}] 0.645
@@ -45,7 +45,8 @@ foreach tap $taps {
 
 # buses: collector, base, emitter, ground
 rect m1 -0.925 4.4 [expr {$last + 0.925}] 5.6
-rect m1 -12.5 -5.6 [expr {$last + 0.975}] -4.4
+# the base bus carries only base current: narrow, for less capacitance at the input
+rect m1 -12.5 -4.9 [expr {$last + 0.25}] -4.4
 rect m3 -0.925 -0.785 40 0.77
 rect m2 -3.15 -8.8 48 -7.2
 
@@ -64,11 +65,13 @@ rect via2 1 -8.6 25 -7.4
 rect via3 1 -8.6 25 -7.4
 rect via4 1 -8.6 25 -7.4
 rect m5 0.5 -11.8 25.7 -7.2
-rect via3 36 -0.6 38 0.6
-rect via4 36 -0.6 38 0.6
-rect via5 36 -0.9 38 0.9
-rect m6 35.8 -22 38.2 1.2
-rect m6 20 -24 38.2 -20
+
+# bypass straight down from the emitter bus, for the least inductance
+rect via3 -0.8 -0.6 32.3 0.6
+rect via4 -0.8 -0.6 32.3 0.6
+rect via5 0 -0.6 31.5 0.6
+rect m6 -1 -1 32.5 1
+rect m6 2 -13.5 24 1
 
 # r1: rppd base feed from vbb
 place -7.25 -8
@@ -82,6 +85,7 @@ rect m1 -8 -11 -6 -10
 # c1: input coupling, bottom plate on the base
 place -24.5 -12
 magic::gencell sg13g2::cap_cmim c1 w 10 l 10
+rect m1 -12.5 -5.6 -10.5 -4.4
 rect via1 -12.4 -5.5 -10.6 -4.5
 rect via2 -12.4 -5.5 -10.6 -4.5
 rect via3 -12.4 -5.5 -10.6 -4.5
@@ -103,7 +107,7 @@ foreach {name layer x1 y1 x2 y2} {
 }
 box 20um -0.5um 21um 0.5um
 label e c m3
-box 20um -5.5um 21um -4.5um
+box 20um -4.9um 21um -4.4um
 label b c m1
 
 select top cell
