@@ -47,16 +47,13 @@ foreach tap $taps {
 rect m1 -0.925 4.4 [expr {$last + 0.925}] 5.6
 # the base bus carries only base current: narrow, for less capacitance at the input
 rect m1 -12.5 -4.9 [expr {$last + 0.25}] -4.4
-rect m3 -0.925 -0.785 40 0.77
-rect m2 -3.15 -8.8 48 -7.2
+rect m3 -0.925 -0.785 32.425 0.77
+rect m2 -3.15 -8.8 35.5 -7.2
 
-# r2: emitter rsil, 8 um wide for the current
-place 40 -7.5
+# r2: emitter rsil, 8 um wide for the current, ground end up to the ground bus
+place 27.5 -19.5
 magic::gencell sg13g2::rsil r2 w 8 l 9.2 bar 0 guard 0
-rect m2 40.07 2.105 47.93 3.2
-rect via2 40.3 2.45 47.7 3.05
-rect m3 38 2.2 48 3.2
-rect m3 38 -0.785 40 3.2
+rect m2 27.5 -9.895 35.5 -7.2
 
 # c2: emitter bypass, top plate on the emitter
 place 0 -38
@@ -73,6 +70,14 @@ rect via5 0 -0.6 31.5 0.6
 rect m6 -1 -1 32.5 1
 rect m6 2 -13.5 24 1
 
+# emitter end of r2 up to the same plate
+rect m2 27.57 -20.8 35.43 -19.205
+rect via2 27.8 -20.6 35.2 -19.4
+rect via3 27.8 -20.6 35.2 -19.4
+rect via4 27.8 -20.6 35.2 -19.4
+rect via5 28 -20.7 35 -19.5
+rect m6 20 -21.5 35.7 -19.25
+
 # r1: rppd base feed from vbb
 place -7.25 -8
 magic::gencell sg13g2::rppd r1 w 0.5 l 1 bar 0 guard 0
@@ -83,19 +88,19 @@ rect m1 -7.23 -10 -6.77 -7.665
 rect m1 -8 -11 -6 -10
 
 # c1: input coupling, bottom plate on the base
-place -24.5 -12
+place -13 -23
 magic::gencell sg13g2::cap_cmim c1 w 10 l 10
 rect m1 -12.5 -5.6 -10.5 -4.4
 rect via1 -12.4 -5.5 -10.6 -4.5
 rect via2 -12.4 -5.5 -10.6 -4.5
 rect via3 -12.4 -5.5 -10.6 -4.5
 rect via4 -12.4 -5.5 -10.6 -4.5
-rect m5 -13.8 -6 -10.5 -2
+rect m5 -13 -11.8 -10.5 -4.4
 
 # ports in schematic order, and the inner nets for probes
 set n 1
 foreach {name layer x1 y1 x2 y2} {
-    in m6 -21 -8 -17 -4
+    in m6 -9 -19 -5 -15
     vbb m1 -8 -11 -6 -10
     out m1 10 4.4 12 5.6
     gnd m2 -1 -8.8 1 -7.2

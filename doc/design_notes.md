@@ -424,4 +424,5 @@ node); the multipliers keep 96 degrees or more.
 **mq_buf.** The kit's GDS holds the npn13G2 cell with one emitter only, so q1 (Nx = 6) is six kit cells in parallel, their substrate rings abutted, which LVS merges into one npn13G2 with Nx = 6.
 - Magic's rppd at w = 0.5 um has Metal2 end pads of 0.13 um², under the 0.144 um² minimum (M2.d). Fix: a Metal2 patch over each end in the cell script.
 - The outer substrate taps, drawn as 0.5 um psc on the ring, failed Cnt.c, M1.c1 and npnG2.e (contact to TRANS 0.27 um). Cause: Magic's contact arrays have no border, so a 0.5 um box takes two 0.16 um cuts at 0.34 um pitch, flush with both ring edges. Widening the tap outwards to 1 um then failed npnG2.c and Cnt.g2, because Magic draws pSD only 0.03 um past its own Activ against 0.2 um inside an npn substrate tie. Fix: the psc box 0.3 um wide, centred in the ring (one column), with Metal1 0.1 um past the contacts at the ends. The inner taps span two abutted rings (1 um) and take three columns cleanly.
+- The TopMetal1 strip over the emitter bus, drawn 1.6 um wide, failed TM1.a (1.64 um minimum) and TV1.d (0.42 um of TopMetal1 around each TopVia1) at its ends. Fix: the strip 2 um wide, and the TopVia1 row kept 1 um inside its ends.
 - Magic writes rppd without EXTBlock (111/0). The first form of the fix took the poly under the salicide block and found two bodies for one resistor, because Magic draws rppd's poly (5/0) only at the contact heads. Fix: the EXTBlock covers the pSD of each poly resistor under a salicide block, as the kit's rppd cell draws it, added after Magic by a KLayout script in the layout rule.
