@@ -24,11 +24,15 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+# magic writes rppd without EXTBlock; these cells get it added over the resistor's pSD
+EXTBLOCK_CELLS = mq_dbl1 mq_dbl2
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { cat $*.log >&2; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log >&2; echo "$*: no $@ written" >&2; exit 1; }
+	$(if $(filter $*,$(EXTBLOCK_CELLS)),klayout -b -r layout/extblock.py -rd gds=$@)
 
 venv: $(VENV)/.done
 
