@@ -34,11 +34,16 @@ set order(top) {dummy bp bn bn bp dummy}
 set order(bottom) {dummy bn bp bp bn dummy}
 set x_last [expr {5 * $pitch}]
 
-# base buses under each row, bp above bn
+# base buses under each row, bp above bn, spaced apart to keep their coupling low
 proc bus_y {net y0} {
     if {$net eq "bp"} {return [list [expr {$y0 - 2.0}] [expr {$y0 - 1.5}]]}
-    return [list [expr {$y0 - 2.9}] [expr {$y0 - 2.4}]]
+    return [list [expr {$y0 - 3.4}] [expr {$y0 - 2.9}]]
 }
+
+# buses span the active columns only, centred on the array
+set bus_x1 [expr {$pitch - 1.1}]
+set bus_x2 [expr {4 * $pitch + 1.1}]
+set x_centre [expr {2.5 * $pitch}]
 
 foreach row {top bottom} {
     if {$row eq "top"} {set y0 $y_top} else {set y0 $y_bottom}
@@ -76,7 +81,7 @@ foreach row {top bottom} {
         }
 
         # base down to its bus
-        rect m1 [expr {$x0 - 0.9}] [expr {$y0 - 2.95}] [expr {$x0 - 0.3}] [expr {$y0 - 1.02}]
+        rect m1 [expr {$x0 - 0.9}] [expr {$y0 - 3.45}] [expr {$x0 - 0.3}] [expr {$y0 - 1.02}]
         lassign [bus_y $net $y0] ya yb
         rect via1 [expr {$x0 - 0.85}] [expr {$ya + 0.05}] [expr {$x0 - 0.35}] [expr {$yb - 0.05}]
 
@@ -103,10 +108,10 @@ foreach row {top bottom} {
     }
 
     # row buses: collector on metal4, bases on metal2
-    rect m4 -8.2 [expr {$y0 + 3.9}] [expr {$x_last + 8.2}] [expr {$y0 + 4.7}]
+    rect m4 $bus_x1 [expr {$y0 + 3.9}] $bus_x2 [expr {$y0 + 4.7}]
     foreach net {bp bn} {
         lassign [bus_y $net $y0] ya yb
-        rect m2 -6.6 $ya [expr {$x_last + 6.6}] $yb
+        rect m2 $bus_x1 $ya $bus_x2 $yb
     }
 }
 
@@ -116,18 +121,16 @@ foreach x [list -3.1 [expr {$x_last + 2.7}]] {
     rect m1 $x -16.5 [expr {$x + 0.4}] [expr {$y_top + 3.05}]
 }
 
-# both rows' buses joined at both ends, mirrored
-foreach {x1 x2 side} [list -8.2 -7.4 left [expr {$x_last + 7.4}] [expr {$x_last + 8.2}] right] {
-    rect m4 $x1 [expr {$y_bottom + 3.9}] $x2 [expr {$y_top + 4.7}]
-}
-foreach {net inner outer} {bp 5.0 5.6 bn 6.0 6.6} {
-    foreach {x1 x2} [list [expr {-$outer}] [expr {-$inner}] [expr {$x_last + $inner}] [expr {$x_last + $outer}]] {
-        lassign [bus_y $net $y_bottom] yb1 yb2
-        lassign [bus_y $net $y_top] yt1 yt2
-        rect m3 $x1 $yb1 $x2 $yt2
-        rect via2 [expr {$x1 + 0.05}] [expr {$yb1 + 0.05}] [expr {$x2 - 0.05}] [expr {$yb2 - 0.05}]
-        rect via2 [expr {$x1 + 0.05}] [expr {$yt1 + 0.05}] [expr {$x2 - 0.05}] [expr {$yt2 - 0.05}]
-    }
+# both rows' buses joined at the array's centre
+rect m4 [expr {$x_centre - 0.4}] [expr {$y_bottom + 3.9}] [expr {$x_centre + 0.4}] [expr {$y_top + 4.7}]
+foreach {net offset} {bp -0.9 bn 0.9} {
+    set x1 [expr {$x_centre + $offset - 0.3}]
+    set x2 [expr {$x_centre + $offset + 0.3}]
+    lassign [bus_y $net $y_bottom] yb1 yb2
+    lassign [bus_y $net $y_top] yt1 yt2
+    rect m3 $x1 $yb1 $x2 $yt2
+    rect via2 [expr {$x1 + 0.05}] [expr {$yb1 + 0.05}] [expr {$x2 - 0.05}] [expr {$yb2 - 0.05}]
+    rect via2 [expr {$x1 + 0.05}] [expr {$yt1 + 0.05}] [expr {$x2 - 0.05}] [expr {$yt2 - 0.05}]
 }
 
 # self-bias node e: a metal2 bus at each resistor row, joined at both ends on metal3
@@ -221,9 +224,9 @@ rect m2 [expr {$mx - 0.3}] [expr {$my + 2.575}] [expr {$mx + 0.3}] [expr {$my + 
 set top_bus_bp [bus_y bp $y_top]
 set top_bus_bn [bus_y bn $y_top]
 foreach {name layer x1 y1 x2 y2} [list \
-    bp m2 -6.6 [lindex $top_bus_bp 0] -5.0 [lindex $top_bus_bp 1] \
-    bn m2 -6.6 [lindex $top_bus_bn 0] -5.0 [lindex $top_bus_bn 1] \
-    c m4 -8.2 [expr {$y_top + 3.9}] -7.4 [expr {$y_top + 4.7}] \
+    bp m2 $bus_x1 [lindex $top_bus_bp 0] [expr {$bus_x1 + 0.2}] [lindex $top_bus_bp 1] \
+    bn m2 $bus_x1 [lindex $top_bus_bn 0] [expr {$bus_x1 + 0.2}] [lindex $top_bus_bn 1] \
+    c m4 $bus_x1 [expr {$y_top + 3.9}] [expr {$bus_x1 + 0.2}] [expr {$y_top + 4.7}] \
     gnd m1 -12.0 -16.5 -10.0 -15.0 \
     mode m2 [expr {$mx - 0.3}] [expr {$my + 4.4}] [expr {$mx + 0.3}] [expr {$my + 5.0}]] {
     box values $x1 $y1 $x2 $y2

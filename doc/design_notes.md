@@ -418,3 +418,41 @@ node); the multipliers keep 96 degrees or more.
 - The chain's window was not settled in the first cut: at typical in low-power the 60 GHz tone
   rose 0.31 dB between the two halves of the window, 20 ns after the mode toggle (the bias
   generator's 48 to 54 ns settling). The posts now refuse such a window.
+
+## Layout
+
+### mq_dbl1 and mq_dbl2
+
+Both pairs are drawn by one Magic Tcl script each (layout/mq_dbl1.tcl, layout/mq_dbl2.tcl), the
+same floorplan with each cell's own resistor lengths. The eight npn13G2 sit in two rows of six
+columns at 9 um pitch, bp bn bn bp over bn bp bp bn, with an npn13G2 dummy at each row end whose
+terminals are all grounded. Every device has the same orientation and the same collector, base and
+emitter stubs. Collectors go up to a Metal4 bus per row, bases down to two Metal2 buses per row,
+and each emitter on Metal3 to its own rsil, above the top row and below the bottom row. Both rows'
+buses are joined at the array's centre. Each row holds two devices of each side, so the difference
+between the rows' emitter routes is common to both sides. The MIM bypass, the two rppd and the mode
+switch sit to the right of the array.
+
+- LVS found the mode switch's drain on ground. Cause: Magic's sg13_lv_nmos generator puts Via1 and
+  Metal2 along the whole of every source and drain finger, so the drain strap on Metal2 touched the
+  source fingers. Fix: the switch is generated with `viasrc 0 viadrn 0`, and the script draws its
+  own Via1 on the drain fingers (Metal2 strap) and the source fingers (a second strap to the guard
+  ring).
+- pSD.j (pSD within 0.3 um of an NFET gate) with the switch's bottom gate contacts left out
+  (`botc 0`): the generator then moves the gates to the guard ring. Fix: gate contacts at both ends.
+- M1.b and M2.d on the switch's gate contacts: the generator leaves its four gate pads 0.08 um apart
+  and their Metal2 pads below the minimum area. Fix: a Metal1 and a Metal2 bar across each row of
+  pads.
+- M1.e (0.22 um beside a wide Metal1 line) where the guard ring was joined to the ground strap by a
+  2.4 um wide Metal1 block under the gate bar. Fix: two narrow legs at the ring's corners.
+- The first cut ran both rows' base buses 0.4 um apart over the whole 58 um array and joined the
+  rows at both ends: the extraction gave 15.7 fF from bp to bn and 8.6 fF from each base to ground,
+  against the 5 fF that the top cell estimates, across an interstage secondary tuned by 26 fF.
+  On doubler two's block bench at ss_hot in low-power, the supply current fell from 0.863 mA on
+  the schematic to 0.771 mA extracted. Fix: buses over the four active columns only, 0.9 um
+  apart, joined once at the centre. The extraction now gives 4.0 fF from bp to bn, 4.5 and
+  4.3 fF to ground and 8.2 fF on the collector (estimate 8 fF), and the same run gives 0.820 mA.
+- Magic writes rppd without EXTBlock (111/0). `make layout` adds it over each rppd's pSD with
+  layout/extblock.py, for the cells listed in EXTBLOCK_CELLS.
+- The first block bench ran 8 ns and took about 40 s of CPU a run. The supply current averaged over
+  3 to 4 ns and over 4 to 5 ns differs by 0.2 %, so the bench now runs 4 ns.
