@@ -456,3 +456,10 @@ switch sit to the right of the array.
   layout/extblock.py, for the cells listed in EXTBLOCK_CELLS.
 - The first block bench ran 8 ns and took about 40 s of CPU a run. The supply current averaged over
   3 to 4 ns and over 4 to 5 ns differs by 0.2 %, so the bench now runs 4 ns.
+- Doubler two's supply current moves with the capacitance on its collector and bases, because
+  its drive and its 60 GHz swing both come through networks tuned by 10 to 26 fF. On its block
+  bench (no estimated wire loads) the schematic gives 0.80 to 1.11 mA in low-power and 1.78 to
+  2.60 mA in high-output over the five corners, and the extracted cell 0.74 to 1.02 mA and 1.64 to
+  2.29 mA. The first windows, set from the extracted runs alone, left the schematic 7 % under the
+  high-output ceiling; the windows (0.55 to 1.35 mA and 1.3 to 3.1 mA) now hold both with at least
+  19 % margin, and the low-power ceiling stays under the high-output current at every corner.
