@@ -421,8 +421,53 @@ node); the multipliers keep 96 degrees or more.
 
 ## Layout
 
-**mq_buf.** The kit's GDS holds the npn13G2 cell with one emitter only, so q1 (Nx = 6) is six kit cells in parallel, their substrate rings abutted, which LVS merges into one npn13G2 with Nx = 6.
+### mq_buf
+
+The kit's GDS holds the npn13G2 cell with one emitter only, so q1 (Nx = 6) is six kit cells in parallel, their substrate rings abutted, which LVS merges into one npn13G2 with Nx = 6.
 - Magic's rppd at w = 0.5 um has Metal2 end pads of 0.13 um², under the 0.144 um² minimum (M2.d). Fix: a Metal2 patch over each end in the cell script.
 - The outer substrate taps, drawn as 0.5 um psc on the ring, failed Cnt.c, M1.c1 and npnG2.e (contact to TRANS 0.27 um). Cause: Magic's contact arrays have no border, so a 0.5 um box takes two 0.16 um cuts at 0.34 um pitch, flush with both ring edges. Widening the tap outwards to 1 um then failed npnG2.c and Cnt.g2, because Magic draws pSD only 0.03 um past its own Activ against 0.2 um inside an npn substrate tie. Fix: the psc box 0.3 um wide, centred in the ring (one column), with Metal1 0.1 um past the contacts at the ends. The inner taps span two abutted rings (1 um) and take three columns cleanly.
 - The TopMetal1 strip over the emitter bus, drawn 1.6 um wide, failed TM1.a (1.64 um minimum) and TV1.d (0.42 um of TopMetal1 around each TopVia1) at its ends. Fix: the strip 2 um wide, and the TopVia1 row kept 1 um inside its ends.
 - Magic writes rppd without EXTBlock (111/0). The first form of the fix took the poly under the salicide block and found two bodies for one resistor, because Magic draws rppd's poly (5/0) only at the contact heads. Fix: the EXTBlock covers the pSD of each poly resistor under a salicide block, as the kit's rppd cell draws it, added after Magic by a KLayout script in the layout rule.
+
+### mq_dbl1 and mq_dbl2
+
+Both pairs are drawn by one Magic Tcl script each (layout/mq_dbl1.tcl, layout/mq_dbl2.tcl), the
+same floorplan with each cell's own resistor lengths. The eight npn13G2 sit in two rows of six
+columns at 9 um pitch, bp bn bn bp over bn bp bp bn, with an npn13G2 dummy at each row end whose
+terminals are all grounded. Every device has the same orientation and the same collector, base and
+emitter stubs. Collectors go up to a Metal4 bus per row, bases down to two Metal2 buses per row,
+and each emitter on Metal3 to its own rsil, above the top row and below the bottom row. Both rows'
+buses are joined at the array's centre. Each row holds two devices of each side, so the difference
+between the rows' emitter routes is common to both sides. The MIM bypass, the two rppd and the mode
+switch sit to the right of the array.
+
+- LVS found the mode switch's drain on ground. Cause: Magic's sg13_lv_nmos generator puts Via1 and
+  Metal2 along the whole of every source and drain finger, so the drain strap on Metal2 touched the
+  source fingers. Fix: the switch is generated with `viasrc 0 viadrn 0`, and the script draws its
+  own Via1 on the drain fingers (Metal2 strap) and the source fingers (a second strap to the guard
+  ring).
+- pSD.j (pSD within 0.3 um of an NFET gate) with the switch's bottom gate contacts left out
+  (`botc 0`): the generator then moves the gates to the guard ring. Fix: gate contacts at both ends.
+- M1.b and M2.d on the switch's gate contacts: the generator leaves its four gate pads 0.08 um apart
+  and their Metal2 pads below the minimum area. Fix: a Metal1 and a Metal2 bar across each row of
+  pads.
+- M1.e (0.22 um beside a wide Metal1 line) where the guard ring was joined to the ground strap by a
+  2.4 um wide Metal1 block under the gate bar. Fix: two narrow legs at the ring's corners.
+- The first cut ran both rows' base buses 0.4 um apart over the whole 58 um array and joined the
+  rows at both ends: the extraction gave 15.7 fF from bp to bn and 8.6 fF from each base to ground,
+  against the 5 fF that the top cell estimates, across an interstage secondary tuned by 26 fF.
+  On doubler two's block bench at ss_hot in low-power, the supply current fell from 0.863 mA on
+  the schematic to 0.771 mA extracted. Fix: buses over the four active columns only, 0.9 um
+  apart, joined once at the centre. The extraction now gives 4.0 fF from bp to bn, 4.5 and
+  4.3 fF to ground and 8.2 fF on the collector (estimate 8 fF), and the same run gives 0.820 mA.
+- Magic writes rppd without EXTBlock (111/0). `make layout` adds it over each rppd's pSD with
+  layout/extblock.py, on every drawn cell.
+- The first block bench ran 8 ns and took about 40 s of CPU a run. The supply current averaged over
+  3 to 4 ns and over 4 to 5 ns differs by 0.2 %, so the bench now runs 4 ns.
+- Doubler two's supply current moves with the capacitance on its collector and bases, because
+  its drive and its 60 GHz swing both come through networks tuned by 10 to 26 fF. On its block
+  bench (no estimated wire loads) the schematic gives 0.80 to 1.11 mA in low-power and 1.78 to
+  2.60 mA in high-output over the five corners, and the extracted cell 0.74 to 1.02 mA and 1.64 to
+  2.29 mA. The first windows, set from the extracted runs alone, left the schematic 7 % under the
+  high-output ceiling; the windows (0.55 to 1.35 mA and 1.3 to 3.1 mA) now hold both with at least
+  19 % margin, and the low-power ceiling stays under the high-output current at every corner.
