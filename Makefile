@@ -24,11 +24,12 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { cat $*.log >&2; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log >&2; echo "$*: no $@ written" >&2; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
 
 venv: $(VENV)/.done
 
