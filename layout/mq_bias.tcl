@@ -154,36 +154,42 @@ proc small_nmos {instance w l drain gate source gap} {
     advance $width $gap
 }
 
-# resistor in series segments of equal length, joined alternately at the top and the bottom
-proc resistor {instance type l segments first last} {
-    set piece [grid [expr {double($l) / $segments}]]
-    set pitch 2.0
-    set previous {}
-    for {set k 0} {$k < $segments} {incr k} {
-        if {$k == $segments - 1} { set piece [grid [expr {$l - $piece * ($segments - 1)}]] }
-        lassign [place sg13g2::$type ${instance}_$k [list w 0.5 l $piece bar 0 guard 0]] \
-            x width height ports
-        lassign [dict get $ports R1] tx ty
-        lassign [dict get $ports R2] bx by
-        set top [list [expr {$x + $tx}] $ty]
-        set bottom [list [expr {$x + $bx}] $by]
-        if {$k == 0} {
-            pin $first {*}$top up
-            set free $bottom
-        } else {
-            set join [expr {$k % 2 ? $bottom : $top}]
-            set other [expr {$k % 2 ? $top : $bottom}]
-            lassign $free fx fy
-            lassign $join jx jy
-            rect metal2 [expr {$fx - 0.18}] [expr {$fy - 0.185}] [expr {$jx + 0.18}] [expr {$jy + 0.185}]
-            set free $other
-        }
-        set ::cursor [expr {$::cursor - $width + $pitch}]
-        advance $width 0
+# resistors as unbroken horizontal bars, one above the other from the shortest up, each started
+# 1 um further right: the left ends run up past the longer bars, the right ends down past the
+# shorter ones. A bar in series pieces would add each joint's end resistance (18 ohm in rsil).
+proc resistor_bank {bars} {
+    set bars [lsort -real -index 2 $bars]
+    set count [llength $bars]
+    set bottom [expr {-($count - 1)}]
+    set start $::cursor
+    set right $start
+    set k 0
+    foreach bar $bars {
+        lassign $bar instance type l first last
+        set y [expr {$bottom + 2.0 * $k}]
+        box [um $::cursor] 0 [um $::cursor] 0
+        magic::gencell sg13g2::$type $instance w 0.5 l $l bar 0 guard 0
+        open_cell mq_bias
+        select cell $instance
+        clockwise 90
+        set values [box values]
+        set width [expr {[lindex $values 2] - [lindex $values 0]}]
+        set height [expr {[lindex $values 3] - [lindex $values 1]}]
+        set left [expr {$start + $k * 1.0}]
+        move to [um $left] [um [expr {$y - $height / 2.0}]]
+        select clear
+        set x [expr {$left + $width / 2.0}]
+        set ports [ports_of [instance list celldef $instance]]
+        # a clockwise quarter turn takes (u, v) to (v, -u)
+        lassign [dict get $ports R1] u v
+        pin $last [expr {$x + $v}] [expr {$y - $u}] down
+        lassign [dict get $ports R2] u v
+        pin $first [expr {$x + $v}] [expr {$y - $u}] up
+        set right [expr {max($right, $left + $width)}]
+        extent [expr {$y + $height / 2.0}] [expr {$y - $height / 2.0}]
+        incr k
     }
-    lassign $free fx fy
-    pin $last $fx $fy [expr {$fy > 0 ? "up" : "down"}]
-    set ::cursor [expr {$::cursor - $pitch + $width + 1.5}]
+    set ::cursor [expr {$right + 1.5}]
 }
 
 # npn13G2 from the kit's library: collector and emitter up, base down
@@ -256,16 +262,18 @@ mos Mmiller_switch pmos 6 0.13 1 miller_low mode vbb vcc 0
 mos Minv_p pmos 1 0.13 1 mode_b mode vcc vcc 2.0
 
 # resistors
-resistor Rbase_low rppd 31 1 vbb base_mid
-resistor Rbase_step rppd 69 2 base_mid rbase
-resistor Rzero rppd 14 1 drive miller_zero
-resistor Rload rppd 48 2 vbb gnd
-resistor Rvb1_bottom rppd 15 1 vb1_base gnd
-resistor Rvb2_bottom rppd 15 1 vb2_base gnd
-resistor Remit_low rsil 36.2 1 remit emit_trim
-resistor Remit_step rsil 72.4 2 emit_trim gnd
-resistor Rvb1_level rsil 97 3 vb1 vb1_base
-resistor Rvb2_level rsil 155 5 vb2 vb2_base
+resistor_bank {
+    {Rbase_low rppd 31 vbb base_mid}
+    {Rbase_step rppd 69 base_mid rbase}
+    {Rzero rppd 14 drive miller_zero}
+    {Rload rppd 48 vbb gnd}
+    {Rvb1_bottom rppd 15 vb1_base gnd}
+    {Rvb2_bottom rppd 15 vb2_base gnd}
+    {Remit_low rsil 36.2 remit emit_trim}
+    {Remit_step rsil 72.4 emit_trim gnd}
+    {Rvb1_level rsil 97 vb1 vb1_base}
+    {Rvb2_level rsil 155 vb2 vb2_base}
+}
 set cursor [expr {$cursor + 1.0}]
 
 # mim

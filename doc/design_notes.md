@@ -418,3 +418,73 @@ node); the multipliers keep 96 degrees or more.
 - The chain's window was not settled in the first cut: at typical in low-power the 60 GHz tone
   rose 0.31 dB between the two halves of the window, 20 ns after the mode toggle (the bias
   generator's 48 to 54 ns settling). The posts now refuse such a window.
+
+## Layout
+
+### mq_bias
+
+The bias generator is drawn by one Magic Tcl script as a single row of devices between two
+routing channels. Each net has one Metal3 track above the row and one below. The two tracks are
+joined by a Metal2 riser at the right-hand end, which carries the net's label. Every device pin
+leaves on a vertical Metal2 stub: MOS drains, sources and bodies, resistor left ends, HBT
+collectors and emitters, and MIM top plates go up; gates, resistor right ends, HBT bases and MIM
+bottom plates go down. The 22 PMOS mirror copies (Msense, Mgain, Mvb1_source, Mvb2_source) are
+separate instances with their guard rings abutted, interleaved about Mgain. The resistors are
+unbroken horizontal bars stacked from the shortest up, each started 1 um further right, so that
+no stub crosses a bar. The loop bench's break nets (drive, vb1_base, vb2_base) are labelled
+beside the seven ports.
+
+From `signoff run signoff/mq_bias.toml -j 2` on the extracted layout (capacitance only), the
+figures are an area of 15031 um2 and 1088 fF of wiring. The buffer current in high-output mode is
+8.224 mA (tt), 7.476 (ss_cold), 7.965 (ss_hot), 8.394 (ff_cold) and 8.545 mA (ff_hot), against
+7.2 to 8.8 mA. These equal the schematic's to four digits. The run took 101 s of CPU (53 s
+wall time on 2 cores).
+
+Failures on the way, each with its cause and fix:
+- The first generator call after loading the cell landed outside it, and later paint and moves
+  failed with 'The box isn't in a window on the edit cell'. Cause: `magic::gencell` leaves its
+  own new cell as the edit cell. Fix: every `load` is followed by `select top cell` and `edit`.
+- 27 pSD.i and 5 pSD.j errors, one at each gate. Cause: with a guard ring and a gate contact at
+  one end only (topc 0), the generator puts the ring's implant too close to the other gate end.
+  Fix: gate contacts at both ends. The unused upper contact is grown away from the strips to
+  reach Metal2's minimum area (M2.d).
+- 62 M2.b errors. Cause: Metal2 source and drain stubs ran past the upper gate contact 0.2 um
+  away, or 0.055 um at l = 0.13 um. Fix: those stubs climb on Metal3 and drop back to Metal2 just
+  below the channel.
+- Body vias missed the NMOS guard rings (M1.b, and LVS found the bodies open). Cause: Magic's
+  bounding box of an NMOS is 0.28 um wider on each side than its GDS. Fix: the body via sits
+  0.46 um inside Magic's box for both types.
+- M2.b inside the 0.5 um NMOS (Minv_n). Cause: the generator puts its gate via 0.12 um from the
+  drain and source vias. Fix: that device is drawn without a gate via and without a ring. Its
+  gate leaves upward on Metal1, and its body is the substrate, tied by the other NMOS rings.
+- LVS counted each two-finger device as two devices. Cause: the generator labels only one of
+  the two outer strips, so the other strip stayed unrouted. Fix: the script routes the mirror
+  strip too. An M1.b notch (0.08 um) between the two gate contacts at l = 0.13 um is bridged.
+- Minv_n's gate was open. Cause: Magic places cuts on a 10 nm grid, so a 0.2 um via box whose
+  edges fall on an odd 5 nm gets no cut. Fix: via boxes are 0.26 um.
+- 11 M2.a slivers. Cause: pins were taken at the label's centre, which lies 2.5 nm off the
+  grid, and the rounding split. Fix: pins are taken at the label's corner.
+- The extracted buffer current read 1.1 to 1.7 % above the schematic (8.69 against 8.55 mA at
+  ff_hot) while the long resistors were drawn in series pieces. Cause: each R3_CMC device adds
+  its own end resistance. In a scratch deck at tt, 72.4 um of rsil measured 992.6 ohm whole and
+  1010.6 ohm in two halves. 69 um of rppd measured 35.18 kohm whole and 35.32 kohm in two.
+  Rvb2_level in five pieces would have read 3.4 % high and raised vb2. Fix: every resistor is
+  one unbroken bar.
+- A `.mag` left in build/layout by an earlier run was read back in place of a new cell. Fix:
+  the script writes only the GDS.
+
+Magic writes rppd without EXTBlock (111/0). layout/extblock.py adds it over each rppd's pSD,
+as the kit's own cell draws it. It runs from the layout rule of the Makefile.
+
+Open points:
+- Most of the wiring capacitance is coupling between the channel tracks, which are up to 330 um
+  long with 0.4 um gaps. The loop nodes carry drive 108 fF, sense 184 fF and vbb 77 fF in total,
+  and base_mid to emit_trim alone is 44 fF. The loop bench has not been run on the extracted
+  netlist. It should be, once the layout is simulated in the models configuration.
+- The area is set by the 155 um resistor bank and the two channels. Folded resistors drawn by
+  the kit's own bent PCell, and shorter channels, would shrink it.
+- The mirror copies are interleaved, not common-centroid, and there are no dummies. The HBTs
+  have no substrate strap of their own.
+- Antenna and density rules were not run.
+
+![mq_bias layout](mq_bias_layout.png)
