@@ -79,7 +79,8 @@ proc place {generator instance parameters} {
 }
 
 # mos: drains and sources up, gates down from the lower gate contact, the body through the
-# guard ring's upper right corner; with two fingers the middle strip is the drain
+# guard ring's upper right corner; the drain is the right-hand strip (magic then writes it first),
+# or the middle one of two fingers
 proc mos {instance type w l nf drain gate source body gap} {
     lassign [place sg13g2::sg13_lv_$type $instance [list w $w l $l nf $nf guard 1 topc 1 botc 1]] \
         x width height ports
@@ -93,7 +94,7 @@ proc mos {instance type w l nf drain gate source body gap} {
             }
             D* - S* {
                 if {$nf == 1} {
-                    pin [expr {$px < 0 ? $drain : $source}] [expr {$x + $px}] $py up metal3
+                    pin [expr {$px < 0 ? $source : $drain}] [expr {$x + $px}] $py up metal3
                 } elseif {abs($px) < 0.05} {
                     pin $drain [expr {$x + $px}] $py up metal3
                 } else {
@@ -138,8 +139,7 @@ proc small_nmos {instance w l drain gate source gap} {
     dict for {name position} $ports {
         lassign $position px py
         switch -glob $name {
-            D* { pin $drain [expr {$x + $px}] $py down }
-            S* { pin $source [expr {$x + $px}] $py down }
+            D* - S* { pin [expr {$px < 0 ? $source : $drain}] [expr {$x + $px}] $py down }
             G* {
                 set gx [expr {$x + $px}]
                 set via [expr {$py + 0.5}]
@@ -232,11 +232,6 @@ proc mim {instance side top bottom gap} {
     advance $width $gap
 }
 
-# hbt first: a generator call before any placed cell lands outside the edit cell
-npn Qreplica sense rbase remit 1.0
-npn Qvb1 vb1 vb1_base gnd 1.0
-npn Qvb2 vb2 vb2_base gnd 2.0
-
 # nmos
 mos Mref nmos 4 4 1 iref iref gnd gnd 1.0
 mos Msink nmos 4 4 1 drive iref gnd gnd 1.0
@@ -256,15 +251,26 @@ foreach role $mirror {
         gain { mos Mgain pmos 8 0.5 1 drive sense vcc vcc 0 }
     }
 }
-mos Mout pmos 7.5 0.25 2 vbb drive vcc vcc 0
-mos Mbase_switch pmos 1 0.13 1 base_mid mode rbase vcc 0
-mos Mmiller_switch pmos 6 0.13 1 miller_low mode vbb vcc 0
 mos Minv_p pmos 1 0.13 1 mode_b mode vcc vcc 2.0
+
+# the replica loop gathered beside the resistors, the risers between: rbase sees 52 kohm in
+# high-output and vbb is the output of the Miller stage, so wiring on either sets a pole near
+# the loop's crossover
+npn Qvb1 vb1 vb1_base gnd 1.0
+npn Qvb2 vb2 vb2_base gnd 2.0
+mos Mout pmos 7.5 0.25 2 vbb drive vcc vcc 0
+mos Mmiller_switch pmos 6 0.13 1 miller_low mode vbb vcc 2.0
+mim Cmiller 10 miller_zero vbb 2.0
+mim Cmiller_low 12 miller_zero miller_low 2.0
+npn Qreplica sense rbase remit 1.0
+mos Mbase_switch pmos 1 0.13 1 base_mid mode rbase vcc 1.0
+set riser_x $cursor
+set cursor [expr {$cursor + 18 * 0.7 + 1.0}]
 
 # resistors
 resistor_bank {
     {Rbase_low rppd 31 vbb base_mid}
-    {Rbase_step rppd 69 base_mid rbase}
+    {Rbase_step rppd 69 rbase base_mid}
     {Rzero rppd 14 drive miller_zero}
     {Rload rppd 48 vbb gnd}
     {Rvb1_bottom rppd 15 vb1_base gnd}
@@ -276,25 +282,32 @@ resistor_bank {
 }
 set cursor [expr {$cursor + 1.0}]
 
-# mim
-mim Cmiller 10 miller_zero vbb 2.0
-mim Cmiller_low 12 miller_zero miller_low 2.0
-
 # channels: one metal3 track a net above the row and one below, joined by a metal2 riser
-set nets {vcc gnd iref mode vb1 vb2 vbb drive sense rbase remit base_mid emit_trim mode_b
-          miller_zero miller_low vb1_base vb2_base}
+# the replica loop's nets alternate with quiet ones: side by side, drive and sense coupled
+# 56 fF and took the loop's phase margin from 69 to 24 degrees at tt
+set nets {vcc drive gnd sense mode vbb mode_b rbase iref remit vb1 base_mid vb2 emit_trim
+          vb1_base miller_zero vb2_base miller_low}
 set pitch 0.7
 set up_base [expr {$row_top + 1.5}]
 set down_base [expr {$row_bottom - 1.5}]
-set riser_x [expr {$cursor + 1.0}]
 set hop [expr {$row_top + 0.75}]
+set labelled {vcc gnd iref mode vb1 vb2 vbb drive vb1_base vb2_base}
 set index 0
 foreach net $nets {
     set up_y [expr {$up_base + $index * $pitch}]
     set down_y [expr {$down_base - $index * $pitch}]
-    set rx [expr {$riser_x + $index * $pitch}]
-    set xs(up) [list $rx]
-    set xs(down) [list $rx]
+    set sides [lsort -unique [lmap p [dict get $pins $net] {lindex $p 2}]]
+    set xs(up) {}
+    set xs(down) {}
+    if {[llength $sides] == 2 || $net in $labelled} {
+        set rx [expr {$riser_x + $index * $pitch}]
+        set xs(up) [list $rx]
+        set xs(down) [list $rx]
+        rect metal2 [expr {$rx - 0.1}] [expr {$down_y - 0.2}] [expr {$rx + 0.1}] [expr {$up_y + 0.2}]
+        via via2 $rx $up_y
+        via via2 $rx $down_y
+        set label_box($net) [list [expr {$rx - 0.1}] -0.5 [expr {$rx + 0.1}] 0.5]
+    }
     foreach p [dict get $pins $net] {
         lassign $p px py side layer
         set ty [expr {$side eq "up" ? $up_y : $down_y}]
@@ -311,13 +324,11 @@ foreach net $nets {
         lappend xs($side) $px
     }
     foreach side {up down} ty [list $up_y $down_y] {
+        if {[llength $xs($side)] == 0} continue
         set low [tcl::mathfunc::min {*}$xs($side)]
         set high [tcl::mathfunc::max {*}$xs($side)]
         rect metal3 [expr {$low - 0.3}] [expr {$ty - 0.15}] [expr {$high + 0.3}] [expr {$ty + 0.15}]
-        via via2 $rx $ty
     }
-    rect metal2 [expr {$rx - 0.1}] [expr {$down_y - 0.2}] [expr {$rx + 0.1}] [expr {$up_y + 0.2}]
-    set label_box($net) [list [expr {$rx - 0.1}] -0.5 [expr {$rx + 0.1}] 0.5]
     incr index
 }
 
