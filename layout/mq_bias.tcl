@@ -283,8 +283,7 @@ resistor_bank {
 set cursor [expr {$cursor + 1.0}]
 
 # channels: one metal3 track a net above the row and one below, joined by a metal2 riser
-# the replica loop's nets alternate with quiet ones: side by side, drive and sense coupled
-# 56 fF and took the loop's phase margin from 69 to 24 degrees at tt
+# the replica loop's nets alternate with quiet ones, so that no two of them couple directly
 set nets {vcc drive gnd sense mode vbb mode_b rbase iref remit vb1 base_mid vb2 emit_trim
           vb1_base miller_zero vb2_base miller_low}
 set pitch 0.7

@@ -424,21 +424,41 @@ node); the multipliers keep 96 degrees or more.
 ### mq_bias
 
 The bias generator is drawn by one Magic Tcl script as a single row of devices between two
-routing channels. Each net has one Metal3 track above the row and one below. The two tracks are
-joined by a Metal2 riser at the right-hand end, which carries the net's label. Every device pin
-leaves on a vertical Metal2 stub: MOS drains, sources and bodies, resistor left ends, HBT
-collectors and emitters, and MIM top plates go up; gates, resistor right ends, HBT bases and MIM
-bottom plates go down. The 22 PMOS mirror copies (Msense, Mgain, Mvb1_source, Mvb2_source) are
-separate instances with their guard rings abutted, interleaved about Mgain. The resistors are
-unbroken horizontal bars stacked from the shortest up, each started 1 um further right, so that
-no stub crosses a bar. The loop bench's break nets (drive, vb1_base, vb2_base) are labelled
-beside the seven ports.
+routing channels. Each net has one Metal3 track above the row and one below. Where a net uses
+both channels or carries a label, the two tracks are joined by a Metal2 riser, and all risers
+stand in one gap beside the resistors. Every device pin leaves on a vertical Metal2 stub: MOS
+drains, sources and bodies, resistor left ends, HBT collectors and emitters, and MIM top plates
+go up; gates, resistor right ends, HBT bases and MIM bottom plates go down. From left to right
+the row holds the NMOS devices, the 22 PMOS mirror copies, then the replica loop (Mout, the
+Miller switch, both MIM capacitors, Qreplica and its base switch), the risers, and the
+resistors. The mirror copies (Msense, Mgain, Mvb1_source, Mvb2_source) are separate instances,
+interleaved about Mgain, with their guard rings abutted. The resistors are unbroken horizontal
+bars stacked from the shortest up, each started 1 um further right, so that no stub crosses a
+bar. The loop bench's break nets (drive, vb1_base, vb2_base) are labelled beside the seven
+ports. Each MOS has its drain on the right-hand strip, which Magic writes first, so the
+extracted devices keep the schematic's pin order (the loop bench finds Mgain by it).
 
-From `signoff run signoff/mq_bias.toml -j 2` on the extracted layout (capacitance only), the
-figures are an area of 15031 um2 and 1088 fF of wiring. The buffer current in high-output mode is
-8.224 mA (tt), 7.476 (ss_cold), 7.965 (ss_hot), 8.394 (ff_cold) and 8.545 mA (ff_hot), against
-7.2 to 8.8 mA. These equal the schematic's to four digits. The run took 101 s of CPU (53 s
-wall time on 2 cores).
+`signoff run signoff/mq_bias.toml -j 2` (commit e989183) on the extracted layout, capacitance
+only, gives these figures:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| buffer current, high-output (7.2 to 8.8 mA) | 8.224 | 7.476 | 7.965 | 8.394 | 8.545 |
+
+The area is 15067 um2 and the wiring is 602 fF. The currents equal the schematic's to four
+digits. The run took 129 s of CPU (67 s wall time on 2 cores).
+
+The loop bench (`python3 -m mapquad.loop`) was run on this extracted cell through a scratch
+copy of the models configuration with the layout key added. The replica loop's phase margin
+in degrees, with the schematic's in brackets:
+
+| mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| low-power | 56.8 (81.5) | 47.5 (74.2) | 78.8 (94.7) | 27.3 (58.4) | 55.3 (77.4) |
+| high-output | 52.6 (68.6) | 59.5 (73.8) | 74.6 (82.4) | 29.6 (51.7) | 46.7 (62.5) |
+
+At ff_cold the drawn cell misses the 45 degree row of the loop in both modes. The vbe-multiplier
+loops keep 95 degrees or more.
 
 Failures on the way, each with its cause and fix:
 - The first generator call after loading the cell landed outside it, and later paint and moves
@@ -470,6 +490,16 @@ Failures on the way, each with its cause and fix:
   1010.6 ohm in two halves. 69 um of rppd measured 35.18 kohm whole and 35.32 kohm in two.
   Rvb2_level in five pieces would have read 3.4 % high and raised vb2. Fix: every resistor is
   one unbroken bar.
+- The loop bench could not open the extracted cell ('expected one pmos with pin 1 on drive').
+  Cause: Magic wrote Mgain source first. Fix: drains on the right-hand strip.
+- The replica loop's phase margin on the extracted cell fell to 20 to 34 degrees at tt (from
+  69 and 82 degrees) in the first arrangement, which had the replica at the far left, the
+  capacitors at the far right and all risers past the capacitors. Putting the quiet nets
+  between the loop's tracks changed nothing. Cause: the tracks of rbase (52 kohm from vbb in
+  high-output) and vbb (the Miller stage's output) spanned the whole row, about 100 fF on each.
+  Fix: the loop's devices were gathered beside the resistors, with the risers next to them.
+  Wiring fell from 1088 to 602 fF, and vbb went from 114 to 46 fF. Moving the Miller switch
+  alone did nothing.
 - A `.mag` left in build/layout by an earlier run was read back in place of a new cell. Fix:
   the script writes only the GDS.
 
@@ -477,12 +507,13 @@ Magic writes rppd without EXTBlock (111/0). layout/extblock.py adds it over each
 as the kit's own cell draws it. It runs from the layout rule of the Makefile.
 
 Open points:
-- Most of the wiring capacitance is coupling between the channel tracks, which are up to 330 um
-  long with 0.4 um gaps. The loop nodes carry drive 108 fF, sense 184 fF and vbb 77 fF in total,
-  and base_mid to emit_trim alone is 44 fF. The loop bench has not been run on the extracted
-  netlist. It should be, once the layout is simulated in the models configuration.
+- The replica loop misses 45 degrees at ff_cold on the drawn cell (27.3 and 29.6 degrees),
+  where the schematic keeps only 58.4 and 51.7 degrees. The largest wiring loads left are sense
+  (115 fF), drive (54 fF) and vbb (46 fF). A shorter sense net, with the mirror copies beside
+  Qreplica, is the next layout step. More compensation, or a gentler crossover, is the circuit
+  step.
 - The area is set by the 155 um resistor bank and the two channels. Folded resistors drawn by
-  the kit's own bent PCell, and shorter channels, would shrink it.
+  the kit's own bent PCell would shrink it.
 - The mirror copies are interleaved, not common-centroid, and there are no dummies. The HBTs
   have no substrate strap of their own.
 - Antenna and density rules were not run.
