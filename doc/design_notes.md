@@ -508,7 +508,10 @@ as the kit's own cell draws it. It runs from the layout rule of the Makefile.
 
 Open points:
 - The replica loop misses 45 degrees at ff_cold on the drawn cell (27.3 and 29.6 degrees),
-  where the schematic keeps only 58.4 and 51.7 degrees. The largest wiring loads left are sense
+  where the schematic keeps only 58.4 and 51.7 degrees. The loss is the wiring's. The extracted
+  netlist was run through the loop measurement at ff_cold outside the sign-off tool (a scratch
+  run). With every wiring capacitor taken out it keeps 62.0 and 55.2 degrees, and with them in
+  it gives the 27.3 degrees above. The largest wiring loads left are sense
   (115 fF), drive (54 fF) and vbb (46 fF). A shorter sense net, with the mirror copies beside
   Qreplica, is the next layout step. More compensation, or a gentler crossover, is the circuit
   step.
