@@ -512,8 +512,9 @@ Open points:
   netlist was run through the loop measurement at ff_cold outside the sign-off tool (a scratch
   run). With every wiring capacitor taken out it keeps 62.0 and 55.2 degrees, and with them in
   it gives the 27.3 degrees above. The largest wiring loads left are sense
-  (115 fF), drive (54 fF) and vbb (46 fF). A shorter sense net, with the mirror copies beside
-  Qreplica, is the next layout step. More compensation, or a gentler crossover, is the circuit
+  (115 fF), drive (54 fF) and vbb (46 fF). A track pitch of 1.2 um instead of 0.7 um was tried
+  and not kept. It took the wiring only to 541 fF and ff_cold to 34.8 and 34.5 degrees, for 41 %
+  more area. A shorter sense net, with the mirror copies beside Qreplica, is the next layout step. More compensation, or a gentler crossover, is the circuit
   step.
 - The area is set by the 155 um resistor bank and the two channels. Folded resistors drawn by
   the kit's own bent PCell would shrink it.
