@@ -16,13 +16,18 @@ export PATH := $(abspath $(VENV)/bin):$(PATH)
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist layout venv test sim signoff crossings clean
+.PHONY: netlist layout pictures venv test sim signoff crossings clean
 netlist: $(NETLISTS)
 
 # one magic tcl script a drawn cell, run in build/layout, which writes CELL.gds there
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 layout: $(LAYOUTS)
+
+# the layout pictures in doc/, from the built GDS
+pictures: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do cell=$$(basename $$gds .gds); \
+	  QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r layout/snapshot.py -rd gds=$$gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)

@@ -471,3 +471,106 @@ switch sit to the right of the array.
   2.29 mA. The first windows, set from the extracted runs alone, left the schematic 7 % under the
   high-output ceiling; the windows (0.55 to 1.35 mA and 1.3 to 3.1 mA) now hold both with at least
   19 % margin, and the low-power ceiling stays under the high-output current at every corner.
+
+### mq_bias
+
+The bias generator is drawn by one Magic Tcl script as a single row of devices between two
+routing channels. Each net has one Metal3 track above the row and one below. Where a net uses
+both channels or carries a label, the two tracks are joined by a Metal2 riser, and all risers
+stand in one gap beside the resistors. Every device pin leaves on a vertical Metal2 stub: MOS
+drains, sources and bodies, resistor left ends, HBT collectors and emitters, and MIM top plates
+go up; gates, resistor right ends, HBT bases and MIM bottom plates go down. From left to right
+the row holds the NMOS devices, the 22 PMOS mirror copies, then the replica loop (Mout, the
+Miller switch, both MIM capacitors, Qreplica and its base switch), the risers, and the
+resistors. The mirror copies (Msense, Mgain, Mvb1_source, Mvb2_source) are separate instances,
+interleaved about Mgain, with their guard rings abutted. The resistors are unbroken horizontal
+bars stacked from the shortest up, each started 1 um further right, so that no stub crosses a
+bar. The loop bench's break nets (drive, vb1_base, vb2_base) are labelled beside the seven
+ports. Each MOS has its drain on the right-hand strip, which Magic writes first, so the
+extracted devices keep the schematic's pin order (the loop bench finds Mgain by it).
+
+`signoff run signoff/mq_bias.toml -j 2` (commit e989183) on the extracted layout, capacitance
+only, gives these figures:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| buffer current, high-output (7.2 to 8.8 mA) | 8.224 | 7.476 | 7.965 | 8.394 | 8.545 |
+
+The area is 15067 um2 and the wiring is 602 fF. The currents equal the schematic's to four
+digits. The run took 129 s of CPU (67 s wall time on 2 cores).
+
+The loop bench (`python3 -m mapquad.loop`) was run on this extracted cell through a scratch
+copy of the models configuration with the layout key added. The replica loop's phase margin
+in degrees, with the schematic's in brackets:
+
+| mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| low-power | 56.8 (81.5) | 47.5 (74.2) | 78.8 (94.7) | 27.3 (58.4) | 55.3 (77.4) |
+| high-output | 52.6 (68.6) | 59.5 (73.8) | 74.6 (82.4) | 29.6 (51.7) | 46.7 (62.5) |
+
+At ff_cold the drawn cell misses the 45 degree row of the loop in both modes. The vbe-multiplier
+loops keep 95 degrees or more.
+
+Failures on the way, each with its cause and fix:
+- The first generator call after loading the cell landed outside it, and later paint and moves
+  failed with 'The box isn't in a window on the edit cell'. Cause: `magic::gencell` leaves its
+  own new cell as the edit cell. Fix: every `load` is followed by `select top cell` and `edit`.
+- 27 pSD.i and 5 pSD.j errors, one at each gate. Cause: with a guard ring and a gate contact at
+  one end only (topc 0), the generator puts the ring's implant too close to the other gate end.
+  Fix: gate contacts at both ends. The unused upper contact is grown away from the strips to
+  reach Metal2's minimum area (M2.d).
+- 62 M2.b errors. Cause: Metal2 source and drain stubs ran past the upper gate contact 0.2 um
+  away, or 0.055 um at l = 0.13 um. Fix: those stubs climb on Metal3 and drop back to Metal2 just
+  below the channel.
+- Body vias missed the NMOS guard rings (M1.b, and LVS found the bodies open). Cause: Magic's
+  bounding box of an NMOS is 0.28 um wider on each side than its GDS. Fix: the body via sits
+  0.46 um inside Magic's box for both types.
+- M2.b inside the 0.5 um NMOS (Minv_n). Cause: the generator puts its gate via 0.12 um from the
+  drain and source vias. Fix: that device is drawn without a gate via and without a ring. Its
+  gate leaves upward on Metal1, and its body is the substrate, tied by the other NMOS rings.
+- LVS counted each two-finger device as two devices. Cause: the generator labels only one of
+  the two outer strips, so the other strip stayed unrouted. Fix: the script routes the mirror
+  strip too. An M1.b notch (0.08 um) between the two gate contacts at l = 0.13 um is bridged.
+- Minv_n's gate was open. Cause: Magic places cuts on a 10 nm grid, so a 0.2 um via box whose
+  edges fall on an odd 5 nm gets no cut. Fix: via boxes are 0.26 um.
+- 11 M2.a slivers. Cause: pins were taken at the label's centre, which lies 2.5 nm off the
+  grid, and the rounding split. Fix: pins are taken at the label's corner.
+- The extracted buffer current read 1.1 to 1.7 % above the schematic (8.69 against 8.55 mA at
+  ff_hot) while the long resistors were drawn in series pieces. Cause: each R3_CMC device adds
+  its own end resistance. In a scratch deck at tt, 72.4 um of rsil measured 992.6 ohm whole and
+  1010.6 ohm in two halves. 69 um of rppd measured 35.18 kohm whole and 35.32 kohm in two.
+  Rvb2_level in five pieces would have read 3.4 % high and raised vb2. Fix: every resistor is
+  one unbroken bar.
+- The loop bench could not open the extracted cell ('expected one pmos with pin 1 on drive').
+  Cause: Magic wrote Mgain source first. Fix: drains on the right-hand strip.
+- The replica loop's phase margin on the extracted cell fell to 20 to 34 degrees at tt (from
+  69 and 82 degrees) in the first arrangement, which had the replica at the far left, the
+  capacitors at the far right and all risers past the capacitors. Putting the quiet nets
+  between the loop's tracks changed nothing. Cause: the tracks of rbase (52 kohm from vbb in
+  high-output) and vbb (the Miller stage's output) spanned the whole row, about 100 fF on each.
+  Fix: the loop's devices were gathered beside the resistors, with the risers next to them.
+  Wiring fell from 1088 to 602 fF, and vbb went from 114 to 46 fF. Moving the Miller switch
+  alone did nothing.
+- A `.mag` left in build/layout by an earlier run was read back in place of a new cell. Fix:
+  the script writes only the GDS.
+
+Magic writes rppd without EXTBlock (111/0). layout/extblock.py adds it over each rppd's pSD,
+as the kit's own cell draws it. It runs from the layout rule of the Makefile.
+
+Open points:
+- The replica loop misses 45 degrees at ff_cold on the drawn cell (27.3 and 29.6 degrees),
+  where the schematic keeps only 58.4 and 51.7 degrees. The loss is the wiring's. The extracted
+  netlist was run through the loop measurement at ff_cold outside the sign-off tool (a scratch
+  run). With every wiring capacitor taken out it keeps 62.0 and 55.2 degrees, and with them in
+  it gives the 27.3 degrees above. The largest wiring loads left are sense
+  (115 fF), drive (54 fF) and vbb (46 fF). A track pitch of 1.2 um instead of 0.7 um was tried
+  and not kept. It took the wiring only to 541 fF and ff_cold to 34.8 and 34.5 degrees, for 41 %
+  more area. A shorter sense net, with the mirror copies beside Qreplica, is the next layout step. More compensation, or a gentler crossover, is the circuit
+  step.
+- The area is set by the 155 um resistor bank and the two channels. Folded resistors drawn by
+  the kit's own bent PCell would shrink it.
+- The mirror copies are interleaved, not common-centroid, and there are no dummies. The HBTs
+  have no substrate strap of their own.
+- Antenna and density rules were not run.
+
+![mq_bias layout](mq_bias_layout.png)
