@@ -574,3 +574,23 @@ Open points:
 - Antenna and density rules were not run.
 
 ![mq_bias layout](mq_bias_layout.png)
+
+### The core with drawn cells
+
+The core configuration still simulates the schematics of all four cells. Switching a drawn
+cell in was tried with `signoff sim` runs at ss_hot and ff_cold (0 dBm, commit 4d1e0b9 with the
+change uncommitted):
+- mq_buf extracted, its wire loads at 0: flat_ho 2.95 dB at ss_hot (2.76 dB on the schematic),
+  flat_lp 2.20 dB, pout_ho -7.05 dBm and pout_lp -14.66 dBm at ss_hot, worst spur 41.8 dBc at
+  ff_cold; the crossing with the inductances 5 % high read 3.30 dB. Cause: the extracted
+  buffer's input and collector wiring pull the 60 GHz networks lower, and high-output already
+  peaks near 57 GHz. Next: retune the tank and the match on the extracted loads (R10).
+- mq_dbl1 and mq_dbl2 extracted: every chain and band run failed, because the extracted
+  netlists do not keep the unit emitter nets (emitter1 to emitter8) that the decks' Vce lists
+  probe. Labels with the schematic's names were tried in the scripts: LVS still matched, but the
+  extraction named the nets by the match, which pairs units of one side in any order (a bn unit
+  came out on emitter1 and two nets as emitter4_), so the labels were taken out again. Next:
+  name the probes by a form that survives the match, or probe each unit's collector-emitter
+  voltage inside the cell.
+- mq_bias extracted: the replica loop's phase margin falls to 27 to 30 degrees at ff_cold
+  (see mq_bias above), under loop_pm's 45.
