@@ -578,7 +578,7 @@ Open points:
 ### The core with drawn cells
 
 The core configuration still simulates the schematics of all four cells. Switching a drawn
-cell in was tried with `signoff sim` runs at ss_hot and ff_cold (0 dBm, commit 4d1e0b9 with the
+cell in was tried with `signoff sim` runs at ss_hot and ff_cold (0 dBm, commit ae22167 with the
 change uncommitted):
 - mq_buf extracted, its wire loads at 0: flat_ho 2.95 dB at ss_hot (2.76 dB on the schematic),
   flat_lp 2.20 dB, pout_ho -7.05 dBm and pout_lp -14.66 dBm at ss_hot, worst spur 41.8 dBc at
