@@ -109,15 +109,20 @@ is over the 30 s of a block bench.
 
 ## Getting started
 
-On a fresh machine with the EDA tools of this project's image (ngspice 45, xschem, the IHP
-SG13G2 kit under `PDK_ROOT`, and `signoff`), two commands do everything, set-up included:
+On a fresh machine with the EDA tools of this project's image (ngspice 45, xschem, Magic,
+KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`), two commands do everything,
+set-up included:
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the Python environment and the netlists, runs the chain at the typical corner in both modes at 0 and +6 dBm, prints output power, spurs, DC power and peak Vce, and writes the output spectrum to `build/sim/spectrum_tt.png` |
 | `make test` | builds the same, then runs the tests (pytest): the harmonic measurement, the bench post-processing with its settled-window and operating-point checks, the loop-gain phase margin, the netlists, the passive models, the Vce coverage of the benches and the crossings report |
 
-`make signoff` runs `signoff run` whole on each configuration in `signoff/`. CI (`.ci/run`) runs
+`make layout` runs each cell's Magic Tcl script in `layout/` into `build/layout/CELL.gds` (and
+adds the EXTBlock layer that Magic leaves out over each rppd); `make pictures` renders the
+layout pictures in `doc/` from those GDS files. `make signoff` runs `signoff run` whole on each
+configuration in `signoff/`: `mapquad.toml` (kind models, every row of the specification on the
+whole circuit) and one kind-analog configuration for each drawn cell. CI (`.ci/run`) runs
 `make test`, then `make signoff`, then prints `signoff/pending`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches at the corners. Its last
@@ -147,6 +152,29 @@ double tuned (primary and secondary damped and staggered, k = 0.37); the 60 GHz 
 by 1.5 kohm and the output match is staggered against it. The design review lists the faults
 found in the plan and in the revision and what covers each, and the design notes record each
 failure met on the way; both are in `doc/`.
+
+## Layout
+
+Each leaf cell is drawn by one Magic Tcl script (`layout/CELL.tcl`) that places and wires its
+own devices; the npn13G2 are the kit's cells, the resistors, capacitors and MOS devices Magic's
+IHP generators. Each has a configuration of kind analog (`signoff/CELL.toml`) with the five
+corners and one row on the block alone, from its own short bench, held on the extracted netlist
+(wiring capacitance only).
+
+| cell | area | wiring | row on the block | picture |
+|---|---|---|---|---|
+| `mq_dbl1` | 3566 um2 | 81 fF | supply current at 0 dBm in each mode | `doc/mq_dbl1_layout.png` |
+| `mq_dbl2` | 3303 um2 | 75 fF | supply current at 0 dBm in each mode | `doc/mq_dbl2_layout.png` |
+| `mq_buf` | 2123 um2 | 60 fF | buffer current against its target in each mode | `doc/mq_buf_layout.png` |
+| `mq_bias` | 15067 um2 | 602 fF | buffer current in high-output | `doc/mq_bias_layout.png` |
+
+Each pair is common-centroid: two rows of six npn13G2, bp bn bn bp over bn bp bp bn with a
+dummy at each end, every device in one orientation with identical stubs, the rows' buses joined
+once at the centre. The buffer's Nx = 6 device is six kit cells in parallel. A planted layout
+fault (the buffer's emitter via stack with its TopVia1 row left out) is run by its
+configuration and caught by LVS. The core configuration still simulates the schematics of all
+four cells: the design notes ("The core with drawn cells") give what switching each drawn cell
+in did, and `signoff/pending` what each still lacks.
 
 ## Benches
 
