@@ -29,7 +29,7 @@ pictures: $(LAYOUTS)
 	@for gds in $(LAYOUTS); do cell=$$(basename $$gds .gds); \
 	  QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r layout/snapshot.py -rd gds=$$gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py $(wildcard layout/common/*.tcl)
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { cat $*.log >&2; exit 1; }

@@ -156,7 +156,7 @@ failure met on the way; both are in `doc/`.
 ## Layout
 
 Each leaf cell is drawn by one Magic Tcl script (`layout/CELL.tcl`) that places and wires its
-own devices; the npn13G2 are the kit's cells, the resistors, capacitors and MOS devices Magic's
+own devices (the two pairs give their sizes to one common body, `layout/common/pair.tcl`); the npn13G2 are the kit's cells, the resistors, capacitors and MOS devices Magic's
 IHP generators. Each has a configuration of kind analog (`signoff/CELL.toml`) with the five
 corners and one row on the block alone, from its own short bench, held on the extracted netlist
 (wiring capacitance only).

@@ -431,8 +431,9 @@ The kit's GDS holds the npn13G2 cell with one emitter only, so q1 (Nx = 6) is si
 
 ### mq_dbl1 and mq_dbl2
 
-Both pairs are drawn by one Magic Tcl script each (layout/mq_dbl1.tcl, layout/mq_dbl2.tcl), the
-same floorplan with each cell's own resistor lengths. The eight npn13G2 sit in two rows of six
+Both pairs are drawn by one Magic Tcl script each (layout/mq_dbl1.tcl, layout/mq_dbl2.tcl), which
+set each cell's resistor lengths and source one common body (layout/common/pair.tcl), the same
+floorplan for both. The eight npn13G2 sit in two rows of six
 columns at 9 um pitch, bp bn bn bp over bn bp bp bn, with an npn13G2 dummy at each row end whose
 terminals are all grounded. Every device has the same orientation and the same collector, base and
 emitter stubs. Collectors go up to a Metal4 bus per row, bases down to two Metal2 buses per row,
