@@ -101,9 +101,12 @@ time of each run, from its deck's and its last output's file times):
 | stages | 10 | 52 | 58 | 8.4 |
 | fault replica_emitter_long | 2 | 99 | 103 | 3.3 |
 
-The whole `.ci/run` took 20 minutes of wall time and 137 CPU-minutes, within the 200 CPU-minute
-budget, so it fits CI's 120 minutes on 2 cores. The chain is over its plan budget of 60 s a
-run (87 s median): the 12-device bias generator took it down from 144 s, and the revised
+The whole `.ci/run` of 5b0f8c7 took 20 minutes of wall time and 137 CPU-minutes. A second
+clean-clone run, of 0bbf09f, added the four drawn cells' configurations (each SIGNOFF PASS, 23
+to 53 s of wall time) and gave the same figures; it took 26 minutes and 171 CPU-minutes, with
+the chain at 107 s median a run (other work shared the machine during part of it). Both are
+within the 200 CPU-minute budget, so CI fits its 120 minutes on 2 cores. The chain is over its
+plan budget of 60 s a run: the 12-device bias generator took it down from 144 s, and the revised
 doublers' 16 emitter resistors added to every step. The stage bench, which runs the whole core,
 is over the 30 s of a block bench.
 
