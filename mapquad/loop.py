@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mapquad.errors import MeasurementError
+from mapquad.errors import MeasurementError, check_operating_point
 
 CELL = "mq_bias"
 
@@ -209,6 +209,7 @@ def run(folder, loop):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or FAILURE.search(result.stdout + result.stderr):
         raise MeasurementError(f"ngspice failed, see {folder / name}.log")
+    check_operating_point(result.stdout + result.stderr, folder / f"{name}.log")
     freq, (v_return, v_forward) = read_wrdata(voltage, 2)
     freq_i, (i_probe,) = read_wrdata(current, 1)
     if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from mapquad.errors import MeasurementError
+from mapquad.errors import MeasurementError, check_operating_point
 from mapquad.harmonics import spectrum
 from mapquad.measure import (
     carrier_envelope,
@@ -30,14 +30,6 @@ STAGE_TONES = {"dbl1": ("s12", "c1"), "dbl2": ("s34", "c2"), "buf": ("c2", "out"
 GHZ = 1e9
 NS = 1e-9
 
-# ngspice falls back to a transient start when the operating point fails, and carries on
-FAILED_OPERATING_POINT = (
-    "transient op started",
-    "operating point could not be simulated",
-    "source stepping failed",
-)
-
-
 def check_run_log(folder):
     """Raise unless the simulator's log (run.log beside the raw files) shows every operating point found."""
     path = folder / "run.log"
@@ -45,11 +37,7 @@ def check_run_log(folder):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{path}: no simulator log to check the operating point ({error})") from error
-    for number, line in enumerate(text.splitlines(), start=1):
-        lowered = line.lower()
-        for marker in FAILED_OPERATING_POINT:
-            if marker in lowered:
-                raise MeasurementError(f"{path}:{number}: operating point failed: {line.strip()}")
+    check_operating_point(text, path)
 
 
 def _bare(name):

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from mapquad import post
+from mapquad.errors import MeasurementError, check_operating_point
 from rawwriter import raw_bytes, write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -475,3 +476,9 @@ def test_missing_log_fails(tmp_path, capsys, monkeypatch):
     code, out, err = run(["chain"], capsys, monkeypatch, tmp_path, log=False)
     assert (code, out) == (1, "")
     assert "run.log" in err
+
+
+def test_ac_operating_point_failure_fails_the_loop_log_check():
+    check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "ok.log")
+    with pytest.raises(MeasurementError, match="bad.log:2"):
+        check_operating_point("Note: Starting source stepping\nAC operating point failed -\n", "bad.log")
