@@ -25,7 +25,7 @@ rload lo_out 0 50
 
 * only what the figures need
 .save v(lo_out) v(vcc) v(iref) i(vvcc) i(vref)
-.save v(xdut.xcore.c1) v(xdut.xcore.xdbl1.emitter1) v(xdut.xcore.xdbl1.emitter2) v(xdut.xcore.xdbl1.emitter3) v(xdut.xcore.xdbl1.emitter4) v(xdut.xcore.xdbl1.emitter5) v(xdut.xcore.xdbl1.emitter6) v(xdut.xcore.xdbl1.emitter7) v(xdut.xcore.xdbl1.emitter8) v(xdut.xcore.c2) v(xdut.xcore.xdbl2.emitter1) v(xdut.xcore.xdbl2.emitter2) v(xdut.xcore.xdbl2.emitter3) v(xdut.xcore.xdbl2.emitter4) v(xdut.xcore.xdbl2.emitter5) v(xdut.xcore.xdbl2.emitter6) v(xdut.xcore.xdbl2.emitter7) v(xdut.xcore.xdbl2.emitter8) v(xdut.xcore.c3) v(xdut.xcore.xbuf.e) v(xdut.xcore.xbias.sense) v(xdut.xcore.xbias.remit) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
+.save v(xdut.xcore.c1) v(xdut.xcore.xdbl1.e) v(xdut.xcore.c2) v(xdut.xcore.xdbl2.e) v(xdut.xcore.c3) v(xdut.xcore.xbuf.e) v(xdut.xcore.xbias.sense) v(xdut.xcore.xbias.remit) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
 
 
 .control
@@ -36,27 +36,15 @@ let vout = v(lo_out)
 let isup = -i(vvcc)
 let pdc = v(vcc)*isup + v(iref)*(-i(vref))
 * VCE-LIST-BEGIN
-let vce_xdbl1_xq1 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter1)
-let vce_xdbl1_xq2 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter2)
-let vce_xdbl1_xq3 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter3)
-let vce_xdbl1_xq4 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter4)
-let vce_xdbl1_xq5 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter5)
-let vce_xdbl1_xq6 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter6)
-let vce_xdbl1_xq7 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter7)
-let vce_xdbl1_xq8 = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.emitter8)
-let vce_xdbl2_xq1 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter1)
-let vce_xdbl2_xq2 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter2)
-let vce_xdbl2_xq3 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter3)
-let vce_xdbl2_xq4 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter4)
-let vce_xdbl2_xq5 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter5)
-let vce_xdbl2_xq6 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter6)
-let vce_xdbl2_xq7 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter7)
-let vce_xdbl2_xq8 = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.emitter8)
+* doubler units: collector to the common emitter e, through each unit's rsil;
+* an upper bound, tight at the collector's peak where the units are off
+let vce_xdbl1_units = v(xdut.xcore.c1) - v(xdut.xcore.xdbl1.e)
+let vce_xdbl2_units = v(xdut.xcore.c2) - v(xdut.xcore.xdbl2.e)
 let vce_xbuf_xq1 = v(xdut.xcore.c3) - v(xdut.xcore.xbuf.e)
 let vce_xbias_xqreplica = v(xdut.xcore.xbias.sense) - v(xdut.xcore.xbias.remit)
 let vce_xbias_xqvb1 = v(xdut.xcore.vb1)
 let vce_xbias_xqvb2 = v(xdut.xcore.vb2)
 * VCE-LIST-END
-write chain.raw vout pdc isup vce_xdbl1_xq1 vce_xdbl1_xq2 vce_xdbl1_xq3 vce_xdbl1_xq4 vce_xdbl1_xq5 vce_xdbl1_xq6 vce_xdbl1_xq7 vce_xdbl1_xq8 vce_xdbl2_xq1 vce_xdbl2_xq2 vce_xdbl2_xq3 vce_xdbl2_xq4 vce_xdbl2_xq5 vce_xdbl2_xq6 vce_xdbl2_xq7 vce_xdbl2_xq8 vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
+write chain.raw vout pdc isup vce_xdbl1_units vce_xdbl2_units vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
 .endc
 .end

@@ -27,7 +27,7 @@ rload lo_out 0 50
 * only what the figures need
 .save i(vbias) i(vdbl1) i(vdbl2) i(vbuf)
 .save v(xcore.s1) v(xcore.s2) v(xcore.s3) v(xcore.s4) v(lo_out)
-.save v(xcore.c1) v(xcore.xdbl1.emitter1) v(xcore.xdbl1.emitter2) v(xcore.xdbl1.emitter3) v(xcore.xdbl1.emitter4) v(xcore.xdbl1.emitter5) v(xcore.xdbl1.emitter6) v(xcore.xdbl1.emitter7) v(xcore.xdbl1.emitter8) v(xcore.c2) v(xcore.xdbl2.emitter1) v(xcore.xdbl2.emitter2) v(xcore.xdbl2.emitter3) v(xcore.xdbl2.emitter4) v(xcore.xdbl2.emitter5) v(xcore.xdbl2.emitter6) v(xcore.xdbl2.emitter7) v(xcore.xdbl2.emitter8) v(xcore.c3) v(xcore.xbuf.e) v(xcore.xbias.sense) v(xcore.xbias.remit) v(xcore.vb1) v(xcore.vb2)
+.save v(xcore.c1) v(xcore.xdbl1.e) v(xcore.c2) v(xcore.xdbl2.e) v(xcore.c3) v(xcore.xbuf.e) v(xcore.xbias.sense) v(xcore.xbias.remit) v(xcore.vb1) v(xcore.vb2)
 
 
 .control
@@ -45,27 +45,15 @@ let tone_s34 = v(xcore.s3) - v(xcore.s4)
 let tone_c2 = v(xcore.c2)
 let tone_out = v(lo_out)
 * VCE-LIST-BEGIN
-let vce_xdbl1_xq1 = v(xcore.c1) - v(xcore.xdbl1.emitter1)
-let vce_xdbl1_xq2 = v(xcore.c1) - v(xcore.xdbl1.emitter2)
-let vce_xdbl1_xq3 = v(xcore.c1) - v(xcore.xdbl1.emitter3)
-let vce_xdbl1_xq4 = v(xcore.c1) - v(xcore.xdbl1.emitter4)
-let vce_xdbl1_xq5 = v(xcore.c1) - v(xcore.xdbl1.emitter5)
-let vce_xdbl1_xq6 = v(xcore.c1) - v(xcore.xdbl1.emitter6)
-let vce_xdbl1_xq7 = v(xcore.c1) - v(xcore.xdbl1.emitter7)
-let vce_xdbl1_xq8 = v(xcore.c1) - v(xcore.xdbl1.emitter8)
-let vce_xdbl2_xq1 = v(xcore.c2) - v(xcore.xdbl2.emitter1)
-let vce_xdbl2_xq2 = v(xcore.c2) - v(xcore.xdbl2.emitter2)
-let vce_xdbl2_xq3 = v(xcore.c2) - v(xcore.xdbl2.emitter3)
-let vce_xdbl2_xq4 = v(xcore.c2) - v(xcore.xdbl2.emitter4)
-let vce_xdbl2_xq5 = v(xcore.c2) - v(xcore.xdbl2.emitter5)
-let vce_xdbl2_xq6 = v(xcore.c2) - v(xcore.xdbl2.emitter6)
-let vce_xdbl2_xq7 = v(xcore.c2) - v(xcore.xdbl2.emitter7)
-let vce_xdbl2_xq8 = v(xcore.c2) - v(xcore.xdbl2.emitter8)
+* doubler units: collector to the common emitter e, through each unit's rsil;
+* an upper bound, tight at the collector's peak where the units are off
+let vce_xdbl1_units = v(xcore.c1) - v(xcore.xdbl1.e)
+let vce_xdbl2_units = v(xcore.c2) - v(xcore.xdbl2.e)
 let vce_xbuf_xq1 = v(xcore.c3) - v(xcore.xbuf.e)
 let vce_xbias_xqreplica = v(xcore.xbias.sense) - v(xcore.xbias.remit)
 let vce_xbias_xqvb1 = v(xcore.vb1)
 let vce_xbias_xqvb2 = v(xcore.vb2)
 * VCE-LIST-END
-write stages.raw i_bias i_dbl1 i_dbl2 i_buf tone_s12 tone_c1 tone_s34 tone_c2 tone_out vce_xdbl1_xq1 vce_xdbl1_xq2 vce_xdbl1_xq3 vce_xdbl1_xq4 vce_xdbl1_xq5 vce_xdbl1_xq6 vce_xdbl1_xq7 vce_xdbl1_xq8 vce_xdbl2_xq1 vce_xdbl2_xq2 vce_xdbl2_xq3 vce_xdbl2_xq4 vce_xdbl2_xq5 vce_xdbl2_xq6 vce_xdbl2_xq7 vce_xdbl2_xq8 vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
+write stages.raw i_bias i_dbl1 i_dbl2 i_buf tone_s12 tone_c1 tone_s34 tone_c2 tone_out vce_xdbl1_units vce_xdbl2_units vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
 .endc
 .end

@@ -40,12 +40,32 @@ def subcircuits(paths):
     return found
 
 
+RESISTORS = {"rsil", "rppd", "rhigh"}
+
+
+def emitter_resistor_end(instances, ports, emitter):
+    """The far end of a lone resistor on an inner emitter net: the unit's emitter current
+    flows out through it, so the collector to that end bounds the unit's Vce from above."""
+    if emitter in ports or emitter in GROUND:
+        return None
+    touching = [(model, nodes) for _, nodes, model in instances if emitter in nodes]
+    resistors = [nodes for model, nodes in touching if model in RESISTORS]
+    if len(touching) != 2 or len(resistors) != 1:
+        return None
+    ends = [node for node in resistors[0][:2] if node != emitter]
+    return ends[0] if len(ends) == 1 else None
+
+
 def npn_terminals(cells, cell, path, nets):
+    def outer(node):
+        return nets.get(node, node if node in GROUND else f"{path}.{node}")
+
     for name, nodes, model in cells[cell]["instances"]:
         here = f"{path}.{name}"
-        mapped = [nets.get(node, node if node in GROUND else f"{path}.{node}") for node in nodes]
+        mapped = [outer(node) for node in nodes]
         if model == "npn13g2":
-            yield here, mapped[0], mapped[2]
+            end = emitter_resistor_end(cells[cell]["instances"], cells[cell]["ports"], nodes[2])
+            yield here, mapped[0], mapped[2], None if end is None else outer(end)
         elif model in cells:
             inner = dict(zip(cells[model]["ports"], mapped))
             yield from npn_terminals(cells, model, here, inner)
@@ -71,9 +91,17 @@ def deck_pairs(deck):
     return pairs
 
 
+def ground(node):
+    return "0" if node in GROUND else node
+
+
 def expected(cells, top, path):
+    """Each npn with the pairs that cover it: its own (c, e), or (c, far end) of its emitter resistor."""
     nets = {port: port for port in cells[top]["ports"]}
-    return {inst: (c, "0" if e in GROUND else e) for inst, c, e in npn_terminals(cells, top, path, nets)}
+    wanted = {}
+    for inst, c, e, end in npn_terminals(cells, top, path, nets):
+        wanted[inst] = {(c, ground(e))} | ({(c, ground(end))} if end else set())
+    return wanted
 
 
 @pytest.mark.parametrize("deck, top, path", [
@@ -85,19 +113,34 @@ def test_every_npn_has_its_vce(cells, deck, top, path):
     wanted = expected(cells, top, path)
     assert len(wanted) >= 17
     listed = deck_pairs(deck)
-    by_instance = {}
+    by_pair = {}
     for name, pair in listed.items():
-        by_instance.setdefault(pair, []).append(name)
-    missing = [inst for inst, pair in wanted.items() if pair not in by_instance]
+        by_pair.setdefault(pair, []).append(name)
+    missing = [inst for inst, pairs in wanted.items() if not pairs & set(by_pair)]
     assert not missing, f"{deck}: no vce line for {missing}"
-    names = {inst.replace(path + ".", "").replace("xcore.", "").replace(".", "_") for inst in wanted}
-    unnamed = sorted(n for n in names if not any(line.endswith(n) for line in listed))
-    assert not unnamed, f"{deck}: instances without their own vce line: {unnamed}"
+    for inst, pairs in wanted.items():
+        short = inst.replace(path + ".", "").replace("xcore.", "")
+        cell, device = short.rsplit(".", 1)
+        names = [name for pair in pairs & set(by_pair) for name in by_pair[pair]]
+        own = [name for name in names if name.endswith(f"_{device}")]
+        shared = [name for name in names if name == f"vce_{cell.replace('.', '_')}_units"]
+        assert own or shared, f"{deck}: {short} has neither its own vce line nor its cell's units line"
 
 
 def test_npn_walk_finds_the_pairs(cells):
     wanted = expected(cells, "mapquad", "xdut")
     doubler_one = [inst for inst in wanted if ".xdbl1." in inst]
     assert len(doubler_one) == 8
-    assert {wanted[inst] for inst in doubler_one} == {
-        ("xdut.xcore.c1", f"xdut.xcore.xdbl1.emitter{k}") for k in range(1, 9)}
+    assert {frozenset(wanted[inst]) for inst in doubler_one} == {
+        frozenset({("xdut.xcore.c1", f"xdut.xcore.xdbl1.emitter{k}"), ("xdut.xcore.c1", "xdut.xcore.xdbl1.e")})
+        for k in range(1, 9)}
+
+
+def test_a_bound_needs_the_resistor_alone_on_the_emitter():
+    instances = [("xq1", ["c", "b", "em", "gnd"], "npn13g2"), ("xr1", ["em", "e", "gnd"], "rsil")]
+    assert emitter_resistor_end(instances, ["c", "b"], "em") == "e"
+    shunted = instances + [("xc1", ["em", "gnd"], "cap_cmim")]
+    assert emitter_resistor_end(shunted, ["c", "b"], "em") is None
+    assert emitter_resistor_end(instances, ["c", "b", "em"], "em") is None
+    two = instances + [("xq2", ["c", "b", "em", "gnd"], "npn13g2")]
+    assert emitter_resistor_end(two, ["c", "b"], "em") is None
