@@ -15,7 +15,7 @@ rw m b {6.283185307*fc*l*lscale/12}
 * interstage balun, loosely coupled for double tuning
 .param lp30=530p ls30=315p k30=0.37 kh30=0.6
 * tank, buffer load, output match
-.param ltank=123p lload=180p lmatch=200p
+.param ltank=116p lload=180p lmatch=200p
 
 * centre-tapped balun: primary p1-p2, secondary s1-ct-s2
 * imb = 1 puts 0.5 dB and 5 degrees of imbalance between the halves, in one fixed sense:

@@ -578,20 +578,63 @@ Open points:
 
 ### The core with drawn cells
 
-The core configuration still simulates the schematics of all four cells. Switching a drawn
-cell in was tried with `signoff sim` runs at ss_hot and ff_cold (0 dBm, commit ae22167 with the
-change uncommitted):
-- mq_buf extracted, its wire loads at 0: flat_ho 2.95 dB at ss_hot (2.76 dB on the schematic),
-  flat_lp 2.20 dB, pout_ho -7.05 dBm and pout_lp -14.66 dBm at ss_hot, worst spur 41.8 dBc at
-  ff_cold; the crossing with the inductances 5 % high read 3.30 dB. Cause: the extracted
-  buffer's input and collector wiring pull the 60 GHz networks lower, and high-output already
-  peaks near 57 GHz. Next: retune the tank and the match on the extracted loads (R10).
-- mq_dbl1 and mq_dbl2 extracted: every chain and band run failed, because the extracted
-  netlists do not keep the unit emitter nets (emitter1 to emitter8) that the decks' Vce lists
-  probe. Labels with the schematic's names were tried in the scripts: LVS still matched, but the
-  extraction named the nets by the match, which pairs units of one side in any order (a bn unit
-  came out on emitter1 and two nets as emitter4_), so the labels were taken out again. Next:
-  name the probes by a form that survives the match, or probe each unit's collector-emitter
-  voltage inside the cell.
-- mq_bias extracted: the replica loop's phase margin falls to 27 to 30 degrees at ff_cold
-  (see mq_bias above), under loop_pm's 45.
+The core configuration simulates mq_dbl1, mq_dbl2 and mq_buf extracted (capacitance only) and
+mq_bias still as its schematic; the three cells' estimated wire loads are at 0 (wl_mq_dbl1,
+wl_mq_dbl2 and wl_mq_buf in the top cell).
+
+- With the extracted doublers every chain and band run failed: the extracted netlists do not
+  keep the unit emitter nets (emitter1 to emitter8) that the decks' Vce lists probed. Cause:
+  the extraction names a net after the match with the schematic, and the match pairs the four
+  units of a side in any order (a bn unit came out on emitter1, two nets as emitter4_ and
+  emitter4). Labels with the schematic's names in the layout changed nothing. Fix: each
+  doubler's Vce is read from its collector to its common emitter node e, which the extraction
+  keeps by name. Each unit's emitter current flows out through its own rsil into e, so
+  c less e bounds every unit's Vce from above, and the bound is tight where Vce peaks: at the
+  collector's crest both sides are off and no current crosses the rsil. The Vce coverage test
+  accepts that bound only where one lone resistor is all that sits on an inner emitter net.
+- With the drawn cells in, the band fell across 57 to 64 GHz at ss_hot in high-output: 3.23 dB
+  (`signoff sim ... band --corner ss_hot`, commit 266e1aa with the configuration change
+  uncommitted), against 2.76 dB on the schematic. Cause: the extraction puts 11 fF on the
+  buffer's base (its six abutted kit cells and its bias rppd), which the tank sees behind the
+  coupling cap, and 12 fF on doubler two's collector against the 8 fF estimate: about 10 fF
+  more on a tank of about 56 fF. The stage bench at 14.25 and 16 GHz in (posts rerun with the
+  input frequency) put the whole tilt in doubler two's conversion gain, that is in the tank:
+  -3.65 dB from 57 to 64 GHz at ss_hot in high-output, -3.16 dB in low-power, -0.96 dB at ff_hot
+  in high-output and +1.2 dB in low-power; the input balun, the interstage and the buffer with
+  its output match each moved by under 0.6 dB. Fix: the tank at 116 pH (123 pH before) and its
+  damping at 800 ohm (1.5 kohm before). Band runs at ss_hot in high-output and ff_hot in
+  low-power, the two ends of the spread, in flatness dB:
+
+  | tank | damping | ss_hot, high-output | ff_hot, low-power | ss_hot low-power at 60 GHz |
+  |---|---|---|---|---|
+  | 123 pH | 1.5 kohm | 3.23 | 1.49 | -15.77 dBm |
+  | 115.6 pH | 1.5 kohm | 2.89 | 2.85 | |
+  | 115.6 pH | 1 kohm | 2.66 | 2.72 | -15.75 dBm |
+  | 113 pH | 1 kohm | 2.42 | 3.25 | -15.66 dBm |
+  | 110.7 pH | 800 ohm | 2.04 | 3.54 | |
+  | 115.6 pH | 800 ohm | 2.50 | 2.62 | |
+  | 116.5 pH | 800 ohm | 2.57 | 2.44 | -16.04 dBm |
+  | 116.5 pH | 650 ohm | 2.40 | 2.34 | -16.32 dBm |
+
+  Moving the tank trades one end for the other, and damping narrows both at about 1 dB of
+  low-power output for each 0.3 dB. The chosen pair keeps pout_lp's 2 dB margin.
+- Shortfall kept open: with the tank at 116 pH and 800 ohm (`signoff sim signoff/mapquad.toml
+  band` and `chain` at the five corners, --samples 0, on the committed networks), flat_ho reads
+  2.53 dB at ss_hot and flat_lp 2.54 dB at ff_hot, 0.47 and 0.46 dB under the limit against the
+  0.5 dB margin wanted. The spread between the two ends is the buffer's input capacitance,
+  larger at 8 mA than at 2.5 mA, which tunes the tank lower in high-output, added to the
+  process shift of the tank. A capacitance switched with the mode on the tank, larger in
+  low-power, is the fix that remains.
+- The crossing kept as a row, flat_ho_inductance_high (ss_hot, every inductance 5 % high),
+  reads 3.40 dB in the same run.
+- The extracted doublers' dummies (four npn13G2 a pair, every terminal on ground) make each run
+  print 'singular matrix' at a dummy's inner base node, then 'Starting dynamic gmin stepping'
+  and 'Dynamic gmin stepping completed'. Cause: an npn13G2 with every terminal at 0 V has no
+  conductance of its own at its inner nodes; a scratch deck of one grounded npn13G2 beside a
+  biased one goes through the same gmin stepping and ends with gmin back at 1e-12. ngspice's own
+  stepping starts the operating point; no figure rests on it, and the posts still fail a run
+  whose operating point failed.
+- The dummies cost CPU: the same chain run at tt in high-output took 112 s with them and 97 s
+  with their eight lines deleted from a scratch copy of the netlist. They stay: the pairs'
+  outer devices need them.
+- mq_bias stays a schematic in the core: see mq_bias above.
