@@ -57,7 +57,7 @@ names what covers it in CI: a row of the locked limits, a row of the project's o
      - Input switched on at +6 dBm, or a mode toggle, at a fast corner: Vce overshoots while the
        feed drop and the self-bias build up, and a settled window would not see it.
      - serious
-     - The chain bench switches the input on at 1 ns and the mode at 3 ns and takes the peak Vce over
+     - The chain bench switches the input on at 0.2 ns and the mode at 1 ns and takes the peak Vce over
        the whole record; the feed decoupling time constants are 15 to 30 ps.
      - Row ``vce_peak`` on the chain bench so defined.
    * - DR6
@@ -77,7 +77,7 @@ names what covers it in CI: a row of the locked limits, a row of the project's o
        current had settled, so a low-power output still 2.7 dB high passes and high-output DC power
        reads low.
      - serious
-     - The chain record runs to 25 ns, so its window starts 20 ns after the toggle; the band bench
+     - The chain record runs to 23 ns, so its window starts 20 ns after the toggle; the band bench
        starts in its final mode with no toggle.
      - Bench ``chain`` as written; rows on it.
    * - R2
@@ -156,8 +156,9 @@ names what covers it in CI: a row of the locked limits, a row of the project's o
    * - R11
      - A chain shortened to 60 s would read its window 7.7 ns after the toggle.
      - serious
-     - The chain keeps its 25 ns record and its window from 23 ns; its CPU fell from about 145 s to
-       80 to 100 s a run with the 12-device bias generator, still over the 60 s budget.
+     - The chain's window starts 20 ns after the toggle (toggle at 1 ns, record to 23 ns); its CPU
+       fell from about 145 s to 80 to 100 s a run with the 12-device bias generator, still over the
+       60 s budget, and rose again with the drawn cells (see the README's CPU table).
      - Bench ``chain`` as written; the posts' settled-window check.
    * - R12
      - The mismatch samples were counted at all five corners.

@@ -627,6 +627,17 @@ wl_mq_dbl2 and wl_mq_buf in the top cell).
   low-power, is the fix that remains.
 - The crossing kept as a row, flat_ho_inductance_high (ss_hot, every inductance 5 % high),
   reads 3.40 dB in the same run.
+- A capacitance switched with the mode was tried on the tank: an NMOS varactor (gate on the
+  tank, source and drain on a node fed from the mode pin through 5 kohm and held by 150 fF), so
+  that low-power gains capacitance and high-output could be tuned higher. With w = 4 um and the
+  tank at 112 pH, ss_hot read 2.35 dB in high-output and ff_hot 2.42 dB in low-power; with
+  w = 6 um and 110 pH, 2.24 and 2.44 dB; low-power at 60 GHz and ss_hot fell to -16.6 and
+  -16.8 dBm (band runs, scratch). Cause: the step between inversion and depletion was only about
+  3 fF at w = 6 um, with the channel's loss, so low-power's rising band at ff_hot barely moved.
+  Not kept; the crossing row's three attempts are in its attempts note.
+- The chain's record was cut from 25 to 23 ns (input on at 0.2 ns, mode toggled at 1 ns, the
+  window still from 20 ns after the toggle). At ss_hot in low-power and at ff_cold in
+  high-output (+6 dBm) the figures equal the 25 ns record's to 0.001 dB.
 - The extracted doublers' dummies (four npn13G2 a pair, every terminal on ground) make each run
   print 'singular matrix' at a dummy's inner base node, then 'Starting dynamic gmin stepping'
   and 'Dynamic gmin stepping completed'. Cause: an npn13G2 with every terminal at 0 V has no
