@@ -262,6 +262,7 @@ mos Mout pmos 7.5 0.25 2 vbb drive vcc vcc 0
 mos Mmiller_switch pmos 6 0.13 1 miller_low mode vbb vcc 2.0
 mim Cmiller 10 miller_zero vbb 2.0
 mim Cmiller_low 12 miller_zero miller_low 2.0
+mim Cbase_bypass 6 rbase vbb 2.0
 npn Qreplica sense rbase remit 1.0
 mos Mbase_switch pmos 1 0.13 1 base_mid mode rbase vcc 1.0
 set riser_x $cursor
@@ -271,7 +272,7 @@ set cursor [expr {$cursor + 18 * 0.7 + 1.0}]
 resistor_bank {
     {Rbase_low rppd 31 vbb base_mid}
     {Rbase_step rppd 69 rbase base_mid}
-    {Rzero rppd 14 drive miller_zero}
+    {Rzero rppd 12 drive miller_zero}
     {Rload rppd 48 vbb gnd}
     {Rvb1_bottom rppd 15 vb1_base gnd}
     {Rvb2_bottom rppd 15 vb2_base gnd}
@@ -283,9 +284,10 @@ resistor_bank {
 set cursor [expr {$cursor + 1.0}]
 
 # channels: one metal3 track a net above the row and one below, joined by a metal2 riser
-# the replica loop's nets alternate with quiet ones, so that no two of them couple directly
-set nets {vcc drive gnd sense mode vbb mode_b rbase iref remit vb1 base_mid vb2 emit_trim
-          vb1_base miller_zero vb2_base miller_low}
+# the mode lines sit between the rails, since an edge coupled into rbase decays slowly through
+# the base resistor and its bypass; the loop's nets alternate with quiet ones
+set nets {vcc mode mode_b gnd drive iref sense vb1_base vbb vb2_base rbase vb1 base_mid vb2
+          emit_trim remit miller_zero miller_low}
 set pitch 0.7
 set up_base [expr {$row_top + 1.5}]
 set down_base [expr {$row_bottom - 1.5}]

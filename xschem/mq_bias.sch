@@ -117,12 +117,12 @@ C {lab_pin.sym} 640 460 0 1 {name=l39 sel=true lab=vcc}
 N 620 490 740 490 {lab=vcc}
 C {lab_pin.sym} 740 490 0 1 {name=l40 sel=true lab=vcc}
 T {triode at ss_cold, 0.11 V left} 710 428 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 640 0 0 {name=Rzero w=0.5e-6 l=14e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 640 0 0 {name=Rzero w=0.5e-6 l=12e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 600 610 600 590 {lab=drive}
 C {lab_pin.sym} 600 590 0 0 {name=l41 sel=true lab=drive}
 N 600 670 600 690 {lab=miller_zero}
 C {lab_pin.sym} 600 690 0 0 {name=l42 sel=true lab=miller_zero}
-T {zero near crossover, 6.6 kohm} 710 578 0 0 0.25 0.25 {}
+T {zero near crossover, 5.7 kohm} 710 578 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 790 0 0 {name=Cmiller model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 600 760 600 740 {lab=miller_zero}
 C {lab_pin.sym} 600 740 0 0 {name=l43 sel=true lab=miller_zero}
@@ -151,6 +151,12 @@ C {lab_pin.sym} 600 1190 0 0 {name=l51 sel=true lab=vbb}
 N 600 1270 600 1290 {lab=gnd}
 C {lab_pin.sym} 600 1290 0 0 {name=l52 sel=true lab=gnd}
 T {keeps the output stage on} 710 1178 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1390 0 0 {name=Cbase_bypass model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+N 600 1360 600 1340 {lab=rbase}
+C {lab_pin.sym} 600 1340 0 0 {name=l101 sel=true lab=rbase}
+N 600 1420 600 1440 {lab=vbb}
+C {lab_pin.sym} 600 1440 0 0 {name=l102 sel=true lab=vbb}
+T {across the base resistor: cancels the replica base pole} 710 1328 0 0 0.25 0.25 {}
 T {doubler one base line: vbe multiplier} 1140 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -860 0 0 {name=Mvb1_source w=8u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -830 1240 -830 {lab=vb1}
