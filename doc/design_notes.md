@@ -324,9 +324,12 @@ the 650 ohm feed, both switched with the mode. Its collector is loaded by a PMOS
 drive node, so the loop holds the replica at five times the reference, about 117 uA at
 typical, in both modes. The drive node sets the PMOS output stage on vbb, which also carries
 the replica's base current, so the buffer's base current never reaches the replica. The
-dominant pole is a Miller capacitor from vbb to the drive node with a zero resistor; a second
-capacitor is switched in for low-power, where the replica's smaller emitter resistor raises
-the loop gain by about 2.3.
+dominant pole is a Miller capacitor from vbb to the drive node with a 5.7 kohm zero resistor;
+a second capacitor is switched in for low-power, where the replica's smaller emitter resistor
+raises the loop gain by about 2.3. A 6 x 6 um cap_cmim (about 55 fF, Cbase_bypass) from vbb to
+the replica's base bypasses its base resistor (52 kohm in high-output, about 15 kohm in
+low-power) above some 50 MHz, so the base node's own capacitance no longer makes a pole near
+the crossover.
 
 The doubler base lines are Vbe multipliers on an npn13G2 (Nx = 1), each fed from Msense's
 gate (eight-fifths of the replica current, about 190 uA). The mode acts inside the doublers
@@ -349,8 +352,9 @@ typical. The cell has 12 sg13_lv devices and three npn13G2 and draws 0.48 to 0.5
 bench opens three loops, each at one pin on a labelled net: the replica loop at the gain stage's
 drain (drive), where the local loop through the Miller capacitor also passes, and each
 multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the replica loop's,
-51.7 degrees at ff_cold in high-output (the multipliers' larger feed devices load the sense
-node); the multipliers keep 96 degrees or more.
+64.2 degrees at ff_cold in high-output on the schematic and 56.4 degrees at ff_cold in
+low-power on the drawn cell (tables under Layout / mq_bias); the multipliers keep 96 degrees or
+more.
 
 - Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
   the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
@@ -384,9 +388,20 @@ node); the multipliers keep 96 degrees or more.
   low-power crossover is about 2.3 times the high-output one, and one capacitor served both.
   Fix: a 6.6 kohm zero resistor and a Miller capacitor switched in for low-power only; the
   worst margin is 57.3 degrees (ff_cold, low-power).
-- Open: after a mode toggle the buffer current is inside 2 % of its final value in 5.5 to
-  15.3 ns over the corners, not 10 ns everywhere; high-output at ss_hot has the lowest
-  crossover (34 MHz).
+- Phase margin 27.3 and 29.6 degrees at ff_cold on the drawn cell (see Layout / mq_bias).
+  Cause: the replica's base resistor (52 kohm in high-output) with the base node's capacitance,
+  Qreplica's own and some 40 fF of rbase and base_mid wiring, made a pole near the crossover,
+  and the zero resistor with the drive node's wiring made another. Fix: Cbase_bypass across the
+  base resistor, and the zero resistor from 6.6 to 5.7 kohm. A larger Miller capacitor also
+  raises the margin (13 um alone gave 52.8 degrees in high-output), but it lowers every
+  crossover: with 12 um and the bypass the bias bench settled in up to 20.7 ns at ss_hot. A larger low-power capacitor (16 um) helped low-power
+  but the high-output to low-power step then settled in 25.8 ns at ss_cold, since the switched
+  capacitor comes in with its old charge.
+- Open: after a mode toggle the buffer current is inside 2 % of its final value in 5.8 to
+  14.5 ns over the corners on the schematic (it was 5.0 to 14.6 ns before the bypass) and in
+  8.1 to 16.5 ns on the drawn cell (5.4 to 31.2 ns before), not 10 ns everywhere. The figure
+  jumps with small changes: in high-output to low-power a slow tail hovers near the 2 % edge.
+  High-output at ss_hot has the lowest crossover (33 MHz on the schematic, 24 MHz drawn).
 - Open: over 20 mismatch samples at typical the high-output buffer current spans 7.48 to
   8.97 mA. Mirrors twice as long and as large did not narrow it, which points at the
   npn13G2's 10 % area spread on the replica and on the buffer (about 3 % of the current a
@@ -482,35 +497,45 @@ stand in one gap beside the resistors. Every device pin leaves on a vertical Met
 drains, sources and bodies, resistor left ends, HBT collectors and emitters, and MIM top plates
 go up; gates, resistor right ends, HBT bases and MIM bottom plates go down. From left to right
 the row holds the NMOS devices, the 22 PMOS mirror copies, then the replica loop (Mout, the
-Miller switch, both MIM capacitors, Qreplica and its base switch), the risers, and the
-resistors. The mirror copies (Msense, Mgain, Mvb1_source, Mvb2_source) are separate instances,
-interleaved about Mgain, with their guard rings abutted. The resistors are unbroken horizontal
-bars stacked from the shortest up, each started 1 um further right, so that no stub crosses a
-bar. The loop bench's break nets (drive, vb1_base, vb2_base) are labelled beside the seven
-ports. Each MOS has its drain on the right-hand strip, which Magic writes first, so the
-extracted devices keep the schematic's pin order (the loop bench finds Mgain by it).
+Miller switch, the three MIM capacitors, Qreplica and its base switch), the risers, and the
+resistors. In the channels the mode lines run between the supply rails, and the loop's nets
+alternate with quiet ones. The mirror copies (Msense, Mgain, Mvb1_source, Mvb2_source) are
+separate instances, interleaved about Mgain, with their guard rings abutted. The resistors are
+unbroken horizontal bars stacked from the shortest up, each started 1 um further right, so that
+no stub crosses a bar. The loop bench's break nets (drive, vb1_base, vb2_base) are labelled
+beside the seven ports. Each MOS has its drain on the right-hand strip, which Magic writes
+first, so the extracted devices keep the schematic's pin order (the loop bench finds Mgain by
+it).
 
-`signoff run signoff/mq_bias.toml -j 2` (commit e989183) on the extracted layout, capacitance
-only, gives these figures:
+`signoff run signoff/mq_bias.toml -j 2` (commit d2cac26) on the extracted layout, capacitance
+only, gives SIGNOFF PASS (DRC, LVS with 28 devices and 7 ports, the row at five corners) and
+these figures:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | buffer current, high-output (7.2 to 8.8 mA) | 8.224 | 7.476 | 7.965 | 8.394 | 8.545 |
 
-The area is 15067 um2 and the wiring is 602 fF. The currents equal the schematic's to four
-digits. The run took 129 s of CPU (67 s wall time on 2 cores).
+The area is 15488 um2 and the wiring is 652 fF. The currents equal the schematic's to four
+digits.
 
 The loop bench (`python3 -m mapquad.loop`) was run on this extracted cell through a scratch
-copy of the models configuration with the layout key added. The replica loop's phase margin
-in degrees, with the schematic's in brackets:
+copy of the models configuration with the layout key added (`signoff sim CONFIG loop -j 2`,
+commit d2cac26). The replica loop's phase margin in degrees, with the schematic's in brackets
+(`signoff sim signoff/mapquad.toml loop`, same commit):
 
 | mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| low-power | 56.8 (81.5) | 47.5 (74.2) | 78.8 (94.7) | 27.3 (58.4) | 55.3 (77.4) |
-| high-output | 52.6 (68.6) | 59.5 (73.8) | 74.6 (82.4) | 29.6 (51.7) | 46.7 (62.5) |
+| low-power | 72.6 (85.4) | 77.0 (90.3) | 83.0 (92.8) | 56.4 (74.7) | 64.2 (76.9) |
+| high-output | 68.6 (74.9) | 73.8 (79.9) | 80.1 (85.0) | 57.4 (64.2) | 62.0 (68.2) |
 
-At ff_cold the drawn cell misses the 45 degree row of the loop in both modes. The vbe-multiplier
-loops keep 95 degrees or more.
+Before, at commit e989183, the drawn cell gave 27.3 and 29.6 degrees at ff_cold. The shares at
+ff_cold (low-power, high-output), each with the one change undone: Cbase_bypass +33.4 and +32.0
+degrees, the zero resistor from 6.6 to 5.7 kohm +2.9 and -2.8 (both by editing the extracted
+netlist), the new order of the channel tracks +1.7 and +2.2 (a cell drawn without it). The
+crossover at ff_cold is 133 MHz in low-power and 83 MHz in high-output. The vbe-multiplier
+loops keep 91.9 degrees or more. On the same extracted cell the bias bench gives the
+schematic's currents and lines to four digits, start errors under 0.001 %, and 8.1 to 16.5 ns
+to settle within 2 % after a toggle.
 
 Failures on the way, each with its cause and fix:
 - The first generator call after loading the cell landed outside it, and later paint and moves
@@ -554,20 +579,26 @@ Failures on the way, each with its cause and fix:
   alone did nothing.
 - A `.mag` left in build/layout by an earlier run was read back in place of a new cell. Fix:
   the script writes only the GDS.
+- With Cbase_bypass in, the drawn cell took 24.7 ns at ss_hot to settle within 2 % after the
+  low-power to high-output toggle (the schematic 14.3 ns): the buffer current overshot by 7.4 %
+  at 13 ns. Cause: the mode_b track lay beside rbase (6.3 fF) and iref (9.4 fF). Its edge put
+  charge on the replica's base, which now leaves only through the base resistor and the bypass,
+  some 5 ns. Without those two couplings the same netlist took 11.2 ns. Fix: mode and mode_b
+  run between vcc and gnd in both channels; 11.2 ns.
+- Moving Qvb1, Qvb2 and Minv_p to the left of the mirror and Msink beside Mout shortened drive
+  from 58 to 47 fF and gave 1 degree, but the track order that followed put base_mid beside
+  vb1_base and vb2_base over their long runs into the resistor bank (34 fF instead of 22 fF),
+  and iref ran the whole row. Not kept.
 
 Magic writes rppd without EXTBlock (111/0). layout/extblock.py adds it over each rppd's pSD,
 as the kit's own cell draws it. It runs from the layout rule of the Makefile.
 
 Open points:
-- The replica loop misses 45 degrees at ff_cold on the drawn cell (27.3 and 29.6 degrees),
-  where the schematic keeps only 58.4 and 51.7 degrees. The loss is the wiring's. The extracted
-  netlist was run through the loop measurement at ff_cold outside the sign-off tool (a scratch
-  run). With every wiring capacitor taken out it keeps 62.0 and 55.2 degrees, and with them in
-  it gives the 27.3 degrees above. The largest wiring loads left are sense
-  (115 fF), drive (54 fF) and vbb (46 fF). A track pitch of 1.2 um instead of 0.7 um was tried
-  and not kept. It took the wiring only to 541 fF and ff_cold to 34.8 and 34.5 degrees, for 41 %
-  more area. A shorter sense net, with the mirror copies beside Qreplica, is the next layout step. More compensation, or a gentler crossover, is the circuit
-  step.
+- The drawn cell keeps 56.4 degrees at ff_cold against the schematic's 74.7. The rest of the
+  loss is wiring: with every wiring capacitor taken out the extracted netlist gives 79.4 and
+  67.9 degrees at ff_cold. The largest loads left on the loop are sense (114 fF, the mirror's
+  gates), drive (65 fF) and vbb (49 fF). Mgain stays at the centre of the mirror for matching,
+  so drive spans half the mirror.
 - The area is set by the 155 um resistor bank and the two channels. Folded resistors drawn by
   the kit's own bent PCell would shrink it.
 - The mirror copies are interleaved, not common-centroid, and there are no dummies. The HBTs
@@ -593,5 +624,6 @@ change uncommitted):
   came out on emitter1 and two nets as emitter4_), so the labels were taken out again. Next:
   name the probes by a form that survives the match, or probe each unit's collector-emitter
   voltage inside the cell.
-- mq_bias extracted: the replica loop's phase margin falls to 27 to 30 degrees at ff_cold
-  (see mq_bias above), under loop_pm's 45.
+- mq_bias extracted: the replica loop's phase margin fell to 27 to 30 degrees at ff_cold,
+  under loop_pm's 45. Since commit d2cac26 it keeps 56.4 degrees or more at every corner and
+  mode (see mq_bias above).
