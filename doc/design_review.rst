@@ -197,7 +197,9 @@ arithmetic on the kit's model cards (no simulation). Its findings:
      - serious
      - Open: switch the degeneration with the mode (about 120 ohm a unit in low-power), or run the
        doublers at one current in both modes. Low-power still meets its row at ss_hot with 5.1 dB
-       to spare.
+       to spare. Since the cells were drawn, doubler two's low-power self-bias is 210 ohm, so it
+       draws 1.0 to 1.36 mA in low-power (extracted), which raises the drop by about a third but
+       leaves it under one VT.
      - Stage bench in low-power, tt against 85 C; row ``pout_lp``.
    * - V3
      - Lowering the 60 GHz networks' loaded Q for flatness costs 3 to 5 dB of rejection at 15 and

@@ -2,7 +2,7 @@
 * wl_CELL scales the estimated wire loads of that cell's nets; set it to 0 once the cell is extracted
 
 .subckt mapquad vcc gnd rfin lo_out mode iref imb=0
-+ wl_mq_bias=1 wl_mq_dbl1=0 wl_mq_dbl2=0 wl_mq_buf=0
++ wl_mq_bias=0 wl_mq_dbl1=0 wl_mq_dbl2=0 wl_mq_buf=0
 xcore vcc vcc vcc vcc gnd rfin lo_out mode iref mq_core imb={imb}
 + wl_mq_bias={wl_mq_bias} wl_mq_dbl1={wl_mq_dbl1} wl_mq_dbl2={wl_mq_dbl2} wl_mq_buf={wl_mq_buf}
 
@@ -12,7 +12,7 @@ xdec vcc gnd cap_cmim w=60e-6 l=60e-6 m=4
 
 * the core with one supply pin per stage, so that stage benches can meter each feed
 .subckt mq_core vbias vdbl1 vdbl2 vbuf gnd rfin lo_out mode iref imb=0
-+ wl_mq_bias=1 wl_mq_dbl1=0 wl_mq_dbl2=0 wl_mq_buf=0
++ wl_mq_bias=0 wl_mq_dbl1=0 wl_mq_dbl2=0 wl_mq_buf=0
 xbias vbias gnd iref mode vb1 vb2 vbb mq_bias
 xin rfin s1 s2 vb1 gnd mq_input imb={imb}
 xdbl1 s1 s2 c1 gnd mode mq_dbl1
@@ -43,7 +43,7 @@ cw_c3 c3 gnd {wl_mq_buf*8f}
 * interstage, double tuned
 .param cpri30=21f csec30=26f rdamp30=545 rpri30=1k
 * tank
-.param ctank=10f rdamptank=800
+.param ctank=10f rdamptank=600
 * buffer load and output match
 .param cload=18f cmatch=77f
 

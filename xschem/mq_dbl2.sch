@@ -10,7 +10,7 @@ T {unit nx=1 devices, one mismatch draw each} 160 -610 0 0 0.25 0.25 {}
 T {collectors summed: push-push} 960 -640 0 0 0.25 0.25 {}
 T {self-bias node e: vb + va - ve = vbe(peak) + d, d = 40 mv at the 1.3 ma unit peak} 160 -100 0 0 0.25 0.25 {}
 T {rsil degeneration tracks vt (tc +3100 ppm/k), so the pulse shape holds with temperature} 160 -70 0 0 0.25 0.25 {}
-T {high-output: 300 || (188 + 35 switch) = 128 ohm, 2.2 ma; low-power: 300 ohm, 1.0 ma} 160 -40 0 0 0.25 0.25 {}
+T {high-output: 210 || (293 + 35 switch) = 128 ohm, 2.2 ma; low-power: 210 ohm, 1.4 ma} 160 -40 0 0 0.25 0.25 {}
 T {0.6 pf bypass: the node holds its dc level over a 30 ghz cycle} 160 -10 0 0 0.25 0.25 {}
 N 220 -430 220 -480 {lab=c}
 N 180 -400 150 -400 {lab=bp}
@@ -213,13 +213,13 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1900 -200 0 0 {name=r1
 w=2e-6
-l=2.038e-6
+l=1.354e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-T {300 ohm self-bias, low-power} 1940 -250 0 0 0.25 0.25 {}
+T {210 ohm self-bias, low-power} 1940 -250 0 0 0.25 0.25 {}
 T {rppd: low tc, sets the dc current in volts} 1940 -225 0 0 0.25 0.25 {}
 N 1900 -250 2100 -250 {lab=e}
 N 2100 -250 2100 -230 {lab=e}
@@ -228,13 +228,13 @@ N 2100 -155 2100 -140 {lab=shunt}
 C {devices/lab_pin.sym} 2100 -155 0 1 {name=l26 sig_type=std_logic lab=shunt}
 C {sg13g2_pr/rppd.sym} 2100 -200 0 0 {name=r2
 w=2e-6
-l=1.177e-6
+l=1.995e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-T {188 ohm added in high-output} 2140 -210 0 0 0.25 0.25 {}
+T {293 ohm added in high-output} 2140 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -110 0 0 {name=m1 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {switch on in high-output} 2140 -120 0 0 0.25 0.25 {}
 N 2100 -80 2100 -50 {lab=gnd}

@@ -140,7 +140,7 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest, from PyP
 | block | contents |
 |---|---|
 | `mq_bias` | 20 uA reference sunk by an NMOS diode and copied once into one replica loop: an npn13G2 scaled about 1/70 from the buffer, held at five times the reference, drives vbb through a PMOS output stage, so the buffer's base current never reaches the replica; the mode switches the replica's emitter and base resistors. vb1 and vb2 are Vbe multipliers on their own npn13G2, rsil over rppd, so they fall only 0.5 to 0.7 mV/K. 12 sg13_lv devices, 0.48 to 0.58 mA |
-| `mq_dbl1`, `mq_dbl2` | push-push pairs, four separate npn13G2 (Nx = 1) on each side, each unit with its own rsil emitter resistor (50 and 30 ohm) into a joined self-bias node on rppd bypassed by 0.6 pF; the mode switches a second rppd in parallel (170 / 250 ohm and 128 / 300 ohm in high-output / low-power) |
+| `mq_dbl1`, `mq_dbl2` | push-push pairs, four separate npn13G2 (Nx = 1) on each side, each unit with its own rsil emitter resistor (50 and 30 ohm) into a joined self-bias node on rppd bypassed by 0.6 pF; the mode switches a second rppd in parallel (170 / 250 ohm and 128 / 210 ohm in high-output / low-power) |
 | `mq_buf` | common-emitter npn13G2 (Nx = 6), 150 fF input coupling, 650 ohm base feed, 9.2 ohm emitter rsil (8 um wide) bypassed by 0.94 pF |
 | top cell (`spice/mapquad.sp`) | the four leaf cells, the input network, interstage, tank and output network, collector feeds, decoupling and estimated wire loads |
 | passives (`spice/passives.sp`) | coupled-inductor models of the baluns and the 60 GHz windings, each winding with Q = 12 at its centre (15.1, 30.2 and 60.4 GHz); `imb = 1` puts 0.5 dB and 5 degrees on both baluns; `lscale` scales every inductance (default 1) |

@@ -165,7 +165,8 @@ What changed, and why:
 - Self-bias resistors in rppd (+170 ppm/K) instead of rsil: the pairs' DC current no longer falls
   with temperature; 85 C alone now costs 1.2 dB instead of 3.5 dB.
 - The mode switches the self-bias resistor (an sg13_lv NMOS adds a parallel rppd in high-output)
-  instead of moving the base lines: doubler one 170 / 250 ohm, doubler two 128 / 300 ohm. The
+  instead of moving the base lines: doubler one 170 / 250 ohm, doubler two 128 / 300 ohm (210 ohm
+  in low-power since the cells were drawn, see The core with drawn cells). The
   self-bias node then sits near 0.3 V in both modes, so a given loss of drive or shift of Vbe is a
   small part of it. With the base lines stepped down by 130 and 170 mV for low-power instead
   (and a PTAT share of +1.5 mV/K), low-power at ss_cold fell to -16.8 dBm, doubler two at 0.29 mA.
@@ -609,9 +610,9 @@ Open points:
 
 ### The core with drawn cells
 
-The core configuration simulates mq_dbl1, mq_dbl2 and mq_buf extracted (capacitance only) and
-mq_bias still as its schematic; the three cells' estimated wire loads are at 0 (wl_mq_dbl1,
-wl_mq_dbl2 and wl_mq_buf in the top cell).
+The core configuration simulates all four leaf cells extracted (capacitance only), and their
+estimated wire loads in the top cell are at 0. The doublers and the buffer went in first, then
+mq_bias once its replica loop was mended; the notes below follow that order.
 
 - With the extracted doublers every chain and band run failed: the extracted netlists do not
   keep the unit emitter nets (emitter1 to emitter8) that the decks' Vce lists probed. Cause:
@@ -679,4 +680,15 @@ wl_mq_dbl2 and wl_mq_buf in the top cell).
 - The dummies cost CPU: the same chain run at tt in high-output took 112 s with them and 97 s
   with their eight lines deleted from a scratch copy of the netlist. They stay: the pairs'
   outer devices need them.
-- mq_bias stays a schematic in the core: see mq_bias above.
+- With the drawn doublers and buffer, low-power read -11.26 dBm at tt (0 dBm in) against the
+  -10 dBm target, and -15.89 dBm at ss_hot, 2.1 dB over pout_lp (chain runs at the five corners,
+  commit 6cbc463). Cause: the extracted cells' capacitance and the tank damping cost about 2 dB
+  of low-power output, while low-power DC power kept 3 mW under its limit. Fix: doubler two's
+  low-power self-bias resistor 210 ohm (300 before), with the high-output parallel rppd
+  lengthened so that high-output keeps its 128 ohm; doubler two draws 1.0 to 1.36 mA in
+  low-power over the corners (0.74 to 1.02 before; signoff/mq_dbl2.toml, extracted), and the
+  block's low-power window moved with it. Low-power then reads -9.20 dBm at tt for 7.5 mW
+  (8.56 mW with +6 dBm in) and -14.21 dBm at 60 GHz at ss_hot (chain and band runs, scratch,
+  before the tank was damped further).
+- mq_bias is in the core as drawn since its replica loop keeps 56 degrees extracted (see
+  mq_bias above); its wire loads in the top cell are at 0 too.
