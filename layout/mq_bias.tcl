@@ -238,15 +238,16 @@ mos Msink nmos 4 4 1 drive iref gnd gnd 1.0
 small_nmos Minv_n 0.5 0.13 mode_b mode gnd 1.0
 mos Memit_switch nmos 10 0.13 2 emit_trim mode_b gnd gnd 2.0
 
-# pmos mirror, copies interleaved about the gain device
-set mirror {vb1 vb2 sense vb1 vb2 vb1 vb2 sense vb1 vb2 gain sense vb2 vb1 sense vb2 vb1 vb2 vb1 sense vb2 vb1}
+# pmos mirror, copies interleaved about the gain device; the line sources are 16 um units,
+# half as many devices for the simulator to evaluate at every step
+set mirror {vb1 vb2 sense vb1 sense vb2 gain vb2 sense vb1 sense vb2 vb1 sense}
 set count [dict create vb1 0 vb2 0 sense 0 gain 0]
 foreach role $mirror {
     set k [dict get $count $role]
     dict incr count $role
     switch $role {
-        vb1 { mos Mvb1_source_$k pmos 8 0.5 1 vb1 sense vcc vcc 0 }
-        vb2 { mos Mvb2_source_$k pmos 8 0.5 1 vb2 sense vcc vcc 0 }
+        vb1 { mos Mvb1_source_$k pmos 16 0.5 1 vb1 sense vcc vcc 0 }
+        vb2 { mos Mvb2_source_$k pmos 16 0.5 1 vb2 sense vcc vcc 0 }
         sense { mos Msense_$k pmos 8 0.5 1 sense sense vcc vcc 0 }
         gain { mos Mgain pmos 8 0.5 1 drive sense vcc vcc 0 }
     }

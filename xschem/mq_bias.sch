@@ -158,7 +158,7 @@ N 600 1420 600 1440 {lab=vbb}
 C {lab_pin.sym} 600 1440 0 0 {name=l102 sel=true lab=vbb}
 T {across the base resistor: cancels the replica base pole} 710 1328 0 0 0.25 0.25 {}
 T {doubler one base line: vbe multiplier} 1140 -1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -860 0 0 {name=Mvb1_source w=8u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -860 0 0 {name=Mvb1_source w=16u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -830 1240 -830 {lab=vb1}
 C {lab_pin.sym} 1240 -830 0 1 {name=l53 sel=true lab=vb1}
 N 1180 -860 1160 -860 {lab=sense}
@@ -191,7 +191,7 @@ N 1220 40 1340 40 {lab=gnd}
 C {lab_pin.sym} 1340 40 0 1 {name=l72 sel=true lab=gnd}
 T {8 uA an emitter, about 400 ohm out} 1310 -22 0 0 0.25 0.25 {}
 T {doubler two base line: vbe multiplier} 1740 -1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -860 0 0 {name=Mvb2_source w=8u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -860 0 0 {name=Mvb2_source w=16u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 N 1820 -830 1840 -830 {lab=vb2}
 C {lab_pin.sym} 1840 -830 0 1 {name=l73 sel=true lab=vb2}
 N 1780 -860 1760 -860 {lab=sense}

@@ -692,3 +692,15 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   before the tank was damped further).
 - mq_bias is in the core as drawn since its replica loop keeps 56 degrees extracted (see
   mq_bias above); its wire loads in the top cell are at 0 too.
+- The first clean-clone CI with all four cells drawn (commit 82d074f) took 273 CPU-minutes
+  (40 minutes of wall time on 8 cores), against 171 for the schematics, with the chain at 150 to
+  210 s a run. Cause: the extraction writes every drawn MOS finger and every mirror copy as its
+  own PSP device, 40 where the schematics have 14 (the bias generator's mirror copies alone went
+  from 4 instances with m to 22 devices), and each PSP device costs the chain 2 to 3.5 s; the
+  pairs' eight dummies add about 14 % (a chain at tt took 112 s with them and 97 s without, in a
+  scratch copy of the netlist), while the 411 wiring capacitors cost nothing measurable (162 s
+  with and without them). Fix, first step: the bias generator's line sources are drawn as four
+  16 um copies each instead of eight of 8 um (same width in all, interleaved about Mgain with
+  the sense copies), 8 devices fewer; the same chain then took 152 s against 168 s, run side by
+  side. The doublers' mode switches (four fingers each, so four devices) are the next step.
+  The loop keeps 55.7 degrees at ff_cold, and the cell's area fell to 14457 um2 (wiring 599 fF).
