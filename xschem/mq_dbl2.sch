@@ -235,7 +235,7 @@ spiceprefix=X
 b=0
 m=1}
 T {293 ohm added in high-output} 2140 -210 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -110 0 0 {name=m1 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -110 0 0 {name=m1 w=20u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {switch on in high-output} 2140 -120 0 0 0.25 0.25 {}
 N 2100 -80 2100 -50 {lab=gnd}
 N 2100 -110 2130 -110 {lab=gnd}

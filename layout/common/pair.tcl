@@ -181,24 +181,25 @@ foreach {x1 x2 y2} [list $b1x1 $b1x2 $b1y2 $b2x1 $b2x2 $b2y2] {
 rect m2 [expr {$b1x1 + 0.1}] -16.2 [expr {$b1x2 - 0.1}] [expr {$b1y1 + 0.3}]
 rect via1 [expr {$b1x1 + 0.2}] -16.1 [expr {$b1x2 - 0.2}] -15.4
 
-# mode switch: four fingers of 5 um, vias drawn here so that drain and source straps can cross
+# mode switch: two fingers of 10 um (each finger is a device to the simulator), vias drawn here so
+# that drain and source straps can cross
 set at_x [expr {$b2x2 + 2.5}]
 set at_y -14.5
-lassign [place m_switch sg13g2::sg13_lv_nmos w 5 l 0.13 nf 4 guard 1 viasrc 0 viadrn 0] mx1 my1 mx2 my2
+lassign [place m_switch sg13g2::sg13_lv_nmos w 10 l 0.13 nf 2 guard 1 viasrc 0 viadrn 0] mx1 my1 mx2 my2
 set mx [expr {($mx1 + $mx2) / 2.0}]
 set my [expr {($my1 + $my2) / 2.0}]
 foreach sign {-1 1} {
-    rect m1 [expr {$mx - 0.98}] [expr {$my + $sign * 2.615}] [expr {$mx + 0.98}] [expr {$my + $sign * 2.825}]
-    rect m2 [expr {$mx - 0.865}] [expr {$my + $sign * 2.575}] [expr {$mx + 0.865}] [expr {$my + $sign * 2.865}]
+    rect m1 [expr {$mx - 0.47}] [expr {$my + $sign * 5.115}] [expr {$mx + 0.47}] [expr {$my + $sign * 5.325}]
+    rect m2 [expr {$mx - 0.355}] [expr {$my + $sign * 5.075}] [expr {$mx + 0.355}] [expr {$my + $sign * 5.365}]
 }
 
 # guard ring to the ground strap at its corners, clear of the gate bar
-foreach {x1 x2} {-1.61 -1.3 1.3 1.61} {
-    rect m1 [expr {$mx + $x1}] -15.0 [expr {$mx + $x2}] [expr {$my - 3.05}]
+foreach {x1 x2} {-1.1 -0.79 0.79 1.1} {
+    rect m1 [expr {$mx + $x1}] -15.0 [expr {$mx + $x2}] [expr {$my - 5.55}]
 }
 
 # drains to r_shunt on the left
-foreach dx {-1.02 0 1.02} {
+foreach dx {0} {
     rect via1 [expr {$mx + $dx - 0.1}] [expr {$my + 0.25}] [expr {$mx + $dx + 0.1}] [expr {$my + 0.85}]
 }
 rect m2 [expr {$mx - 2.4}] [expr {$my + 0.2}] [expr {$mx + 1.15}] [expr {$my + 0.9}]
@@ -211,11 +212,11 @@ foreach dx {-0.51 0.51} {
     rect via1 [expr {$mx + $dx - 0.1}] [expr {$my - 0.85}] [expr {$mx + $dx + 0.1}] [expr {$my - 0.25}]
 }
 rect m2 [expr {$mx - 0.65}] [expr {$my - 0.9}] [expr {$mx + 1.9}] [expr {$my - 0.2}]
-rect m1 [expr {$mx + 1.45}] [expr {$my - 0.9}] [expr {$mx + 1.9}] [expr {$my - 0.2}]
+rect m1 [expr {$mx + 0.94}] [expr {$my - 0.9}] [expr {$mx + 1.9}] [expr {$my - 0.2}]
 rect via1 [expr {$mx + 1.5}] [expr {$my - 0.85}] [expr {$mx + 1.85}] [expr {$my - 0.25}]
 
 # mode leaves upwards on metal2
-rect m2 [expr {$mx - 0.3}] [expr {$my + 2.575}] [expr {$mx + 0.3}] [expr {$my + 5.0}]
+rect m2 [expr {$mx - 0.3}] [expr {$my + 5.075}] [expr {$mx + 0.3}] [expr {$my + 7.5}]
 
 # ports, in the schematic's order
 set top_bus_bp [bus_y bp $y_top]
@@ -225,7 +226,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     bn m2 $bus_x1 [lindex $top_bus_bn 0] [expr {$bus_x1 + 0.2}] [lindex $top_bus_bn 1] \
     c m4 $bus_x1 [expr {$y_top + 3.9}] [expr {$bus_x1 + 0.2}] [expr {$y_top + 4.7}] \
     gnd m1 -12.0 -16.5 -10.0 -15.0 \
-    mode m2 [expr {$mx - 0.3}] [expr {$my + 4.4}] [expr {$mx + 0.3}] [expr {$my + 5.0}]] {
+    mode m2 [expr {$mx - 0.3}] [expr {$my + 6.9}] [expr {$mx + 0.3}] [expr {$my + 7.5}]] {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
 }

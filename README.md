@@ -166,8 +166,8 @@ corners and one row on the block alone, from its own short bench, held on the ex
 
 | cell | area | wiring | row on the block | picture |
 |---|---|---|---|---|
-| `mq_dbl1` | 3566 um2 | 81 fF | supply current at 0 dBm in each mode | `doc/mq_dbl1_layout.png` |
-| `mq_dbl2` | 3303 um2 | 75 fF | supply current at 0 dBm in each mode | `doc/mq_dbl2_layout.png` |
+| `mq_dbl1` | 3566 um2 | 79 fF | supply current at 0 dBm in each mode | `doc/mq_dbl1_layout.png` |
+| `mq_dbl2` | 3303 um2 | 73 fF | supply current at 0 dBm in each mode | `doc/mq_dbl2_layout.png` |
 | `mq_buf` | 2123 um2 | 60 fF | buffer current against its target in each mode | `doc/mq_buf_layout.png` |
 | `mq_bias` | 15067 um2 | 602 fF | buffer current in high-output | `doc/mq_bias_layout.png` |
 

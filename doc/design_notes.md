@@ -479,6 +479,10 @@ switch sit to the right of the array.
   4.3 fF to ground and 8.2 fF on the collector (estimate 8 fF), and the same run gives 0.820 mA.
 - Magic writes rppd without EXTBlock (111/0). `make layout` adds it over each rppd's pSD with
   layout/extblock.py, on every drawn cell.
+- LVS found one source strip of the mode switch off ground, and the guard ring floating, when
+  the switch went from four fingers of 5 um to two of 10 um. Cause: the ring of a two-finger
+  device is 1 um narrower, so the ground legs and the source tie, placed for the four-finger
+  ring, landed outside it. Fix: the legs and the tie are placed on the two-finger ring's edges.
 - The first block bench ran 8 ns and took about 40 s of CPU a run. The supply current averaged over
   3 to 4 ns and over 4 to 5 ns differs by 0.2 %, so the bench now runs 4 ns.
 - Doubler two's supply current moves with the capacitance on its collector and bases, because
@@ -702,5 +706,6 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   with and without them). Fix, first step: the bias generator's line sources are drawn as four
   16 um copies each instead of eight of 8 um (same width in all, interleaved about Mgain with
   the sense copies), 8 devices fewer; the same chain then took 152 s against 168 s, run side by
-  side. The doublers' mode switches (four fingers each, so four devices) are the next step.
+  side. Second step: each doubler's mode switch is drawn as two fingers of 10 um instead of four
+  of 5 um (the same 20 um), 4 devices fewer in all.
   The loop keeps 55.7 degrees at ff_cold, and the cell's area fell to 14457 um2 (wiring 599 fF).
