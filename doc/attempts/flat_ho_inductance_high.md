@@ -12,6 +12,7 @@ values given with `--at`), one run each.
 | 1 | tank retuned on the extracted loads, 116 pH (123 pH before) with 800 ohm damping (1.5 kohm before), as committed in 6cbc463 | doublers and buffer extracted | 3.40 |
 | 2 | tank 116.5 pH with 650 ohm damping: more damping, about 0.3 dB of low-power output lost at ss_hot | doublers and buffer extracted | 3.25 |
 | 3 | an NMOS varactor on the tank, its channel held at the mode pin (more capacitance in low-power), w = 6 um, l = 0.13 um, with the tank at 110 pH, so that high-output could be tuned higher while low-power stays centred | doublers and buffer extracted | 3.25 |
+| 4 | tank 116 pH with 600 ohm damping, and doubler two's low-power self-bias at 210 ohm (which gave low-power the output that the damping costs), as committed in 82d074f; from that commit's clean-clone CI run | all four cells extracted | 3.15 |
 
 Analysis. In high-output the buffer's input capacitance at 8 mA tunes the tank lower than in
 low-power, and the slow corner's capacitances tune every network lower still; 5 % more
@@ -22,7 +23,8 @@ gain falls 3.65 dB across the band there at nominal inductance, every other stag
 rose from 1.49 to 3.54 dB as the tank went from 123 to 110.7 pH with 800 ohm). Damping narrows
 both ends at about 1 dB of low-power output per 0.3 dB of flatness, and pout_lp at ss_hot keeps
 only 2.1 dB over its limit. The varactor's capacitance step was about 3 fF at w = 6 um, at
-0.5 dB of low-power output, too small to pull the two modes together. Best figure: 3.25 dB.
+0.5 dB of low-power output, too small to pull the two modes together. Best figure: 3.15 dB
+(attempt 4).
 
 What could still close it: a larger mode-switched capacitance with a better switch (a
 MIM capacitor switched by a wide NMOS in low-power), or a buffer whose input capacitance moves
