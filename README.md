@@ -33,82 +33,90 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 5b0f8c7 on a clean clone (`.ci/run`,
-which ended SIGNOFF OPEN: every failing item is in `signoff/pending`), simulated from the
-schematic: the xschem leaf cells with estimated wire loads in the top cell. The commits after
-it change only documents. No cell is drawn yet, so no figure comes from an extracted layout,
-although the specification states its output power, flatness and spur rows on the extracted
-core. The worst value is taken over the five corners (tt; ss at 1.14 V, -40 and 85 C; ff at
-1.26 V, -40 and 85 C), both modes and 0 and +6 dBm in, as each row sets them.
+Every figure below comes from the sign-off run of commit 07fc763 on a clean clone (`.ci/run`,
+which ended SIGNOFF OPEN: every failing item is in `signoff/pending`), with all four leaf cells
+drawn and simulated extracted (wiring capacitance only) and the passive networks of the top
+cell as SPICE; the commits after it change only documents. The worst value is taken over the
+five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C), both modes and 0 and
++6 dBm in, as each row sets them.
 
 | row | limit | value (worst) | where | from | status |
 |---|---|---|---|---|---|
-| function_tt | at least 59.5, at most 60.5 GHz | 60.002 GHz | tt mode=0 pin_dbm=0 | schematic | met |
-| function | at least 59.5, at most 60.5 GHz | 59.996 GHz | ff_cold mode=0 pin_dbm=6 | schematic | met |
-| pout_ho | at least -12 dBm | -6.55 dBm | ss_hot mode=1 pin_dbm=0 | schematic | met |
-| pout_lp | at least -18 dBm | -14.03 dBm | ss_hot mode=0 pin_dbm=0 | schematic | met |
-| pout_ho_stretch | at least -8 dBm | -0.30 dBm | tt mode=1 pin_dbm=0 | schematic | met (stretch) |
-| pdc_ho | at most 24 mW | 16.89 mW | tt mode=1 pin_dbm=6 | schematic | met |
-| pdc_lp | at most 12 mW | 8.20 mW | tt mode=0 pin_dbm=6 | schematic | met |
-| flat_ho | at most 3 dB | 2.764 dB | ss_hot mode=1 pin_dbm=0 | schematic | met |
-| flat_lp | at most 3 dB | 2.134 dB | ff_hot mode=0 pin_dbm=0 | schematic | met |
-| spur15 | at least 25 dBc | 78.9 dBc | ss_cold mode=1 pin_dbm=6 | schematic | met |
-| spur30 | at least 25 dBc | 36.9 dBc | ff_cold mode=1 pin_dbm=6 | schematic | met |
-| spur45 | at least 25 dBc | 80.3 dBc | ss_hot mode=1 pin_dbm=6 | schematic | met |
-| spur75 | at least 25 dBc | 81.0 dBc | ss_cold mode=1 pin_dbm=6 | schematic | met |
-| spur_mismatch | at least 20 dBc | 26.7 dBc | tt imb=1 mode=0 pin_dbm=0 sample 11 | schematic | met |
-| settle_to_ho | at most 20 ns | 4.62 ns | tt | schematic | met |
-| settle_to_lp | at most 20 ns | 1.97 ns | tt | schematic | met |
-| vce_peak | at most 1.5 V | 1.385 V | ff_cold mode=0 pin_dbm=6 | schematic | met |
-| stable | at most -60 dBm | -167.8 dBm | ff_cold mode=0 | schematic | met |
-| loop_pm | at least 45 deg | 51.7 deg | ff_cold mode=1 | schematic | met |
-| start_ibuf | at most 2 % | 0.0003 % | ff_cold mode=0 | schematic | met |
-| start_vb | at most 5 mV | 0.0035 mV | ff_hot mode=0 | schematic | met |
+| function_tt | at least 59.5, at most 60.5 GHz | 60.00 GHz | tt mode=0 pin_dbm=0 | extracted | met |
+| function | at least 59.5, at most 60.5 GHz | 60.00 GHz | ff_cold mode=0 pin_dbm=0 | extracted | met |
+| pout_ho | at least -12 dBm | -8.38 dBm | ss_hot mode=1 pin_dbm=0 | extracted | met |
+| pout_lp | at least -18 dBm | -14.69 dBm | ss_hot mode=0 pin_dbm=0 | extracted | met |
+| pout_ho_stretch | at least -8 dBm | -2.52 dBm | tt mode=1 pin_dbm=0 | extracted | met (stretch) |
+| pdc_ho | at most 24 mW | 16.33 mW | tt mode=1 pin_dbm=6 | extracted | met |
+| pdc_lp | at most 12 mW | 8.41 mW | tt mode=0 pin_dbm=6 | extracted | met |
+| flat_ho | at most 3 dB | 2.224 dB | ss_hot mode=1 pin_dbm=0 | extracted | met |
+| flat_lp | at most 3 dB | 2.381 dB | ff_cold mode=0 pin_dbm=0 | extracted | met |
+| spur15 | at least 25 dBc | 71.2 dBc | ss_cold mode=1 pin_dbm=6 | extracted | met |
+| spur30 | at least 25 dBc | 38.7 dBc | ff_cold mode=0 pin_dbm=0 | extracted | met |
+| spur45 | at least 25 dBc | 52.1 dBc | ss_hot mode=1 pin_dbm=6 | extracted | met |
+| spur75 | at least 25 dBc | 52.1 dBc | ff_cold mode=0 pin_dbm=6 | extracted | met |
+| spur_mismatch | at least 20 dBc | 23.1 dBc | tt imb=1 mode=0 pin_dbm=0 sample 9 | extracted | met |
+| settle_to_ho | at most 20 ns | 5.79 ns | tt | extracted | met |
+| settle_to_lp | at most 20 ns | 3.00 ns | tt | extracted | met |
+| vce_peak | at most 1.5 V | 1.344 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
+| stable | at most -60 dBm | -160.8 dBm | ss_cold mode=1 | extracted | met |
+| loop_pm | at least 45 deg | 55.7 deg | ff_cold mode=0 | extracted | met |
+| start_ibuf | at most 2 % | 0.0001 % | ff_hot mode=1 | extracted | met |
+| start_vb | at most 5 mV | 0.0003 mV | ss_cold mode=1 | extracted | met |
 | model_agree | at most 1.5 dB | not measured | | | pending |
-| bias_ibuf_ho | at least 7.2, at most 8.8 mA | 8.545 mA (7.476 least) | ff_hot mode=1 | schematic | met |
-| bias_ibuf_lp | at least 2.25, at most 2.75 mA | 2.590 mA (2.462 least) | ff_cold mode=0 | schematic | met |
-| bias_iref_shift | at most 2 mV | 0.00005 mV | ff_cold mode=0 | schematic | met |
-| bias_headroom | at least 0.25 V | 0.506 V | ss_hot mode=0 | schematic | met |
-| spur_nonharmonic | at least 25 dBc | 60.6 dBc | ss_hot mode=0 pin_dbm=0 | schematic | met |
-| vce_band | at most 1.5 V | 1.384 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
-| stage_vce | at most 1.5 V | 1.385 V | ff_cold mode=1 pin_dbm=6 | schematic | met |
-| flat_ho_inductance_high | at most 3 dB | 3.171 dB | ss_hot lscale=1.05 mode=1 pin_dbm=0 | schematic | unmet, pending |
+| bias_ibuf_ho | at least 7.2, at most 8.8 mA | 8.545 mA (7.476 least) | ff_hot mode=1 | extracted | met |
+| bias_ibuf_lp | at least 2.25, at most 2.75 mA | 2.590 mA (2.462 least) | ff_cold mode=0 | extracted | met |
+| bias_iref_shift | at most 2 mV | 0.00005 mV | ff_cold mode=0 | extracted | met |
+| bias_headroom | at least 0.25 V | 0.506 V | ss_hot mode=0 | extracted | met |
+| spur_nonharmonic | at least 25 dBc | 63.0 dBc | ss_hot mode=0 pin_dbm=0 | extracted | met |
+| vce_band | at most 1.5 V | 1.342 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
+| stage_vce | at most 1.5 V | 1.342 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
+| flat_ho_inductance_high | at most 3 dB | 3.091 dB | ss_hot lscale=1.05 mode=1 pin_dbm=0 | extracted | unmet, pending |
 
-At typical, with 0 dBm in, the output is -0.3 dBm in high-output and -9.1 dBm in low-power,
-for 15.9 and 7.2 mW (16.9 and 8.2 mW with +6 dBm in). From tt to ss_hot the output falls
-6.3 dB in high-output and 4.9 dB in low-power; the HBT corner alone accounts for about 3 dB.
+The doublers' Vce is read from each pair's collector to its common emitter node, an upper bound
+of every unit's Vce (design notes, "The core with drawn cells").
+
+At typical, with 0 dBm in, the output is -2.5 dBm in high-output and -9.9 dBm in low-power
+(the plan's targets are -3 and -10 dBm), for 15.5 and 7.3 mW (16.3 and 8.4 mW with +6 dBm in).
+From tt to ss_hot the output falls 5.9 dB in high-output, against the plan's 5 dB, and 4.8 dB in
+low-power; the HBT corner alone accounts for about 3 dB.
+
+Against the margins that the design keeps (2 dB on output power, 3 dB on spurs, 0.5 dB on
+flatness, 1 mW on DC power, 50 mV on Vce), every row holds: the least are pout_lp 3.3 dB,
+spur_mismatch 3.1 dB, flat_lp 0.62 dB and flat_ho 0.78 dB.
 
 Open items, each in `signoff/pending` with its figure: flatness in high-output at ss_hot with
 every inductance 5 % high (a crossing run once outside CI, kept as the project row
-`flat_ho_inductance_high`); the harmonic model and its agreement row; the four layouts; and
-the planted layout and model faults. Short of the margins that the cells should keep before
-they are drawn: flat_ho keeps 0.24 dB at ss_hot (0.5 dB wanted), and the tt-to-worst move in
-high-output is 6.3 dB (5 dB wanted); both are analysed in the design notes ("Margins before
-drawing"). One planted circuit fault (the buffer replica's low-power emitter resistor drawn ten
-times too long) is run by the sign-off and caught by the row pdc_ho.
+`flat_ho_inductance_high`, four attempts recorded under `doc/attempts/`); the harmonic model,
+its agreement row and the planted model fault. Two planted faults are run by the sign-off: the
+buffer replica's low-power emitter resistor drawn ten times too long (in the bias generator's
+schematic and layout script), caught by pdc_ho, and the buffer's emitter via stack missing its
+TopVia1 row, caught by LVS in `signoff/mq_buf.toml`.
 
-CPU time of the sign-off run, one ngspice thread a run, 8 cores, nothing else running (wall
-time of each run, from its deck's and its last output's file times):
+CPU time of that sign-off run, one ngspice thread a run, 8 cores (wall time of each run, from
+its deck's or command's start and its last output's file times):
 
 | bench | runs | median s | longest s | total CPU min |
 |---|---|---|---|---|
-| band | 21 | 73 | 114 | 26.7 |
-| bias | 10 | 8 | 9 | 1.3 |
-| chain | 60 | 87 | 112 | 87.8 |
-| loop | 10 | 2 | 2 | 0.3 |
-| quiet | 10 | 56 | 61 | 9.3 |
-| settle | 1 | 233 | 233 | 3.9 |
-| stages | 10 | 52 | 58 | 8.4 |
-| fault replica_emitter_long | 2 | 99 | 103 | 3.3 |
+| band | 21 | 158 | 176 | 54.6 |
+| bias | 10 | 15 | 15 | 2.5 |
+| chain | 60 | 169 | 214 | 171.7 |
+| loop | 10 | 3 | 4 | 0.5 |
+| quiet | 10 | 97 | 110 | 16.7 |
+| settle | 1 | 452 | 452 | 7.5 |
+| stages | 10 | 91 | 106 | 15.2 |
+| fault replica_emitter_long | 2 | 178 | 189 | 5.9 |
 
-The whole `.ci/run` of 5b0f8c7 took 20 minutes of wall time and 137 CPU-minutes. A second
-clean-clone run, of 0bbf09f, added the four drawn cells' configurations (each SIGNOFF PASS, 23
-to 53 s of wall time) and gave the same figures; it took 26 minutes and 171 CPU-minutes, with
-the chain at 107 s median a run (other work shared the machine during part of it). Both are
-within the 200 CPU-minute budget, so CI fits its 120 minutes on 2 cores. The chain is over its
-plan budget of 60 s a run: the 12-device bias generator took it down from 144 s, and the revised
-doublers' 16 emitter resistors added to every step. The stage bench, which runs the whole core,
-is over the 30 s of a block bench.
+The whole `.ci/run` of 07fc763 took 42 minutes of wall time and 269 CPU-minutes (user and
+system time of all its processes). That is over the 200 CPU-minute budget: on 2 cores it would
+need about 135 minutes, more than CI's 120. With the schematics the same run took 137 to 171
+CPU-minutes. The extracted netlists hold every drawn MOS finger and mirror copy as its own PSP
+device (28, where the schematics have 14 instances), and each costs a chain run about 3.6 s;
+the pairs' dummies add about 14 %. Two consolidations (the bias generator's line sources and
+the doublers' mode switches, 12 devices fewer) took the chain from 182 to 169 s a run. The
+budget stays open; the design notes ("The core with drawn cells") give the analysis and the
+options left. The chain is over its plan budget of 60 s a run, and the stage bench over the
+30 s of a block bench.
 
 ## Getting started
 
@@ -139,7 +147,7 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest, from PyP
 
 | block | contents |
 |---|---|
-| `mq_bias` | 20 uA reference sunk by an NMOS diode and copied once into one replica loop: an npn13G2 scaled about 1/70 from the buffer, held at five times the reference, drives vbb through a PMOS output stage, so the buffer's base current never reaches the replica; the mode switches the replica's emitter and base resistors. vb1 and vb2 are Vbe multipliers on their own npn13G2, rsil over rppd, so they fall only 0.5 to 0.7 mV/K. 12 sg13_lv devices, 0.48 to 0.58 mA |
+| `mq_bias` | 20 uA reference sunk by an NMOS diode and copied once into one replica loop: an npn13G2 scaled about 1/70 from the buffer, held at five times the reference, drives vbb through a PMOS output stage, so the buffer's base current never reaches the replica; the mode switches the replica's emitter and base resistors, and a 55 fF MIM across the base resistor keeps the loop's phase margin with the drawn wiring. vb1 and vb2 are Vbe multipliers on their own npn13G2, rsil over rppd, so they fall only 0.5 to 0.7 mV/K, each fed by a PMOS copy of the replica's sense current. 12 sg13_lv devices in the schematic (the mirror copies drawn as unit devices), 0.48 to 0.58 mA |
 | `mq_dbl1`, `mq_dbl2` | push-push pairs, four separate npn13G2 (Nx = 1) on each side, each unit with its own rsil emitter resistor (50 and 30 ohm) into a joined self-bias node on rppd bypassed by 0.6 pF; the mode switches a second rppd in parallel (170 / 250 ohm and 128 / 210 ohm in high-output / low-power) |
 | `mq_buf` | common-emitter npn13G2 (Nx = 6), 150 fF input coupling, 650 ohm base feed, 9.2 ohm emitter rsil (8 um wide) bypassed by 0.94 pF |
 | top cell (`spice/mapquad.sp`) | the four leaf cells, the input network, interstage, tank and output network, collector feeds, decoupling and estimated wire loads |
@@ -151,8 +159,8 @@ because the mode acts on the self-bias resistor and not on the base lines. Each 
 winding is fed from vcc at its cold end through an rppd decoupled in 15 to 30 ps, so its DC
 level follows the drive and the peak collector-emitter voltage stays under 1.5 V when the input
 switches on. The input balun is centred near 15.2 GHz with a loaded Q near 1; the interstage is
-double tuned (primary and secondary damped and staggered, k = 0.37); the 60 GHz tank is damped
-by 1.5 kohm and the output match is staggered against it. The design review lists the faults
+double tuned (primary and secondary damped and staggered, k = 0.37); the 60 GHz tank (116 pH) is
+damped by 600 ohm and the output match is staggered against it. The design review lists the faults
 found in the plan and in the revision and what covers each, and the design notes record each
 failure met on the way; both are in `doc/`.
 
@@ -162,22 +170,23 @@ Each leaf cell is drawn by one Magic Tcl script (`layout/CELL.tcl`) that places 
 own devices (the two pairs give their sizes to one common body, `layout/common/pair.tcl`); the npn13G2 are the kit's cells, the resistors, capacitors and MOS devices Magic's
 IHP generators. Each has a configuration of kind analog (`signoff/CELL.toml`) with the five
 corners and one row on the block alone, from its own short bench, held on the extracted netlist
-(wiring capacitance only).
+(wiring capacitance only). Areas and wiring below are from the same clean-clone run of 07fc763,
+where each configuration ended SIGNOFF PASS; the four cells add up to 23449 um2.
 
 | cell | area | wiring | row on the block | picture |
 |---|---|---|---|---|
 | `mq_dbl1` | 3566 um2 | 79 fF | supply current at 0 dBm in each mode | `doc/mq_dbl1_layout.png` |
 | `mq_dbl2` | 3303 um2 | 73 fF | supply current at 0 dBm in each mode | `doc/mq_dbl2_layout.png` |
 | `mq_buf` | 2123 um2 | 60 fF | buffer current against its target in each mode | `doc/mq_buf_layout.png` |
-| `mq_bias` | 15067 um2 | 602 fF | buffer current in high-output | `doc/mq_bias_layout.png` |
+| `mq_bias` | 14457 um2 | 599 fF | buffer current in high-output | `doc/mq_bias_layout.png` |
 
 Each pair is common-centroid: two rows of six npn13G2, bp bn bn bp over bn bp bp bn with a
 dummy at each end, every device in one orientation with identical stubs, the rows' buses joined
 once at the centre. The buffer's Nx = 6 device is six kit cells in parallel. A planted layout
 fault (the buffer's emitter via stack with its TopVia1 row left out) is run by its
-configuration and caught by LVS. The core configuration still simulates the schematics of all
-four cells: the design notes ("The core with drawn cells") give what switching each drawn cell
-in did, and `signoff/pending` what each still lacks.
+configuration and caught by LVS. The core configuration (`signoff/mapquad.toml`) simulates all
+four cells extracted, with their estimated wire loads in the top cell at 0; the design notes
+("The core with drawn cells") give what that moved and how the networks were retuned.
 
 ## Benches
 

@@ -654,15 +654,16 @@ mq_bias once its replica loop was mended; the notes below follow that order.
 
   Moving the tank trades one end for the other, and damping narrows both at about 1 dB of
   low-power output for each 0.3 dB. The chosen pair keeps pout_lp's 2 dB margin.
-- Shortfall kept open: with the tank at 116 pH and 800 ohm (`signoff sim signoff/mapquad.toml
-  band` and `chain` at the five corners, --samples 0, on the committed networks), flat_ho reads
-  2.53 dB at ss_hot and flat_lp 2.54 dB at ff_hot, 0.47 and 0.46 dB under the limit against the
-  0.5 dB margin wanted. The spread between the two ends is the buffer's input capacitance,
-  larger at 8 mA than at 2.5 mA, which tunes the tank lower in high-output, added to the
-  process shift of the tank. A capacitance switched with the mode on the tank, larger in
-  low-power, is the fix that remains.
+- With the tank at 116 pH and 800 ohm (`signoff sim signoff/mapquad.toml band` and `chain` at
+  the five corners, --samples 0, commit 6cbc463), flat_ho read 2.53 dB at ss_hot and flat_lp
+  2.54 dB at ff_hot, 0.47 and 0.46 dB under the limit against the 0.5 dB margin wanted. Once
+  doubler two's low-power current was raised (below), the damping went to 600 ohm: in the
+  clean-clone CI run of 07fc763 flat_ho reads 2.22 dB (ss_hot) and flat_lp 2.38 dB (ff_cold),
+  with pout_ho at -8.38 dBm and pout_lp at -14.69 dBm (ss_hot), every margin kept. The spread
+  between the modes is the buffer's input capacitance, larger at 8 mA than at 2.5 mA, which
+  tunes the tank lower in high-output.
 - The crossing kept as a row, flat_ho_inductance_high (ss_hot, every inductance 5 % high),
-  reads 3.40 dB in the same run.
+  read 3.40 dB with 800 ohm, 3.15 dB in the CI run of 82d074f and 3.09 dB in that of 07fc763.
 - A capacitance switched with the mode was tried on the tank: an NMOS varactor (gate on the
   tank, source and drain on a node fed from the mode pin through 5 kohm and held by 150 fF), so
   that low-power gains capacitance and high-output could be tuned higher. With w = 4 um and the
@@ -708,4 +709,15 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   the sense copies), 8 devices fewer; the same chain then took 152 s against 168 s, run side by
   side. Second step: each doubler's mode switch is drawn as two fingers of 10 um instead of four
   of 5 um (the same 20 um), 4 devices fewer in all.
+  Both steps took the chain's median in CI from 182 to 168 s a run (8 runs at a time), not
+  enough. With ngspice's `rusage all` on a 4 ns chain at tt (scratch copies of the two decks),
+  the schematic and the extracted core take the same 32,000 Newton iterations over the same
+  9,900 time points, but the device load time rises from 13.6 to 25.0 s (532 and 690 circuit
+  equations): the time goes into evaluating devices, and by the two removal tests above each
+  PSP device costs about 3.6 s of a 23 ns chain and each npn13G2 about 1.9 s. The extracted
+  core still has 28 PSP devices against the schematic's 14 instances, 24 of them in the bias
+  generator (its 14 mirror copies are unit devices, for the ratio between sense and gain). Open:
+  feeding the Vbe multipliers from resistors instead of PMOS copies would remove 8 devices but
+  tie vb1 and vb2 to the supply (about 30 mV between 1.14 and 1.2 V at today's feed current);
+  drawing the copies as fewer, wider units trades matching. Neither is done.
   The loop keeps 55.7 degrees at ff_cold, and the cell's area fell to 14457 um2 (wiring 599 fF).

@@ -24,7 +24,8 @@ rose from 1.49 to 3.54 dB as the tank went from 123 to 110.7 pH with 800 ohm). D
 both ends at about 1 dB of low-power output per 0.3 dB of flatness, and pout_lp at ss_hot keeps
 only 2.1 dB over its limit. The varactor's capacitance step was about 3 fF at w = 6 um, at
 0.5 dB of low-power output, too small to pull the two modes together. Best figure: 3.15 dB
-(attempt 4).
+(attempt 4); the clean-clone CI run of 07fc763, whose bias generator and doublers have fewer
+MOS devices but the same networks, reads 3.09 dB.
 
 What could still close it: a larger mode-switched capacitance with a better switch (a
 MIM capacitor switched by a wide NMOS in low-power), or a buffer whose input capacitance moves
