@@ -718,6 +718,12 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   core still has 28 PSP devices against the schematic's 14 instances, 24 of them in the bias
   generator (its 14 mirror copies are unit devices, for the ratio between sense and gain). Open:
   feeding the Vbe multipliers from resistors instead of PMOS copies would remove 8 devices but
-  tie vb1 and vb2 to the supply (about 30 mV between 1.14 and 1.2 V at today's feed current);
-  drawing the copies as fewer, wider units trades matching. Neither is done.
+  tie vb1 and vb2 to the supply; drawing the copies as fewer, wider units trades matching.
+  Neither is done. A scratch run of the bias bench at tt (schematic, the two PMOS line sources
+  replaced in a copy of the netlist by rppd feeds from vcc of 1.5 and 1.1 kohm, sized for the
+  same current at 1.2 V) gave vb1 0.904 / 0.918 / 0.929 V and vb2 0.976 / 0.996 / 1.011 V at
+  1.14 / 1.2 / 1.26 V, against 0.905 / 0.909 / 0.912 V and 0.977 / 0.984 / 0.988 V with the
+  PMOS sources: three times the supply slope, mostly at the fast corners' 1.26 V, where Vce
+  keeps 156 mV and spur30 13.7 dB of margin. By the device costs above it would save about
+  29 s a chain run, about a fifth, not enough alone for the budget.
   The loop keeps 55.7 degrees at ff_cold, and the cell's area fell to 14457 um2 (wiring 599 fF).
