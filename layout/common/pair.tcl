@@ -198,10 +198,8 @@ foreach {x1 x2} {-1.1 -0.79 0.79 1.1} {
     rect m1 [expr {$mx + $x1}] -15.0 [expr {$mx + $x2}] [expr {$my - 5.55}]
 }
 
-# drains to r_shunt on the left
-foreach dx {0} {
-    rect via1 [expr {$mx + $dx - 0.1}] [expr {$my + 0.25}] [expr {$mx + $dx + 0.1}] [expr {$my + 0.85}]
-}
+# drain to r_shunt on the left
+rect via1 [expr {$mx - 0.1}] [expr {$my + 0.25}] [expr {$mx + 0.1}] [expr {$my + 0.85}]
 rect m2 [expr {$mx - 2.4}] [expr {$my + 0.2}] [expr {$mx + 1.15}] [expr {$my + 0.9}]
 rect m2 [expr {$mx - 2.4}] [expr {$b2y1 - 0.5}] [expr {$mx - 1.8}] [expr {$my + 0.9}]
 rect m2 [expr {$b2x1 + 0.1}] [expr {$b2y1 - 0.5}] [expr {$mx - 1.8}] [expr {$b2y1 + 0.1}]
