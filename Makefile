@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV)/bin):$(PATH)
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist layout pictures venv test sim signoff crossings clean
+.PHONY: netlist layout reduced pictures venv test sim signoff crossings clean
 netlist: $(NETLISTS)
 
 # one magic tcl script a drawn cell, run in build/layout, which writes CELL.gds there
@@ -36,6 +36,19 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(wildcard layout/common/*.t
 	@test -s $@ || { cat $(@D)/$*.log >&2; echo "$*: no $@ written" >&2; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=$@ >>$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log >&2; exit 1; }
 
+# the netlists that the core's rows simulate: Magic's extraction (signoff extract
+# with the cell's own configuration, which the core's cannot serve before this exists),
+# with parallel fingers and mirror copies merged and tied-off dummies dropped
+DRAWN = $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+REDUCED = $(DRAWN:%=build/reduced/%.spice)
+reduced: $(REDUCED)
+
+build/reduced/%.spice: build/layout/%.gds build/netlist/%.spice mapquad/reduce.py | venv
+	@mkdir -p $(@D)
+	@rm -f $@ build/extracted/$*.spice
+	signoff extract signoff/$*.toml $* >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log >&2; exit 1; }
+	$(PYTHON) -m mapquad.reduce build/extracted/$*.spice $@
+
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
@@ -48,12 +61,12 @@ test: venv netlist
 	$(PYTHON) -m pytest tests -q
 
 # the chain at typical in both modes, 0 and +6 dBm, and its spectrum
-sim: venv netlist
+sim: venv netlist reduced
 	signoff sim signoff/mapquad.toml chain --corner tt --samples 0
 	$(PYTHON) -m mapquad.plot build/signoff/mapquad.sim.chain/spec/chain build/sim/spectrum_tt.png
 
 # every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop
-signoff: venv netlist layout
+signoff: venv netlist layout reduced
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -78,7 +91,7 @@ CROSS_SUPPLY = ss_cold:1.26 ss_hot:1.26 ff_cold:1.14 ff_hot:1.14
 CROSS_PASSIVES = ss_hot:0.95 ss_hot:1.05 ff_cold:0.95 ff_cold:1.05
 CROSS = build/crossings
 
-crossings: venv netlist
+crossings: venv netlist reduced
 	@rm -rf $(CROSS); mkdir -p $(CROSS)
 	@for case in $(CROSS_SUPPLY); do corner=$${case%:*}; vdd=$${case#*:}; \
 	  for bench in bias loop stages; do out=$(CROSS)/$$bench-$$corner-vdd$$vdd; mkdir -p $$out; \

@@ -1,0 +1,145 @@
+"""Reduce an extracted cell netlist the way a PEX netlister does before simulation.
+
+Magic writes every drawn finger and mirror copy as its own device. Two rules,
+both exact for the circuit, shrink that list:
+
+  parallel   devices of one kit model in one subcircuit, on the same nets and with
+             the same parameters, become one device with m = the sum of their m.
+             A MOS is the same device with drain and source exchanged, so its nets
+             and its ad/as and pd/ps are put in one order before they are compared.
+             The kit's mismatch scales with m (delvto over sqrt(m w l)).
+  shorted    a device with every terminal on one net (a dummy tied off) carries no
+             current and holds no charge that any other node sees: it is dropped.
+
+Wiring capacitors, resistors and every other line are written as they are.
+
+    python3 -m mapquad.reduce IN.spice OUT.spice
+"""
+
+import sys
+
+from .errors import MeasurementError
+
+# kit devices that the rules may touch, with their terminal count
+TERMINALS = {
+    "sg13_lv_nmos": 4,
+    "sg13_lv_pmos": 4,
+    "sg13_hv_nmos": 4,
+    "sg13_hv_pmos": 4,
+    "npn13g2": 4,
+}
+MOS = {name for name in TERMINALS if "mos" in name}
+# per-side parameters of a MOS, exchanged with its drain and source
+SIDES = (("ad", "as"), ("pd", "ps"))
+
+
+class Device:
+    def __init__(self, name, nets, model, params, number):
+        self.name, self.nets, self.model, self.number = name, nets, model, number
+        self.params = params
+        self.m = 1.0
+        if "m" in params:
+            value = params.pop("m")
+            try:
+                self.m = float(value)
+            except ValueError:
+                raise MeasurementError(f"line {number}: m={value} is not a number") from None
+
+    def key(self, subckt):
+        nets, params = list(self.nets), dict(self.params)
+        if self.model in MOS and nets[2] < nets[0]:
+            nets[0], nets[2] = nets[2], nets[0]
+            for drain, source in SIDES:
+                if drain in params or source in params:
+                    params[drain], params[source] = params.get(source), params.get(drain)
+        return (subckt, self.model, tuple(nets), tuple(sorted(params.items())))
+
+    def line(self):
+        words = [self.name, *self.nets, self.model]
+        words += [f"{key}={value}" for key, value in self.params.items()]
+        if self.m != 1.0:
+            words.append(f"m={self.m:g}")
+        return " ".join(words)
+
+
+def parse_device(words, number):
+    """A kit device of TERMINALS from an X line, or None for any other line."""
+    models = [index for index, word in enumerate(words) if word.lower() in TERMINALS]
+    if not models:
+        return None
+    index = models[0]
+    model = words[index].lower()
+    if index != 1 + TERMINALS[model]:
+        raise MeasurementError(f"line {number}: {model} with {index - 1} nets, expected {TERMINALS[model]}")
+    params = {}
+    for word in words[index + 1:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise MeasurementError(f"line {number}: parameter {word!r} is not key=value")
+        params[key.lower()] = value
+    return Device(words[0], words[1:index], words[index], params, number)
+
+
+def reduce_netlist(text):
+    """The reduced netlist, and counts of devices merged and dropped."""
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise MeasurementError("continuation lines are not read: join them first")
+    out, kept, merged, dropped = [], {}, 0, 0
+    subckt = None
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if subckt is not None:
+                raise MeasurementError(f"line {number}: .subckt inside {subckt}")
+            subckt = words[1]
+        elif words and words[0].lower() == ".ends":
+            if subckt is None:
+                raise MeasurementError(f"line {number}: .ends outside a subcircuit")
+            subckt = None
+        elif words and words[0][0] in "Xx":
+            device = parse_device(words, number)
+            if device is not None:
+                if subckt is None:
+                    raise MeasurementError(f"line {number}: device outside a subcircuit")
+                if len(set(device.nets)) == 1:
+                    dropped += 1
+                    continue
+                key = device.key(subckt)
+                if key in kept:
+                    kept[key].m += device.m
+                    merged += 1
+                    continue
+                kept[key] = device
+                out.append(device)
+                continue
+        out.append(line)
+    if subckt is not None:
+        raise MeasurementError(f"subcircuit {subckt} has no .ends")
+    if not kept:
+        raise MeasurementError("no kit device found: not an extracted cell netlist")
+    text = "\n".join(item.line() if isinstance(item, Device) else item for item in out) + "\n"
+    return text, merged, dropped
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m mapquad.reduce IN.spice OUT.spice", file=sys.stderr)
+        return 2
+    source, target = argv
+    try:
+        with open(source) as handle:
+            text, merged, dropped = reduce_netlist(handle.read())
+    except (OSError, MeasurementError) as error:
+        print(f"{source}: {error}", file=sys.stderr)
+        return 1
+    header = f"* reduced by mapquad.reduce from {source}: {merged} parallel devices merged, {dropped} shorted dropped\n"
+    with open(target, "w") as handle:
+        handle.write(header + text)
+    print(f"{target}: {merged} merged, {dropped} dropped")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -727,3 +727,27 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   keeps 156 mV and spur30 13.7 dB of margin. By the device costs above it would save about
   29 s a chain run, about a fifth, not enough alone for the budget.
   The loop keeps 55.7 degrees at ff_cold, and the cell's area fell to 14457 um2 (wiring 599 fF).
+- CPU, third step: the core's rows now simulate the extraction reduced the way a PEX netlister
+  reduces parallel devices (`make reduced`, `mapquad/reduce.py`, named as the core
+  configuration's `extracted` netlists). Devices of one kit model in one cell, on the same nets
+  and with the same sizes, become one device with m (a MOS's drain and source are put in one
+  order first, with its ad/as and pd/ps), and a device with every terminal on one net is
+  dropped: the pairs' eight dummies, which stay drawn. Both rules are exact. The same chain at
+  tt in high-output at 0 dBm (signoff sim, one run, the machine otherwise idle) gave -2.523269
+  dBm with Magic's netlist and with the reduced one, and took 142 s against 101 s of CPU time,
+  over the same 49,691 time points. The core then holds 14 PSP devices (the bias generator 12,
+  one switch in each doubler) and 20 npn13G2 instead of 28 and 28. The kit's MOS mismatch
+  scales with m (its delvto spread is over sqrt(m w l)), so a merged mirror copy keeps its
+  spread; the draws of a mismatch sample follow the device count, so the samples are other
+  draws than before. signoff compares the reduced netlist with the schematic before it
+  simulates it: a copy with one MOS deleted was refused with the missing gate and body named.
+  Where the rest goes, by `rusage all` on a 4 ns chain at tt: 3.7 Newton iterations a time
+  point, 70 % of the time in device evaluation, the rest in factoring (564 equations). By a
+  scratch deck of 20 devices of one kind, a PSP device costs 8.5 us an evaluation, an npn13G2
+  4.9 us and an rsil (R3_CMC with its thermal node) 1.4 us, so the bias generator's 12 PSP
+  devices are about a fifth of a chain run.
+- The time step is not a saving: the same chain at tt with the maximum step at 1, 0.75, 0.5
+  and 0.25 ps gave -2.723, -2.700, -2.523 and -2.405 dBm (42,565 to 92,014 time points; the
+  error control alone takes about 0.54 ps on average). At 0.5 ps the output reads about
+  0.12 to 0.16 dB low, on the safe side of the power rows; a longer step would move figures,
+  so 0.5 ps stays in every deck.
