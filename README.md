@@ -33,7 +33,7 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 07fc763 on a clean clone (`.ci/run`,
+Every figure below comes from the sign-off run of commit 17974db on a clean clone (`.ci/run`,
 which ended SIGNOFF OPEN: every failing item is in `signoff/pending`), with all four leaf cells
 drawn and simulated extracted (wiring capacitance only) and the passive networks of the top
 cell as SPICE; the commits after it change only documents. The worst value is taken over the
@@ -53,9 +53,9 @@ five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C), both 
 | flat_lp | at most 3 dB | 2.381 dB | ff_cold mode=0 pin_dbm=0 | extracted | met |
 | spur15 | at least 25 dBc | 71.2 dBc | ss_cold mode=1 pin_dbm=6 | extracted | met |
 | spur30 | at least 25 dBc | 38.7 dBc | ff_cold mode=0 pin_dbm=0 | extracted | met |
-| spur45 | at least 25 dBc | 52.1 dBc | ss_hot mode=1 pin_dbm=6 | extracted | met |
+| spur45 | at least 25 dBc | 51.9 dBc | ss_hot mode=1 pin_dbm=6 | extracted | met |
 | spur75 | at least 25 dBc | 52.1 dBc | ff_cold mode=0 pin_dbm=6 | extracted | met |
-| spur_mismatch | at least 20 dBc | 23.1 dBc | tt imb=1 mode=0 pin_dbm=0 sample 9 | extracted | met |
+| spur_mismatch | at least 20 dBc | 24.1 dBc | tt imb=1 mode=0 pin_dbm=0 sample 18 | extracted | met |
 | settle_to_ho | at most 20 ns | 5.79 ns | tt | extracted | met |
 | settle_to_lp | at most 20 ns | 3.00 ns | tt | extracted | met |
 | vce_peak | at most 1.5 V | 1.344 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
@@ -83,41 +83,39 @@ low-power; the HBT corner alone accounts for about 3 dB.
 
 Against the margins that the design keeps (2 dB on output power, 3 dB on spurs, 0.5 dB on
 flatness, 1 mW on DC power, 50 mV on Vce), every row holds: the least are pout_lp 3.3 dB,
-spur_mismatch 3.1 dB, flat_lp 0.62 dB and flat_ho 0.78 dB.
+spur_mismatch 4.1 dB, flat_lp 0.62 dB and flat_ho 0.78 dB.
 
 Open items, each in `signoff/pending` with its figure: flatness in high-output at ss_hot with
 every inductance 5 % high (a crossing run once outside CI, kept as the project row
 `flat_ho_inductance_high`, four attempts recorded under `doc/attempts/`); the harmonic model,
-its agreement row and the planted model fault; and CI's CPU time, 269 CPU-minutes against the
-budget of 200 (below). Two planted faults are run by the sign-off: the
+its agreement row and the planted model fault. Two planted faults are run by the sign-off: the
 buffer replica's low-power emitter resistor drawn ten times too long (in the bias generator's
 schematic and layout script), caught by pdc_ho, and the buffer's emitter via stack missing its
 TopVia1 row, caught by LVS in `signoff/mq_buf.toml`.
 
-CPU time of that sign-off run, one ngspice thread a run, 8 cores (wall time of each run, from
-its deck's or command's start and its last output's file times):
+CPU time of that sign-off run, one ngspice thread a run, 8 runs at a time on 8 cores (wall time
+of each run, from its deck's or command's start and its last output's file times):
 
 | bench | runs | median s | longest s | total CPU min |
 |---|---|---|---|---|
-| band | 21 | 158 | 176 | 54.6 |
-| bias | 10 | 15 | 15 | 2.5 |
-| chain | 60 | 169 | 214 | 171.7 |
-| loop | 10 | 3 | 4 | 0.5 |
-| quiet | 10 | 97 | 110 | 16.7 |
-| settle | 1 | 452 | 452 | 7.5 |
-| stages | 10 | 91 | 106 | 15.2 |
-| fault replica_emitter_long | 2 | 178 | 189 | 5.9 |
+| band | 21 | 96 | 109 | 33.2 |
+| bias | 10 | 9 | 10 | 1.5 |
+| chain | 60 | 110 | 138 | 110.4 |
+| loop | 10 | 2 | 3 | 0.4 |
+| quiet | 10 | 58 | 70 | 9.9 |
+| settle | 1 | 280 | 280 | 4.7 |
+| stages | 10 | 57 | 67 | 9.4 |
+| fault replica_emitter_long | 2 | 107 | 113 | 3.6 |
 
-The whole `.ci/run` of 07fc763 took 42 minutes of wall time and 269 CPU-minutes (user and
-system time of all its processes). That is over the 200 CPU-minute budget: on 2 cores it would
-need about 135 minutes, more than CI's 120. With the schematics the same run took 137 to 171
-CPU-minutes. The extracted netlists hold every drawn MOS finger and mirror copy as its own PSP
-device (28, where the schematics have 14 instances), and each costs a chain run about 3.6 s;
-the pairs' dummies add about 14 %. Two consolidations (the bias generator's line sources and
-the doublers' mode switches, 12 devices fewer) took the chain from 182 to 169 s a run. The
-budget stays open; the design notes ("The core with drawn cells") give the analysis and the
-options left. The chain is over its plan budget of 60 s a run, and the stage bench over the
-30 s of a block bench.
+The whole `.ci/run` of 17974db took 28 minutes of wall time and 180 CPU-minutes (user and
+system time of all its processes), within the budget of 200: on 2 cores about 90 minutes. The
+core's rows simulate the extracted netlists reduced as a PEX netlister reduces them (`make
+reduced`): parallel copies of a device merged into one with m, and the pairs' tied-off dummies,
+which stay drawn, dropped. Both are exact (the same chain at tt gives the same -2.523269 dBm
+either way); the reduction took the chain from 169 to 110 s a run (median in CI), and the
+whole run from 269 CPU-minutes (07fc763). The chain is still over the plan's 60 s a run and
+the stage bench over the 30 s of a block bench; the design notes ("The core with drawn cells")
+give where the time goes and why the time step stays at 0.5 ps.
 
 ## Getting started
 
@@ -171,7 +169,7 @@ Each leaf cell is drawn by one Magic Tcl script (`layout/CELL.tcl`) that places 
 own devices (the two pairs give their sizes to one common body, `layout/common/pair.tcl`); the npn13G2 are the kit's cells, the resistors, capacitors and MOS devices Magic's
 IHP generators. Each has a configuration of kind analog (`signoff/CELL.toml`) with the five
 corners and one row on the block alone, from its own short bench, held on the extracted netlist
-(wiring capacitance only). Areas and wiring below are from the same clean-clone run of 07fc763,
+(wiring capacitance only). Areas and wiring below are from the same clean-clone run of 17974db,
 where each configuration ended SIGNOFF PASS; the four cells add up to 23449 um2.
 
 | cell | area | wiring | row on the block | picture |

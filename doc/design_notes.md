@@ -751,3 +751,8 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   error control alone takes about 0.54 ps on average). At 0.5 ps the output reads about
   0.12 to 0.16 dB low, on the safe side of the power rows; a longer step would move figures,
   so 0.5 ps stays in every deck.
+- With the reduction, the clean-clone CI of 17974db took 180 CPU-minutes (28 minutes of wall
+  time on 8 cores) against 269 for 07fc763: chain median 110 s a run (169 before), band 96 s
+  (158), quiet 58 s (97), stages 57 s (91), settle 280 s (452). Every row's worst value is the
+  same as in the run of 07fc763 to the digits printed, but spur_mismatch (24.1 dBc at sample
+  18, other draws than 23.1 dBc at sample 9) and spur45 (51.9 dBc, a tone 52 dB down).
