@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from mapquad.errors import MeasurementError
 
@@ -76,46 +77,9 @@ def resample(t, v, t_new):
     n = x.size
     if n < 4:
         raise MeasurementError("too few points to interpolate")
-    h = np.diff(x)
-    slope = np.diff(y) / h
     start = _end_slope(x, y)
     end = _end_slope(x[::-1], y[::-1])
-
-    # second derivatives m from the tridiagonal system a m[i-1] + b m[i] + c m[i+1] = d
-    lower = np.concatenate(([0.0], h))
-    diagonal = np.empty(n)
-    diagonal[0] = 2.0 * h[0]
-    diagonal[-1] = 2.0 * h[-1]
-    diagonal[1:-1] = 2.0 * (h[:-1] + h[1:])
-    upper = np.concatenate((h, [0.0]))
-    rhs = np.empty(n)
-    rhs[0] = 6.0 * (slope[0] - start)
-    rhs[-1] = 6.0 * (end - slope[-1])
-    rhs[1:-1] = 6.0 * np.diff(slope)
-    a = lower.tolist()
-    b = diagonal.tolist()
-    c = upper.tolist()
-    d = rhs.tolist()
-    for i in range(1, n):
-        w = a[i] / b[i - 1]
-        b[i] -= w * c[i - 1]
-        d[i] -= w * d[i - 1]
-    m = [0.0] * n
-    m[-1] = d[-1] / b[-1]
-    for i in range(n - 2, -1, -1):
-        m[i] = (d[i] - c[i] * m[i + 1]) / b[i]
-    m = np.array(m)
-
-    k = np.clip(np.searchsorted(x, t_new, side="right") - 1, 0, n - 2)
-    width = h[k]
-    left = x[k + 1] - t_new
-    right = t_new - x[k]
-    return (
-        m[k] * left**3 / (6.0 * width)
-        + m[k + 1] * right**3 / (6.0 * width)
-        + (y[k] / width - m[k] * width / 6.0) * left
-        + (y[k + 1] / width - m[k + 1] * width / 6.0) * right
-    )
+    return CubicSpline(x, y, bc_type=((1, start), (1, end)))(t_new)
 
 
 @dataclass(frozen=True)

@@ -144,6 +144,9 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest, from PyP
 
 ## Design
 
+Mapquad has no logic beyond the mode inverter inside the bias generator (two transistors in
+its schematic), so it has no RTL, no Icarus test and no OpenROAD flow.
+
 | block | contents |
 |---|---|
 | `mq_bias` | 20 uA reference sunk by an NMOS diode and copied once into one replica loop: an npn13G2 scaled about 1/70 from the buffer, held at five times the reference, drives vbb through a PMOS output stage, so the buffer's base current never reaches the replica; the mode switches the replica's emitter and base resistors, and a 55 fF MIM across the base resistor keeps the loop's phase margin with the drawn wiring. vb1 and vb2 are Vbe multipliers on their own npn13G2, rsil over rppd, so they fall only 0.5 to 0.7 mV/K, each fed by a PMOS copy of the replica's sense current. 12 sg13_lv devices in the schematic (the mirror copies drawn as unit devices), 0.48 to 0.58 mA |
