@@ -87,7 +87,8 @@ spur_mismatch 4.1 dB, flat_lp 0.62 dB and flat_ho 0.78 dB.
 
 Open items, each in `signoff/pending` with its figure: flatness in high-output at ss_hot with
 every inductance 5 % high (a crossing run once outside CI, kept as the project row
-`flat_ho_inductance_high`, four attempts recorded under `doc/attempts/`); the harmonic model,
+`flat_ho_inductance_high`, four attempts recorded under `doc/attempts/flat_ho_inductance_high/`
+and named by the row as out of reach); the harmonic model,
 its agreement row and the planted model fault. Two planted faults are run by the sign-off: the
 buffer replica's low-power emitter resistor drawn ten times too long (in the bias generator's
 schematic and layout script), caught by pdc_ho, and the buffer's emitter via stack missing its

@@ -1,5 +1,8 @@
 # flat_ho_inductance_high
 
+Each attempt has its own record beside this note (attempt-1.md to attempt-4.md), which the
+row names as out of reach; this note gathers them with the analysis.
+
 Row: band flatness in high-output at ss_hot, 0 dBm in, with every inductance of the passives 5 %
 high (`lscale = 1.05`); limit at most 3 dB. A crossing of `make crossings`, kept as a row of the
 core configuration. Every figure below is from the band bench (`signoff sim
@@ -25,7 +28,7 @@ both ends at about 1 dB of low-power output per 0.3 dB of flatness, and pout_lp 
 only 2.1 dB over its limit. The varactor's capacitance step was about 3 fF at w = 6 um, at
 0.5 dB of low-power output, too small to pull the two modes together. Best figure: 3.15 dB
 (attempt 4); the clean-clone CI run of 07fc763, whose bias generator and doublers have fewer
-MOS devices but the same networks, reads 3.09 dB.
+MOS devices but the same networks, reads 3.09 dB, as does that of 17974db.
 
 What could still close it: a larger mode-switched capacitance with a better switch (a
 MIM capacitor switched by a wide NMOS in low-power), or a buffer whose input capacitance moves
