@@ -1,6 +1,6 @@
 # flat_ho_inductance_high
 
-Each attempt has its own record beside this note (attempt-1.md to attempt-4.md), which the
+Each attempt has its own record beside this note, one an attempt, which the
 row names as out of reach; this note gathers them with the analysis.
 
 Row: band flatness in high-output at ss_hot, 0 dBm in, with every inductance of the passives 5 %
