@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV)/bin):$(PATH)
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist layout reduced pictures venv test sim signoff crossings clean
+.PHONY: netlist layout reduced pictures venv test sim signoff crossings datasheet clean
 netlist: $(NETLISTS)
 
 # one magic tcl script a drawn cell, run in build/layout, which writes CELL.gds there
@@ -69,6 +69,16 @@ sim: venv netlist reduced
 signoff: venv netlist layout reduced
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# the datasheet's tables and plots from a sign-off run: RUN is the core's run folder,
+# the cells' runs beside it; COMMIT and COMMAND name what made it
+RUN = build/signoff/mapquad
+COMMIT = HEAD
+COMMAND = make signoff
+DATASHEET_FLAGS = $(if $(WITHOUT_MODEL),--without-model)
+
+datasheet: venv pictures
+	OMP_NUM_THREADS=1 $(PYTHON) -m mapquad.datasheet --run $(RUN) --commit $(COMMIT) --command '$(COMMAND)' $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,932 @@
+"""Tables and plots of the datasheet, from a sign-off run."""
+
+import argparse
+import csv
+import hashlib
+import io
+import json
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+from PIL import Image, PngImagePlugin
+
+from mapquad import post
+from mapquad.errors import MeasurementError
+from mapquad.measure import carrier_envelope
+
+MODES = {0: "low-power", 1: "high-output"}
+SPURS = ("spur15", "spur30", "spur45", "spur75")
+SPUR_GHZ = {"spur15": 15, "spur30": 30, "spur45": 45, "spur75": 75}
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+MODEL_KEYS = ("pin_dbm", "pout_dbm", "pdc_mw", "spur_dbc", "phase_noise", "fitted")
+CHAIN_PIN_DBM = (0, 6)
+BLOCKS = ("run", "corners", "typical", "electrical", "pout", "band", "spurs", "pdc", "settle",
+          "phase_noise", "model", "area")
+MODEL_PLOTS = ("datasheet_phase_noise.png", "datasheet_model.png")
+NOT_YET = "Not yet generated: the model bench."
+GENERATOR = "python3 -m mapquad.datasheet"
+EXTRACTED = "extracted layout"
+SCHEMATIC = "schematic"
+MODEL = "model"
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+SPUR_COLOURS = {"spur15": "tab:blue", "spur30": "tab:red", "spur45": "tab:green", "spur75": "tab:purple"}
+# relative agreement of a value in values.csv with the post log of its run, both printed to 10 digits
+SAME = 1e-8
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    about: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    unit: str
+    stretch: bool
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass(frozen=True)
+class Where:
+    corner: str
+    params: dict
+    sample: int | None
+
+    def folder(self):
+        parts = [self.corner]
+        for key, value in self.params.items():
+            parts += [key, value]
+        if self.sample is not None:
+            parts += ["sample", str(self.sample)]
+        return "_".join(parts)
+
+
+@dataclass(frozen=True)
+class Model:
+    pin_dbm: np.ndarray
+    pout_dbm: np.ndarray
+    pdc_mw: np.ndarray
+    spur_dbc: dict
+    offset_hz: np.ndarray
+    noise_dbc_hz: np.ndarray
+    fitted: dict
+
+
+@dataclass(frozen=True)
+class Provenance:
+    commit: str
+    command: str
+    verdict: str
+
+    def words(self):
+        return f"sign-off run of commit {self.commit} (`{self.command}`, verdict SIGNOFF {self.verdict})"
+
+    def footer(self, source):
+        return f"{source}; sign-off run of commit {self.commit} ({self.command}); {GENERATOR}"
+
+
+# reading
+
+def _text(path):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read: {error.strerror or error}") from error
+
+
+def _toml(path):
+    try:
+        return tomllib.loads(_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: not TOML: {error}") from error
+
+
+def read_configuration(path, root):
+    """Corners, rows and library cells of a sign-off configuration and its include."""
+    data = _toml(path)
+    parts = [data]
+    if "include" in data:
+        parts.append(_toml(Path(root) / data["include"]))
+    corners = [corner for part in parts for corner in part.get("corner", [])]
+    if not corners:
+        raise MeasurementError(f"{path}: no [[corner]]")
+    rows = {}
+    for part in parts:
+        for spec in part.get("spec", []):
+            try:
+                rows[spec["name"]] = Row(
+                    name=spec["name"], about=spec["about"], figure=spec["figure"],
+                    minimum=spec.get("min"), maximum=spec.get("max"), unit=spec.get("unit", ""),
+                    stretch=bool(spec.get("stretch", False)),
+                )
+            except KeyError as error:
+                raise MeasurementError(f"{path}: a [[spec]] has no {error.args[0]}") from error
+    cells = data.get("library", {}).get("cells")
+    if not cells:
+        raise MeasurementError(f"{path}: no [library] cells")
+    return corners, rows, list(cells)
+
+
+def _number(text, source):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasurementError(f"{source}: {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasurementError(f"{source}: {text!r} is not finite")
+    return value
+
+
+def read_values(path):
+    """Rows of a spec/values.csv; a missing, empty or garbled file raises."""
+    lines = _text(path).splitlines()
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        raise MeasurementError(f"{path}: header {header}, expected {','.join(VALUES_HEADER)}")
+    values = []
+    for number, fields in enumerate(reader, start=2):
+        source = f"{path}:{number}"
+        if len(fields) != len(VALUES_HEADER):
+            raise MeasurementError(f"{source}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = (field.strip() for field in fields)
+        if not row or not where or not netlist:
+            raise MeasurementError(f"{source}: empty row, where or netlist")
+        values.append(Value(row, where, _number(value, source), unit, netlist))
+    if not values:
+        raise MeasurementError(f"{path}: no values")
+    return values
+
+
+def parse_where(text, corners):
+    """Corner, parameters and sample of a where field such as 'tt imb=1 mode=0 sample 18'."""
+    tokens = text.split()
+    if not tokens or tokens[0] not in corners:
+        raise MeasurementError(f"where {text!r} does not begin with a corner ({', '.join(corners)})")
+    params = {}
+    sample = None
+    rest = tokens[1:]
+    while rest:
+        token = rest.pop(0)
+        if token == "sample":
+            if not rest or not rest[0].isdigit():
+                raise MeasurementError(f"where {text!r}: sample without a number")
+            sample = int(rest.pop(0))
+        elif re.fullmatch(r"[a-z_]+=[^=\s]+", token):
+            key, value = token.split("=")
+            params[key] = value
+        else:
+            raise MeasurementError(f"where {text!r}: garbled part {token!r}")
+    return Where(tokens[0], params, sample)
+
+
+def read_table(path):
+    """Rows of a spec/table.md by their description."""
+    lines = [line for line in _text(path).splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no table rows")
+
+    def cells(line):
+        return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+    if cells(lines[0]) != TABLE_HEADER:
+        raise MeasurementError(f"{path}: header {cells(lines[0])}, expected {TABLE_HEADER}")
+    rows = {}
+    for line in lines[2:]:
+        found = cells(line)
+        if len(found) != len(TABLE_HEADER):
+            raise MeasurementError(f"{path}: garbled line {line[:60]!r}")
+        rows[found[0]] = dict(zip(TABLE_HEADER, found))
+    return rows
+
+
+def read_figures(path):
+    """The name = number lines of a bench's post log; any other line raises."""
+    figures = {}
+    for number, line in enumerate(_text(path).splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: not a 'name = number' line: {line[:60]!r}")
+        figures[match.group(1)] = _number(match.group(2), f"{path}:{number}")
+    if not figures:
+        raise MeasurementError(f"{path}: no figures")
+    return figures
+
+
+def post_arguments(folder):
+    """The arguments that the run's post script was given, from its post.log.cmd."""
+    path = Path(folder) / "post.log.cmd"
+    tokens = shlex.split(_text(path))
+    script = tokens[tokens.index("-c") + 1] if "-c" in tokens[:-1] else " ".join(tokens)
+    words = shlex.split(script)
+    if "mapquad.post" not in words:
+        raise MeasurementError(f"{path}: no mapquad.post command")
+    return post.parser().parse_args(words[words.index("mapquad.post") + 1:])
+
+
+def _series(data, key, source, length=None):
+    values = data.get(key)
+    if not isinstance(values, list) or not values:
+        raise MeasurementError(f"{source}: {key} is not a list of numbers")
+    try:
+        array = np.asarray(values, dtype=np.float64)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{source}: {key} is not a list of numbers") from error
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{source}: {key} holds a value that is not a finite number")
+    if length is not None and array.size != length:
+        raise MeasurementError(f"{source}: {key} has {array.size} points, pin_dbm has {length}")
+    return array
+
+
+def read_model(path):
+    """The model bench's model.json at one corner and mode."""
+    try:
+        data = json.loads(_text(path))
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not JSON: {error}") from error
+    if not isinstance(data, dict):
+        raise MeasurementError(f"{path}: not a JSON object")
+    for key in MODEL_KEYS:
+        if key not in data:
+            raise MeasurementError(f"{path}: no key {key}")
+    pin = _series(data, "pin_dbm", path)
+    if np.any(np.diff(pin) <= 0.0) or pin[0] > 0.0 or pin[-1] < 6.0:
+        raise MeasurementError(f"{path}: pin_dbm does not rise from 0 to 6 dBm")
+    spurs = data["spur_dbc"]
+    if not isinstance(spurs, dict):
+        raise MeasurementError(f"{path}: spur_dbc is not an object")
+    for name in SPURS:
+        if name not in spurs:
+            raise MeasurementError(f"{path}: spur_dbc has no {name}")
+    noise = data["phase_noise"]
+    if not isinstance(noise, dict):
+        raise MeasurementError(f"{path}: phase_noise is not an object")
+    for key in ("offset_hz", "dbc_hz", "label"):
+        if key not in noise:
+            raise MeasurementError(f"{path}: phase_noise has no {key}")
+    if noise["label"] != "estimate":
+        raise MeasurementError(f"{path}: phase_noise label {noise['label']!r}, expected 'estimate'")
+    offset = _series(noise, "offset_hz", f"{path} phase_noise")
+    if np.any(offset <= 0.0) or np.any(np.diff(offset) <= 0.0):
+        raise MeasurementError(f"{path}: phase_noise offset_hz does not rise from above 0")
+    fitted = data["fitted"]
+    if not isinstance(fitted, dict) or not fitted:
+        raise MeasurementError(f"{path}: fitted is not an object of numbers")
+    for name, value in fitted.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise MeasurementError(f"{path}: fitted {name} is not a finite number")
+    return Model(
+        pin_dbm=pin,
+        pout_dbm=_series(data, "pout_dbm", path, pin.size),
+        pdc_mw=_series(data, "pdc_mw", path, pin.size),
+        spur_dbc={name: _series(spurs, name, f"{path} spur_dbc", pin.size) for name in SPURS},
+        offset_hz=offset,
+        noise_dbc_hz=_series(noise, "dbc_hz", f"{path} phase_noise", offset.size),
+        fitted=dict(fitted),
+    )
+
+
+def model_file(spec, corner, mode):
+    folder = Path(spec) / "model"
+    exact = folder / f"{corner}_mode_{mode}" / "model.json"
+    if exact.is_file():
+        return exact
+    found = sorted(folder.glob(f"{corner}_mode_{mode}_*/model.json"))
+    if len(found) != 1:
+        raise MeasurementError(f"{folder}: {len(found)} model.json for {corner} mode={mode}, expected one")
+    return found[0]
+
+
+def read_cell(folder, cell):
+    """Area, wiring capacitance and verdict of one cell's sign-off run."""
+    path = Path(folder) / cell / "report.json"
+    report = _json(path)
+    figures = report.get("figures", {})
+    try:
+        area = float(figures[f"{cell}.area_um2"])
+        wiring = float(figures[f"{cell}.wiring_fF"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: no {cell}.area_um2 and {cell}.wiring_fF figures") from error
+    if not (area > 0.0 and math.isfinite(area) and wiring >= 0.0 and math.isfinite(wiring)):
+        raise MeasurementError(f"{path}: area {area} um2 or wiring {wiring} fF is not a size")
+    return area, wiring, report
+
+
+def _json(path):
+    try:
+        data = json.loads(_text(path))
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not JSON: {error}") from error
+    if not isinstance(data, dict):
+        raise MeasurementError(f"{path}: not a JSON object")
+    return data
+
+
+def netlist_source(folder, cells):
+    """Whether a run simulated the cells extracted or as schematics, from the head of its cells.spice."""
+    path = Path(folder) / "cells.spice"
+    lines = {line.strip() for line in _text(path).splitlines() if line.startswith("* ")}
+    kinds = {}
+    for cell in cells:
+        if any(line.startswith(f"* {cell}, extracted") for line in lines):
+            kinds[cell] = EXTRACTED
+        elif f"* {cell}" in lines:
+            kinds[cell] = SCHEMATIC
+    if not kinds:
+        raise MeasurementError(f"{path}: none of the cells {', '.join(cells)} named in its head")
+    found = set(kinds.values())
+    if len(found) == 1:
+        return found.pop()
+    extracted = [cell for cell, kind in kinds.items() if kind == EXTRACTED]
+    return f"mixed ({', '.join(extracted)} extracted, the rest schematic)"
+
+
+# picking
+
+def worst(values, minimum=None, maximum=None):
+    """The value nearest its limit: least against a floor, greatest against a ceiling, least margin for both."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values to pick the worst from")
+    if minimum is not None and maximum is not None:
+        return min(values, key=lambda value: min(value - minimum, maximum - value))
+    if minimum is not None:
+        return min(values)
+    if maximum is not None:
+        return max(values)
+    raise MeasurementError("a row without a limit has no worst")
+
+
+def figure_text(value):
+    if value == 0.0:
+        return "0"
+    if abs(value) >= 1e-3:
+        text = f"{value:.5g}"
+        return text if "e" not in text else f"{value:.0f}"
+    return f"{value:.3e}"
+
+
+# the run
+
+class Run:
+    def __init__(self, folder, cells_folder, configuration, root, provenance):
+        self.folder = Path(folder)
+        self.spec = self.folder / "spec"
+        self.cells_folder = Path(cells_folder)
+        self.root = Path(root)
+        self.provenance = provenance
+        corners, self.rows, self.cells = read_configuration(configuration, root)
+        self.corners = [corner["name"] for corner in corners]
+        self.corner_table = corners
+        self.values = read_values(self.spec / "values.csv")
+        self.table = read_table(self.spec / "table.md")
+        self._sources = {}
+
+    def bench_folder(self, bench, where):
+        folder = self.spec / bench / where.folder()
+        if not folder.is_dir():
+            raise MeasurementError(f"{folder}: no run folder")
+        return folder
+
+    def source(self, folder):
+        if folder not in self._sources:
+            self._sources[folder] = netlist_source(folder, self.cells)
+        return self._sources[folder]
+
+    def row_values(self, name):
+        return [value for value in self.values if value.row == name]
+
+    def check_values(self):
+        """Each value against its run folder: the folder exists and its post log prints the same figure."""
+        unknown = sorted({value.row for value in self.values} - set(self.rows))
+        if unknown:
+            raise MeasurementError(f"{self.spec / 'values.csv'}: rows {', '.join(unknown)} are not in the configuration")
+        logs = {}
+        for value in self.values:
+            row = self.rows[value.row]
+            bench, figure = row.figure.split(".", 1)
+            folder = self.bench_folder(bench, parse_where(value.where, self.corners))
+            log = folder / "post.log"
+            if not log.is_file():
+                continue
+            if log not in logs:
+                logs[log] = read_figures(log)
+            printed = logs[log].get(figure)
+            if printed is None:
+                raise MeasurementError(f"{log}: no {figure}, which values.csv gives for {value.row} at {value.where}")
+            if abs(printed - value.value) > SAME * max(abs(printed), abs(value.value), 1e-30):
+                raise MeasurementError(
+                    f"{log}: {figure} = {printed:.10g}, values.csv {value.value:.10g} for {value.row} at {value.where}"
+                )
+
+    def row_source(self, name):
+        found = set()
+        row = self.rows[name]
+        bench = row.figure.split(".", 1)[0]
+        for value in self.row_values(name):
+            if value.netlist == "schematic":
+                found.add(SCHEMATIC)
+            elif value.netlist == "configured":
+                if bench == "model":
+                    found.add(f"{MODEL} and {EXTRACTED}")
+                    continue
+                found.add(self.source(self.bench_folder(bench, parse_where(value.where, self.corners))))
+            else:
+                raise MeasurementError(f"values.csv: netlist {value.netlist!r} for {name}, expected configured or schematic")
+        if not found:
+            return ""
+        return found.pop() if len(found) == 1 else "mixed"
+
+    def chain_folder(self, corner, mode, pin_dbm):
+        folder = self.spec / "chain" / f"{corner}_mode_{mode}_pin_dbm_{pin_dbm}"
+        if not folder.is_dir():
+            raise MeasurementError(f"{folder}: no chain run")
+        return folder
+
+    def chain(self, corner, mode, pin_dbm):
+        return read_figures(self.chain_folder(corner, mode, pin_dbm) / "post.log")
+
+    def chain_source(self):
+        found = {self.source(self.chain_folder(corner, mode, pin))
+                 for corner in self.corners for mode in MODES for pin in CHAIN_PIN_DBM}
+        return found.pop() if len(found) == 1 else "mixed"
+
+
+def verify_commit(report, commit, root, source):
+    """Every committed input that a run hashed must be the same file at the named commit."""
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise MeasurementError(f"{source}: no inputs to tie the run to a commit")
+    checked = 0
+    for name, digest in inputs.items():
+        path = os.path.normpath(name)
+        if path.startswith("build" + os.sep) or path == "build":
+            continue
+        result = subprocess.run(["git", "-C", str(root), "cat-file", "blob", f"{commit}:{path}"],
+                                capture_output=True, check=False)
+        if result.returncode != 0:
+            raise MeasurementError(f"{source}: commit {commit} holds no {path}, which the run read")
+        if hashlib.sha256(result.stdout).hexdigest() != digest:
+            raise MeasurementError(f"{source}: {path} at commit {commit} is not the file the run read")
+        checked += 1
+    if not checked:
+        raise MeasurementError(f"{source}: no committed input to tie the run to a commit")
+    return checked
+
+
+def short_commit(commit, root):
+    result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", f"{commit}^{{commit}}"],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise MeasurementError(f"no commit {commit} in {root}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def verify_layout(commit, root):
+    """The layout scripts of the working tree, which the pictures are rendered from, are the run's."""
+    result = subprocess.run(["git", "-C", str(root), "diff", "--quiet", commit, "--", "layout"],
+                            capture_output=True, check=False)
+    if result.returncode != 0:
+        raise MeasurementError(f"the layout scripts differ from commit {commit}, so the pictures would not show the run's layout")
+
+
+# curves
+
+def band_curves(run, mode, pin_dbm):
+    """Output power at each band step, per corner, recomputed from band.raw and checked against its post log."""
+    curves = {}
+    for corner in run.corners:
+        folder = run.spec / "band" / f"{corner}_mode_{mode}_pin_dbm_{pin_dbm}"
+        if not folder.is_dir():
+            raise MeasurementError(f"{folder}: no band run")
+        args = post_arguments(folder)
+        post.check_run_log(folder)
+        figures = post.band(args, folder)
+        printed = read_figures(folder / "post.log")
+        for name, value in figures.items():
+            if name not in printed or abs(printed[name] - value) > 1e-6 * max(abs(value), 1.0):
+                raise MeasurementError(f"{folder}: {name} from band.raw is {value:.10g}, its post log {printed.get(name)}")
+        fins = [float(item) for item in args.fin_ghz.split(",")]
+        powers = [figures[f"pout_dbm_{index}"] for index in range(len(fins))]
+        curves[corner] = (np.asarray(fins) * post.CARRIER, np.asarray(powers), run.source(folder))
+    return curves
+
+
+def settle_curve(run):
+    folder = run.spec / "settle" / run.corners[0]
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no settle run")
+    args = post_arguments(folder)
+    post.check_run_log(folder)
+    figures = post.settle(args, folder)
+    printed = read_figures(folder / "post.log")
+    for name, value in figures.items():
+        if name not in printed or abs(printed[name] - value) > 1e-6 * max(abs(value), 1.0):
+            raise MeasurementError(f"{folder}: {name} from settle.raw is {value:.10g}, its post log {printed.get(name)}")
+    vectors = post.load_vectors(folder / "settle.raw")
+    fin = args.fin_ghz * post.GHZ
+    envelope = carrier_envelope(vectors["time"], post.need(vectors, "vout", folder / "settle.raw"),
+                                post.CARRIER * fin, fin, load=args.load)
+    return envelope, args, figures, run.source(folder)
+
+
+# plots
+
+def _figure(panels=2, share=False):
+    figure, axes = plt.subplots(1, panels, figsize=(7.6, 3.3), dpi=90, squeeze=False, sharey=share)
+    return figure, list(axes[0])
+
+
+def _save(figure, path, footer):
+    figure.text(0.01, 0.01, footer, fontsize=6.5, color="dimgray")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    # a 128-colour palette keeps each plot at a few tens of kB
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", GENERATOR)
+    info.add_text("Description", footer)
+    picture = Image.open(buffer).convert("RGB").quantize(colors=128)
+    picture.save(path, optimize=True, pnginfo=info)
+
+
+def plot_pout(run, models, path):
+    figure, axes = _figure()
+    for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
+        for corner in run.corners:
+            colour = COLOURS.get(corner)
+            if models:
+                model = models[(corner, mode)]
+                axis.plot(model.pin_dbm, model.pout_dbm, color=colour, linewidth=1.0, label=corner)
+            points = [run.chain(corner, mode, pin)["pout_dbm"] for pin in CHAIN_PIN_DBM]
+            axis.plot(CHAIN_PIN_DBM, points, "o", color=colour, markersize=4,
+                      label=None if models else corner)
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("input power (dBm, 15 GHz)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("output power at 60 GHz (dBm)")
+    axes[0].legend(fontsize=7)
+    source = f"lines {MODEL}, points chain on {run.chain_source()}" if models else f"chain on {run.chain_source()}"
+    _save(figure, path, run.provenance.footer(source))
+    return source
+
+
+def plot_band(run, path):
+    figure, axes = _figure()
+    sources = set()
+    for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
+        for pin, style in zip(CHAIN_PIN_DBM, ("-", "--")):
+            for corner, (fout, powers, source) in band_curves(run, mode, pin).items():
+                sources.add(source)
+                axis.plot(fout, powers, style, color=COLOURS.get(corner), linewidth=1.0,
+                          label=f"{corner}" if pin == 0 else None)
+        axis.set_title(f"{label}; solid 0 dBm in, dashed +6 dBm", fontsize=9)
+        axis.set_xlabel("output frequency (GHz)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("output power (dBm)")
+    axes[0].legend(fontsize=7)
+    source = sources.pop() if len(sources) == 1 else "mixed"
+    _save(figure, path, run.provenance.footer(f"band bench on {source}"))
+    return source
+
+
+def plot_spurs(run, models, path):
+    figure, axes = _figure(share=True)
+    for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
+        for name in SPURS:
+            colour = SPUR_COLOURS[name]
+            if models:
+                pin = models[(run.corners[0], mode)].pin_dbm
+                least = np.min([np.interp(pin, models[(corner, mode)].pin_dbm, models[(corner, mode)].spur_dbc[name])
+                                for corner in run.corners], axis=0)
+                axis.plot(pin, least, color=colour, linewidth=1.0, label=f"{SPUR_GHZ[name]} GHz")
+            points = [min(run.chain(corner, mode, p)[f"{name}_dbc"] for corner in run.corners) for p in CHAIN_PIN_DBM]
+            axis.plot(CHAIN_PIN_DBM, points, "o", color=colour, markersize=4,
+                      label=None if models else f"{SPUR_GHZ[name]} GHz")
+        axis.axhline(25.0, color="gray", linewidth=0.8, linestyle=":")
+        axis.set_title(f"{label}, least over the corners", fontsize=9)
+        axis.set_xlabel("input power (dBm, 15 GHz)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("spur below the 60 GHz tone (dBc)")
+    axes[0].legend(fontsize=7)
+    source = f"lines {MODEL}, points chain on {run.chain_source()}" if models else f"chain on {run.chain_source()}"
+    _save(figure, path, run.provenance.footer(source))
+    return source
+
+
+def plot_pdc(run, models, path):
+    figure, axes = _figure()
+    for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
+        for corner in run.corners:
+            colour = COLOURS.get(corner)
+            if models:
+                model = models[(corner, mode)]
+                axis.plot(model.pin_dbm, model.pdc_mw, color=colour, linewidth=1.0, label=corner)
+            points = [run.chain(corner, mode, pin)["pdc_mw"] for pin in CHAIN_PIN_DBM]
+            axis.plot(CHAIN_PIN_DBM, points, "o", color=colour, markersize=4, label=None if models else corner)
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("input power (dBm, 15 GHz)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("DC power, buffer included (mW)")
+    axes[0].legend(fontsize=7)
+    source = f"lines {MODEL}, points chain on {run.chain_source()}" if models else f"chain on {run.chain_source()}"
+    _save(figure, path, run.provenance.footer(source))
+    return source
+
+
+def plot_settle(run, path):
+    envelope, args, figures, source = settle_curve(run)
+    figure, axes = _figure(1)
+    axis = axes[0]
+    ns = envelope.t / post.NS
+    axis.plot(ns, envelope.dbm, color="black", linewidth=1.0)
+    for event, settled, text in ((args.to_ho_ns, figures["settle_ho_ns"], "to high-output"),
+                                 (args.to_lp_ns, figures["settle_lp_ns"], "to low-power")):
+        axis.axvline(event, color="tab:blue", linewidth=0.8, linestyle=":")
+        axis.axvline(event + settled, color="tab:red", linewidth=0.8, linestyle="--")
+        axis.annotate(f"{text}, within 1 dB after {settled:.2f} ns", (event, 0.04), xycoords=("data", "axes fraction"),
+                      fontsize=7, xytext=(3, 0), textcoords="offset points")
+    shown = ns > args.to_ho_ns - 3.0
+    axis.set_xlim(args.to_ho_ns - 3.0, float(ns[-1]))
+    axis.set_ylim(float(np.min(envelope.dbm[shown])) - 6.0, float(np.max(envelope.dbm[shown])) + 3.0)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("60 GHz output power (dBm)")
+    axis.set_title(f"mode change at {run.corners[0]}, 0 dBm in; dotted the mode edge, dashed settled", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    _save(figure, path, run.provenance.footer(f"settle bench on {source}"))
+    return source, figures
+
+
+def plot_phase_noise(run, models, path):
+    figure, axes = _figure()
+    for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
+        for corner in run.corners:
+            model = models[(corner, mode)]
+            axis.semilogx(model.offset_hz, model.noise_dbc_hz, color=COLOURS.get(corner), linewidth=1.0, label=corner)
+        axis.set_title(f"{label} (estimate)", fontsize=9)
+        axis.set_xlabel("offset from 60 GHz (Hz)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("phase noise, estimate (dBc/Hz)")
+    axes[0].legend(fontsize=7)
+    _save(figure, path, run.provenance.footer(f"{MODEL} (estimate)"))
+
+
+def plot_model(run, errors, path):
+    figure, axes = _figure(1)
+    axis = axes[0]
+    positions = np.arange(len(run.corners))
+    for offset, (mode, label) in zip((-0.18, 0.18), sorted(MODES.items(), reverse=True)):
+        heights = [errors[(corner, mode)] for corner in run.corners]
+        axis.bar(positions + offset, heights, width=0.34, label=label)
+    limit = run.rows["model_agree"].maximum
+    if limit is not None:
+        axis.axhline(limit, color="gray", linewidth=0.8, linestyle=":")
+    axis.set_xticks(positions, run.corners)
+    axis.set_ylabel("model against the chain, err_db (dB)")
+    axis.set_title("harmonic model against the transistors, 60 GHz output, 0 dBm in", fontsize=9)
+    axis.grid(True, axis="y", linewidth=0.3)
+    axis.legend(fontsize=7)
+    _save(figure, path, run.provenance.footer(f"{MODEL} against the chain on {run.chain_source()}"))
+
+
+# tables
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def electrical_table(run):
+    header = ["parameter", "limit", *run.corners, "worst", "where", "from", "status"]
+    lines = []
+    by_about = {row.about: row for row in run.rows.values()}
+    for about, entry in run.table.items():
+        row = by_about.get(about)
+        if row is None:
+            raise MeasurementError(f"{run.spec / 'table.md'}: row {about!r} is not in the configuration")
+        values = run.row_values(row.name)
+        per_corner = []
+        for corner in run.corners:
+            found = [value.value for value in values if parse_where(value.where, run.corners).corner == corner]
+            per_corner.append(figure_text(worst(found, row.minimum, row.maximum)) if found else "")
+        unit = f" {entry['Unit']}" if entry["Unit"] else ""
+        worst_text = f"{entry['Worst']}{unit}" if entry["Worst"] else "not measured"
+        parameter = f"{about} (`{row.name}`{', stretch' if row.stretch else ''})"
+        lines.append([parameter, f"{entry['Limit']}{unit}", *per_corner, worst_text, entry["Where"],
+                      run.row_source(row.name), entry["Status"]])
+    return markdown_table(header, lines)
+
+
+def typical_table(run):
+    corner = run.corners[0]
+    names = (("fout_ghz", "output frequency", "GHz"), ("pout_dbm", "output power at 60 GHz", "dBm"),
+             ("spur_dbc", "worst of the four spurs", "dBc"), ("pdc_mw", "DC power, buffer included", "mW"),
+             ("vce_max_v", "highest collector-emitter voltage", "V"))
+    header = ["figure", "unit"] + [f"{MODES[mode]}, {pin:+d} dBm in".replace("+0 ", "0 ") for mode in (1, 0) for pin in CHAIN_PIN_DBM]
+    figures = {(mode, pin): run.chain(corner, mode, pin) for mode in (1, 0) for pin in CHAIN_PIN_DBM}
+    rows = []
+    for name, text, unit in names:
+        cells = []
+        for key in figures:
+            if name not in figures[key]:
+                raise MeasurementError(f"chain at {corner} mode={key[0]} pin_dbm={key[1]}: no {name}")
+            cells.append(figure_text(figures[key][name]))
+        rows.append([text, unit, *cells])
+    return markdown_table(header, rows)
+
+
+def corner_table(run):
+    header = ["corner", "process", "supply (V)", "temperature (C)", "resistors", "capacitors", "HBT"]
+    rows = [[c["name"], c.get("process", ""), f"{c.get('vdd', '')}", f"{c.get('temp', '')}",
+             c.get("res", "typical"), c.get("cap", "typical"), c.get("hbt", "typical")] for c in run.corner_table]
+    return markdown_table(header, rows)
+
+
+def model_errors(run):
+    errors = {}
+    for value in run.row_values("model_agree"):
+        where = parse_where(value.where, run.corners)
+        errors[(where.corner, int(where.params.get("mode", "-1")))] = value.value
+    missing = [f"{corner} mode={mode}" for corner in run.corners for mode in MODES if (corner, mode) not in errors]
+    if missing:
+        raise MeasurementError(f"values.csv: no model_agree value at {', '.join(missing)}")
+    return errors
+
+
+# the document
+
+def image(name, title, caption):
+    return f"![{title}]({name})\n\n{caption}"
+
+
+def fill(text, blocks):
+    """Replace each generated block of the document; a block missing from either side raises."""
+    found = re.findall(r"<!-- generated: (\w+) -->", text)
+    if sorted(found) != sorted(blocks):
+        raise MeasurementError(
+            f"the datasheet's generated blocks {sorted(found)} are not the generator's {sorted(blocks)}"
+        )
+    for name, body in blocks.items():
+        pattern = re.compile(rf"<!-- generated: {name} -->\n.*?<!-- end: {name} -->", re.DOTALL)
+        if len(pattern.findall(text)) != 1:
+            raise MeasurementError(f"the datasheet's block {name} has no single end marker")
+        text = pattern.sub(lambda _: f"<!-- generated: {name} -->\n{body.strip()}\n<!-- end: {name} -->", text)
+    return text
+
+
+def generate(run, doc, with_model=True):
+    run.check_values()
+    provenance = run.provenance
+    said = provenance.words()
+    blocks = {}
+    blocks["run"] = (
+        f"The tables and plots of this datasheet are generated by `make datasheet` (`{GENERATOR}`) from the "
+        f"{said}, and each names where its figures come from. Text between the generated markers and the "
+        "plots are rewritten on every run."
+    )
+    blocks["corners"] = corner_table(run)
+    blocks["typical"] = (typical_table(run) + "\n\n" +
+                         f"Chain bench at {run.corners[0]} on the {run.chain_source()}, {said}.")
+    blocks["electrical"] = (
+        electrical_table(run) + "\n\n"
+        f"Each corner's column is the worst value of that row at the corner, over the modes, input levels and "
+        f"samples that the row sets; worst, where and status are the sign-off's. From: the netlist of each run "
+        f"(its cells extracted from the layout, or their schematics). {said[0].upper()}{said[1:]}."
+    )
+
+    models = {}
+    if with_model:
+        for corner in run.corners:
+            for mode in MODES:
+                models[(corner, mode)] = read_model(model_file(run.spec, corner, mode))
+        errors = model_errors(run)
+
+    pout = plot_pout(run, models, doc / "datasheet_pout.png")
+    blocks["pout"] = image("datasheet_pout.png", "output power against input power", f"Output power at 60 GHz against input power, five corners ({pout}), {said}.")
+    band = plot_band(run, doc / "datasheet_band.png")
+    blocks["band"] = image("datasheet_band.png", "output across the band", f"Output power across 57 to 64 GHz, the eight steps of the band bench at each corner ({band}), {said}.")
+    spurs = plot_spurs(run, models, doc / "datasheet_spurs.png")
+    blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power", f"Spurs below the 60 GHz tone against input power, the least over the five corners ({spurs}), {said}.")
+    pdc = plot_pdc(run, models, doc / "datasheet_pdc.png")
+    blocks["pdc"] = image("datasheet_pdc.png", "DC power against input power", f"DC power against input power, five corners ({pdc}), {said}.")
+    settle, settled = plot_settle(run, doc / "datasheet_settle.png")
+    blocks["settle"] = image(
+        "datasheet_settle.png", "mode change",
+        f"60 GHz output power through the mode changes, settle bench at {run.corners[0]} on {settle}: within 1 dB "
+        f"{settled['settle_ho_ns']:.2f} ns after the change to high-output and {settled['settle_lp_ns']:.2f} ns after the "
+        f"change to low-power, {said}.",
+    )
+
+    if with_model:
+        plot_phase_noise(run, models, doc / "datasheet_phase_noise.png")
+        blocks["phase_noise"] = image(
+            "datasheet_phase_noise.png", "phase noise, estimate",
+            f"Output phase noise, an estimate: the input's raised by 20 log 4 = 12.04 dB, with a floor from .noise at "
+            f"the bias point ({MODEL}), {said}.",
+        )
+        plot_model(run, errors, doc / "datasheet_model.png")
+        fitted = sorted({name for model in models.values() for name in model.fitted})
+        rows = []
+        for corner in run.corners:
+            for mode in (1, 0):
+                model = models[(corner, mode)]
+                rows.append([corner, MODES[mode], figure_text(float(np.interp(0.0, model.pin_dbm, model.pout_dbm))),
+                             figure_text(run.chain(corner, mode, 0)["pout_dbm"]), figure_text(errors[(corner, mode)]),
+                             *(figure_text(model.fitted[name]) if name in model.fitted else "" for name in fitted)])
+        table = markdown_table(["corner", "mode", "model (dBm)", "chain (dBm)", "err_db", *fitted], rows)
+        blocks["model"] = (
+            image("datasheet_model.png", "model against the transistors",
+                  f"The harmonic model against the transistors at 0 dBm in (model bench, err_db of the row model_agree; "
+                  f"the chain on {run.chain_source()}), {said}.")
+            + "\n\n" + table + "\n\n"
+            f"Output power at 0 dBm in from the {MODEL} and from the chain on {run.chain_source()}, err_db as the "
+            f"model bench prints it, and the parameters fitted at each corner and mode, {said}."
+        )
+    else:
+        for name in MODEL_PLOTS:
+            (doc / name).unlink(missing_ok=True)
+        blocks["phase_noise"] = NOT_YET
+        blocks["model"] = NOT_YET
+
+    rows = []
+    total = 0.0
+    for cell in run.cells:
+        area, wiring, report = read_cell(run.cells_folder, cell)
+        verify_commit(report, provenance.commit, run.root, run.cells_folder / cell / "report.json")
+        if not (doc / f"{cell}_layout.png").is_file():
+            raise MeasurementError(f"{doc / f'{cell}_layout.png'}: no layout picture (make pictures)")
+        total += area
+        rows.append([f"`{cell}`", f"{area:.0f}", f"{wiring:.0f}", f"SIGNOFF {report.get('verdict', '?')}"])
+    rows.append(["core, the four cells", f"{total:.0f}", "", ""])
+    pictures = "\n\n".join(f"![layout of {cell}]({cell}_layout.png)" for cell in run.cells)
+    blocks["area"] = (
+        markdown_table(["cell", "area (um2)", "wiring (fF)", "cell's own sign-off"], rows) + "\n\n"
+        f"Area and wiring capacitance of each drawn cell from its own configuration's run (extracted layout, "
+        f"wiring capacitance only), {said}; the core's area is the sum of the four cells, without the passive "
+        "networks, which are models.\n\n" + pictures + "\n\n"
+        f"Layout of each cell, rendered by `make pictures` from the layout scripts of commit {provenance.commit}."
+    )
+
+    path = doc / "datasheet.md"
+    path.write_text(fill(_text(path), blocks))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
+    parser.add_argument("--run", default="build/signoff/mapquad", help="folder of the core's sign-off run")
+    parser.add_argument("--cells", help="folder of the cells' sign-off runs (default the run's parent)")
+    parser.add_argument("--config", default="signoff/mapquad.toml")
+    parser.add_argument("--commit", default="HEAD", help="the commit that the run was made from")
+    parser.add_argument("--command", default="make signoff", help="the command that made the run")
+    parser.add_argument("--doc", default="doc", help="folder of the datasheet")
+    parser.add_argument("--without-model", action="store_true",
+                        help="write the model's curves as not yet generated, and plot the chain's points alone")
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    run_folder = Path(args.run)
+    try:
+        report = _json(run_folder / "report.json")
+        commit = short_commit(args.commit, root)
+        verify_commit(report, commit, root, run_folder / "report.json")
+        verify_layout(commit, root)
+        provenance = Provenance(commit=commit, command=args.command, verdict=str(report.get("verdict", "?")))
+        run = Run(run_folder, Path(args.cells) if args.cells else run_folder.parent, Path(args.config), root, provenance)
+        path = generate(run, Path(args.doc), with_model=not args.without_model)
+    except (MeasurementError, OSError) as error:
+        print(f"mapquad.datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"{path} written from the {provenance.words()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
