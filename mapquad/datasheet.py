@@ -273,7 +273,7 @@ def read_model(path):
         raise MeasurementError(f"{path}: not a JSON object")
     for key in MODEL_KEYS:
         if key not in data:
-            raise MeasurementError(f"{path}: no key {key}")
+            raise MeasurementError(f"{path}: no {key}")
     pin = _series(data, "pin_dbm", path)
     if np.any(np.diff(pin) <= 0.0) or pin[0] > 0.0 or pin[-1] < 6.0:
         raise MeasurementError(f"{path}: pin_dbm does not rise from 0 to 6 dBm")
@@ -706,8 +706,11 @@ def plot_model(run, errors, path):
         heights = [errors[(corner, mode)] for corner in run.corners]
         axis.bar(positions + offset, heights, width=0.34, label=label)
     limit = run.rows["model_agree"].maximum
+    axis.axhline(0.0, color="black", linewidth=0.6)
     if limit is not None:
         axis.axhline(limit, color="gray", linewidth=0.8, linestyle=":")
+        if min(errors.values()) < 0.0:
+            axis.axhline(-limit, color="gray", linewidth=0.8, linestyle=":")
     axis.set_xticks(positions, run.corners)
     axis.set_ylabel("model against the chain, err_db (dB)")
     axis.set_title("harmonic model against the transistors, 60 GHz output, 0 dBm in", fontsize=9)
