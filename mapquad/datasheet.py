@@ -405,6 +405,7 @@ class Run:
         self.corner_table = corners
         self.values = read_values(self.spec / "values.csv")
         self.table = read_table(self.spec / "table.md")
+        self.pending = read_pending(provenance.commit, root)
         self._sources = {}
 
     def bench_folder(self, bench, where):
@@ -505,6 +506,15 @@ def short_commit(commit, root):
     if result.returncode != 0:
         raise MeasurementError(f"no commit {commit} in {root}: {result.stderr.strip()}")
     return result.stdout.strip()
+
+
+def read_pending(commit, root):
+    """The names on the pending list of the run's commit."""
+    result = subprocess.run(["git", "-C", str(root), "show", f"{commit}:signoff/pending"],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise MeasurementError(f"commit {commit} has no signoff/pending: {result.stderr.strip()}")
+    return {line.split()[0] for line in result.stdout.splitlines() if line.strip() and not line.startswith("#")}
 
 
 def verify_layout(commit, root):
@@ -743,8 +753,11 @@ def electrical_table(run):
         unit = f" {entry['Unit']}" if entry["Unit"] else ""
         worst_text = f"{entry['Worst']}{unit}" if entry["Worst"] else "not measured"
         parameter = f"{about} (`{row.name}`{', stretch' if row.stretch else ''})"
+        status = entry["Status"]
+        if f"{run.folder.name}:spec:{row.name}" in run.pending:
+            status += ", pending"
         lines.append([parameter, f"{entry['Limit']}{unit}", *per_corner, worst_text, entry["Where"],
-                      run.row_source(row.name), entry["Status"]])
+                      run.row_source(row.name), status])
     return markdown_table(header, lines)
 
 
@@ -821,8 +834,9 @@ def generate(run, doc, with_model=True):
     blocks["electrical"] = (
         electrical_table(run) + "\n\n"
         f"Each corner's column is the worst value of that row at the corner, over the modes, input levels and "
-        f"samples that the row sets; worst, where and status are the sign-off's. From: the netlist of each run "
-        f"(its cells extracted from the layout, or their schematics). {said[0].upper()}{said[1:]}."
+        f"samples that the row sets, and is blank where the row names fewer corners; worst, where and status are "
+        f"the sign-off's, and a row on the pending list of that commit says so. From: the netlist of each run (its "
+        f"cells extracted from the layout, or their schematics). {said[0].upper()}{said[1:]}."
     )
 
     models = {}

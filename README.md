@@ -133,7 +133,10 @@ adds the EXTBlock layer that Magic leaves out over each rppd); `make pictures` r
 layout pictures in `doc/` from those GDS files. `make signoff` runs `signoff run` whole on each
 configuration in `signoff/`: `mapquad.toml` (kind models, every row of the specification on the
 whole circuit) and one kind-analog configuration for each drawn cell. CI (`.ci/run`) runs
-`make test`, then `make signoff`, then prints `signoff/pending`.
+`make test`, then `make signoff`, then prints `signoff/pending`. `make datasheet` rewrites the
+datasheet's tables and plots from a sign-off run (`RUN`, default
+`build/signoff/mapquad`, with `COMMIT` and `COMMAND` naming what made it; `WITHOUT_MODEL=1`
+until the model bench runs).
 
 `signoff` is the project's sign-off tool and is needed to run the benches at the corners. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing

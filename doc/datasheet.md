@@ -48,20 +48,24 @@ lines vb1 and vb2 come from Vbe multipliers and do not move with the mode.
 
 ## Operating conditions
 
-| parameter | min | max | unit |
-|---|---|---|---|
-| supply vcc | 1.14 | 1.26 | V |
-| temperature | -40 | 85 | C |
-| input frequency | 14.25 | 16 | GHz |
-| input power, available from 50 ohm | 0 | +6 | dBm |
-| reference current into iref | 20 | 20 | uA |
-| load on lo_out | 50 | 50 | ohm |
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vcc | 1.14 | 1.2 | 1.26 | V |
+| temperature | -40 | 27 | 85 | C |
+| input frequency | 14.25 | 15 | 16 | GHz |
+| input power, available from 50 ohm | 0 | | +6 | dBm |
+| reference current into iref | | 20 | | uA |
+| load on lo_out | | 50 | | ohm |
+| mode | | 0 or vcc | | V |
 
 Every npn13G2 must stay under 1.5 V peak collector-emitter voltage, because breakdown sits near
 1.6 V. The electrical table holds it at every corner and input level.
 
-The characteristics below are given at five corners, each pairing the process with the supply
-that makes it worst:
+The characteristics are given at five corners. The slow process is paired with the low supply
+and the fast process with the high supply, each at both ends of the temperature range, with the
+kit's resistor, capacitor and HBT corners moved the same way. The crossings (slow at the high
+supply, fast at the low one, and every inductance 5 % off) are run once outside the sign-off and
+kept in the crossings report.
 
 <!-- generated: corners -->
 | corner | process | supply (V) | temperature (C) | resistors | capacitors | HBT |
@@ -117,7 +121,7 @@ pending is on the release's pending list.
 | Phase margin of every feedback loop in the bias generator, the worst loop (`loop_pm`) | at least 45 deg | 68.69 | 73.99 | 80.18 | 55.65 | 62.02 | 55.65 deg | ff_cold mode=0 | extracted layout | met |
 | Buffer current 1 us after a 100 ns supply ramp from 0 V with no initial solution, against the operating point (`start_ibuf`) | at most 2 % | 3.696e-05 | 3.046e-05 | 7.504e-05 | 1.159e-04 | 1.435e-04 | 0.00014353 % | ff_hot mode=1 | extracted layout | met |
 | Doubler base lines 1 us after a 100 ns supply ramp from 0 V with no initial solution, against the operating point, the worse of vb1 and vb2 (`start_vb`) | at most 5 mV | 5.189e-05 | 3.366e-04 | 7.375e-05 | 3.312e-04 | 1.079e-04 | 0.00033657 mV | ss_cold mode=1 | extracted layout | met |
-| Harmonic model against transistors, 60 GHz output power, 0 dBm in (`model_agree`) | at most 1.5 dB |  |  |  |  |  | not measured |  |  | not measured |
+| Harmonic model against transistors, 60 GHz output power, 0 dBm in (`model_agree`) | at most 1.5 dB |  |  |  |  |  | not measured |  |  | not measured, pending |
 | Buffer current set by the bias generator, high-output, within 10 % of 8 mA (`bias_ibuf_ho`) | at least 7.2, at most 8.8 mA | 8.2236 | 7.4756 | 7.9654 | 8.3937 | 8.5453 | 8.5453 mA | ff_hot mode=1 | extracted layout | met |
 | Buffer current set by the bias generator, low-power, within 10 % of 2.5 mA (`bias_ibuf_lp`) | at least 2.25, at most 2.75 mA | 2.5436 | 2.4624 | 2.5487 | 2.5903 | 2.5242 | 2.5903 mA | ff_cold mode=0 | extracted layout | met |
 | Move of the reference pin between modes (`bias_iref_shift`) | at most 2 mV | 2.754e-05 | 3.202e-05 | 3.157e-05 | 4.635e-05 | 6.520e-07 | 4.6348e-05 mV | ff_cold mode=0 | extracted layout | met |
@@ -125,9 +129,9 @@ pending is on the release's pending list.
 | Strongest output tone off the 15 GHz grid, below the 60 GHz tone (oscillation under drive) (`spur_nonharmonic`) | at least 25 dBc | 74.26 | 69.1 | 62.974 | 72.134 | 72.908 | 62.974 dBc | ss_hot mode=0 pin_dbm=0 | extracted layout | met |
 | Highest collector-emitter voltage of any npn13G2 over the eight band inputs (`vce_band`) | at most 1.5 V | 1.217 | 1.1541 | 1.1328 | 1.3421 | 1.2885 | 1.3421 V | ff_cold mode=1 pin_dbm=6 | extracted layout | met |
 | Highest collector-emitter voltage in each stage at +6 dBm, stages metered apart (`stage_vce`) | at most 1.5 V | 1.2136 | 1.1466 | 1.1297 | 1.3423 | 1.2886 | 1.3423 V | ff_cold mode=1 pin_dbm=6 | extracted layout | met |
-| Crossing: band flatness in high-output at ss_hot with every inductance 5 % high, 0 dBm in (`flat_ho_inductance_high`) | at most 3 dB |  |  | 3.0907 |  |  | 3.0907 dB | ss_hot lscale=1.05 mode=1 pin_dbm=0 | extracted layout | missed |
+| Crossing: band flatness in high-output at ss_hot with every inductance 5 % high, 0 dBm in (`flat_ho_inductance_high`) | at most 3 dB |  |  | 3.0907 |  |  | 3.0907 dB | ss_hot lscale=1.05 mode=1 pin_dbm=0 | extracted layout | missed, pending |
 
-Each corner's column is the worst value of that row at the corner, over the modes, input levels and samples that the row sets; worst, where and status are the sign-off's. From: the netlist of each run (its cells extracted from the layout, or their schematics). Sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+Each corner's column is the worst value of that row at the corner, over the modes, input levels and samples that the row sets, and is blank where the row names fewer corners; worst, where and status are the sign-off's, and a row on the pending list of that commit says so. From: the netlist of each run (its cells extracted from the layout, or their schematics). Sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
 <!-- end: electrical -->
 
 ## Curves
@@ -153,8 +157,10 @@ Output power across 57 to 64 GHz, the eight steps of the band bench at each corn
 
 ### Spurs against input power
 
-The spurs are the input's first, second, third and fifth harmonic at the output (15, 30, 45 and
-75 GHz), each given below the 60 GHz tone. The dotted line is the limit of 25 dBc.
+The spurs are the input's first, second, third and fifth harmonics at the output (15, 30, 45 and
+75 GHz), each given below the 60 GHz tone. The dotted line is the limit of 25 dBc. Over the
+pairs' mismatch, with both baluns 0.5 dB and 5 degrees off, the worst spur is held to 20 dBc
+(the row spur_mismatch in the electrical table).
 
 <!-- generated: spurs -->
 ![spurs against input power](datasheet_spurs.png)
@@ -164,8 +170,8 @@ Spurs below the 60 GHz tone against input power, the least over the five corners
 
 ### DC power against input power
 
-DC power is the whole supply, bias generator and buffer included. Above about 0 dBm the
-doublers' current is set by the drive rather than by their bias, so it rises with the input.
+DC power is that of the whole supply, bias generator and buffer included. Toward +6 dBm the
+doublers' current is set more by the drive than by their bias, so DC power rises with the input.
 
 <!-- generated: pdc -->
 ![DC power against input power](datasheet_pdc.png)
