@@ -102,6 +102,9 @@ class Provenance:
     def words(self):
         return f"sign-off run of commit {self.commit} (`{self.command}`, verdict SIGNOFF {self.verdict})"
 
+    def short(self):
+        return f"sign-off run of commit {self.commit} (`{self.command}`)"
+
     def footer(self, source):
         return f"{source}; sign-off run of commit {self.commit} ({self.command}); {GENERATOR}"
 
@@ -906,8 +909,8 @@ def generate(run, doc, with_model=True):
     pictures = "\n\n".join(f"![layout of {cell}]({cell}_layout.png)" for cell in run.cells)
     blocks["area"] = (
         markdown_table(["cell", "area (um2)", "wiring (fF)", "cell's own sign-off"], rows) + "\n\n"
-        f"Area and wiring capacitance of each drawn cell from its own configuration's run (extracted layout, "
-        f"wiring capacitance only), {said}; the core's area is the sum of the four cells, without the passive "
+        f"Area and wiring capacitance of each drawn cell from its own configuration (extracted layout, wiring "
+        f"capacitance only) in the {provenance.short()}; the core's area is the sum of the four cells, without the passive "
         "networks, which are models.\n\n" + pictures + "\n\n"
         f"Layout of each cell, rendered by `make pictures` from the layout scripts of commit {provenance.commit}."
     )

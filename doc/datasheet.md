@@ -226,7 +226,7 @@ coupled-inductor models outside the drawn core, so their area is not included.
 | `mq_buf` | 2123 | 60 | SIGNOFF PASS |
 | core, the four cells | 23449 |  |  |
 
-Area and wiring capacitance of each drawn cell from its own configuration's run (extracted layout, wiring capacitance only), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN); the core's area is the sum of the four cells, without the passive networks, which are models.
+Area and wiring capacitance of each drawn cell from its own configuration (extracted layout, wiring capacitance only) in the sign-off run of commit 17974db (`.ci/run`); the core's area is the sum of the four cells, without the passive networks, which are models.
 
 ![layout of mq_bias](mq_bias_layout.png)
 

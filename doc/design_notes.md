@@ -434,6 +434,11 @@ more.
 - The chain's window was not settled in the first cut: at typical in low-power the 60 GHz tone
   rose 0.31 dB between the two halves of the window, 20 ns after the mode toggle (the bias
   generator's 48 to 54 ns settling). The posts now refuse such a window.
+- The layout pictures in the documents were older than the last changes of the layout scripts
+  (the bias generator's line sources, the doublers' mode switch and its drain via redrawn).
+  Cause: `make pictures` is run by hand and nothing tied it to the layout.
+  Fix: `make datasheet` renders the pictures from the built GDS before it writes the datasheet,
+  and refuses to name a run whose commit has other layout scripts than the working tree.
 
 ## Layout
 
