@@ -397,7 +397,7 @@ def figure_text(value):
 # the run
 
 class Run:
-    def __init__(self, folder, cells_folder, configuration, root, provenance):
+    def __init__(self, folder, cells_folder, configuration, root, provenance, pending):
         self.folder = Path(folder)
         self.spec = self.folder / "spec"
         self.cells_folder = Path(cells_folder)
@@ -408,7 +408,7 @@ class Run:
         self.corner_table = corners
         self.values = read_values(self.spec / "values.csv")
         self.table = read_table(self.spec / "table.md")
-        self.pending = read_pending(provenance.commit, root)
+        self.pending = set(pending)
         self._sources = {}
 
     def bench_folder(self, bench, where):
@@ -900,7 +900,6 @@ def generate(run, doc, with_model=True):
     total = 0.0
     for cell in run.cells:
         area, wiring, report = read_cell(run.cells_folder, cell)
-        verify_commit(report, provenance.commit, run.root, run.cells_folder / cell / "report.json")
         if not (doc / f"{cell}_layout.png").is_file():
             raise MeasurementError(f"{doc / f'{cell}_layout.png'}: no layout picture (make pictures)")
         total += area
@@ -939,7 +938,10 @@ def main(argv=None):
         verify_commit(report, commit, root, run_folder / "report.json")
         verify_layout(commit, root)
         provenance = Provenance(commit=commit, command=args.command, verdict=str(report.get("verdict", "?")))
-        run = Run(run_folder, Path(args.cells) if args.cells else run_folder.parent, Path(args.config), root, provenance)
+        cells_folder = Path(args.cells) if args.cells else run_folder.parent
+        run = Run(run_folder, cells_folder, Path(args.config), root, provenance, read_pending(commit, root))
+        for cell in run.cells:
+            verify_commit(read_cell(cells_folder, cell)[2], commit, root, cells_folder / cell / "report.json")
         path = generate(run, Path(args.doc), with_model=not args.without_model)
     except (MeasurementError, OSError) as error:
         print(f"mapquad.datasheet: {error}", file=sys.stderr)

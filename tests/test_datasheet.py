@@ -1,4 +1,5 @@
 import hashlib
+import math
 import json
 import shutil
 import subprocess
@@ -7,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mapquad import datasheet
+from mapquad import datasheet, post
 from mapquad.errors import MeasurementError
+from rawwriter import write_raw
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -243,3 +245,185 @@ def test_run_tied_to_its_commit(tmp_path):
 def test_generator_without_a_run_fails_loudly(tmp_path, capsys):
     assert datasheet.main(["--run", str(tmp_path / "nothing"), "--doc", str(tmp_path)]) == 1
     assert "report.json" in capsys.readouterr().err
+
+
+# a whole run at one corner, with tones of known level
+
+CONFIG = """include = "signoff/limits.toml"
+
+[library]
+cells = ["mq_buf"]
+"""
+
+LIMITS = """[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "pout_ho"
+about = "Output power, high-output"
+figure = "chain.pout_dbm"
+min = -12
+unit = "dBm"
+
+[[spec]]
+name = "flat_ho"
+about = "Flatness, high-output"
+figure = "band.flat_db"
+max = 3
+unit = "dB"
+
+[[spec]]
+name = "settle_to_ho"
+about = "Settling to high-output"
+figure = "settle.settle_ho_ns"
+max = 20
+unit = "ns"
+
+[[spec]]
+name = "model_agree"
+about = "Model against transistors"
+figure = "model.err_db"
+max = 1.5
+unit = "dB"
+"""
+
+BAND = "band --fin-ghz 15,16 --first-ns 2 --step-ns 1 --periods 15"
+SETTLE = "settle --fin-ghz 15 --to-ho-ns 1 --to-lp-ns 3"
+EXTRACTED_HEAD = "* The cells of bench x\n* mq_buf, extracted by the project\n* mq_buf\n"
+BAND_DBM = {0: (-3.0, -4.0), 1: (-1.0, -2.5)}
+
+
+def amplitude(dbm, load=50.0):
+    return math.sqrt(2.0 * load * 1e-3 * 10 ** (dbm / 10.0))
+
+
+def post_folder(folder, arguments, vectors, name):
+    folder.mkdir(parents=True)
+    write_raw(folder / name, vectors)
+    (folder / "run.log").write_text("Initial Transient Solution\n")
+    (folder / "post.log.cmd").write_text(f"cd /project && bash -e -o pipefail -c 'python3 -m mapquad.post {arguments}'\n")
+    (folder / "cells.spice").write_text(EXTRACTED_HEAD)
+    args = post.parser().parse_args(arguments.split())
+    figures = post.BENCHES[args.bench](args, folder)
+    (folder / "post.log").write_text("".join(f"{key} = {value:.10g}\n" for key, value in figures.items()))
+    return figures
+
+
+def band_vectors(levels):
+    t = np.arange(0.0, 3e-9 + 1e-16, 0.25e-12)
+    first = t <= 2e-9
+    vout = np.where(first, amplitude(levels[0]) * np.cos(2 * np.pi * 60e9 * t),
+                    amplitude(levels[1]) * np.cos(2 * np.pi * 64e9 * t))
+    return {"time": t, "vout": vout, "isup": np.full(t.size, 0.01), "vce_buf": np.full(t.size, 1.1)}
+
+
+def settle_vectors():
+    t = np.arange(0.0, 5e-9 + 1e-16, 0.25e-12)
+    high = (t >= 1e-9) & (t < 3e-9)
+    level = np.where(high, amplitude(-2.0), amplitude(-10.0))
+    return {"time": t, "vout": level * np.cos(2 * np.pi * 60e9 * t)}
+
+
+@pytest.fixture(scope="module")
+def made_run(tmp_path_factory):
+    root = tmp_path_factory.mktemp("project")
+    write(root / "signoff" / "mapquad.toml", CONFIG)
+    write(root / "signoff" / "limits.toml", LIMITS)
+    spec = root / "signoff_run" / "mapquad" / "spec"
+    rows = []
+    for mode in MODES_USED:
+        for pin in (0, 6):
+            folder = write(spec / "chain" / f"tt_mode_{mode}_pin_dbm_{pin}" / "cells.spice", EXTRACTED_HEAD).parent
+            pout = -2.5 + pin / 6.0 - 7.0 * (1 - mode)
+            (folder / "post.log").write_text(
+                f"fout_ghz = 60.001\npout_dbm = {pout}\nspur15_dbc = 70\nspur30_dbc = {40 + pin}\nspur45_dbc = 55\n"
+                f"spur75_dbc = 60\nspur_dbc = {40 + pin}\npdc_mw = {7.5 + 8 * mode + 0.1 * pin}\nvce_max_v = 1.2\n")
+            levels = tuple(level - 7.0 * (1 - mode) for level in BAND_DBM[pin // 6])
+            band = post_folder(spec / "band" / f"tt_mode_{mode}_pin_dbm_{pin}", BAND, band_vectors(levels), "band.raw")
+            if mode == 1 and pin == 0:
+                rows.append(f"flat_ho,tt mode=1 pin_dbm=0,{band['flat_db']:.10g},dB,configured")
+        rows.append(f"model_agree,tt mode={mode},{0.3 + 0.2 * mode},dB,configured")
+        write(spec / "model" / f"tt_mode_{mode}" / "model.json", (CASES / "model.json").read_text())
+    rows.insert(0, "pout_ho,tt mode=1 pin_dbm=0,-2.5,dBm,configured")
+    settle = post_folder(spec / "settle" / "tt", SETTLE, settle_vectors(), "settle.raw")
+    rows.append(f"settle_to_ho,tt,{settle['settle_ho_ns']:.10g},ns,configured")
+    write(spec / "values.csv", "row,where,value,unit,netlist\n" + "\n".join(rows) + "\n")
+    write(spec / "table.md", TABLE_HEAD + "".join([
+        "| Output power, high-output | at least -12 | -2.5 | dBm | tt mode=1 pin_dbm=0 | -2.5 | -2.5 | met |\n",
+        "| Flatness, high-output | at most 3 | 1.5 | dB | tt mode=1 pin_dbm=0 | 1.5 | 1.5 | met |\n",
+        "| Settling to high-output | at most 20 | 0.1 | ns | tt | 0.1 | 0.1 | met |\n",
+        "| Model against transistors | at most 1.5 | 0.5 | dB | tt mode=1 | 0.3 | 0.5 | met |\n",
+    ]))
+    write(root / "signoff_run" / "mq_buf" / "report.json",
+          json.dumps({"figures": {"mq_buf.area_um2": 2123.32, "mq_buf.wiring_fF": 59.8}, "verdict": "PASS"}))
+    doc = root / "doc"
+    write(doc / "datasheet.md", (Path(__file__).resolve().parents[1] / "doc" / "datasheet.md").read_text())
+    (doc / "mq_buf_layout.png").write_bytes(b"\x89PNG\r\n")
+    return root
+
+
+MODES_USED = (0, 1)
+TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def open_run(root, pending=()):
+    provenance = datasheet.Provenance(commit="abc1234", command="make signoff", verdict="OPEN")
+    return datasheet.Run(root / "signoff_run" / "mapquad", root / "signoff_run", root / "signoff" / "mapquad.toml",
+                         root, provenance, pending)
+
+
+def test_band_curves_have_their_known_levels(made_run):
+    run = open_run(made_run)
+    fout, powers, source = datasheet.band_curves(run, 1, 0)["tt"]
+    assert list(fout) == [60.0, 64.0]
+    assert powers == pytest.approx([-3.0, -4.0], abs=0.02)
+    assert datasheet.band_curves(run, 0, 6)["tt"][1] == pytest.approx([-8.0, -9.5], abs=0.02)
+    assert source == "extracted layout"
+
+
+def test_datasheet_without_the_model(made_run, tmp_path):
+    doc = tmp_path / "doc"
+    shutil.copytree(made_run / "doc", doc)
+    text = datasheet.generate(open_run(made_run, {"mapquad:spec:model_agree"}), doc, with_model=False).read_text()
+    assert text.count(datasheet.NOT_YET) == 2
+    assert "commit abc1234" in text and "| `mq_buf` | 2123 | 60 | SIGNOFF PASS |" in text
+    assert "| Model against transistors (`model_agree`) | at most 1.5 dB | 0.5 | 0.5 dB | tt mode=1 |" in text
+    assert "met, pending" in text
+    for name in ("pout", "band", "spurs", "pdc", "settle"):
+        assert (doc / f"datasheet_{name}.png").stat().st_size > 1000
+    for name in datasheet.MODEL_PLOTS:
+        assert not (doc / name).exists()
+
+
+def test_datasheet_with_the_model(made_run, tmp_path):
+    doc = tmp_path / "doc"
+    shutil.copytree(made_run / "doc", doc)
+    text = datasheet.generate(open_run(made_run), doc).read_text()
+    assert datasheet.NOT_YET not in text
+    assert "| tt | high-output | -2.5 | -2.5 | 0.5 | -1 | 6.5 |" in text
+    assert "| tt | low-power | -2.5 | -9.5 | 0.3 |" in text
+    for name in datasheet.MODEL_PLOTS:
+        assert (doc / name).stat().st_size > 1000
+
+
+def test_datasheet_without_model_json_fails(made_run, tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(made_run, root, symlinks=True)
+    (root / "signoff_run" / "mapquad" / "spec" / "model" / "tt_mode_0" / "model.json").unlink()
+    before = (root / "doc" / "datasheet.md").read_text()
+    with pytest.raises(MeasurementError, match="model.json"):
+        datasheet.generate(open_run(root), root / "doc")
+    assert (root / "doc" / "datasheet.md").read_text() == before
+    assert not (root / "doc" / "datasheet_pout.png").exists()
+
+
+def test_value_that_disagrees_with_its_post_log_fails(made_run, tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(made_run, root, symlinks=True)
+    values = root / "signoff_run" / "mapquad" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("-2.5,dBm", "-5,dBm"))
+    with pytest.raises(MeasurementError, match="pout_dbm = -2.5"):
+        datasheet.generate(open_run(root), root / "doc")
