@@ -9,8 +9,10 @@ import math
 import os
 import re
 import shlex
+import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -456,10 +458,8 @@ class Run:
             if value.netlist == "schematic":
                 found.add(SCHEMATIC)
             elif value.netlist == "configured":
-                if bench == "model":
-                    found.add(f"{MODEL} and {EXTRACTED}")
-                    continue
-                found.add(self.source(self.bench_folder(bench, parse_where(value.where, self.corners))))
+                source = self.source(self.bench_folder(bench, parse_where(value.where, self.corners)))
+                found.add(f"{MODEL} against {source}" if bench == "model" else source)
             else:
                 raise MeasurementError(f"values.csv: netlist {value.netlist!r} for {name}, expected configured or schematic")
         if not found:
@@ -822,6 +822,20 @@ def fill(text, blocks):
 
 
 def generate(run, doc, with_model=True):
+    """Write the datasheet's plots and blocks; nothing in doc changes unless every part succeeds."""
+    with tempfile.TemporaryDirectory() as scratch:
+        path, blocks, plots = _generate(run, Path(doc), Path(scratch), with_model)
+        text = fill(_text(path), blocks)
+        for name in MODEL_PLOTS:
+            if name not in plots:
+                (Path(doc) / name).unlink(missing_ok=True)
+        for name in plots:
+            shutil.move(Path(scratch) / name, Path(doc) / name)
+        path.write_text(text)
+    return path
+
+
+def _generate(run, doc, scratch, with_model):
     run.check_values()
     provenance = run.provenance
     said = provenance.words()
@@ -849,15 +863,33 @@ def generate(run, doc, with_model=True):
                 models[(corner, mode)] = read_model(model_file(run.spec, corner, mode))
         errors = model_errors(run)
 
-    pout = plot_pout(run, models, doc / "datasheet_pout.png")
-    blocks["pout"] = image("datasheet_pout.png", "output power against input power", f"Output power at 60 GHz against input power, five corners ({pout}), {said}.")
-    band = plot_band(run, doc / "datasheet_band.png")
+    rows = []
+    total = 0.0
+    for cell in run.cells:
+        area, wiring, report = read_cell(run.cells_folder, cell)
+        if not (doc / f"{cell}_layout.png").is_file():
+            raise MeasurementError(f"{doc / f'{cell}_layout.png'}: no layout picture (make pictures)")
+        total += area
+        rows.append([f"`{cell}`", f"{area:.0f}", f"{wiring:.0f}", f"SIGNOFF {report.get('verdict', '?')}"])
+    rows.append(["core, the sum of the cells", f"{total:.0f}", "", ""])
+    pictures = "\n\n".join(f"![layout of {cell}]({cell}_layout.png)" for cell in run.cells)
+    blocks["area"] = (
+        markdown_table(["cell", "area (um2)", "wiring (fF)", "cell's own sign-off"], rows) + "\n\n"
+        f"Area and wiring capacitance of each drawn cell from its own configuration (extracted layout, wiring "
+        f"capacitance only) in the {provenance.short()}; the core's area is the sum of the cells, without the "
+        "passive networks, which are models.\n\n" + pictures + "\n\n"
+        f"Layout of each cell, rendered by `make pictures` from the layout scripts of commit {provenance.commit}."
+    )
+
+    pout = plot_pout(run, models, scratch / "datasheet_pout.png")
+    blocks["pout"] = image("datasheet_pout.png", "output power against input power", f"Output power at 60 GHz against input power, each corner ({pout}), {said}.")
+    band = plot_band(run, scratch / "datasheet_band.png")
     blocks["band"] = image("datasheet_band.png", "output across the band", f"Output power across 57 to 64 GHz, the eight steps of the band bench at each corner ({band}), {said}.")
-    spurs = plot_spurs(run, models, doc / "datasheet_spurs.png")
-    blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power", f"Spurs below the 60 GHz tone against input power, the least over the five corners ({spurs}), {said}.")
-    pdc = plot_pdc(run, models, doc / "datasheet_pdc.png")
-    blocks["pdc"] = image("datasheet_pdc.png", "DC power against input power", f"DC power against input power, five corners ({pdc}), {said}.")
-    settle, settled = plot_settle(run, doc / "datasheet_settle.png")
+    spurs = plot_spurs(run, models, scratch / "datasheet_spurs.png")
+    blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power", f"Spurs below the 60 GHz tone against input power, the least over the corners ({spurs}), {said}.")
+    pdc = plot_pdc(run, models, scratch / "datasheet_pdc.png")
+    blocks["pdc"] = image("datasheet_pdc.png", "DC power against input power", f"DC power against input power, each corner ({pdc}), {said}.")
+    settle, settled = plot_settle(run, scratch / "datasheet_settle.png")
     blocks["settle"] = image(
         "datasheet_settle.png", "mode change",
         f"60 GHz output power through the mode changes, settle bench at {run.corners[0]} on {settle}: within 1 dB "
@@ -866,13 +898,13 @@ def generate(run, doc, with_model=True):
     )
 
     if with_model:
-        plot_phase_noise(run, models, doc / "datasheet_phase_noise.png")
+        plot_phase_noise(run, models, scratch / "datasheet_phase_noise.png")
         blocks["phase_noise"] = image(
             "datasheet_phase_noise.png", "phase noise, estimate",
             f"Output phase noise, an estimate: the input's raised by 20 log 4 = 12.04 dB, with a floor from .noise at "
             f"the bias point ({MODEL}), {said}.",
         )
-        plot_model(run, errors, doc / "datasheet_model.png")
+        plot_model(run, errors, scratch / "datasheet_model.png")
         fitted = sorted({name for model in models.values() for name in model.fitted})
         rows = []
         for corner in run.corners:
@@ -891,32 +923,11 @@ def generate(run, doc, with_model=True):
             f"model bench prints it, and the parameters fitted at each corner and mode, {said}."
         )
     else:
-        for name in MODEL_PLOTS:
-            (doc / name).unlink(missing_ok=True)
         blocks["phase_noise"] = NOT_YET
         blocks["model"] = NOT_YET
 
-    rows = []
-    total = 0.0
-    for cell in run.cells:
-        area, wiring, report = read_cell(run.cells_folder, cell)
-        if not (doc / f"{cell}_layout.png").is_file():
-            raise MeasurementError(f"{doc / f'{cell}_layout.png'}: no layout picture (make pictures)")
-        total += area
-        rows.append([f"`{cell}`", f"{area:.0f}", f"{wiring:.0f}", f"SIGNOFF {report.get('verdict', '?')}"])
-    rows.append(["core, the four cells", f"{total:.0f}", "", ""])
-    pictures = "\n\n".join(f"![layout of {cell}]({cell}_layout.png)" for cell in run.cells)
-    blocks["area"] = (
-        markdown_table(["cell", "area (um2)", "wiring (fF)", "cell's own sign-off"], rows) + "\n\n"
-        f"Area and wiring capacitance of each drawn cell from its own configuration (extracted layout, wiring "
-        f"capacitance only) in the {provenance.short()}; the core's area is the sum of the four cells, without the passive "
-        "networks, which are models.\n\n" + pictures + "\n\n"
-        f"Layout of each cell, rendered by `make pictures` from the layout scripts of commit {provenance.commit}."
-    )
-
-    path = doc / "datasheet.md"
-    path.write_text(fill(_text(path), blocks))
-    return path
+    plots = sorted(item.name for item in scratch.iterdir())
+    return doc / "datasheet.md", blocks, plots
 
 
 def main(argv=None):

@@ -347,6 +347,7 @@ def made_run(tmp_path_factory):
                 rows.append(f"flat_ho,tt mode=1 pin_dbm=0,{band['flat_db']:.10g},dB,configured")
         rows.append(f"model_agree,tt mode={mode},{0.3 + 0.2 * mode},dB,configured")
         write(spec / "model" / f"tt_mode_{mode}" / "model.json", (CASES / "model.json").read_text())
+        (spec / "model" / f"tt_mode_{mode}" / "cells.spice").write_text(EXTRACTED_HEAD)
     rows.insert(0, "pout_ho,tt mode=1 pin_dbm=0,-2.5,dBm,configured")
     settle = post_folder(spec / "settle" / "tt", SETTLE, settle_vectors(), "settle.raw")
     rows.append(f"settle_to_ho,tt,{settle['settle_ho_ns']:.10g},ns,configured")
@@ -405,6 +406,7 @@ def test_datasheet_with_the_model(made_run, tmp_path):
     assert datasheet.NOT_YET not in text
     assert "| tt | high-output | -2.5 | -2.5 | 0.5 | -1 | 6.5 |" in text
     assert "| tt | low-power | -2.5 | -9.5 | 0.3 |" in text
+    assert "| tt mode=1 | model against extracted layout | met |" in text
     for name in datasheet.MODEL_PLOTS:
         assert (doc / name).stat().st_size > 1000
 

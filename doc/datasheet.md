@@ -141,7 +141,7 @@ Each corner's column is the worst value of that row at the corner, over the mode
 <!-- generated: pout -->
 ![output power against input power](datasheet_pout.png)
 
-Output power at 60 GHz against input power, five corners (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+Output power at 60 GHz against input power, each corner (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
 <!-- end: pout -->
 
 ### Output across the band
@@ -165,7 +165,7 @@ pairs' mismatch, with both baluns 0.5 dB and 5 degrees off, the worst spur is he
 <!-- generated: spurs -->
 ![spurs against input power](datasheet_spurs.png)
 
-Spurs below the 60 GHz tone against input power, the least over the five corners (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+Spurs below the 60 GHz tone against input power, the least over the corners (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
 <!-- end: spurs -->
 
 ### DC power against input power
@@ -176,7 +176,7 @@ doublers' current is set more by the drive than by their bias, so DC power rises
 <!-- generated: pdc -->
 ![DC power against input power](datasheet_pdc.png)
 
-DC power against input power, five corners (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+DC power against input power, each corner (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
 <!-- end: pdc -->
 
 ### Mode change
@@ -224,9 +224,9 @@ coupled-inductor models outside the drawn core, so their area is not included.
 | `mq_dbl1` | 3566 | 79 | SIGNOFF PASS |
 | `mq_dbl2` | 3303 | 73 | SIGNOFF PASS |
 | `mq_buf` | 2123 | 60 | SIGNOFF PASS |
-| core, the four cells | 23449 |  |  |
+| core, the sum of the cells | 23449 |  |  |
 
-Area and wiring capacitance of each drawn cell from its own configuration (extracted layout, wiring capacitance only) in the sign-off run of commit 17974db (`.ci/run`); the core's area is the sum of the four cells, without the passive networks, which are models.
+Area and wiring capacitance of each drawn cell from its own configuration (extracted layout, wiring capacitance only) in the sign-off run of commit 17974db (`.ci/run`); the core's area is the sum of the cells, without the passive networks, which are models.
 
 ![layout of mq_bias](mq_bias_layout.png)
 
