@@ -590,6 +590,11 @@ def _save(figure, path, footer):
     picture.save(path, optimize=True, pnginfo=info)
 
 
+def chain_words(run, models):
+    chain = f"the chain on the {run.chain_source()}"
+    return f"lines the {MODEL}, points {chain}" if models else chain
+
+
 def plot_pout(run, models, path):
     figure, axes = _figure()
     for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
@@ -606,7 +611,7 @@ def plot_pout(run, models, path):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("output power at 60 GHz (dBm)")
     axes[0].legend(fontsize=7)
-    source = f"lines {MODEL}, points chain on {run.chain_source()}" if models else f"chain on {run.chain_source()}"
+    source = chain_words(run, models)
     _save(figure, path, run.provenance.footer(source))
     return source
 
@@ -626,7 +631,7 @@ def plot_band(run, path):
     axes[0].set_ylabel("output power (dBm)")
     axes[0].legend(fontsize=7)
     source = sources.pop() if len(sources) == 1 else "mixed"
-    _save(figure, path, run.provenance.footer(f"band bench on {source}"))
+    _save(figure, path, run.provenance.footer(f"band bench on the {source}"))
     return source
 
 
@@ -649,7 +654,7 @@ def plot_spurs(run, models, path):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("spur below the 60 GHz tone (dBc)")
     axes[0].legend(fontsize=7)
-    source = f"lines {MODEL}, points chain on {run.chain_source()}" if models else f"chain on {run.chain_source()}"
+    source = chain_words(run, models)
     _save(figure, path, run.provenance.footer(source))
     return source
 
@@ -669,7 +674,7 @@ def plot_pdc(run, models, path):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("DC power, buffer included (mW)")
     axes[0].legend(fontsize=7)
-    source = f"lines {MODEL}, points chain on {run.chain_source()}" if models else f"chain on {run.chain_source()}"
+    source = chain_words(run, models)
     _save(figure, path, run.provenance.footer(source))
     return source
 
@@ -693,7 +698,7 @@ def plot_settle(run, path):
     axis.set_ylabel("60 GHz output power (dBm)")
     axis.set_title(f"mode change at {run.corners[0]}, 0 dBm in; dotted the mode edge, dashed settled", fontsize=9)
     axis.grid(True, linewidth=0.3)
-    _save(figure, path, run.provenance.footer(f"settle bench on {source}"))
+    _save(figure, path, run.provenance.footer(f"settle bench on the {source}"))
     return source, figures
 
 
@@ -729,7 +734,7 @@ def plot_model(run, errors, path):
     axis.set_title("harmonic model against the transistors, 60 GHz output, 0 dBm in", fontsize=9)
     axis.grid(True, axis="y", linewidth=0.3)
     axis.legend(fontsize=7)
-    _save(figure, path, run.provenance.footer(f"{MODEL} against the chain on {run.chain_source()}"))
+    _save(figure, path, run.provenance.footer(f"{MODEL} against the chain on the {run.chain_source()}"))
 
 
 # tables
@@ -884,7 +889,7 @@ def _generate(run, doc, scratch, with_model):
     pout = plot_pout(run, models, scratch / "datasheet_pout.png")
     blocks["pout"] = image("datasheet_pout.png", "output power against input power", f"Output power at 60 GHz against input power, each corner ({pout}), {said}.")
     band = plot_band(run, scratch / "datasheet_band.png")
-    blocks["band"] = image("datasheet_band.png", "output across the band", f"Output power across 57 to 64 GHz, the eight steps of the band bench at each corner ({band}), {said}.")
+    blocks["band"] = image("datasheet_band.png", "output across the band", f"Output power across 57 to 64 GHz, the eight steps of the band bench at each corner (the {band}), {said}.")
     spurs = plot_spurs(run, models, scratch / "datasheet_spurs.png")
     blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power", f"Spurs below the 60 GHz tone against input power, the least over the corners ({spurs}), {said}.")
     pdc = plot_pdc(run, models, scratch / "datasheet_pdc.png")
@@ -892,7 +897,7 @@ def _generate(run, doc, scratch, with_model):
     settle, settled = plot_settle(run, scratch / "datasheet_settle.png")
     blocks["settle"] = image(
         "datasheet_settle.png", "mode change",
-        f"60 GHz output power through the mode changes, settle bench at {run.corners[0]} on {settle}: within 1 dB "
+        f"60 GHz output power through the mode changes, settle bench at {run.corners[0]} on the {settle}: within 1 dB "
         f"{settled['settle_ho_ns']:.2f} ns after the change to high-output and {settled['settle_lp_ns']:.2f} ns after the "
         f"change to low-power, {said}.",
     )
@@ -917,14 +922,17 @@ def _generate(run, doc, scratch, with_model):
         blocks["model"] = (
             image("datasheet_model.png", "model against the transistors",
                   f"The harmonic model against the transistors at 0 dBm in (model bench, err_db of the row model_agree; "
-                  f"the chain on {run.chain_source()}), {said}.")
+                  f"the chain on the {run.chain_source()}), {said}.")
             + "\n\n" + table + "\n\n"
-            f"Output power at 0 dBm in from the {MODEL} and from the chain on {run.chain_source()}, err_db as the "
+            f"Output power at 0 dBm in from the {MODEL} and from the chain on the {run.chain_source()}, err_db as the "
             f"model bench prints it, and the parameters fitted at each corner and mode, {said}."
         )
     else:
         blocks["phase_noise"] = NOT_YET
         blocks["model"] = NOT_YET
+        for name in ("pout", "spurs", "pdc"):
+            blocks[name] += (f" The points are the chain's at {CHAIN_PIN_DBM[0]} and +{CHAIN_PIN_DBM[1]} dBm; the "
+                             f"model's curve between them is not yet generated: the model bench.")
 
     plots = sorted(item.name for item in scratch.iterdir())
     return doc / "datasheet.md", blocks, plots

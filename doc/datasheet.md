@@ -141,7 +141,7 @@ Each corner's column is the worst value of that row at the corner, over the mode
 <!-- generated: pout -->
 ![output power against input power](datasheet_pout.png)
 
-Output power at 60 GHz against input power, each corner (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+Output power at 60 GHz against input power, each corner (the chain on the extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN). The points are the chain's at 0 and +6 dBm; the model's curve between them is not yet generated: the model bench.
 <!-- end: pout -->
 
 ### Output across the band
@@ -152,7 +152,7 @@ final state from the start, and reads the 60 GHz tone over the last 15 input per
 <!-- generated: band -->
 ![output across the band](datasheet_band.png)
 
-Output power across 57 to 64 GHz, the eight steps of the band bench at each corner (extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+Output power across 57 to 64 GHz, the eight steps of the band bench at each corner (the extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
 <!-- end: band -->
 
 ### Spurs against input power
@@ -165,7 +165,7 @@ pairs' mismatch, with both baluns 0.5 dB and 5 degrees off, the worst spur is he
 <!-- generated: spurs -->
 ![spurs against input power](datasheet_spurs.png)
 
-Spurs below the 60 GHz tone against input power, the least over the corners (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+Spurs below the 60 GHz tone against input power, the least over the corners (the chain on the extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN). The points are the chain's at 0 and +6 dBm; the model's curve between them is not yet generated: the model bench.
 <!-- end: spurs -->
 
 ### DC power against input power
@@ -176,7 +176,7 @@ doublers' current is set more by the drive than by their bias, so DC power rises
 <!-- generated: pdc -->
 ![DC power against input power](datasheet_pdc.png)
 
-DC power against input power, each corner (chain on extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+DC power against input power, each corner (the chain on the extracted layout), sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN). The points are the chain's at 0 and +6 dBm; the model's curve between them is not yet generated: the model bench.
 <!-- end: pdc -->
 
 ### Mode change
@@ -187,7 +187,7 @@ low-power, and reads the 60 GHz envelope over one input period at a time.
 <!-- generated: settle -->
 ![mode change](datasheet_settle.png)
 
-60 GHz output power through the mode changes, settle bench at tt on extracted layout: within 1 dB 5.79 ns after the change to high-output and 3.00 ns after the change to low-power, sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
+60 GHz output power through the mode changes, settle bench at tt on the extracted layout: within 1 dB 5.79 ns after the change to high-output and 3.00 ns after the change to low-power, sign-off run of commit 17974db (`.ci/run`, verdict SIGNOFF OPEN).
 <!-- end: settle -->
 
 ### Phase noise (estimate)
