@@ -35,8 +35,6 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 MODEL_KEYS = ("pin_dbm", "pout_dbm", "pdc_mw", "spur_dbc", "phase_noise", "fitted")
 CHAIN_PIN_DBM = (0, 6)
-BLOCKS = ("run", "corners", "typical", "electrical", "pout", "band", "spurs", "pdc", "settle",
-          "phase_noise", "model", "area")
 MODEL_PLOTS = ("datasheet_phase_noise.png", "datasheet_model.png")
 NOT_YET = "Not yet generated: the model bench."
 GENERATOR = "python3 -m mapquad.datasheet"
@@ -431,7 +429,9 @@ class Run:
         """Each value against its run folder: the folder exists and its post log prints the same figure."""
         unknown = sorted({value.row for value in self.values} - set(self.rows))
         if unknown:
-            raise MeasurementError(f"{self.spec / 'values.csv'}: rows {', '.join(unknown)} are not in the configuration")
+            raise MeasurementError(
+                f"{self.spec / 'values.csv'}: rows {', '.join(unknown)} are not in the configuration"
+            )
         logs = {}
         for value in self.values:
             row = self.rows[value.row]
@@ -461,7 +461,9 @@ class Run:
                 source = self.source(self.bench_folder(bench, parse_where(value.where, self.corners)))
                 found.add(f"{MODEL} against {source}" if bench == "model" else source)
             else:
-                raise MeasurementError(f"values.csv: netlist {value.netlist!r} for {name}, expected configured or schematic")
+                raise MeasurementError(
+                    f"values.csv: netlist {value.netlist!r} for {name}, expected configured or schematic"
+                )
         if not found:
             return ""
         return found.pop() if len(found) == 1 else "mixed"
@@ -525,7 +527,9 @@ def verify_layout(commit, root):
     result = subprocess.run(["git", "-C", str(root), "diff", "--quiet", commit, "--", "layout"],
                             capture_output=True, check=False)
     if result.returncode != 0:
-        raise MeasurementError(f"the layout scripts differ from commit {commit}, so the pictures would not show the run's layout")
+        raise MeasurementError(
+            f"the layout scripts differ from commit {commit}, so the pictures would not show the run's layout"
+        )
 
 
 # curves
@@ -543,7 +547,9 @@ def band_curves(run, mode, pin_dbm):
         printed = read_figures(folder / "post.log")
         for name, value in figures.items():
             if name not in printed or abs(printed[name] - value) > 1e-6 * max(abs(value), 1.0):
-                raise MeasurementError(f"{folder}: {name} from band.raw is {value:.10g}, its post log {printed.get(name)}")
+                raise MeasurementError(
+                    f"{folder}: {name} from band.raw is {value:.10g}, its post log {printed.get(name)}"
+                )
         fins = [float(item) for item in args.fin_ghz.split(",")]
         powers = [figures[f"pout_dbm_{index}"] for index in range(len(fins))]
         curves[corner] = (np.asarray(fins) * post.CARRIER, np.asarray(powers), run.source(folder))
@@ -560,7 +566,9 @@ def settle_curve(run):
     printed = read_figures(folder / "post.log")
     for name, value in figures.items():
         if name not in printed or abs(printed[name] - value) > 1e-6 * max(abs(value), 1.0):
-            raise MeasurementError(f"{folder}: {name} from settle.raw is {value:.10g}, its post log {printed.get(name)}")
+            raise MeasurementError(
+                f"{folder}: {name} from settle.raw is {value:.10g}, its post log {printed.get(name)}"
+            )
     vectors = post.load_vectors(folder / "settle.raw")
     fin = args.fin_ghz * post.GHZ
     envelope = carrier_envelope(vectors["time"], post.need(vectors, "vout", folder / "settle.raw"),
@@ -774,7 +782,8 @@ def typical_table(run):
     names = (("fout_ghz", "output frequency", "GHz"), ("pout_dbm", "output power at 60 GHz", "dBm"),
              ("spur_dbc", "worst of the four spurs", "dBc"), ("pdc_mw", "DC power, buffer included", "mW"),
              ("vce_max_v", "highest collector-emitter voltage", "V"))
-    header = ["figure", "unit"] + [f"{MODES[mode]}, {pin:+d} dBm in".replace("+0 ", "0 ") for mode in (1, 0) for pin in CHAIN_PIN_DBM]
+    levels = [f"{MODES[mode]}, {pin:+d} dBm in".replace("+0 ", "0 ") for mode in (1, 0) for pin in CHAIN_PIN_DBM]
+    header = ["figure", "unit", *levels]
     figures = {(mode, pin): run.chain(corner, mode, pin) for mode in (1, 0) for pin in CHAIN_PIN_DBM}
     rows = []
     for name, text, unit in names:
@@ -887,13 +896,19 @@ def _generate(run, doc, scratch, with_model):
     )
 
     pout = plot_pout(run, models, scratch / "datasheet_pout.png")
-    blocks["pout"] = image("datasheet_pout.png", "output power against input power", f"Output power at 60 GHz against input power, each corner ({pout}), {said}.")
+    blocks["pout"] = image("datasheet_pout.png", "output power against input power",
+                           f"Output power at 60 GHz against input power, each corner ({pout}), {said}.")
     band = plot_band(run, scratch / "datasheet_band.png")
-    blocks["band"] = image("datasheet_band.png", "output across the band", f"Output power across 57 to 64 GHz, the eight steps of the band bench at each corner (the {band}), {said}.")
+    blocks["band"] = image("datasheet_band.png", "output across the band",
+                           f"Output power across 57 to 64 GHz, the eight steps of the band bench at each corner "
+                           f"(the {band}), {said}.")
     spurs = plot_spurs(run, models, scratch / "datasheet_spurs.png")
-    blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power", f"Spurs below the 60 GHz tone against input power, the least over the corners ({spurs}), {said}.")
+    blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power",
+                            f"Spurs below the 60 GHz tone against input power, the least over the corners "
+                            f"({spurs}), {said}.")
     pdc = plot_pdc(run, models, scratch / "datasheet_pdc.png")
-    blocks["pdc"] = image("datasheet_pdc.png", "DC power against input power", f"DC power against input power, each corner ({pdc}), {said}.")
+    blocks["pdc"] = image("datasheet_pdc.png", "DC power against input power",
+                          f"DC power against input power, each corner ({pdc}), {said}.")
     settle, settled = plot_settle(run, scratch / "datasheet_settle.png")
     blocks["settle"] = image(
         "datasheet_settle.png", "mode change",
