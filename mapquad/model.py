@@ -424,9 +424,9 @@ START = 0.2e-9
 class Timing:
     """A stepped drive: the first level on at START, each later one after hold seconds."""
 
-    hold: float = 2.5e-9
+    hold: float = 4e-9
     periods: int = 16
-    chain_stop: float = 6e-9
+    chain_stop: float = 10e-9
     chain_periods: int = 30
 
     def window_end(self, index):
@@ -894,6 +894,7 @@ def spur_statistics(chain, passives, pin_dbm, draws, seed, temp_c):
 
 FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no convergence|iteration limit", re.I | re.M)
 SWEEP_DBM = [0.5 * step for step in range(13)]
+STATISTICS_DBM = (0.0, 6.0)
 DRAWS = 100
 SEED = 1
 
@@ -942,7 +943,8 @@ def bench(folder, root, timing=Timing()):
     density = read_noise(folder / "noise.txt")
 
     pout = [chain.pout_dbm(pin) for pin in SWEEP_DBM]
-    statistics = [spur_statistics(chain, passives, pin, DRAWS, SEED, temp) for pin in SWEEP_DBM]
+    imbalanced = [spur_levels(chain, passives, pin, temp_c=temp, imbalance=True) for pin in SWEEP_DBM]
+    statistics = {pin: spur_statistics(chain, passives, pin, DRAWS, SEED, temp) for pin in STATISTICS_DBM}
     carrier = chain.stages(0.0)["output"]
     floor = floor_dbc_hz(density, carrier)
     document = {
@@ -952,11 +954,12 @@ def bench(folder, root, timing=Timing()):
         "pin_dbm": SWEEP_DBM,
         "pout_dbm": pout,
         "pdc_mw": [chain.pdc_mw(pin) for pin in SWEEP_DBM],
-        "spur_dbc": {name: [entry[name]["median"] for entry in statistics] for name in SPURS},
-        "spur_least_dbc": {name: [entry[name]["least"] for entry in statistics] for name in SPURS},
-        "spur_sigma_db": {name: [entry[name]["sigma"] for entry in statistics] for name in SPURS},
-        "spur_draws": DRAWS,
-        "spur_seed": SEED,
+        "spur_dbc": {name: [entry[name] for entry in imbalanced] for name in SPURS},
+        "spur_statistics": {
+            "pin_dbm": list(STATISTICS_DBM), "draws": DRAWS, "seed": SEED,
+            "balun": f"{IMBALANCE_DB} dB and {IMBALANCE_DEG} degrees", "area_sigma": AREA_SIGMA,
+            "spurs": {name: [statistics[pin][name] for pin in STATISTICS_DBM] for name in SPURS},
+        },
         "conduction_deg": {"doubler1": [chain.conduction_deg(pin)[0] for pin in SWEEP_DBM],
                            "doubler2": [chain.conduction_deg(pin)[1] for pin in SWEEP_DBM]},
         "phase_noise": {
@@ -993,7 +996,7 @@ def bench(folder, root, timing=Timing()):
         "buffer_gain_db": 20 * math.log10(chain.buffer.gain),
         "buffer_compression_0dbm_db": chain.buffer.compression_db(chain.stages(0.0)["collector2"]),
         "pdc_model_0dbm_mw": chain.pdc_mw(0.0),
-        "spur_least_model_dbc": min(min(entry[name]["least"] for name in SPURS) for entry in statistics),
+        "spur_least_model_dbc": min(entry[name]["least"] for entry in statistics.values() for name in SPURS),
         "phase_noise_floor_estimate_dbc_hz": floor,
         "cpu_blocks_s": cpu["blocks"],
         "cpu_chain_s": cpu["chain"],
