@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 import skrf
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares
 
 from mapquad.errors import MeasurementError, check_operating_point
 from mapquad.harmonics import spectrum
@@ -69,7 +69,7 @@ class Doubler:
     gm: float
     threshold: float
     bias_open: float
-    bias_resistance: float
+    bias_slope: float
     load_ohm: float
     passive_ohm: float
     limit: float = math.inf
@@ -79,15 +79,8 @@ class Doubler:
         return 20 * math.log10(self.load_ohm / self.passive_ohm)
 
     def bias(self, amplitude):
-        """Base-emitter DC at a side drive amplitude: vbe = bias_open - bias_resistance * idc."""
-
-        def balance(vbe):
-            return vbe - self.bias_open + self.bias_resistance * self.dc(amplitude, vbe)
-
-        low = self.threshold - 2 * amplitude - 1.0
-        if balance(self.bias_open) <= 0:
-            return self.bias_open
-        return brentq(balance, low, self.bias_open, xtol=1e-9)
+        """Base-emitter DC at a side drive amplitude: vbe = bias_open - bias_slope * amplitude."""
+        return self.bias_open - self.bias_slope * amplitude
 
     def dc(self, amplitude, vbe):
         alpha = half_angle(self.threshold, vbe, amplitude)
@@ -651,8 +644,8 @@ def fit_doubler(amplitude, vbe, idc, tone, passive_ohm):
     start = [math.log(0.05), float(np.max(vbe) + 0.3 * np.min(amplitude))]
     solution = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
     gm, threshold = math.exp(solution.x[0]), float(solution.x[1])
-    slope, intercept = np.polyfit(idc, vbe, 1)
-    doubler = Doubler(gm=gm, threshold=threshold, bias_open=float(intercept), bias_resistance=float(-slope),
+    slope, intercept = np.polyfit(amplitude, vbe, 1)
+    doubler = Doubler(gm=gm, threshold=threshold, bias_open=float(intercept), bias_slope=float(-slope),
                       load_ohm=1.0, passive_ohm=float(passive_ohm))
     second = np.array([doubler.second(a, v) for a, v in zip(amplitude, vbe)])
     if np.any(second <= 0):
@@ -717,7 +710,10 @@ class Chain:
                 "collector2": collector2, "idc2": idc2, "output": output, "ibuf": self.buffer.dc(collector2)}
 
     def pout_dbm(self, pin_dbm):
-        return 10 * math.log10(self.stages(pin_dbm)["output"] ** 2 / (2 * LOAD) / 1e-3)
+        output = self.stages(pin_dbm)["output"]
+        if not output > 0:
+            raise MeasurementError(f"the fitted model gives no output at {pin_dbm:g} dBm")
+        return 10 * math.log10(output**2 / (2 * LOAD) / 1e-3)
 
     def pdc_mw(self, pin_dbm):
         stage = self.stages(pin_dbm)

@@ -86,7 +86,7 @@ def test_half_angle_out_of_range_fails():
 
 
 def unequal_pair(first, second):
-    doubler = Doubler(gm=1.0, threshold=0.5, bias_open=0.0, bias_resistance=0.0, load_ohm=1.0, passive_ohm=1.0)
+    doubler = Doubler(gm=1.0, threshold=0.5, bias_open=0.0, bias_slope=0.0, load_ohm=1.0, passive_ohm=1.0)
     thresholds = np.full((2, 4), 0.5)
     return pulse_harmonics(doubler, 0.0, [{1: first}, {1: -second}], thresholds)
 
@@ -111,7 +111,7 @@ def test_unequal_pair_orders_differ_only_in_odd_sign():
     assert forward[2].real > 0
 
 
-DOUBLER = Doubler(gm=0.03, threshold=0.8, bias_open=0.95, bias_resistance=200.0, load_ohm=120.0,
+DOUBLER = Doubler(gm=0.03, threshold=0.8, bias_open=0.85, bias_slope=0.4, load_ohm=120.0,
                   passive_ohm=150.0, limit=0.4)
 
 
@@ -124,7 +124,7 @@ def test_doubler_fit_recovers_its_parameters():
     assert fitted.gm == pytest.approx(DOUBLER.gm, rel=1e-4)
     assert fitted.threshold == pytest.approx(DOUBLER.threshold, abs=1e-5)
     assert fitted.bias_open == pytest.approx(DOUBLER.bias_open, abs=1e-6)
-    assert fitted.bias_resistance == pytest.approx(DOUBLER.bias_resistance, rel=1e-4)
+    assert fitted.bias_slope == pytest.approx(DOUBLER.bias_slope, rel=1e-6)
     assert fitted.load_ohm == pytest.approx(DOUBLER.load_ohm, rel=1e-3)
     assert fitted.limit == pytest.approx(DOUBLER.limit, rel=1e-3)
     assert fitted.loss_db == pytest.approx(20 * math.log10(120 / 150), abs=0.01)
@@ -152,10 +152,10 @@ def synthetic_chain():
     return Chain(
         vdd=1.2,
         input=Coupling(passive=1.24, offset_db=0.3, slope=-0.01),
-        first=Doubler(gm=0.024, threshold=0.77, bias_open=1.79, bias_resistance=596.0, load_ohm=137.0,
+        first=Doubler(gm=0.024, threshold=0.77, bias_open=0.88, bias_slope=0.79, load_ohm=137.0,
                       passive_ohm=155.0, limit=0.43),
         interstage=Coupling(passive=1.40, offset_db=-0.4, slope=0.008),
-        second=Doubler(gm=0.047, threshold=0.81, bias_open=0.99, bias_resistance=131.0, load_ohm=47.0,
+        second=Doubler(gm=0.047, threshold=0.81, bias_open=0.85, bias_slope=0.67, load_ohm=47.0,
                        passive_ohm=77.9, limit=2.0),
         buffer=Buffer(gain=2.2, limit=0.77, idle_current=8.2e-3, current_slope=0.024),
         bias_power=6.4e-4,
@@ -335,3 +335,10 @@ def test_bench_without_its_environment_fails(tmp_path, monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert main(["bench", "--dir", str(tmp_path)]) == 1
     assert "must be set" in capsys.readouterr().err
+
+
+def test_a_model_with_no_output_fails():
+    chain = synthetic_chain()
+    chain.second.bias_open = 0.0
+    with pytest.raises(MeasurementError, match="no output"):
+        chain.pout_dbm(0.0)

@@ -126,7 +126,7 @@ set-up included:
 | command | what it does |
 |---|---|
 | `make sim` | builds the Python environment and the netlists, runs the chain at the typical corner in both modes at 0 and +6 dBm, prints output power, spurs, DC power and peak Vce, and writes the output spectrum to `build/sim/spectrum_tt.png` |
-| `make test` | builds the same, then runs the tests (pytest): the harmonic measurement, the bench post-processing with its settled-window and operating-point checks, the loop-gain phase margin, the netlists, the passive models, the Vce coverage of the benches and the crossings report |
+| `make test` | builds the same, then runs the tests (pytest): the harmonic measurement, the bench post-processing with its settled-window and operating-point checks, the loop-gain phase margin, the harmonic model and its fits, the netlists, the passive models, the Vce coverage of the benches and the crossings report |
 
 `make layout` runs each cell's Magic Tcl script in `layout/` into `build/layout/CELL.gds` (and
 adds the EXTBlock layer that Magic leaves out over each rppd); `make pictures` renders the
@@ -201,11 +201,23 @@ Plain ngspice decks in `benches/`; the post-processing is the `mapquad` package
 | stages | the core with a metered supply for each stage | each stage's DC current, peak Vce, tone levels and conversion gain |
 | bias | the bias generator loaded by the buffer and the doubler bias feeds: operating point in both modes, a mode toggle, and a start from a 100 ns supply ramp with no initial solution | ibuf_ma, vb1_v, vb2_v, vbb_v, iref_shift_mv, iref_headroom_v, settle_ns, start_ibuf_err_pct, start_vb_err_mv |
 | loop | command bench (`python3 -m mapquad.loop`): a copy of the bias generator's netlist with each of its three loops opened at one pin on a labelled net, Middlebrook's double injection (current and voltage) in .ac | pm_deg (the worst loop), each loop's margin and crossover |
+| model | command bench (`python3 -m mapquad.model bench`) over the four cells: the core stepped through 0, +3 and +6 dBm with each stage metered, the harmonic model fitted to it, a 10 ns chain at 0 dBm on transistors, and .noise at the bias point | err_db, each doubler's conduction angle at 0 and +3 dBm, gm1/gm2, tank losses, buffer gain and compression, CPU time of each deck; model.json |
 
 The chain and band posts refuse a window whose 60 GHz tone moves by more than 0.1 dB, or whose
 supply current moves by more than 1 %, between its two halves, and every post fails a run whose
 simulator log shows a failed operating point. No deck carries a nodeset, an rshunt or a raised
 gmin.
+
+The model bench fits a truncated-cosine model of each doubler (conduction angle, gm, self-bias,
+collector load and swing limit) and a gain-and-compression model of the buffer to block decks
+that it writes from the corner's header and the cells' netlists, with the passive networks as
+scikit-rf networks read from `spice/passives.sp` and `spice/mapquad.sp`. It predicts the 60 GHz
+output at 0 dBm, compares it with a chain on transistors run in the same command, and writes the
+curves that CI's two input levels cannot give: output and DC power from 0 to +6 dBm in 0.5 dB
+steps, spurs with the balun imbalance and over 100 seeded draws of the pairs' units, and
+output phase noise as the input's plus 12.04 dB over a floor from .noise, which is an estimate.
+The design notes ("Model") give its equations, fits and agreement; it takes about 95 s of CPU a
+run.
 
 `make crossings` runs, once and outside CI, the bias, loop and stage benches at the slow corners
 with 1.26 V and the fast corners with 1.14 V, and the band bench with the inductances 5 % low

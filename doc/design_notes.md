@@ -756,3 +756,143 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   (158), quiet 58 s (97), stages 57 s (91), settle 280 s (452). Every row's worst value is the
   same as in the run of 07fc763 to the digits printed, but spur_mismatch (24.1 dBc at sample
   18, other draws than 23.1 dBc at sample 9) and spur45 (51.9 dBc, a tone 52 dB down).
+
+## Model
+
+The harmonic model (`mapquad/model.py`) describes each push-push pair by one side's cosine
+pulse. A side driven with a peak amplitude Va about its base-emitter DC level vbe conducts
+where vbe + Va cos(theta) rises above a threshold Von, with a slope gm (the unit emitter rsil
+makes each side close to linear above its threshold):
+
+    i(theta) = gm Va (cos theta - cos alpha)   for |theta| < alpha,   cos alpha = (Von - vbe) / Va
+
+The conduction angle is 2 alpha. The pulse's mean and harmonics are
+
+    I0 = gm Va (sin alpha - alpha cos alpha) / pi
+    I1 = gm Va (alpha - sin alpha cos alpha) / pi
+    In = 2 gm Va (sin n alpha cos alpha - n cos n alpha sin alpha) / (pi n (n^2 - 1)),  n >= 2
+
+and the pair, whose second side is driven in antiphase, draws 2 I0 and delivers 2 I2 at twice
+the drive frequency, while its odd harmonics cancel. The self-bias is a line,
+vbe = v0 - Rb (2 I0), solved together with the pulse at each drive. The collector tone is
+Rt (2 I2) / sqrt(1 + (Rt 2 I2 / Vlim)^2): Rt is the loaded collector network at the tone and
+Vlim the collector's swing limit. The tank loss is 20 log(Rt / Rp), where Rp = 1/Re(Y) is the
+network's own parallel resistance at the tone (155 ohm for the interstage primary at 30 GHz,
+77.9 ohm for the tank at 60 GHz, from the netlists). The buffer gives
+Vout = G Vin / sqrt(1 + (G Vin / Vsat)^2) and draws I0 + k Vin^2.
+
+The passive networks are scikit-rf networks evaluated from the netlists themselves: the model
+reads spice/passives.sp and spice/mapquad.sp, flattens mq_input, mq_interstage, mq_tank and
+mq_output down to their inductors, couplings, resistors and capacitors (an rppd and a
+cap_cmim by the sheet values the netlist sizes them with, 258.4 ohm a square plus 70 ohm um
+of ends, and 1.5 fF/um2), and solves them by nodal analysis with the bias and supply nets at AC
+ground. From the source's EMF to s1 - s2 the input network passes 1.236 at 15 GHz, and from c1 to
+s3 - s4 the interstage passes 1.399 at 30 GHz, both with the secondary open. The pairs' bases
+load both, so each is given a correction in dB that is linear in its input level in dBV.
+
+The chain is then: source EMF 2 sqrt(2 x 50 ohm x Pin), input network, doubler one at the side
+amplitude (s1 - s2)/2, interstage, doubler two, buffer, and Pout = Vout^2 / (2 x 50 ohm). DC
+power is the supply times the three stages' currents, plus the bias generator's power.
+
+### Fitting
+
+The bench (`python3 -m mapquad.model bench`, bench model of signoff/mapquad.toml) writes three
+decks from the corner's header and the four cells' netlists as signoff simulates them
+(extracted and reduced):
+- blocks: the core (mq_core) between the 50 ohm source and the 50 ohm load, each stage on its
+  own supply, the mode held from the start, and the input stepped to 0, +3 and +6 dBm, each
+  level held 4 ns with a window of 16 input periods at its end. Doubler one is driven through
+  its real source and input network, doubler two through doubler one and the interstage, and
+  the buffer at 60 GHz by doubler two's tank.
+- chain: the top cell at 0 dBm, the mode held from the start, a 10 ns record with its window
+  the last 30 input periods, checked as the chain bench's post checks its window (the tone
+  within 0.1 dB and the supply current within 1 % between the halves).
+- noise: .noise of the top cell at the bias point from 57 to 64 GHz, output at lo_out, without
+  KLU.
+
+From each level of the blocks record: the differential tone at the bases (s1 - s2 at 15 GHz,
+s3 - s4 at 30 GHz), the base-emitter DC of each pair (the mean of the base ends less the joined
+emitter node e), the DC current of each stage's supply, and the tones at c1 (30 GHz), c2 and
+lo_out (60 GHz). Each doubler's gm and Von are fitted to its three DC currents by least squares
+on their logarithm, v0 and Rb by a line through vbe against current, and Rt and Vlim to its three
+collector tones in dB. The input and interstage corrections come from the measured tones over
+the passive transfer, the buffer's G and Vsat from c2 to lo_out, its current line from its DC
+current against Vin^2. The bench prints err_db = |Pout(model) - Pout(chain)| at 0 dBm, the
+fitted conduction angles of each doubler at 0 and +3 dBm, gm, the tank losses, the buffer gain
+and compression, and the CPU time of each deck, and writes model.json (the sweeps from 0 to
++6 dBm in 0.5 dB steps, DC power, spurs, phase noise and every fitted parameter).
+
+Spurs come from the same pulses evaluated on a 256-point grid of one input period, unit by
+unit: each of the four npn13G2 a side gets its own area (10 % one sigma, the kit's
+per-instance spread), which moves its threshold by VT ln(area); harmonics 1 to 5 of 15 GHz
+are carried through the interstage to doubler two's bases, each collector network resonated
+at its tone by the capacitance that the devices add and loaded to the fitted Rt; the two
+halves of each balun stand 0.5 dB and 5 degrees apart. The sweep gives the balun imbalance
+alone; 100 seeded draws at 0 and +6 dBm give each spur's mean, sigma and least value.
+
+Phase noise is an estimate. The output's is the input's raised by 20 log 4 = 12.04 dB, with an
+additive floor 20 log(en / A): en is the output noise density at 60 GHz from .noise at the bias
+point and A the model's carrier amplitude at lo_out. The input is taken as -90 dBc/Hz to
+100 kHz and -20 dB a decade beyond, an assumed PLL. ngspice has no periodic noise analysis,
+and the class-C pairs' noise under drive, which .noise at the bias point does not see, is not
+in the floor.
+
+### Agreement
+
+err_db, the model less the transistors at 0 dBm, absolute, from `signoff sim
+signoff/mapquad.toml model -j 2` at commit 8e0946f (blocks held 4 ns, chain 10 ns), on the
+extracted cells; ff_cold in low-power from the same simulations with the block windows' bound
+of commit b473384 (that run had refused its first level, see below):
+
+| mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| high-output | 0.19 dB (-2.33 / -2.52 dBm) | 0.12 (-3.92 / -4.04) | 0.35 (-8.04 / -8.38) | 0.26 (1.39 / 1.13) | 0.26 (-1.49 / -1.75) |
+| low-power | 0.52 (-9.38 / -9.90) | 0.41 (-10.19 / -10.60) | 0.67 (-14.09 / -14.76) | 0.43 (-6.47 / -6.90) | 0.67 (-9.61 / -10.28) |
+
+The model reads high in every case, most in low-power (0.4 to 0.7 dB), where the buffer's
+fitted gain and compression rest on three levels whose bias is still ringing. The chain's
+0 dBm figures equal the chain bench's to about 0.01 dB (tt high-output: -2.5215 against
+-2.5233 dBm).
+
+Fitted conduction angles at +3 dBm (doubler one / doubler two, degrees): tt 108 / 120 in
+high-output and 98 / 114 in low-power; ss_hot 114 / 144 and 105 / 140; ff_cold 104 / 101 and
+93 / 97. The design holds 120 degrees at typical in the middle of the input range; the rows
+model_conduction1 (90 to 150 degrees) and model_conduction2 (100 to 140 degrees) hold it there,
+at typical only, since the corners move it by design.
+
+CPU a run: blocks 42 to 62 s, chain 29 to 48 s, noise under 1 s, the fit and statistics about
+1.5 s; 94 s a run on average over the ten runs, against the 90 s aimed at and the 3 minutes
+allowed.
+
+### Failures on the way
+
+- The first run at typical in low-power did not finish in 3 minutes. Cause: the spur
+  statistics rebuilt every network at every draw, and scikit-rf converted S to Z 3400 times a
+  level. Fix: each network is kept by cell and frequency; statistics at 0 and +6 dBm only, the
+  sweep with the balun imbalance alone. The Python part takes about 1.5 s.
+- The fixed collector load read doubler one 0.5 dB high at +6 dBm. Cause: its collector swing
+  saturates (the 30 GHz tone at c1 rose only from 0.318 to 0.323 V between +3 and +6 dBm at tt).
+  Fix: a swing limit Vlim on each collector, fitted with Rt.
+- The balun imbalance of the passives (imb = 1) came out at 0.02 dB and 0.2 degrees in the
+  model. Cause: dk and dl are sized for 0.5 dB and 5 degrees with 100 ohm on each half, and the
+  model's secondaries are open. Fix: the model sets the halves 0.5 dB and 5 degrees apart itself.
+- With levels held 2.5 ns and a 6 ns chain, ss_cold in low-power moved 0.104 dB across its
+  +6 dBm window and ff_cold in high-output 1.79 % in supply current at 0 dBm; with 3 ns and 6 ns,
+  1.01 % (blocks) and 1.03 % (chain). Cause: after each drive step the buffer's DC current rings
+  with a period of about 5 ns and settles in about 8 ns (low-power at ff_cold: 2.76, 3.59, 3.33
+  and 3.73 mA at 0.5, 2, 3.5 and 6 ns), through the bias generator's vbb loop, while the
+  doublers settle within 1 ns. The 6 ns chain at ff_cold read 1.244 dBm against 1.129 dBm
+  settled, 0.035 dB high at 8 ns and 0.004 dB at 10 ns. Fix: a 10 ns chain, and 4 ns a level. At
+  4 ns the first level at ff_cold in low-power still moved 0.144 dB, so the block windows are
+  held to 0.2 dB and 2 % (twice the chain's bound): the fit takes each level as it stands, and
+  the settled chain is the check on what that costs.
+
+Open points:
+- The model's spurs with the balun imbalance are pessimistic: spur75 at 17 dBc at 0 dBm at
+  typical, where the least spur on transistors over the sign-off mismatch run was 24.1 dBc
+  (clean-clone CI of 17974db, typical, imb = 1, low-power). With the balun balanced and no mismatch the model gives
+  spur30 at 40 dBc against 45.6 dBc on transistors (tt, high-output). The common-mode paths of
+  the networks are not modelled (the coupled inductors have no interwinding capacitance), and
+  the imbalance is applied to every harmonic that crosses the interstage; which of the two
+  makes spur75 is not known.
+- Phase noise is an estimate (above); the floor reads -148 to -155 dBc/Hz over the corners.
