@@ -773,8 +773,9 @@ The conduction angle is 2 alpha. The pulse's mean and harmonics are
     In = 2 gm Va (sin n alpha cos alpha - n cos n alpha sin alpha) / (pi n (n^2 - 1)),  n >= 2
 
 and the pair, whose second side is driven in antiphase, draws 2 I0 and delivers 2 I2 at twice
-the drive frequency, while its odd harmonics cancel. The self-bias is a line,
-vbe = v0 - Rb (2 I0), solved together with the pulse at each drive. The collector tone is
+the drive frequency, while its odd harmonics cancel. The self-bias lowers the base-emitter DC
+as the drive grows (the rectified base current in the centre-tap feed, the pair's current in
+its emitter resistors), taken as a line in the side amplitude, vbe = v0 - s Va. The collector tone is
 Rt (2 I2) / sqrt(1 + (Rt 2 I2 / Vlim)^2): Rt is the loaded collector network at the tone and
 Vlim the collector's swing limit. The tank loss is 20 log(Rt / Rp), where Rp = 1/Re(Y) is the
 network's own parallel resistance at the tone (155 ohm for the interstage primary at 30 GHz,
@@ -814,7 +815,7 @@ From each level of the blocks record: the differential tone at the bases (s1 - s
 s3 - s4 at 30 GHz), the base-emitter DC of each pair (the mean of the base ends less the joined
 emitter node e), the DC current of each stage's supply, and the tones at c1 (30 GHz), c2 and
 lo_out (60 GHz). Each doubler's gm and Von are fitted to its three DC currents by least squares
-on their logarithm, v0 and Rb by a line through vbe against current, and Rt and Vlim to its three
+on their logarithm, v0 and s by a line through vbe against Va, and Rt and Vlim to its three
 collector tones in dB. The input and interstage corrections come from the measured tones over
 the passive transfer, the buffer's G and Vsat from c2 to lo_out, its current line from its DC
 current against Vin^2. The bench prints err_db = |Pout(model) - Pout(chain)| at 0 dBm, the
@@ -840,29 +841,43 @@ in the floor.
 ### Agreement
 
 err_db, the model less the transistors at 0 dBm, absolute, from `signoff sim
-signoff/mapquad.toml model -j 2` at commit 8e0946f (blocks held 4 ns, chain 10 ns), on the
-extracted cells; ff_cold in low-power from the same simulations with the block windows' bound
-of commit b473384 (that run had refused its first level, see below):
+signoff/mapquad.toml model -j 2` at commit f0deac9, on the extracted cells (model / chain on
+transistors in brackets, dBm):
 
 | mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| high-output | 0.19 dB (-2.33 / -2.52 dBm) | 0.12 (-3.92 / -4.04) | 0.35 (-8.04 / -8.38) | 0.26 (1.39 / 1.13) | 0.26 (-1.49 / -1.75) |
-| low-power | 0.52 (-9.38 / -9.90) | 0.41 (-10.19 / -10.60) | 0.67 (-14.09 / -14.76) | 0.43 (-6.47 / -6.90) | 0.67 (-9.61 / -10.28) |
+| high-output | 0.24 dB (-2.28 / -2.52) | 0.16 (-3.88 / -4.04) | 0.40 (-7.99 / -8.38) | 0.28 (1.41 / 1.13) | 0.31 (-1.45 / -1.75) |
+| low-power | 0.57 (-9.33 / -9.90) | 0.47 (-10.13 / -10.60) | 0.74 (-14.02 / -14.76) | 0.43 (-6.46 / -6.90) | 0.70 (-9.58 / -10.28) |
 
-The model reads high in every case, most in low-power (0.4 to 0.7 dB), where the buffer's
-fitted gain and compression rest on three levels whose bias is still ringing. The chain's
+The model reads high in every case, most in low-power (0.4 to 0.7 dB); which stage's fit
+carries the difference is not yet isolated (the buffer's rests on three levels whose bias still
+rings). The chain's
 0 dBm figures equal the chain bench's to about 0.01 dB (tt high-output: -2.5215 against
--2.5233 dBm).
+-2.5233 dBm). Over 0 to +6 dBm the model gives the output rising by 0.9 dB (tt, high-output,
+-2.28 to -1.43 dBm) and 1.2 dB (tt, low-power, -9.33 to -8.11 dBm), and DC power from 15.8 to
+16.6 mW and 7.6 to 8.6 mW.
 
-Fitted conduction angles at +3 dBm (doubler one / doubler two, degrees): tt 108 / 120 in
-high-output and 98 / 114 in low-power; ss_hot 114 / 144 and 105 / 140; ff_cold 104 / 101 and
-93 / 97. The design holds 120 degrees at typical in the middle of the input range; the rows
-model_conduction1 (90 to 150 degrees) and model_conduction2 (100 to 140 degrees) hold it there,
-at typical only, since the corners move it by design.
+Fitted conduction angles at +3 dBm (doubler one / doubler two, degrees): tt 108 / 121 in
+high-output and 98 / 114 in low-power; ss_cold 106 / 120 and 96 / 112; ss_hot 114 / 144 and
+105 / 140; ff_cold 104 / 101 and 93 / 97; ff_hot 110 / 119 and 100 / 115. The design holds 120
+degrees at typical in the middle of the input range; the row model_conduction2 (110 to 130
+degrees) holds doubler two there, at typical only, since the corners move it by design.
 
-CPU a run: blocks 42 to 62 s, chain 29 to 48 s, noise under 1 s, the fit and statistics about
-1.5 s; 94 s a run on average over the ten runs, against the 90 s aimed at and the 3 minutes
-allowed.
+CPU a run, from the same run: blocks 41 to 70 s, chain 32 to 48 s, noise under 1 s, the fit
+and statistics about 1.5 s; 73 to 118 s a run and 92 s on average over the ten (15.3 CPU-minutes
+in all), against the 90 s aimed at and the 3 minutes allowed.
+
+### The planted fault on a model figure
+
+The fault doubler_two_on_vb1 (a patch to the top cell, listed in signoff/mapquad.toml) feeds
+doubler two's centre tap from vb1 instead of vb2, about 75 mV lower at typical (bias bench at
+tt: vb1 0.910 V, vb2 0.985 V). Doubler two's self-bias takes up most of it: its base-emitter DC
+falls by only 15 to 30 mV and its current by about a quarter, and the output by 1.7 dB in
+high-output and 1.9 dB in low-power at typical, which no row of the specification catches.
+The row model_conduction2 holds doubler two's fitted conduction angle at +3 dBm within 110 to
+130 degrees at typical; with the patch on a copy (`signoff sim signoff/mapquad.toml model
+--corner tt -j 2`, commit f0deac9) it read 114.2 degrees in high-output and 107.1 in low-power,
+and the row was missed. Without the patch the same run gives the figures under Agreement.
 
 ### Failures on the way
 
@@ -870,6 +885,12 @@ allowed.
   statistics rebuilt every network at every draw, and scikit-rf converted S to Z 3400 times a
   level. Fix: each network is kept by cell and frequency; statistics at 0 and +6 dBm only, the
   sweep with the balun imbalance alone. The Python part takes about 1.5 s.
+- With the self-bias taken as a line of vbe against the pair's DC current, the planted fault
+  below made the bench fail with a math domain error in high-output. Cause: doubler two's
+  current fell at +6 dBm (1.53, 1.62 and 1.33 mA at 0, +3 and +6 dBm) while vbe kept falling, so
+  the line came out with a negative resistance and the solved bias left the pair off. Fix:
+  vbe as a line in the drive amplitude, which both the design and the fault obey, and a model
+  that gives no output fails with that message.
 - The fixed collector load read doubler one 0.5 dB high at +6 dBm. Cause: its collector swing
   saturates (the 30 GHz tone at c1 rose only from 0.318 to 0.323 V between +3 and +6 dBm at tt).
   Fix: a swing limit Vlim on each collector, fitted with Rt.
@@ -896,3 +917,5 @@ Open points:
   the imbalance is applied to every harmonic that crosses the interstage; which of the two
   makes spur75 is not known.
 - Phase noise is an estimate (above); the floor reads -148 to -155 dBc/Hz over the corners.
+- Doubler one conducts 98 degrees in low-power and 108 in high-output at +3 dBm at typical,
+  short of the 120 that the architecture's revision keeps there; no row holds it.
