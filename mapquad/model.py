@@ -23,7 +23,7 @@ from mapquad.post import load_vectors, need
 
 FIN = 15e9
 LOAD = 50.0
-BOLTZMANN_T = 1.380649e-23 / 1.602176634e-19
+THERMAL_VOLTAGE_PER_KELVIN = 1.380649e-23 / 1.602176634e-19
 SPURS = {"spur15": 1, "spur30": 2, "spur45": 3, "spur75": 5}
 CARRIER = 4
 
@@ -808,7 +808,7 @@ def unit_thresholds(doubler, rng, temp_c):
     if rng is None:
         return np.full((2, UNITS), doubler.threshold)
     area = np.clip(1 + AREA_SIGMA * rng.standard_normal((2, UNITS)), 0.5, 1.5)
-    return doubler.threshold - BOLTZMANN_T * (temp_c + 273.15) * np.log(area)
+    return doubler.threshold - THERMAL_VOLTAGE_PER_KELVIN * (temp_c + 273.15) * np.log(area)
 
 
 def pulse_harmonics(doubler, vbe, sides, thresholds, harmonics=6):

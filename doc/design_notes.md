@@ -911,11 +911,14 @@ and the row was missed. Without the patch the same run gives the figures under A
 Open points:
 - The model's spurs with the balun imbalance are pessimistic: spur75 at 17 dBc at 0 dBm at
   typical, where the least spur on transistors over the sign-off mismatch run was 24.1 dBc
-  (clean-clone CI of 17974db, typical, imb = 1, low-power). With the balun balanced and no mismatch the model gives
-  spur30 at 40 dBc against 45.6 dBc on transistors (tt, high-output). The common-mode paths of
-  the networks are not modelled (the coupled inductors have no interwinding capacitance), and
-  the imbalance is applied to every harmonic that crosses the interstage; which of the two
-  makes spur75 is not known.
+  (clean-clone CI of 17974db, typical, imb = 1, low-power). With the balun balanced and no
+  mismatch the model gives spur30 at 40 dBc against 45.6 dBc on transistors (tt, high-output).
+  Taking the imbalance at one balun at a time (tt, high-output, 0 dBm) puts all of spur75 on the
+  input balun: doubler one's 45 GHz, which the imbalance leaves uncancelled, meets a loaded
+  interstage primary of 223 ohm at 45 GHz against 136 ohm at 30 GHz (the passive network with
+  the capacitance that tunes it to 30 GHz), reaches doubler two's bases at 0.67 of its level,
+  and mixes there with the 30 GHz drive. Whether the drawn interstage peaks at 45 GHz as the
+  model's does is not yet checked on transistors.
 - Phase noise is an estimate (above); the floor reads -148 to -155 dBc/Hz over the corners.
 - Doubler one conducts 98 degrees in low-power and 108 in high-output at +3 dBm at typical,
   short of the 120 that the architecture's revision keeps there; no row holds it.
