@@ -12,8 +12,8 @@ vref refsup 0 {vdd}
 iref refsup iref 20u
 rref refsup iref 200k
 
-* mode pin: starts in the other mode, switches to {mode} at 1 ns
-vmode modesrc 0 pwl(0 {vdd*(1-mode)} 1n {vdd*(1-mode)} 1.1n {vdd*mode})
+* mode pin: starts in the other mode, switches to {mode} at 0.3 ns, as the input reaches full drive
+vmode modesrc 0 pwl(0 {vdd*(1-mode)} 0.3n {vdd*(1-mode)} 0.4n {vdd*mode})
 rmode modesrc mode 1k
 
 * 50 ohm source, off until 0.2 ns, ramped on in 100 ps
@@ -31,7 +31,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 23n 0 0.5p
+tran 0.5p 22.3n 0 0.5p
 let vout = v(lo_out)
 let isup = -i(vvcc)
 let pdc = v(vcc)*isup + v(iref)*(-i(vref))

@@ -201,7 +201,7 @@ Plain ngspice decks in `benches/`; the post-processing is the `mapquad` package
 
 | bench | what it does | figures |
 |---|---|---|
-| chain | the top cell between a 50 ohm source and a 50 ohm load; input off until 0.2 ns, ramped on in 100 ps; mode switched into its final state at 1 ns; window the last 30 input periods, from 21 ns | fout_ghz, pout_dbm, spur15/30/45/75_dbc, spur_dbc, spurnh_dbc, pdc_mw, vce_max_v (whole record, every npn13G2) |
+| chain | the top cell between a 50 ohm source and a 50 ohm load; input off until 0.2 ns, ramped on in 100 ps; mode switched into its final state at 0.3 ns; window the last 30 input periods, from 20.3 ns | fout_ghz, pout_dbm, spur15/30/45/75_dbc, spur_dbc, spurnh_dbc, pdc_mw, vce_max_v (whole record, every npn13G2) |
 | band | eight inputs from 14.25 to 16 GHz in one 20 ns record, final mode from the start, input on at 0.2 ns; the first input held 6 ns, each later one 2 ns, the input's phase continuous across each step; a window of 15 input periods at the end of each step | flat_db, pout_dbm_0 to _7, vce_max_v |
 | quiet | a 1 ns burst at 0 dBm, then silence | osc_dbm (last 5 ns of 25 ns) |
 | settle | 0 dBm; mode to high-output at 5 ns, back at 35 ns | settle_ho_ns, settle_lp_ns |

@@ -761,6 +761,14 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   (158), quiet 58 s (97), stages 57 s (91), settle 280 s (452). Every row's worst value is the
   same as in the run of 07fc763 to the digits printed, but spur_mismatch (24.1 dBc at sample
   18, other draws than 23.1 dBc at sample 9) and spur45 (51.9 dBc, a tone 52 dB down).
+- The model bench adds about 15 CPU-minutes to CI and its fault about 3, which would leave
+  almost nothing of the budget. The chain's mode toggle moved from 1 ns to 0.3 ns, as the input
+  reaches full drive, and its record from 23 to 22.3 ns, the window still from 20 ns after the
+  toggle: 3 % of every chain run. At tt in high-output and at ss_hot in low-power (0 dBm,
+  signoff sim) the output read -2.52332 and -14.68847 dBm against -2.52327 and -14.68885 dBm
+  with the 23 ns record (clean-clone CI of 17974db); the spurs 45 to 75 dB down moved by up to
+  0.4 dB. With the dummies dropped, the operating point no longer reports a singular matrix,
+  but ngspice still starts it with its dynamic gmin stepping, which ends at 1e-12.
 
 ## Model
 
@@ -925,5 +933,17 @@ Open points:
   and mixes there with the 30 GHz drive. Whether the drawn interstage peaks at 45 GHz as the
   model's does is not yet checked on transistors.
 - Phase noise is an estimate (above); the floor reads -148 to -155 dBc/Hz over the corners.
+- The transistors' imbalance is not the model's. In the chain at tt, high-output, 0 dBm, with
+  imb = 1 (scratch copy of a signoff run's deck, reduced netlist, 6 ns record, the halves' tones
+  from 4 to 6 ns), doubler one's bases stand 0.27 dB and 0.3 degrees apart at 15 GHz and doubler
+  two's 1.27 dB and 3.0 degrees at 30 GHz; with imb = 0, 0.01 dB and 0.04 degrees. The passives'
+  dk and dl give 0.5 dB and 5 degrees with 100 ohm on each half, a component's definition; in
+  the circuit the tuned, lightly damped secondary and the bases hold the input balun's halves
+  together. Trying other ways to unbalance the input balun in the same scratch deck: doubling
+  dl gave 0.5 degrees, 20 fF from the primary to one half alone 0.02 degrees, 100 fF from one half to
+  the centre tap 1.8 degrees with 1.1 dB of amplitude, so 5 degrees at the bases would take
+  elements far outside any balun's asymmetry. The row spur_mismatch is therefore run with the
+  baluns unbalanced by the component's definition, and the model sets 0.5 dB and 5 degrees at
+  the bases, which is part of its pessimism on the odd spurs.
 - Doubler one conducts 98 degrees in low-power and 108 in high-output at +3 dBm at typical,
   short of the 120 that the architecture's revision keeps there; no row holds it.
