@@ -603,25 +603,30 @@ def chain_words(run, models):
     return f"lines the {MODEL}, points {chain}" if models else chain
 
 
-def plot_pout(run, models, path):
+def plot_against_input(run, models, path, figure_name, ylabel):
+    """One figure of each mode against input power: the model's lines and the chain's points."""
     figure, axes = _figure()
     for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
         for corner in run.corners:
             colour = COLOURS.get(corner)
             if models:
                 model = models[(corner, mode)]
-                axis.plot(model.pin_dbm, model.pout_dbm, color=colour, linewidth=1.0, label=corner)
-            points = [run.chain(corner, mode, pin)["pout_dbm"] for pin in CHAIN_PIN_DBM]
+                axis.plot(model.pin_dbm, getattr(model, figure_name), color=colour, linewidth=1.0, label=corner)
+            points = [run.chain(corner, mode, pin)[figure_name] for pin in CHAIN_PIN_DBM]
             axis.plot(CHAIN_PIN_DBM, points, "o", color=colour, markersize=4,
                       label=None if models else corner)
         axis.set_title(label, fontsize=9)
         axis.set_xlabel("input power (dBm, 15 GHz)")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("output power at 60 GHz (dBm)")
+    axes[0].set_ylabel(ylabel)
     axes[0].legend(fontsize=7)
     source = chain_words(run, models)
     _save(figure, path, run.provenance.footer(source))
     return source
+
+
+def plot_pout(run, models, path):
+    return plot_against_input(run, models, path, "pout_dbm", "output power at 60 GHz (dBm)")
 
 
 def plot_band(run, path):
@@ -668,23 +673,7 @@ def plot_spurs(run, models, path):
 
 
 def plot_pdc(run, models, path):
-    figure, axes = _figure()
-    for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
-        for corner in run.corners:
-            colour = COLOURS.get(corner)
-            if models:
-                model = models[(corner, mode)]
-                axis.plot(model.pin_dbm, model.pdc_mw, color=colour, linewidth=1.0, label=corner)
-            points = [run.chain(corner, mode, pin)["pdc_mw"] for pin in CHAIN_PIN_DBM]
-            axis.plot(CHAIN_PIN_DBM, points, "o", color=colour, markersize=4, label=None if models else corner)
-        axis.set_title(label, fontsize=9)
-        axis.set_xlabel("input power (dBm, 15 GHz)")
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("DC power, buffer included (mW)")
-    axes[0].legend(fontsize=7)
-    source = chain_words(run, models)
-    _save(figure, path, run.provenance.footer(source))
-    return source
+    return plot_against_input(run, models, path, "pdc_mw", "DC power, buffer included (mW)")
 
 
 def plot_settle(run, path):
@@ -905,7 +894,11 @@ def _generate(run, doc, scratch, with_model):
     spurs = plot_spurs(run, models, scratch / "datasheet_spurs.png")
     blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power",
                             f"Spurs below the 60 GHz tone against input power, the least over the corners "
-                            f"({spurs}), {said}.")
+                            f"({spurs}), {said}."
+                            + (" The model's lines have the baluns' halves 0.5 dB and 5 degrees apart at the doubler "
+                               "bases and nominal devices; the chain's points have balanced baluns. The rows "
+                               "spur_mismatch (imbalanced baluns and mismatch samples) and spur15 to spur75 are in the "
+                               "electrical table." if with_model else ""))
     pdc = plot_pdc(run, models, scratch / "datasheet_pdc.png")
     blocks["pdc"] = image("datasheet_pdc.png", "DC power against input power",
                           f"DC power against input power, each corner ({pdc}), {said}.")

@@ -981,11 +981,10 @@ def bench(folder, root, timing=Timing()):
         "pout_transistors_dbm": transistors,
         "cpu_s": cpu,
     }
-    (folder / "model.json").write_text(json.dumps(document, indent=1))
 
     first0, second0 = chain.conduction_deg(0.0)
     first3, second3 = chain.conduction_deg(3.0)
-    return {
+    figures = {
         "err_db": abs(predicted - transistors),
         "pout_model_dbm": predicted,
         "pout_chain_dbm": transistors,
@@ -1006,6 +1005,9 @@ def bench(folder, root, timing=Timing()):
         "cpu_chain_s": cpu["chain"],
         "cpu_noise_s": cpu["noise"],
     }
+    document["fitted"] = figures
+    (folder / "model.json").write_text(json.dumps(document, indent=1))
+    return figures
 
 
 def main(argv=None):
