@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mapquad.errors import MeasurementError, check_operating_point
+from mapquad.rawfile import read_table
 
 CELL = "mq_bias"
 
@@ -109,13 +110,7 @@ def worst_loop(margins):
 
 def read_wrdata(path, columns):
     """Complex vectors from an ngspice wrdata file of complex data: freq, re, im for each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: garbled ({error})") from None
+    data = read_table(path)
     if data.shape[0] < 3 or data.shape[1] != 3 * columns:
         raise MeasurementError(f"{path}: expected {3 * columns} columns and three rows or more, got {data.shape}")
     freq = data[:, 0]

@@ -17,6 +17,7 @@ import skrf
 from scipy.optimize import least_squares
 
 from mapquad.errors import MeasurementError, check_operating_point
+from mapquad.rawfile import read_table
 from mapquad.harmonics import spectrum
 from mapquad.measure import check_settled, time_average, window_drift
 from mapquad.post import load_vectors, need
@@ -758,13 +759,7 @@ def measure_chain(path, timing):
 
 def read_noise(path, frequency=CARRIER * FIN):
     """Output noise density in V/sqrt(Hz) at the tone, from an ngspice wrdata file of onoise_spectrum."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: garbled ({error})") from None
+    data = read_table(path)
     if data.shape[0] < 2 or data.shape[1] != 2:
         raise MeasurementError(f"{path}: expected two columns and two rows or more, got {data.shape}")
     if not (np.all(np.isfinite(data)) and np.all(data[:, 1] > 0) and np.all(np.diff(data[:, 0]) > 0)):

@@ -149,3 +149,14 @@ def _read_plot(data, position, path):
 
     vectors = OrderedDict((name, np.ascontiguousarray(table[:, i])) for i, name in enumerate(names))
     return fields.get("Plotname", ""), vectors, position
+
+
+def read_table(path):
+    """The numbers of an ngspice wrdata file, one row a line; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: garbled ({error})") from None
