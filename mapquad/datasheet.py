@@ -41,6 +41,9 @@ GENERATOR = "python3 -m mapquad.datasheet"
 EXTRACTED = "extracted layout"
 SCHEMATIC = "schematic"
 MODEL = "model"
+# fitted figures shown in the model table, in this order
+FITTED_COLUMNS = ("conduction1_0dbm_deg", "conduction1_3dbm_deg", "conduction2_0dbm_deg", "conduction2_3dbm_deg",
+                  "gm1_ms", "gm2_ms", "loss1_db", "loss2_db", "buffer_gain_db", "buffer_compression_0dbm_db")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 SPUR_COLOURS = {"spur15": "tab:blue", "spur30": "tab:red", "spur45": "tab:green", "spur75": "tab:purple"}
 # relative agreement of a value in values.csv with the post log of its run, both printed to 10 digits
@@ -918,22 +921,25 @@ def _generate(run, doc, scratch, with_model):
             f"the bias point ({MODEL}), {said}.",
         )
         plot_model(run, errors, scratch / "datasheet_model.png")
-        fitted = sorted({name for model in models.values() for name in model.fitted})
+        fitted = [name for name in FITTED_COLUMNS if any(name in model.fitted for model in models.values())]
         rows = []
         for corner in run.corners:
             for mode in (1, 0):
                 model = models[(corner, mode)]
+                transistors = model.fitted.get("pout_chain_dbm", run.chain(corner, mode, 0)["pout_dbm"])
                 rows.append([corner, MODES[mode], figure_text(float(np.interp(0.0, model.pin_dbm, model.pout_dbm))),
-                             figure_text(run.chain(corner, mode, 0)["pout_dbm"]), figure_text(errors[(corner, mode)]),
+                             figure_text(transistors), figure_text(errors[(corner, mode)]),
                              *(figure_text(model.fitted[name]) if name in model.fitted else "" for name in fitted)])
-        table = markdown_table(["corner", "mode", "model (dBm)", "chain (dBm)", "err_db", *fitted], rows)
+        table = markdown_table(["corner", "mode", "model (dBm)", "transistors (dBm)", "err_db", *fitted], rows)
         blocks["model"] = (
             image("datasheet_model.png", "model against the transistors",
                   f"The harmonic model against the transistors at 0 dBm in (model bench, err_db of the row model_agree; "
                   f"the chain on the {run.chain_source()}), {said}.")
             + "\n\n" + table + "\n\n"
-            f"Output power at 0 dBm in from the {MODEL} and from the chain on the {run.chain_source()}, err_db as the "
-            f"model bench prints it, and the parameters fitted at each corner and mode, {said}."
+            f"Output power at 0 dBm in from the {MODEL} and from the model bench's own chain on the "
+            f"{run.chain_source()}, err_db as the model bench prints it, and the figures fitted at each corner and mode "
+            f"(conduction angles in degrees at 0 and +3 dBm, gm in mS, tank losses and buffer gain and compression in "
+            f"dB), {said}."
         )
     else:
         blocks["phase_noise"] = NOT_YET

@@ -101,7 +101,7 @@ def test_model_fixture_reads():
     assert model.pout_dbm[0] == pytest.approx(-2.5)
     assert np.interp(3.0, model.pin_dbm, model.pout_dbm) == pytest.approx(-2.5 + 2.7 - 0.36)
     assert set(model.spur_dbc) == set(datasheet.SPURS)
-    assert model.fitted["dbl1_angle_deg"] == 121.5
+    assert model.fitted["conduction1_0dbm_deg"] == 121.5
 
 
 @pytest.mark.parametrize("path", [
@@ -134,7 +134,7 @@ def test_model_garbled_fails(tmp_path):
     data["spur_dbc"]["spur30"][2] = "high"
     cases.append((data, "numbers"))
     data = model_data()
-    data["fitted"]["dbl1_angle_deg"] = None
+    data["fitted"]["conduction1_0dbm_deg"] = None
     cases.append((data, "finite number"))
     for data, match in cases:
         with pytest.raises(MeasurementError, match=match):
@@ -404,7 +404,7 @@ def test_datasheet_with_the_model(made_run, tmp_path):
     shutil.copytree(made_run / "doc", doc)
     text = datasheet.generate(open_run(made_run), doc).read_text()
     assert datasheet.NOT_YET not in text
-    assert "| tt | high-output | -2.5 | -2.5 | 0.5 | -1 | 6.5 |" in text
+    assert "| tt | high-output | -2.5 | -2.5 | 0.5 | 121.5 | 110 | 118 | 116 | 18 | 24 | -3.1 | -2.4 | 6.5 | 1 |" in text
     assert "| tt | low-power | -2.5 | -9.5 | 0.3 |" in text
     assert "| tt mode=1 | model against extracted layout | met |" in text
     for name in datasheet.MODEL_PLOTS:

@@ -33,7 +33,7 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 17974db on a clean clone (`.ci/run`,
+Every figure below comes from the sign-off run of commit 9fa7a6d on a clean clone (`.ci/run`,
 which ended SIGNOFF OPEN: every failing item is in `signoff/pending`), with all four leaf cells
 drawn and simulated extracted (wiring capacitance only) and the passive networks of the top
 cell as SPICE; the commits after it change only documents. The worst value is taken over the
@@ -51,9 +51,9 @@ five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C), both 
 | pdc_lp | at most 12 mW | 8.41 mW | tt mode=0 pin_dbm=6 | extracted | met |
 | flat_ho | at most 3 dB | 2.224 dB | ss_hot mode=1 pin_dbm=0 | extracted | met |
 | flat_lp | at most 3 dB | 2.381 dB | ff_cold mode=0 pin_dbm=0 | extracted | met |
-| spur15 | at least 25 dBc | 71.2 dBc | ss_cold mode=1 pin_dbm=6 | extracted | met |
+| spur15 | at least 25 dBc | 71.5 dBc | ss_cold mode=1 pin_dbm=6 | extracted | met |
 | spur30 | at least 25 dBc | 38.7 dBc | ff_cold mode=0 pin_dbm=0 | extracted | met |
-| spur45 | at least 25 dBc | 51.9 dBc | ss_hot mode=1 pin_dbm=6 | extracted | met |
+| spur45 | at least 25 dBc | 52.1 dBc | ss_hot mode=1 pin_dbm=6 | extracted | met |
 | spur75 | at least 25 dBc | 52.1 dBc | ff_cold mode=0 pin_dbm=6 | extracted | met |
 | spur_mismatch | at least 20 dBc | 24.1 dBc | tt imb=1 mode=0 pin_dbm=0 sample 18 | extracted | met |
 | settle_to_ho | at most 20 ns | 5.79 ns | tt | extracted | met |
@@ -63,14 +63,15 @@ five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C), both 
 | loop_pm | at least 45 deg | 55.7 deg | ff_cold mode=0 | extracted | met |
 | start_ibuf | at most 2 % | 0.0001 % | ff_hot mode=1 | extracted | met |
 | start_vb | at most 5 mV | 0.0003 mV | ss_cold mode=1 | extracted | met |
-| model_agree | at most 1.5 dB | not measured | | | pending |
+| model_agree | at most 1.5 dB | 0.74 dB | ss_hot mode=0 | model against extracted | met |
 | bias_ibuf_ho | at least 7.2, at most 8.8 mA | 8.545 mA (7.476 least) | ff_hot mode=1 | extracted | met |
 | bias_ibuf_lp | at least 2.25, at most 2.75 mA | 2.590 mA (2.462 least) | ff_cold mode=0 | extracted | met |
 | bias_iref_shift | at most 2 mV | 0.00005 mV | ff_cold mode=0 | extracted | met |
 | bias_headroom | at least 0.25 V | 0.506 V | ss_hot mode=0 | extracted | met |
-| spur_nonharmonic | at least 25 dBc | 63.0 dBc | ss_hot mode=0 pin_dbm=0 | extracted | met |
+| spur_nonharmonic | at least 25 dBc | 61.5 dBc | ss_hot mode=0 pin_dbm=6 | extracted | met |
 | vce_band | at most 1.5 V | 1.342 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
 | stage_vce | at most 1.5 V | 1.342 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
+| model_conduction2 | at least 110, at most 130 deg | 114.1 deg (120.5 in high-output) | tt mode=0 | model fitted to extracted | met |
 | flat_ho_inductance_high | at most 3 dB | 3.091 dB | ss_hot lscale=1.05 mode=1 pin_dbm=0 | extracted | unmet, pending |
 
 The doublers' Vce is read from each pair's collector to its common emitter node, an upper bound
@@ -88,35 +89,52 @@ spur_mismatch 4.1 dB, flat_lp 0.62 dB and flat_ho 0.78 dB.
 Open items, each in `signoff/pending` with its figure: flatness in high-output at ss_hot with
 every inductance 5 % high (a crossing run once outside CI, kept as the project row
 `flat_ho_inductance_high`, four attempts recorded under `doc/attempts/flat_ho_inductance_high/`
-and named by the row as out of reach); the harmonic model,
-its agreement row and the planted model fault. Two planted faults are run by the sign-off: the
-buffer replica's low-power emitter resistor drawn ten times too long (in the bias generator's
-schematic and layout script), caught by pdc_ho, and the buffer's emitter via stack missing its
-TopVia1 row, caught by LVS in `signoff/mq_buf.toml`.
+and named by the row as out of reach); and, as the project's own rows, the 5.9 dB fall of
+high-output from tt to ss_hot against the revision's budget of 5 dB, four open points of the
+design review's last round (V1, V4, V5 and V6), and the baluns' imbalance in the circuit (below).
+
+The harmonic model agrees with the transistors within 0.16 to 0.74 dB over the five corners and
+both modes (model_agree, limit 1.5 dB); it reads high in every case. Three planted faults are
+run by the sign-off: the buffer replica's low-power emitter resistor drawn ten times too long
+(in the bias generator's schematic and layout script), caught by pdc_ho (26.7 mW against 24);
+doubler two's centre tap fed from vb1 instead of vb2, caught by the model's fitted conduction
+angle of doubler two (model_conduction2: 107.1 degrees in low-power against at least 110); and
+the buffer's emitter via stack missing its TopVia1 row, caught by LVS in `signoff/mq_buf.toml`.
+
+The row spur_mismatch unbalances the baluns by a component's definition, 0.5 dB and 5 degrees
+with 100 ohm on each half. In the circuit (chain at tt, high-output, 0 dBm) that reads 0.27 dB
+and 0.3 degrees at doubler one's bases and 1.27 dB and 3.0 degrees at doubler two's; the model,
+which sets 0.5 dB and 5 degrees at the bases, reads the odd spurs lower (spur75 at 17 dBc at
+typical against 24.1 dBc, the least over the transistors' mismatch samples). The design notes
+("Model") give the measurement.
 
 CPU time of that sign-off run, one ngspice thread a run, 8 runs at a time on 8 cores (wall time
-of each run, from its deck's or command's start and its last output's file times):
+of each run from its files' times; the model bench from the CPU time of its decks, which it
+prints):
 
 | bench | runs | median s | longest s | total CPU min |
 |---|---|---|---|---|
-| band | 21 | 96 | 109 | 33.2 |
-| bias | 10 | 9 | 10 | 1.5 |
-| chain | 60 | 110 | 138 | 110.4 |
+| band | 21 | 75 | 120 | 29.6 |
+| bias | 10 | 7 | 9 | 1.2 |
+| chain | 60 | 105 | 157 | 110.2 |
 | loop | 10 | 2 | 3 | 0.4 |
-| quiet | 10 | 58 | 70 | 9.9 |
-| settle | 1 | 280 | 280 | 4.7 |
-| stages | 10 | 57 | 67 | 9.4 |
-| fault replica_emitter_long | 2 | 107 | 113 | 3.6 |
+| model | 10 | 73 | 84 | 12.1 |
+| quiet | 10 | 52 | 58 | 8.8 |
+| settle | 1 | 233 | 233 | 3.9 |
+| stages | 10 | 38 | 41 | 6.3 |
+| fault doubler_two_on_vb1 (model) | 2 | 61 | 62 | 2.0 |
+| fault replica_emitter_long (chain) | 2 | 70 | 74 | 2.3 |
 
-The whole `.ci/run` of 17974db took 28 minutes of wall time and 180 CPU-minutes (user and
+The whole `.ci/run` of 9fa7a6d took 27 minutes of wall time and 179 CPU-minutes (user and
 system time of all its processes), within the budget of 200: on 2 cores about 90 minutes. The
 core's rows simulate the extracted netlists reduced as a PEX netlister reduces them (`make
 reduced`): parallel copies of a device merged into one with m, and the pairs' tied-off dummies,
 which stay drawn, dropped. Both are exact (the same chain at tt gives the same -2.523269 dBm
-either way); the reduction took the chain from 169 to 110 s a run (median in CI), and the
-whole run from 269 CPU-minutes (07fc763). The chain is still over the plan's 60 s a run and
-the stage bench over the 30 s of a block bench; the design notes ("The core with drawn cells")
-give where the time goes and why the time step stays at 0.5 ps.
+either way); the reduction took the chain from 169 to 110 s a run (median in CI) and the whole
+run from 269 CPU-minutes (07fc763) to 180 (17974db), and the chain's shorter lead-in (mode
+toggle at 0.3 ns, record 22.3 ns) paid for most of the model bench. The chain is still over the
+plan's 60 s a run; the design notes ("The core with drawn cells") give where the time goes and
+why the time step stays at 0.5 ps.
 
 ## Getting started
 
@@ -176,7 +194,7 @@ Each leaf cell is drawn by one Magic Tcl script (`layout/CELL.tcl`) that places 
 own devices (the two pairs give their sizes to one common body, `layout/common/pair.tcl`); the npn13G2 are the kit's cells, the resistors, capacitors and MOS devices Magic's
 IHP generators. Each has a configuration of kind analog (`signoff/CELL.toml`) with the five
 corners and one row on the block alone, from its own short bench, held on the extracted netlist
-(wiring capacitance only). Areas and wiring below are from the same clean-clone run of 17974db,
+(wiring capacitance only). Areas and wiring below are from the same clean-clone run of 9fa7a6d,
 where each configuration ended SIGNOFF PASS; the four cells add up to 23449 um2.
 
 | cell | area | wiring | row on the block | picture |
