@@ -36,7 +36,7 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 Every figure below comes from the sign-off run of commit 9fa7a6d on a clean clone (`.ci/run`,
 which ended SIGNOFF OPEN: every failing item is in `signoff/pending`), with all four leaf cells
 drawn and simulated extracted (wiring capacitance only) and the passive networks of the top
-cell as SPICE; the commits after it change only documents. The worst value is taken over the
+cell as SPICE; the commits after it change documents, the datasheet generator and its tests. The worst value is taken over the
 five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C), both modes and 0 and
 +6 dBm in, as each row sets them.
 

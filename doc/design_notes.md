@@ -880,6 +880,9 @@ CPU a run, from the same run: blocks 41 to 70 s, chain 32 to 48 s, noise under 1
 and statistics about 1.5 s; 73 to 118 s a run and 92 s on average over the ten (15.3 CPU-minutes
 in all), against the 90 s aimed at and the 3 minutes allowed.
 
+In the clean-clone CI of 9fa7a6d the same ten runs gave the same err_db to 0.01 dB (0.16 to
+0.74 dB, worst ss_hot in low-power) and took 65 to 84 s of CPU each, 12.1 CPU-minutes in all.
+
 ### The planted fault on a model figure
 
 The fault doubler_two_on_vb1 (a patch to the top cell, listed in signoff/mapquad.toml) feeds
