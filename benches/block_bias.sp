@@ -43,6 +43,8 @@ let vb2_op = v(vb2)
 let vbb_op = v(vbb)
 let viref_op = v(iref)
 let headroom_op = v(vcc)-v(iref)
+* the pmos outputs at the lines: supply less the highest of vb1, vb2 and vbb
+let pmos_headroom_op = v(vcc)-max(max(v(vb1),v(vb2)),v(vbb))
 let ibias_op = i(vmeter)
 
 * start from 0 V with no solution; 1 us after the ramp, against the operating point
@@ -65,12 +67,13 @@ let vb2_v = op1.vb2_op
 let vbb_v = op1.vbb_op
 let viref_v = op1.viref_op
 let iref_headroom_v = op1.headroom_op
+let pmos_headroom_v = op1.pmos_headroom_op
 let ibias_ma = op1.ibias_op*1000
 let iref_shift_mv = abs(op1.viref_op-viref_other)*1000
 let settle_ns = (tlast-1.2u)*1e9
 let start_ibuf_err_pct = abs(ibuf_start/op1.ibuf_op-1)*100
 let start_vb_err_mv = max(abs(vb1_start-op1.vb1_op),abs(vb2_start-op1.vb2_op))*1000
-print ibuf_ma vb1_v vb2_v vbb_v viref_v iref_headroom_v ibias_ma
+print ibuf_ma vb1_v vb2_v vbb_v viref_v iref_headroom_v pmos_headroom_v ibias_ma
 print iref_shift_mv settle_ns start_ibuf_err_pct start_vb_err_mv
 .endc
 .end

@@ -44,6 +44,11 @@ let tone_c1 = v(xcore.c1)
 let tone_s34 = v(xcore.s3) - v(xcore.s4)
 let tone_c2 = v(xcore.c2)
 let tone_out = v(lo_out)
+* each pair's bases, for the saturation check against its collector
+let base_s1 = v(xcore.s1)
+let base_s2 = v(xcore.s2)
+let base_s3 = v(xcore.s3)
+let base_s4 = v(xcore.s4)
 * VCE-LIST-BEGIN
 * doubler units: collector to the common emitter e, through each unit's rsil;
 * an upper bound, tight at the collector's peak where the units are off
@@ -54,6 +59,6 @@ let vce_xbias_xqreplica = v(xcore.xbias.sense) - v(xcore.xbias.remit)
 let vce_xbias_xqvb1 = v(xcore.vb1)
 let vce_xbias_xqvb2 = v(xcore.vb2)
 * VCE-LIST-END
-write stages.raw i_bias i_dbl1 i_dbl2 i_buf tone_s12 tone_c1 tone_s34 tone_c2 tone_out vce_xdbl1_units vce_xdbl2_units vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
+write stages.raw i_bias i_dbl1 i_dbl2 i_buf tone_s12 tone_c1 tone_s34 tone_c2 tone_out base_s1 base_s2 base_s3 base_s4 vce_xdbl1_units vce_xdbl2_units vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
 .endc
 .end

@@ -188,9 +188,14 @@ arithmetic on the kit's model cards (no simulation). Its findings:
        with stand-in bias lines at the same levels read doubler two 0.07 V past the check in
        high-output and 0.13 V inside it in low-power, doubler one 0.32 V past.
      - serious
-     - Open: the window between the ss_cold swing and the ff_cold Vce is to be re-budgeted. No
-       locked row is missed (output power at ss_cold is -1.0 and -8.8 dBm).
-     - Open point in the design notes; not yet a printed figure.
+     - Measured and out of reach: the stage bench prints each pair's margin, and on the extracted
+       cells doubler one is 0.418 V past in high-output and 0.305 V in low-power (doubler two
+       0.053 V past and 0.090 V inside). Three attempts (feeds halved, lines lowered with the
+       self-bias, harder primary damping) reached -0.321 V at best; under drive the base peaks
+       at the self-bias node plus the base-emitter voltage at the peak current, about 1.33 V,
+       while the collector cannot sit above 0.85 V at 1.14 V with its 30 GHz swing. No locked
+       row is missed at ss_cold.
+     - Row ``sat_margin`` (ss_cold, both modes), pending with its three attempts.
    * - V2
      - Low-power, doubler two: 1.0 mA over eight units gives a peak of 0.56 to 0.69 mA a unit and a
        degeneration drop of 17 to 21 mV, under one VT, so low-power conduction is set in VT again.
@@ -214,21 +219,35 @@ arithmetic on the kit's model cards (no simulation). Its findings:
      - ss_cold, 1.14 V: the multipliers' feed PMOS keep 0.11 V (vb2) and 0.17 V (vb1) across them,
        under the plan's 0.2 V, so near triode the feed follows the supply.
      - minor
-     - Open: a wider feed device or a lower vb2. The lines at ss_cold measured 0.966 and 1.027 V.
-     - Bias bench at ss_cold; the crossings at ss_cold with 1.26 V.
+     - Measured and out of reach: the bias bench prints the supply less the highest line that a
+       PMOS output drives, 0.117 V in low-power (vb2) and 0.116 V in high-output (vbb, which the
+       finding did not name). Lower base lines reach 0.179 V in low-power, and vbb comes down
+       to 0.166 V only with no buffer degeneration, the buffer's own base-emitter voltage at
+       -40 C. With the supply 40 mV off, vb2 moves 22 mV at ss_cold; every locked row is met
+       there.
+     - Row ``bias_pmos_headroom`` (ss_cold, both modes), pending with its three attempts.
    * - V5
      - The lines are set by a ratio of rsil to rppd, whose statistical spreads are independent
        (4.67 % and 3.3 % a sigma) while the corner files move them together: at three sigma vb2
        moves by about 37 mV.
      - minor
-     - Open: resistors of one kind in the ratio, which costs the temperature slope.
-     - Not covered yet: the mismatch run draws devices, not the resistors' global spread.
+     - Covered, design unchanged: a bench runs the chain with rsil 3 sigma high and rppd 3 sigma
+       low about typical, and the other way. The output moves from -2.52 to -1.44 and -3.87 dBm
+       in high-output and from -9.89 to -8.33 and -11.65 dBm in low-power (signoff sim at tt,
+       extracted cells); every row it feeds is met with room.
+     - Rows ``pout_ho_rsplit``, ``pout_lp_rsplit``, ``pdc_ho_rsplit``, ``pdc_lp_rsplit`` and
+       ``spur_rsplit`` (bench ``rsplit``).
    * - V6
      - The replica and the buffer are single npn13G2 instances with 10 % area spread each: the
        buffer current moves 7.6 % a sigma in low-power.
      - minor
-     - Open: split both into separate instances, more degeneration in low-power.
-     - The buffer-current rows take no mismatch samples; ``spur_mismatch`` and ``pdc`` see it.
+     - Measured, design unchanged: over 20 mismatch samples at tt the bias bench reads the
+       buffer current from 2.20 to 3.08 mA in low-power (7.8 % a sigma) and from 7.48 to
+       9.40 mA in high-output (5.3 %), outside the 10 % that the bias generator holds over the
+       corners. Splitting the buffer would move the 60 GHz tank's capacitance; the chain's own
+       rows are held over the mismatch samples instead.
+     - Rows ``pout_ho_mismatch``, ``pout_lp_mismatch``, ``pdc_ho_mismatch`` and
+       ``pdc_lp_mismatch`` (the runs of ``spur_mismatch``).
    * - V7
      - The replica was said to carry 117 uA with its base current: at beta of 500 or more the base
        current is under 0.25 uA, so the 17 % offset from 5 x 20 uA lies in the mirror ratios.

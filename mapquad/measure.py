@@ -114,6 +114,22 @@ def max_of(vectors):
     return max(peaks)
 
 
+def saturation_margin(t, collector, bases, t_start=None, t_stop=None, allowance=0.3):
+    """Collector's least over the window less (the bases' peak less the allowance), in volts.
+
+    The architecture's saturation check: a pair's common collector stays above the peak of
+    either base less 0.3 V, each taken over the whole window, not at the same instant.
+    """
+    t, collector = check_record(t, collector, "collector")
+    bases = list(bases)
+    if not bases:
+        raise MeasurementError("no base vectors for the saturation margin")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    least = float(np.min(_clip(t, collector, t_start, t_stop)[1]))
+    peak = max(float(np.max(_clip(*check_record(t, base, "base"), t_start, t_stop)[1])) for base in bases)
+    return least - (peak - allowance)
+
+
 def flatness(values_db):
     """Peak minus least of a list of dB values."""
     values = np.asarray(list(values_db), dtype=np.float64)

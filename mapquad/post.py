@@ -15,6 +15,7 @@ from mapquad.measure import (
     flatness,
     max_of,
     mean_power_dbm,
+    saturation_margin,
     settling_time,
     time_average,
     window_drift,
@@ -27,6 +28,8 @@ CARRIER = 4
 # stage bench: the harmonic read at each point, and each stage's input and output point
 TONES = {"s12": 1, "c1": 2, "s34": 2, "c2": 4, "out": 4}
 STAGE_TONES = {"dbl1": ("s12", "c1"), "dbl2": ("s34", "c2"), "buf": ("c2", "out")}
+# stage bench: each pair's common collector and its two bases, for the saturation check
+PAIRS = {"dbl1": ("tone_c1", ("base_s1", "base_s2")), "dbl2": ("tone_c2", ("base_s3", "base_s4"))}
 GHZ = 1e9
 NS = 1e-9
 
@@ -201,6 +204,10 @@ def stages(args, folder):
         figures[f"v{point}_dbv"] = levels[point]
     for stage, (into, out) in STAGE_TONES.items():
         figures[f"g{stage}_db"] = levels[out] - levels[into]
+    for stage, (collector, bases) in PAIRS.items():
+        figures[f"sat_{stage}_v"] = saturation_margin(
+            t, need(vectors, collector, path), [need(vectors, base, path) for base in bases], t_start, t_stop)
+    figures["sat_min_v"] = min(figures[f"sat_{stage}_v"] for stage in PAIRS)
     return figures
 
 

@@ -11,6 +11,7 @@ from mapquad import (
     flatness,
     max_of,
     mean_power_dbm,
+    saturation_margin,
     settling_time,
     time_average,
     window_drift,
@@ -102,6 +103,23 @@ def test_max_of_vectors():
         max_of([])
     with pytest.raises(MeasurementError):
         max_of([np.array([1.0, np.nan])])
+
+
+def test_saturation_margin_takes_the_window_alone():
+    t = jittered_time(4e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    # the collector dips to 0.2 V before the window and to 0.8 V inside it
+    collector = np.where(t < 2e-9, 1.0 - 0.8 * np.exp(-((t - 1e-9) / 0.1e-9) ** 2), 1.0 + 0.2 * np.cos(w * 30e9))
+    bases = [1.0 + 0.3 * np.sin(w * 15e9), 1.0 - 0.25 * np.sin(w * 15e9)]
+    # 0.8 - (1.3 - 0.3)
+    assert saturation_margin(t, collector, bases, 2e-9, 4e-9) == pytest.approx(-0.2, abs=2e-3)
+    assert saturation_margin(t, collector, bases, 2e-9, 4e-9, allowance=0.5) == pytest.approx(0.0, abs=2e-3)
+    with pytest.raises(MeasurementError):
+        saturation_margin(t, collector, [], 2e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        saturation_margin(t, collector, [np.full_like(t, np.nan)], 2e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        saturation_margin(t, collector, bases, 2e-9, 5e-9)
 
 
 def test_flatness():

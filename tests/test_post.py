@@ -356,7 +356,39 @@ def stage_tones(w):
         "tone_s34": 0.2 * np.sin(w * 30 * GHZ + 1.0) + 0.3 * np.sin(w * 60 * GHZ),
         "tone_c2": 0.1 * np.sin(w * 60 * GHZ) + 0.2 * np.sin(w * 30 * GHZ),
         "tone_out": 0.4 * np.sin(w * 60 * GHZ) + 0.6 * np.sin(w * 45 * GHZ),
+        "base_s1": 0.9 + 0.2 * np.sin(w * 15 * GHZ),
+        "base_s2": 0.9 - 0.25 * np.sin(w * 15 * GHZ),
+        "base_s3": 1.0 + 0.1 * np.sin(w * 30 * GHZ),
+        "base_s4": 1.0 - 0.1 * np.sin(w * 30 * GHZ),
     }
+
+
+def test_stages_saturation_margin(tmp_path, capsys, monkeypatch):
+    # collector least less (either base's peak less 0.3 V): doubler one 0.7 - 0.85, doubler two 0.9 - 0.8
+    t = jittered_time(3e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
+    vectors.update(stage_tones(w))
+    vectors["tone_c1"] = 1.0 + 0.3 * np.cos(w * 30 * GHZ)
+    vectors["tone_c2"] = 1.1 + 0.2 * np.sin(w * 60 * GHZ)
+    write_raw(tmp_path / "stages.raw", vectors)
+    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    result = figures(out)
+    assert result["sat_dbl1_v"] == pytest.approx(-0.15, abs=2e-3)
+    assert result["sat_dbl2_v"] == pytest.approx(0.1, abs=2e-3)
+    assert result["sat_min_v"] == pytest.approx(-0.15, abs=2e-3)
+
+
+def test_stages_without_a_base_fails(tmp_path, capsys, monkeypatch):
+    t = jittered_time(3e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
+    vectors.update(stage_tones(w))
+    del vectors["base_s4"]
+    write_raw(tmp_path / "stages.raw", vectors)
+    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code != 0 and out == "" and "base_s4" in err
 
 
 def test_stages_gain_reads_output_over_input(tmp_path, capsys, monkeypatch):

@@ -770,6 +770,45 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   0.4 dB. With the dummies dropped, the operating point no longer reports a singular matrix,
   but ngspice still starts it with its dynamic gmin stepping, which ends at 1e-12.
 
+### The last review's open points, measured
+
+All on the four extracted cells at commit 0d68d2f, with `signoff sim` runs and copies of their
+run folders with single values edited (each listed under doc/attempts where it is an attempt).
+
+- Saturation check (V1) had no printed figure. Fix: the stage bench writes each pair's two
+  bases, and its post prints the margin of each pair (collector least less the bases' peak less
+  0.3 V over the window) as row sat_margin at ss_cold. It reads -0.418 V in high-output and
+  -0.305 V in low-power, doubler one in both; doubler two -0.053 and +0.090 V. Three attempts
+  reached -0.321 V; the row is pending as out of reach (doc/attempts/sat_margin).
+- The bias generator's PMOS headroom (V4) had no printed figure either. Fix: the bias bench
+  prints the supply less the highest of vb1, vb2 and vbb, row bias_pmos_headroom at ss_cold:
+  0.117 V in low-power (vb2) and 0.116 V in high-output, where vbb, which the finding did not
+  name, sets it. Three attempts reached 0.166 V; pending as out of reach
+  (doc/attempts/bias_pmos_headroom).
+- The resistor kinds' independent spread (V5) was not run. Fix: bench rsplit, the chain deck
+  with rsh_rsil and rsh_rppd set 3 sigma apart about typical both ways (the kit's statistical
+  spreads, 4.67 % and 3.3 % a sigma), five rows at tt. High-output reads -1.44 and -3.87 dBm,
+  low-power -8.33 and -11.65 dBm, DC power up to 17.17 and 8.27 mW, the worst spur 42.7 dBc.
+  A deck cannot set a kit parameter relative to the corner's own value (ngspice refuses
+  rsh_rsil = {rsh_rsil * ...} as a loop of dependent parameters), so the split is taken about
+  the typical sheet resistances only; the chain deck's title line became a comment so that the
+  split deck can include it.
+- The single-instance replica and buffer (V6): over 20 mismatch samples at tt the bias bench
+  reads the buffer's current 2.20 to 3.08 mA in low-power (sigma 7.8 %) and 7.48 to 9.40 mA in
+  high-output (5.3 %), outside the 10 % that rows bias_ibuf_ho and bias_ibuf_lp hold over the
+  corners. Not changed in the design: splitting the buffer's device moves the tank's
+  capacitance at 60 GHz. The chain's output and DC power rows are held instead over the
+  mismatch samples that spur_mismatch runs (rows pout_ho_mismatch to pdc_lp_mismatch).
+- The baluns' imbalance in the circuit (above, and under Model) is not an unmet figure: the
+  row spur_mismatch sets imb = 1 as the locked limits and the architecture define it, 0.5 dB
+  and 5 degrees with 100 ohm on each half, and is met. It left the pending list; the model's
+  stronger imbalance at the bases stays described under Model.
+- The corner spread in high-output (5.85 dB from tt to ss_hot against 5 dB): more buffer
+  current at ss_hot gave -0.05 dB; a fifth more doubler current at every corner raised tt and
+  ss_hot alike (+1.34 and +1.31 dB); lines 48 mV higher at ss_hot and lower at ss_cold,
+  emulated, would give 4.83 dB. The Vbe multipliers cannot give that slope; a PTAT core would
+  (doc/attempts/corner-spread-ho). The item stays pending.
+
 ## Model
 
 The harmonic model (`mapquad/model.py`) describes each push-push pair by one side's cosine
