@@ -33,10 +33,10 @@ high-output (ranging) or low-power (presence sensing). It runs from 1.14 to 1.26
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 9fa7a6d on a clean clone (`.ci/run`,
+Every figure below comes from the sign-off run of commit a87c2ae on a clean clone (`.ci/run`,
 which ended SIGNOFF OPEN: every failing item is in `signoff/pending`), with all four leaf cells
 drawn and simulated extracted (wiring capacitance only) and the passive networks of the top
-cell as SPICE; the commits after it change documents, the datasheet generator and its tests. The worst value is taken over the
+cell as SPICE; the commits after it change documents and the datasheet. The worst value is taken over the
 five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C), both modes and 0 and
 +6 dBm in, as each row sets them.
 
@@ -72,7 +72,18 @@ five corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C), both 
 | vce_band | at most 1.5 V | 1.342 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
 | stage_vce | at most 1.5 V | 1.342 V | ff_cold mode=1 pin_dbm=6 | extracted | met |
 | model_conduction2 | at least 110, at most 130 deg | 114.1 deg (120.5 in high-output) | tt mode=0 | model fitted to extracted | met |
+| pout_ho_mismatch | at least -12 dBm | -2.93 dBm | tt imb=1 mode=1 pin_dbm=0 sample 3 | extracted | met |
+| pout_lp_mismatch | at least -18 dBm | -10.40 dBm | tt imb=1 mode=0 pin_dbm=0 sample 3 | extracted | met |
+| pdc_ho_mismatch | at most 24 mW | 16.57 mW | tt imb=1 mode=1 pin_dbm=0 sample 8 | extracted | met |
+| pdc_lp_mismatch | at most 12 mW | 7.90 mW | tt imb=1 mode=0 pin_dbm=0 sample 8 | extracted | met |
+| pout_ho_rsplit | at least -12 dBm | -3.87 dBm | tt mode=1 pin_dbm=0 rsplit=-1 | extracted | met |
+| pout_lp_rsplit | at least -18 dBm | -11.65 dBm | tt mode=0 pin_dbm=0 rsplit=-1 | extracted | met |
+| pdc_ho_rsplit | at most 24 mW | 17.17 mW | tt mode=1 pin_dbm=0 rsplit=1 | extracted | met |
+| pdc_lp_rsplit | at most 12 mW | 8.27 mW | tt mode=0 pin_dbm=0 rsplit=1 | extracted | met |
+| spur_rsplit | at least 25 dBc | 42.7 dBc | tt mode=0 pin_dbm=0 rsplit=-1 | extracted | met |
 | flat_ho_inductance_high | at most 3 dB | 3.091 dB | ss_hot lscale=1.05 mode=1 pin_dbm=0 | extracted | unmet, pending |
+| sat_margin | at least 0 V | -0.418 V (-0.305 in low-power) | ss_cold mode=1 pin_dbm=0 | extracted | unmet, pending |
+| bias_pmos_headroom | at least 0.2 V | 0.116 V (0.117 in low-power) | ss_cold mode=1 | extracted | unmet, pending |
 
 The doublers' Vce is read from each pair's collector to its common emitter node, an upper bound
 of every unit's Vce (design notes, "The core with drawn cells").
@@ -86,12 +97,24 @@ Against the margins that the design keeps (2 dB on output power, 3 dB on spurs, 
 flatness, 1 mW on DC power, 50 mV on Vce), every row holds: the least are pout_lp 3.3 dB,
 spur_mismatch 4.1 dB, flat_lp 0.62 dB and flat_ho 0.78 dB.
 
-Open items, each in `signoff/pending` with its figure: flatness in high-output at ss_hot with
-every inductance 5 % high (a crossing run once outside CI, kept as the project row
-`flat_ho_inductance_high`, four attempts recorded under `doc/attempts/flat_ho_inductance_high/`
-and named by the row as out of reach); and, as the project's own rows, the 5.9 dB fall of
-high-output from tt to ss_hot against the revision's budget of 5 dB, four open points of the
-design review's last round (V1, V4, V5 and V6), and the baluns' imbalance in the circuit (below).
+Open items, each in `signoff/pending` with its figure. Three rows are measured, unmet and
+named by their rows as out of reach, each with its attempts recorded under `doc/attempts/`:
+flatness in high-output at ss_hot with every inductance 5 % high (`flat_ho_inductance_high`, a
+crossing run once outside CI and kept as a row, four attempts); the architecture's saturation
+check at ss_cold, 1.14 V and 0 dBm (`sat_margin`, three attempts; under drive the bases peak
+near 1.33 V, which a collector at 1.14 V less its 30 GHz swing cannot clear by 0.3 V); and the
+bias generator's PMOS headroom at ss_cold (`bias_pmos_headroom`, three attempts; vbb is at least
+the buffer's base-emitter voltage at -40 C). No locked row is missed at ss_cold. As the
+project's own row, the 5.85 dB fall of high-output from tt to ss_hot against the revision's
+budget of 5 dB (`corner-spread-ho`, five attempts under `doc/attempts/corner-spread-ho/`): only
+doubler current that rises with temperature closes it (4.83 dB emulated), which would take a
+PTAT core in the bias generator, not built. And the CI's CPU budget (`ci-cpu`, below).
+
+Of the design review's last round (V1 to V7), the four points that had no figure are now
+measured or covered: V1 and V4 by the two rows above, V5 by the chain with rsil and rppd 3 sigma apart (bench `rsplit`, five rows), and V6 by the
+chain's output and DC power over the mismatch samples (the buffer's current spreads 7.8 % a
+sigma in low-power over 20 samples of the bias bench, and the output over 0.9 dB). See
+`doc/design_review.rst`.
 
 The harmonic model agrees with the transistors within 0.16 to 0.74 dB over the five corners and
 both modes (model_agree, limit 1.5 dB); it reads high in every case. Three planted faults are
@@ -101,8 +124,8 @@ doubler two's centre tap fed from vb1 instead of vb2, caught by the model's fitt
 angle of doubler two (model_conduction2: 107.1 degrees in low-power against at least 110); and
 the buffer's emitter via stack missing its TopVia1 row, caught by LVS in `signoff/mq_buf.toml`.
 
-The row spur_mismatch unbalances the baluns by a component's definition, 0.5 dB and 5 degrees
-with 100 ohm on each half. In the circuit (chain at tt, high-output, 0 dBm) that reads 0.27 dB
+The row spur_mismatch unbalances the baluns as the locked limits and the architecture define
+`imb`, a component's imbalance: 0.5 dB and 5 degrees with 100 ohm on each half. In the circuit (chain at tt, high-output, 0 dBm) that reads 0.27 dB
 and 0.3 degrees at doubler one's bases and 1.27 dB and 3.0 degrees at doubler two's; the model,
 which sets 0.5 dB and 5 degrees at the bases, reads the odd spurs lower (spur75 at 17 dBc at
 typical against 24.1 dBc, the least over the transistors' mismatch samples). The design notes
@@ -114,27 +137,32 @@ prints):
 
 | bench | runs | median s | longest s | total CPU min |
 |---|---|---|---|---|
-| band | 21 | 75 | 120 | 29.6 |
-| bias | 10 | 7 | 9 | 1.2 |
-| chain | 60 | 105 | 157 | 110.2 |
-| loop | 10 | 2 | 3 | 0.4 |
-| model | 10 | 73 | 84 | 12.1 |
-| quiet | 10 | 52 | 58 | 8.8 |
-| settle | 1 | 233 | 233 | 3.9 |
-| stages | 10 | 38 | 41 | 6.3 |
-| fault doubler_two_on_vb1 (model) | 2 | 61 | 62 | 2.0 |
-| fault replica_emitter_long (chain) | 2 | 70 | 74 | 2.3 |
+| band | 21 | 89 | 110 | 31.7 |
+| bias | 10 | 9 | 9 | 1.4 |
+| chain | 60 | 106 | 125 | 105.5 |
+| loop | 10 | 3 | 3 | 0.5 |
+| model | 10 | 96 | 109 | 16.3 |
+| quiet | 10 | 56 | 67 | 9.2 |
+| rsplit | 4 | 86 | 90 | 5.7 |
+| settle | 1 | 258 | 258 | 4.3 |
+| stages | 12 | 52 | 57 | 10.2 |
+| fault doubler_two_on_vb1 (model) | 2 | 84 | 92 | 2.8 |
+| fault replica_emitter_long (chain) | 2 | 101 | 103 | 3.4 |
 
-The whole `.ci/run` of 9fa7a6d took 27 minutes of wall time and 179 CPU-minutes (user and
-system time of all its processes), within the budget of 200: on 2 cores about 90 minutes. The
-core's rows simulate the extracted netlists reduced as a PEX netlister reduces them (`make
-reduced`): parallel copies of a device merged into one with m, and the pairs' tied-off dummies,
-which stay drawn, dropped. Both are exact (the same chain at tt gives the same -2.523269 dBm
-either way); the reduction took the chain from 169 to 110 s a run (median in CI) and the whole
-run from 269 CPU-minutes (07fc763) to 180 (17974db), and the chain's shorter lead-in (mode
-toggle at 0.3 ns, record 22.3 ns) paid for most of the model bench. The chain is still over the
-plan's 60 s a run; the design notes ("The core with drawn cells") give where the time goes and
-why the time step stays at 0.5 ps.
+The whole `.ci/run` of a87c2ae took 29.7 minutes of wall time and 204 CPU-minutes (user and
+system time of all its processes), over the architecture's budget of 200; the same clean clone
+run on 2 cores (`taskset -c 6,7`, signoff then runs two at a time) took 106.5 minutes of wall
+time, within CI's 120, and 209 CPU-minutes. The clean-clone run of 0d68d2f, with 9 CPU-minutes
+less work (no bench rsplit, no stage runs at ss_cold), took 151 CPU-minutes on the same machine
+earlier the same day: the model bench's own CPU time rose 18 % between the two runs for the same
+decks, so the machine's speed moves the total by about a third. The budget is listed in
+`signoff/pending` (`ci-cpu`), with the steps that brought it from 340 to about 180 CPU-minutes
+under `doc/attempts/ci-cpu/`. The core's rows simulate the extracted netlists reduced as a PEX
+netlister reduces them (`make reduced`): parallel copies of a device merged into one with m, and
+the pairs' tied-off dummies, which stay drawn, dropped. Both are exact (the same chain at tt
+gives the same -2.523269 dBm either way). The chain is over the plan's 60 s a run; its time is
+device evaluation (design notes, "The core with drawn cells"), and the time step stays at
+0.5 ps because a longer one moves the figures.
 
 ## Getting started
 
@@ -194,7 +222,7 @@ Each leaf cell is drawn by one Magic Tcl script (`layout/CELL.tcl`) that places 
 own devices (the two pairs give their sizes to one common body, `layout/common/pair.tcl`); the npn13G2 are the kit's cells, the resistors, capacitors and MOS devices Magic's
 IHP generators. Each has a configuration of kind analog (`signoff/CELL.toml`) with the five
 corners and one row on the block alone, from its own short bench, held on the extracted netlist
-(wiring capacitance only). Areas and wiring below are from the same clean-clone run of 9fa7a6d,
+(wiring capacitance only). Areas and wiring below are from the same clean-clone run of a87c2ae,
 where each configuration ended SIGNOFF PASS; the four cells add up to 23449 um2.
 
 | cell | area | wiring | row on the block | picture |
@@ -223,8 +251,9 @@ Plain ngspice decks in `benches/`; the post-processing is the `mapquad` package
 | band | eight inputs from 14.25 to 16 GHz in one 20 ns record, final mode from the start, input on at 0.2 ns; the first input held 6 ns, each later one 2 ns, the input's phase continuous across each step; a window of 15 input periods at the end of each step | flat_db, pout_dbm_0 to _7, vce_max_v |
 | quiet | a 1 ns burst at 0 dBm, then silence | osc_dbm (last 5 ns of 25 ns) |
 | settle | 0 dBm; mode to high-output at 5 ns, back at 35 ns | settle_ho_ns, settle_lp_ns |
-| stages | the core with a metered supply for each stage | each stage's DC current, peak Vce, tone levels and conversion gain |
-| bias | the bias generator loaded by the buffer and the doubler bias feeds: operating point in both modes, a mode toggle, and a start from a 100 ns supply ramp with no initial solution | ibuf_ma, vb1_v, vb2_v, vbb_v, iref_shift_mv, iref_headroom_v, settle_ns, start_ibuf_err_pct, start_vb_err_mv |
+| rsplit | the chain deck, included whole, with the rsil and rppd sheet resistances set 3 sigma apart about typical (`rsplit` = 1: rsil high and rppd low; -1 the other way), which the kit's corners move together | as chain |
+| stages | the core with a metered supply for each stage | each stage's DC current, peak Vce, tone levels and conversion gain; each pair's saturation margin (collector least less its bases' peak less 0.3 V), sat_dbl1_v, sat_dbl2_v, sat_min_v |
+| bias | the bias generator loaded by the buffer and the doubler bias feeds: operating point in both modes, a mode toggle, and a start from a 100 ns supply ramp with no initial solution | ibuf_ma, vb1_v, vb2_v, vbb_v, iref_shift_mv, iref_headroom_v, pmos_headroom_v (supply less the highest of vb1, vb2 and vbb), settle_ns, start_ibuf_err_pct, start_vb_err_mv |
 | loop | command bench (`python3 -m mapquad.loop`): a copy of the bias generator's netlist with each of its three loops opened at one pin on a labelled net, Middlebrook's double injection (current and voltage) in .ac | pm_deg (the worst loop), each loop's margin and crossover |
 | model | command bench (`python3 -m mapquad.model bench`) over the four cells: the core stepped through 0, +3 and +6 dBm with each stage metered, the harmonic model fitted to it, a 10 ns chain at 0 dBm on transistors, and .noise at the bias point | err_db, each doubler's conduction angle at 0 and +3 dBm, gm1/gm2, tank losses, buffer gain and compression, CPU time of each deck; model.json |
 

@@ -808,6 +808,13 @@ run folders with single values edited (each listed under doc/attempts where it i
   ss_hot alike (+1.34 and +1.31 dB); lines 48 mV higher at ss_hot and lower at ss_cold,
   emulated, would give 4.83 dB. The Vbe multipliers cannot give that slope; a PTAT core would
   (doc/attempts/corner-spread-ho). The item stays pending.
+- CPU: the clean-clone CI of a87c2ae took 204 CPU-minutes on 8 cores and 209 on 2 cores
+  (106.5 minutes of wall time), against 151 for 0d68d2f earlier the same day with 9 CPU-minutes
+  less work. The model bench's own CPU time for the same decks rose 18 % between the two 8-core
+  runs, and one chain deck took 81 s alone on the idle machine against a median of 106 s in CI:
+  the machine's speed, not the work, moved most of it. The budget is back on the pending list
+  (ci-cpu, doc/attempts/ci-cpu); by `rusage all` on the chain at tt, 180,276 Newton iterations
+  over 48,184 accepted and 6,973 rejected time points, 69 % of the time in device evaluation.
 
 ## Model
 
