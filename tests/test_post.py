@@ -349,6 +349,15 @@ def test_stages_currents_and_vce(tmp_path, capsys, monkeypatch):
     assert result["vce_max_v"] == pytest.approx(1.35, abs=0.002)
 
 
+def stage_record():
+    """A 3 ns stage-bench record: the buffer's supply and Vce flat, every tone and base from stage_tones."""
+    t = jittered_time(3e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
+    vectors.update(stage_tones(w))
+    return t, w, vectors
+
+
 def stage_tones(w):
     return {
         "tone_s12": 0.4 * np.sin(w * 15 * GHZ) + 0.05 * np.sin(w * 30 * GHZ),
@@ -365,10 +374,7 @@ def stage_tones(w):
 
 def test_stages_saturation_margin(tmp_path, capsys, monkeypatch):
     # collector least less (either base's peak less 0.3 V): doubler one 0.7 - 0.85, doubler two 0.9 - 0.8
-    t = jittered_time(3e-9, 0.5e-12)
-    w = 2 * np.pi * t
-    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
-    vectors.update(stage_tones(w))
+    t, w, vectors = stage_record()
     vectors["tone_c1"] = 1.0 + 0.3 * np.cos(w * 30 * GHZ)
     vectors["tone_c2"] = 1.1 + 0.2 * np.sin(w * 60 * GHZ)
     write_raw(tmp_path / "stages.raw", vectors)
@@ -381,10 +387,7 @@ def test_stages_saturation_margin(tmp_path, capsys, monkeypatch):
 
 
 def test_stages_without_a_base_fails(tmp_path, capsys, monkeypatch):
-    t = jittered_time(3e-9, 0.5e-12)
-    w = 2 * np.pi * t
-    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
-    vectors.update(stage_tones(w))
+    t, w, vectors = stage_record()
     del vectors["base_s4"]
     write_raw(tmp_path / "stages.raw", vectors)
     code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
@@ -393,10 +396,7 @@ def test_stages_without_a_base_fails(tmp_path, capsys, monkeypatch):
 
 def test_stages_gain_reads_output_over_input(tmp_path, capsys, monkeypatch):
     # buffer output below its input this time: the sign must follow
-    t = jittered_time(3e-9, 0.5e-12)
-    w = 2 * np.pi * t
-    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
-    vectors.update(stage_tones(w))
+    t, w, vectors = stage_record()
     vectors["tone_out"] = 0.025 * np.sin(w * 60 * GHZ)
     write_raw(tmp_path / "stages.raw", vectors)
     code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
@@ -405,10 +405,7 @@ def test_stages_gain_reads_output_over_input(tmp_path, capsys, monkeypatch):
 
 
 def test_stages_without_tone_fails(tmp_path, capsys, monkeypatch):
-    t = jittered_time(3e-9, 0.5e-12)
-    w = 2 * np.pi * t
-    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
-    vectors.update(stage_tones(w))
+    t, w, vectors = stage_record()
     del vectors["tone_s34"]
     write_raw(tmp_path / "stages.raw", vectors)
     code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
@@ -416,10 +413,7 @@ def test_stages_without_tone_fails(tmp_path, capsys, monkeypatch):
 
 
 def test_stages_silent_point_fails(tmp_path, capsys, monkeypatch):
-    t = jittered_time(3e-9, 0.5e-12)
-    w = 2 * np.pi * t
-    vectors = {"time": t, "i_buf": 8e-3 * np.ones_like(t), "vce_buf_xq1": np.ones_like(t)}
-    vectors.update(stage_tones(w))
+    t, w, vectors = stage_record()
     vectors["tone_c2"] = np.zeros_like(t)
     write_raw(tmp_path / "stages.raw", vectors)
     code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
