@@ -926,7 +926,10 @@ def _generate(run, doc, scratch, with_model):
         for corner in run.corners:
             for mode in (1, 0):
                 model = models[(corner, mode)]
-                transistors = model.fitted.get("pout_chain_dbm", run.chain(corner, mode, 0)["pout_dbm"])
+                if "pout_chain_dbm" in model.fitted:
+                    transistors = model.fitted["pout_chain_dbm"]
+                else:
+                    transistors = run.chain(corner, mode, 0)["pout_dbm"]
                 rows.append([corner, MODES[mode], figure_text(float(np.interp(0.0, model.pin_dbm, model.pout_dbm))),
                              figure_text(transistors), figure_text(errors[(corner, mode)]),
                              *(figure_text(model.fitted[name]) if name in model.fitted else "" for name in fitted)])
