@@ -12,7 +12,10 @@ from mapquad.errors import MeasurementError, check_operating_point
 from mapquad.rawfile import read_table
 
 CELL = "mq_bias"
-
+# T at the lowest frequency must lie this close to the positive real axis: 10 degrees of lag
+# puts the first pole 5.7 times above the sweep's start (the bias loops read under 2), and a
+# sign error reads 180 degrees off, where the margin would read 180 plus the phase
+LOW_PHASE_DEG = 10.0
 
 
 class Break:
@@ -69,8 +72,9 @@ def loop_gains(v_return, v_forward, i_probe):
 def phase_margin(freq, gain):
     """Worst phase margin and its crossover over every unity crossing of |T|.
 
-    T is taken positive at low frequency for negative feedback, so the margin
-    is 180 degrees plus the unwrapped phase at each crossing.
+    T is positive at low frequency for negative feedback, so the margin is 180
+    degrees plus the unwrapped phase at each crossing; a T that is not positive
+    real and above 1 at the lowest frequency raises.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -80,6 +84,12 @@ def phase_margin(freq, gain):
         raise MeasurementError("loop gain has a value that is not finite")
     if np.any(np.diff(freq) <= 0):
         raise MeasurementError("frequency does not rise monotonically")
+    low_phase = np.degrees(np.angle(gain[0]))
+    if not (abs(gain[0]) > 1 and abs(low_phase) < LOW_PHASE_DEG):
+        raise MeasurementError(
+            f"loop gain at {freq[0]:.4g} Hz is {abs(gain[0]):.4g} at {low_phase:+.1f} degrees, not positive real "
+            f"above 1 within {LOW_PHASE_DEG:g} degrees: positive feedback, or a sweep that starts above the first pole"
+        )
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase = np.unwrap(np.angle(gain))
     # start the unwrap within half a turn of zero

@@ -25,9 +25,20 @@ def test_known_two_pole_margin():
     assert 51 < margin < 53
 
 
-def test_positive_feedback_has_no_margin():
-    margin, _ = phase_margin(FREQ, -two_pole(1000, 1e4, 1e8))
-    assert margin < 0 or margin > 180 + 45
+def rising(gain, zero, pole):
+    s = 2j * np.pi * FREQ
+    return gain * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole)) ** 2
+
+
+@pytest.mark.parametrize("gain", [
+    -two_pole(1000, 1e4, 1e8),  # sign flipped: 264 degrees before
+    -two_pole(1000, 1e4, 1e7),
+    two_pole(1000, 1e2, 1e7),  # first pole below the sweep: the sign is never read
+    rising(0.5, 1e5, 1e8),  # positive but under 1 at the start
+], ids=["flipped", "flipped_near", "pole_below_sweep", "under_unity"])
+def test_loop_not_positive_real_at_the_lowest_frequency_fails(gain):
+    with pytest.raises(MeasurementError, match="positive real"):
+        phase_margin(FREQ, gain)
 
 
 def test_worst_loop_either_order():
@@ -42,7 +53,8 @@ def shaped(phase_low, phase_high):
     decades = np.log10(FREQ)
     magnitude_db = np.interp(decades, [3, 6, 7, 8, 9, 10], [40, 0, -10, 0, 0, -20])
     magnitude_db = np.where((decades > 8.02) & (decades < 8.98), 5.0, magnitude_db)
-    phase = np.where(decades < 7.5, phase_low, phase_high)
+    # from 0 at the sweep's start, as a loop's phase is, to phase_low before the first crossing
+    phase = np.where(decades < 7.5, np.interp(decades, [3, 4.5], [0, phase_low]), phase_high)
     return 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
 
 
