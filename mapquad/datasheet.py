@@ -691,8 +691,9 @@ def plot_settle(run, path):
         axis.axvline(event + settled, color="tab:red", linewidth=0.8, linestyle="--")
         axis.annotate(f"{text}, within 1 dB after {settled:.2f} ns", (event, 0.04), xycoords=("data", "axes fraction"),
                       fontsize=7, xytext=(3, 0), textcoords="offset points")
-    shown = ns > args.to_ho_ns - 3.0
-    axis.set_xlim(args.to_ho_ns - 3.0, float(ns[-1]))
+    start = min(args.to_ho_ns, args.to_lp_ns) - 3.0
+    shown = ns > start
+    axis.set_xlim(start, float(ns[-1]))
     axis.set_ylim(float(np.min(envelope.dbm[shown])) - 6.0, float(np.max(envelope.dbm[shown])) + 3.0)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("60 GHz output power (dBm)")

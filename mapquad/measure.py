@@ -183,19 +183,12 @@ def carrier_envelope(t, v, fc, f0, load=50.0, points=64):
     return Envelope(t=centres, dbm=dbm, span=1.0 / f0, fc=fc, f0=f0)
 
 
-def settling_time(envelope, t_event, t_end, tol_db=1.0, final_periods=10):
-    """Time from t_event after which the envelope stays within tol_db of its final value.
-
-    The final value is the mean power over the last final_periods periods
-    of f0 before t_end. Only points whose averaging span ends by t_end are
-    used. An envelope still outside the band at the last point raises.
-    """
+def _segment(envelope, t_event, t_end, final_periods):
+    # the envelope points from t_event whose averaging span ends by t_end, and those of the final value
     t = envelope.t
-    dbm = envelope.dbm
     half = 0.5 * envelope.span
     t_event = float(t_event)
     t_end = float(t_end)
-    tol_db = _check_positive(tol_db, "tolerance")
     if not t_end > t_event:
         raise MeasurementError(f"segment end {t_end * 1e9:.6g} ns is not after the event {t_event * 1e9:.6g} ns")
     last_centre = t_end - half
@@ -213,12 +206,38 @@ def settling_time(envelope, t_event, t_end, tol_db=1.0, final_periods=10):
     tail = segment & (t >= final_start)
     if np.count_nonzero(tail) < 2:
         raise MeasurementError("too few envelope points for the final value")
-    final = watts_to_dbm(float(np.mean(10.0 ** (dbm[tail] / 10.0))) * 1e-3)
-    ts = t[segment]
-    deviation = dbm[segment] - final
+    return segment, tail
+
+
+def _mean_dbm(dbm):
+    return watts_to_dbm(float(np.mean(10.0 ** (dbm / 10.0))) * 1e-3)
+
+
+def final_level(envelope, t_event, t_end, final_periods=10):
+    """Mean power in dBm over the last final_periods periods of f0 before t_end."""
+    _, tail = _segment(envelope, t_event, t_end, final_periods)
+    return _mean_dbm(envelope.dbm[tail])
+
+
+def settling_time(envelope, t_event, t_end, tol_db=1.0, final_periods=10):
+    """Time from t_event after which the envelope stays within tol_db of its final value.
+
+    The final value is final_level's. Only points whose averaging span ends
+    by t_end are used. An envelope that never leaves the band after t_event
+    (nothing moved) or is still outside it at the last point raises.
+    """
+    t_event = float(t_event)
+    tol_db = _check_positive(tol_db, "tolerance")
+    segment, tail = _segment(envelope, t_event, t_end, final_periods)
+    final = _mean_dbm(envelope.dbm[tail])
+    ts = envelope.t[segment]
+    deviation = envelope.dbm[segment] - final
     outside = np.flatnonzero(np.abs(deviation) > tol_db)
     if outside.size == 0:
-        return 0.0
+        raise MeasurementError(
+            f"the envelope never leaves {tol_db:g} dB of its final value after {t_event * 1e9:.6g} ns: "
+            f"nothing moved at the event"
+        )
     j = int(outside[-1])
     if j == ts.size - 1:
         raise MeasurementError(

@@ -12,6 +12,7 @@ from mapquad.harmonics import spectrum
 from mapquad.measure import (
     carrier_envelope,
     check_settled,
+    final_level,
     flatness,
     max_of,
     mean_power_dbm,
@@ -30,6 +31,8 @@ TONES = {"s12": 1, "c1": 2, "s34": 2, "c2": 4, "out": 4}
 STAGE_TONES = {"dbl1": ("s12", "c1"), "dbl2": ("s34", "c2"), "buf": ("c2", "out")}
 # stage bench: each pair's common collector and its two bases, for the saturation check
 PAIRS = {"dbl1": ("tone_c1", ("base_s1", "base_s2")), "dbl2": ("tone_c2", ("base_s3", "base_s4"))}
+# settle bench: the least step between the modes' output levels, so that a dead mode pin fails
+MODE_STEP_DB = 3.0
 GHZ = 1e9
 NS = 1e-9
 
@@ -155,19 +158,25 @@ def settle(args, folder):
     t = vectors["time"]
     vout = need(vectors, "vout", path)
     fin = args.fin_ghz * GHZ
-    to_ho = args.to_ho_ns * NS
-    to_lp = args.to_lp_ns * NS
-    if not t[0] <= to_ho < to_lp < t[-1]:
+    events = {"ho": args.to_ho_ns * NS, "lp": args.to_lp_ns * NS}
+    first, second = sorted(events, key=events.get)
+    if not t[0] <= events[first] < events[second] < t[-1]:
         raise MeasurementError(
-            f"{path}: events at {args.to_ho_ns:g} and {args.to_lp_ns:g} ns do not fall in order "
+            f"{path}: events at {args.to_ho_ns:g} and {args.to_lp_ns:g} ns do not fall apart "
             f"inside the record {t[0] / NS:.6g} to {t[-1] / NS:.6g} ns"
         )
+    # each mode holds until the next event or the record's end
+    ends = {first: events[second], second: t[-1]}
     envelope = carrier_envelope(t, vout, CARRIER * fin, fin, load=args.load)
+    levels = {mode: final_level(envelope, events[mode], ends[mode], args.final_periods) for mode in events}
+    if not levels["ho"] - levels["lp"] >= MODE_STEP_DB:
+        raise MeasurementError(
+            f"{path}: high-output settles at {levels['ho']:.4g} dBm and low-power at {levels['lp']:.4g} dBm, "
+            f"not {MODE_STEP_DB:g} dB or more apart with high-output above: the toggle moves too little"
+        )
     keywords = {"tol_db": args.tol_db, "final_periods": args.final_periods}
-    return {
-        "settle_ho_ns": settling_time(envelope, to_ho, to_lp, **keywords) / NS,
-        "settle_lp_ns": settling_time(envelope, to_lp, t[-1], **keywords) / NS,
-    }
+    return {f"settle_{mode}_ns": settling_time(envelope, events[mode], ends[mode], **keywords) / NS
+            for mode in ("ho", "lp")}
 
 
 def stages(args, folder):

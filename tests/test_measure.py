@@ -171,10 +171,12 @@ def test_settling_of_an_exponential(start, final):
     assert settling_time(envelope, t_event, t_end, tol_db=3.0) == pytest.approx(looser, abs=5e-12)
 
 
-def test_settling_already_inside_is_zero():
+def test_settling_of_an_envelope_that_never_moves_fails():
+    # a toggle that moves nothing is no settling time of zero
     t = jittered_time(6e-9, 1e-12)
     envelope = carrier_envelope(t, stepped_carrier(t, lambda t: 0.1 + 0 * t), FC, F0)
-    assert settling_time(envelope, 2e-9, 6e-9) == 0.0
+    with pytest.raises(MeasurementError, match="never leaves"):
+        settling_time(envelope, 2e-9, 6e-9)
 
 
 def test_never_settling_fails():

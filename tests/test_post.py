@@ -245,32 +245,85 @@ def test_quiet(tmp_path, capsys, monkeypatch):
     assert (code, out) == (1, "")
 
 
-def test_settle(tmp_path, capsys, monkeypatch):
-    low, high = 0.02, 0.12
-    to_ho, to_lp, end = 2e-9, 15e-9, 35e-9
-    tau_ho, tau_lp = 1e-9, 1.5e-9
+SETTLE_LOW, SETTLE_HIGH = 0.02, 0.12
+
+
+def settle_record(folder, levels, events, taus, end=35e-9):
+    """A 60 GHz tone that steps between levels at each event, settling exponentially with each tau."""
     t = jittered_time(end, 1e-12)
-    amplitude = np.full_like(t, low)
-    rise = (t >= to_ho) & (t < to_lp)
-    amplitude[rise] = high + (low - high) * np.exp(-(t[rise] - to_ho) / tau_ho)
-    fall = t >= to_lp
-    amplitude[fall] = low + (high - low) * np.exp(-(t[fall] - to_lp) / tau_lp)
+    amplitude = np.full_like(t, levels[0])
+    for index, (event, tau) in enumerate(zip(events, taus)):
+        after = t >= event
+        amplitude[after] = levels[index + 1] + (levels[index] - levels[index + 1]) * np.exp(-(t[after] - event) / tau)
     w = 2 * np.pi * 15 * GHZ * t
     vout = amplitude * np.cos(4 * w) + 0.03 * np.cos(w) + 0.02 * np.cos(3 * w + 1)
-    write_raw(tmp_path / "settle.raw", {"time": t, "v(vout)": vout})
-    code, out, err = run(
-        ["settle", "--fin-ghz", "15", "--to-ho-ns", "2", "--to-lp-ns", "15"], capsys, monkeypatch, tmp_path
-    )
+    write_raw(folder / "settle.raw", {"time": t, "v(vout)": vout})
+
+
+def settled_after(tau, start, final):
+    """Time for an exponential from start to final to come within 1 dB of final."""
+    edge = 10 ** (math.copysign(1, start - final) / 20)
+    return tau * math.log((start - final) / (final * (edge - 1)))
+
+
+def settle_arguments(to_ho, to_lp):
+    return ["settle", "--fin-ghz", "15", "--to-ho-ns", f"{to_ho:g}", "--to-lp-ns", f"{to_lp:g}"]
+
+
+def test_settle(tmp_path, capsys, monkeypatch):
+    low, high = SETTLE_LOW, SETTLE_HIGH
+    tau_ho, tau_lp = 1e-9, 1.5e-9
+    settle_record(tmp_path, (low, high, low), (2e-9, 15e-9), (tau_ho, tau_lp))
+    code, out, err = run(settle_arguments(2, 15), capsys, monkeypatch, tmp_path)
     assert code == 0, err
     got = figures(out)
-    ho = tau_ho * math.log((high - low) / (high * (1 - 10 ** (-1 / 20))))
-    lp = tau_lp * math.log((high - low) / (low * (10 ** (1 / 20) - 1)))
-    assert got["settle_ho_ns"] == pytest.approx(ho * 1e9, abs=0.005)
-    assert got["settle_lp_ns"] == pytest.approx(lp * 1e9, abs=0.005)
-    code, out, err = run(
-        ["settle", "--fin-ghz", "15", "--to-ho-ns", "2", "--to-lp-ns", "40"], capsys, monkeypatch, tmp_path
-    )
+    assert got["settle_ho_ns"] == pytest.approx(settled_after(tau_ho, low, high) * 1e9, abs=0.005)
+    assert got["settle_lp_ns"] == pytest.approx(settled_after(tau_lp, high, low) * 1e9, abs=0.005)
+    code, out, err = run(settle_arguments(2, 40), capsys, monkeypatch, tmp_path)
     assert (code, out) == (1, "")
+
+
+def test_settle_either_mode_first(tmp_path, capsys, monkeypatch):
+    # the record starts in high-output and goes to low-power first; the taus swapped against test_settle
+    low, high = SETTLE_LOW, SETTLE_HIGH
+    tau_lp, tau_ho = 1e-9, 1.5e-9
+    settle_record(tmp_path, (high, low, high), (2e-9, 15e-9), (tau_lp, tau_ho))
+    code, out, err = run(settle_arguments(15, 2), capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    got = figures(out)
+    assert got["settle_lp_ns"] == pytest.approx(settled_after(tau_lp, high, low) * 1e9, abs=0.005)
+    assert got["settle_ho_ns"] == pytest.approx(settled_after(tau_ho, low, high) * 1e9, abs=0.005)
+
+
+@pytest.mark.parametrize("levels, why", [
+    ((0.05, 0.05, 0.05), "apart"),  # a dead mode pin: the toggle moves nothing
+    ((0.05, 0.05 * 10 ** (2.9 / 20), 0.05), "apart"),
+    ((SETTLE_HIGH, SETTLE_LOW, SETTLE_HIGH), "apart"),  # the modes swapped: low-power reads higher
+], ids=["nothing", "2.9_db", "swapped"])
+def test_settle_toggle_that_moves_too_little_fails(tmp_path, capsys, monkeypatch, levels, why):
+    settle_record(tmp_path, levels, (2e-9, 15e-9), (1e-9, 1.5e-9))
+    code, out, err = run(settle_arguments(2, 15), capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "")
+    assert why in err
+
+
+def test_settle_toggle_of_3_1_db_passes(tmp_path, capsys, monkeypatch):
+    settle_record(tmp_path, (0.05, 0.05 * 10 ** (3.1 / 20), 0.05), (2e-9, 15e-9), (1e-9, 1.5e-9))
+    code, out, err = run(settle_arguments(2, 15), capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    assert figures(out)["settle_ho_ns"] > 0 and figures(out)["settle_lp_ns"] > 0
+
+
+@pytest.mark.parametrize("levels, arguments", [
+    ((SETTLE_LOW, SETTLE_HIGH, SETTLE_LOW), (4, 15)),
+    ((SETTLE_HIGH, SETTLE_LOW, SETTLE_HIGH), (15, 4)),
+], ids=["to_ho_late", "to_lp_late"])
+def test_settle_first_event_after_its_toggle_fails(tmp_path, capsys, monkeypatch, levels, arguments):
+    # the deck toggles at 2 and 15 ns and settles in about 1 ns; the post is told 4 ns for the first
+    settle_record(tmp_path, levels, (2e-9, 15e-9), (0.5e-9, 0.5e-9))
+    code, out, err = run(settle_arguments(*arguments), capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "")
+    assert "never leaves" in err
 
 
 CHAIN_DECK = """tones into a load
