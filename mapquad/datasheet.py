@@ -130,7 +130,7 @@ def _toml(path):
 
 
 def read_configuration(path, root):
-    """Corners, rows and library cells of a sign-off configuration and its include."""
+    """Corners, rows, library cells and benches (by name) of a sign-off configuration and its include."""
     data = _toml(path)
     parts = [data]
     if "include" in data:
@@ -152,7 +152,13 @@ def read_configuration(path, root):
     cells = data.get("library", {}).get("cells")
     if not cells:
         raise MeasurementError(f"{path}: no [library] cells")
-    return corners, rows, list(cells)
+    benches = {}
+    for part in parts:
+        for bench in part.get("bench", []):
+            if "name" not in bench:
+                raise MeasurementError(f"{path}: a [[bench]] has no name")
+            benches[bench["name"]] = bench
+    return corners, rows, list(cells), benches
 
 
 def _number(text, source):
@@ -406,7 +412,7 @@ class Run:
         self.cells_folder = Path(cells_folder)
         self.root = Path(root)
         self.provenance = provenance
-        corners, self.rows, self.cells = read_configuration(configuration, root)
+        corners, self.rows, self.cells, self.benches = read_configuration(configuration, root)
         self.corners = [corner["name"] for corner in corners]
         self.corner_table = corners
         self.values = read_values(self.spec / "values.csv")
@@ -429,7 +435,10 @@ class Run:
         return [value for value in self.values if value.row == name]
 
     def check_values(self):
-        """Each value against its run folder: the folder exists and its post log prints the same figure."""
+        """Each value against its run folder: the folder exists and its post log prints the same figure.
+
+        A bench configured with a post script must have left its post log; a command bench has none.
+        """
         unknown = sorted({value.row for value in self.values} - set(self.rows))
         if unknown:
             raise MeasurementError(
@@ -439,9 +448,19 @@ class Run:
         for value in self.values:
             row = self.rows[value.row]
             bench, figure = row.figure.split(".", 1)
+            if bench not in self.benches:
+                raise MeasurementError(
+                    f"{self.spec / 'values.csv'}: {value.row} comes from bench {bench}, which the configuration "
+                    f"does not list"
+                )
             folder = self.bench_folder(bench, parse_where(value.where, self.corners))
             log = folder / "post.log"
             if not log.is_file():
+                if self.benches[bench].get("post"):
+                    raise MeasurementError(
+                        f"{log}: missing, though bench {bench} has a post script; {value.row} at {value.where} "
+                        f"cannot be checked against it"
+                    )
                 continue
             if log not in logs:
                 logs[log] = read_figures(log)

@@ -253,6 +253,26 @@ CONFIG = """include = "signoff/limits.toml"
 
 [library]
 cells = ["mq_buf"]
+
+[[bench]]
+name = "chain"
+deck = "benches/chain.sp"
+post = "python3 -m mapquad.post chain --fin-ghz 15"
+
+[[bench]]
+name = "band"
+deck = "benches/band.sp"
+post = "python3 -m mapquad.post band"
+
+[[bench]]
+name = "settle"
+deck = "benches/settle.sp"
+post = "python3 -m mapquad.post settle"
+
+[[bench]]
+name = "model"
+cell = ["mq_buf"]
+command = "python3 -m mapquad.model bench"
 """
 
 LIMITS = """[[corner]]
@@ -429,3 +449,26 @@ def test_value_that_disagrees_with_its_post_log_fails(made_run, tmp_path):
     values.write_text(values.read_text().replace("-2.5,dBm", "-5,dBm"))
     with pytest.raises(MeasurementError, match="pout_dbm = -2.5"):
         datasheet.generate(open_run(root), root / "doc")
+
+
+def test_bench_with_a_post_script_and_no_post_log_fails(made_run, tmp_path):
+    # the edited value would be printed unchecked; the model bench, a command, has no post log and passes
+    root = tmp_path / "project"
+    shutil.copytree(made_run, root, symlinks=True)
+    spec = root / "signoff_run" / "mapquad" / "spec"
+    (spec / "chain" / "tt_mode_1_pin_dbm_0" / "post.log").unlink()
+    values = spec / "values.csv"
+    values.write_text(values.read_text().replace("-2.5,dBm", "-1,dBm"))
+    with pytest.raises(MeasurementError, match="post script"):
+        open_run(root).check_values()
+    with pytest.raises(MeasurementError, match="post script"):
+        datasheet.generate(open_run(root), root / "doc")
+
+
+def test_value_from_a_bench_the_configuration_does_not_list_fails(made_run, tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(made_run, root, symlinks=True)
+    config = root / "signoff" / "mapquad.toml"
+    config.write_text(config.read_text().replace('name = "band"', 'name = "sweep"'))
+    with pytest.raises(MeasurementError, match="band"):
+        open_run(root).check_values()
