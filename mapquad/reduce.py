@@ -1,15 +1,29 @@
 """Reduce an extracted cell netlist the way a PEX netlister does before simulation.
 
 Magic writes every drawn finger and mirror copy as its own device. Two rules,
-both exact for the circuit, shrink that list:
+both exact for the circuit at nominal values, shrink that list:
 
   parallel   devices of one kit model in one subcircuit, on the same nets and with
-             the same parameters, become one device with m = the sum of their m.
+             the same parameters, become one device with m = the sum of their m;
+             the npn13G2 of a doubler pair (PAIR_CELLS) never, whatever their nets.
              A MOS is the same device with drain and source exchanged, so its nets
              and its ad/as and pd/ps are put in one order before they are compared.
-             The kit's mismatch scales with m (delvto over sqrt(m w l)).
   shorted    a device with every terminal on one net (a dummy tied off) carries no
              current and holds no charge that any other node sees: it is dropped.
+
+A merge changes the mismatch draws. The kit draws a MOS's delvto and factuo
+over sqrt(m w l), so one device with m = n spreads as the sum of n separate
+copies does (its 4 nm and 2 nm draws of width and length are not scaled,
+which is small at these sizes). An npn13G2 draws one area factor (10 %, one
+sigma) an instance, whatever its Nx or m, so n copies merged share one draw:
+their sum spreads 10 % where n separate copies spread 10/sqrt(n) %, which is
+pessimistic, and no copy differs from another. A pair's units are therefore
+never merged: each keeps its own draw, and the pair the imbalance it has on
+silicon. In the drawn cells the merges are MOS alone: the bias generator's
+mirror copies and the fingers of its output device and emitter switch, and
+each doubler's mode-switch fingers. The buffer's six kit cells reach this
+already as one Nx = 6 device from the extraction, with one draw as in the
+schematic.
 
 Wiring capacitors, resistors and every other line are written as they are.
 
@@ -29,6 +43,8 @@ TERMINALS = {
     "npn13g2": 4,
 }
 MOS = {name for name in TERMINALS if "mos" in name}
+# subcircuits whose npn13g2 are a push-push pair's units
+PAIR_CELLS = ("mq_dbl1", "mq_dbl2")
 # per-side parameters of a MOS, exchanged with its drain and source
 SIDES = (("ad", "as"), ("pd", "ps"))
 
@@ -105,7 +121,9 @@ def reduce_netlist(text):
                 if len(set(device.nets)) == 1:
                     dropped += 1
                     continue
-                key = device.key(subckt)
+                # a pair's unit is keyed by its own name, so no other device matches it
+                unit = subckt.lower() in PAIR_CELLS and device.model.lower() == "npn13g2"
+                key = (subckt, device.name) if unit else device.key(subckt)
                 if key in kept:
                     kept[key].m += device.m
                     merged += 1

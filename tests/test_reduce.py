@@ -7,7 +7,9 @@ import pytest
 from mapquad.errors import MeasurementError
 from mapquad.reduce import main, reduce_netlist
 
-CASE = Path(__file__).parent / "cases" / "reduce_cell.spice"
+CASES = Path(__file__).parent / "cases"
+CASE = CASES / "reduce_cell.spice"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def devices(text, subckt):
@@ -58,6 +60,35 @@ def test_wiring_and_resistors_are_written_as_they_are():
     for line in source.splitlines():
         if line.startswith("Cw") or " rsil " in line:
             assert line in text.splitlines()
+
+
+def test_pair_units_are_never_merged():
+    # mq_dbl1's units share every net side by side, which would merge them four by four
+    text, merged, dropped = reduce_netlist((CASES / "reduce_pair.spice").read_text())
+    for cell in ("mq_dbl1", "mq_dbl2"):
+        units = {name: words for name, words in devices(text, cell).items() if "npn13g2" in words}
+        assert len(units) == (8 if cell == "mq_dbl1" else 4)
+        assert all(multiplier(words) == 1 for words in units.values())
+    # the tied-off dummies go, and the mode switch's two fingers still merge
+    assert "X8" not in devices(text, "mq_dbl1") and "X4" not in devices(text, "mq_dbl2")
+    assert multiplier(devices(text, "mq_dbl1")["X10"]) == 2
+    assert (merged, dropped) == (1, 2)
+
+
+def test_pair_cells_are_the_drawn_doublers():
+    from mapquad.reduce import PAIR_CELLS
+
+    assert PAIR_CELLS
+    for cell in PAIR_CELLS:
+        assert "npn13G2" in (ROOT / "xschem" / f"{cell}.sch").read_text()
+
+
+def test_buffer_cells_in_parallel_merge():
+    text, merged, dropped = reduce_netlist((CASES / "reduce_buffer.spice").read_text())
+    buffer = devices(text, "mq_buf")
+    cells = [words for words in buffer.values() if "npn13g2" in words]
+    assert len(cells) == 1 and multiplier(cells[0]) == 6
+    assert (merged, dropped) == (5, 0)
 
 
 @pytest.mark.parametrize(
