@@ -378,6 +378,18 @@ def netlist_source(folder, cells):
     return f"mixed ({', '.join(extracted)} extracted, the rest schematic)"
 
 
+def runs_source(folders, cells):
+    """The one netlist kind that every run folder names; runs that disagree, or none, raise."""
+    found = {Path(folder): netlist_source(folder, cells) for folder in folders}
+    if not found:
+        raise MeasurementError("no run folders to read the netlist kind from")
+    kinds = set(found.values())
+    if len(kinds) != 1:
+        listed = "; ".join(f"{folder}: {kind}" for folder, kind in sorted(found.items()))
+        raise MeasurementError(f"the runs simulated different netlists: {listed}")
+    return kinds.pop()
+
+
 # picking
 
 def worst(values, minimum=None, maximum=None):
