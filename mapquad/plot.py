@@ -45,7 +45,7 @@ def plot(folder, output, cells, fin=15e9, pin_dbm=0):
     axes.grid(True, linewidth=0.3)
     axes.legend()
     title = f"output spectrum, typical corner, {pin_dbm} dBm at {fin / 1e9:g} GHz in ({kind})"
-    axes.set_title(title)
+    axes.set_title(title, fontsize=10)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
