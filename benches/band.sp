@@ -18,16 +18,18 @@ mapquad band: input stepped so the output covers 57 to 64 ghz, final mode from t
 vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
-rref refsup iref 200k
 
 vmode modesrc 0 {vdd*mode}
 rmode modesrc mode 1k
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * input on at 0.2 ns: the operating point is already the settled bias of the final mode
 bsrc src 0 v={vpeak}*sin(time<s1 ? 6.283185307*f0*time : (time<s2 ? p1+6.283185307*f1*(time-s1) : (time<s3 ? p2+6.283185307*f2*(time-s2) : (time<s4 ? p3+6.283185307*f3*(time-s3) : (time<s5 ? p4+6.283185307*f4*(time-s4) : (time<s6 ? p5+6.283185307*f5*(time-s5) : (time<s7 ? p6+6.283185307*f6*(time-s6) : p7+6.283185307*f7*(time-s7))))))))*min(max((time-0.2n)/100p, 0), 1)
 rsrc src rfin 50
 
-xdut vcc 0 rfin lo_out mode iref mapquad imb={imb}
+xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}
 rload lo_out 0 50
 
 * only what the figures need

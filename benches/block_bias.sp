@@ -4,18 +4,20 @@ mq_bias block bench: operating point, start from a supply ramp, mode toggle
 * supply and reference ramp from 0 V in 100 ns; the operating point takes the dc values
 vsupply vs 0 dc {vdd} pwl(0 0 100n {vdd})
 vmeter vs vcc 0
-xbias vcc 0 iref mode vb1 vb2 vbb mq_bias
+xbias vcc 0 iref en vb1 vb2 vbb pd mq_bias
 
 * reference: pmos mirror output with its output resistance, ahead of the meter
 iref vs iref dc 20u pwl(0 0 100n 20u)
-rref vs iref 200k
 
 * mode pin follows the supply, toggles to the other mode at 1.2 us
 vmode mset 0 dc {mode*vdd} pwl(0 0 100n {mode*vdd} 1.2u {mode*vdd} 1.2001u {(1-mode)*vdd})
 rmode mset mode 1k
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * buffer stage with its collector held near 1 V
-xbuf in vbb out 0 mq_buf
+xbuf in vbb out 0 mode mq_buf
 rin in 0 50
 rcol vs out 20
 

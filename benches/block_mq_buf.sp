@@ -2,18 +2,20 @@ mq_buf block bench: dc current in both modes, biased by the bias generator, load
 .param mode=1
 
 vsupply vcc 0 {vdd}
-xbias vcc 0 iref mode vb1 vb2 vbb mq_bias
+xbias vcc 0 iref en vb1 vb2 vbb pd mq_bias
 
 * reference: pmos mirror output with its output resistance
 iref vcc iref 20u
-rref vcc iref 200k
 
 * mode pin
 vmode mset 0 {mode*vdd}
 rmode mset mode 1k
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * buffer driven from the doubler's tank node, fed through its load winding
-xbuf in vbb c3 0 mq_buf
+xbuf in vbb c3 0 mode mq_buf
 rin in 0 50
 vmeter vcc vbuf 0
 xout c3 lo_out vbuf 0 mq_output

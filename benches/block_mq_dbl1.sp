@@ -14,17 +14,19 @@ vdbl1 vdbl1 0 {vdd}
 vdbl2 vdbl2 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
-rref refsup iref 200k
 vmode modesrc 0 {vdd*mode}
 rmode modesrc mode 1k
-xbias vbias 0 iref mode vb1 vb2 vbb mq_bias
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+xbias vbias 0 iref en vb1 vb2 vbb pd mq_bias
 
 * 50 ohm source, ramped in over 100 ps
 bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)
 rsrc src rfin 50
 
 xin rfin s1 s2 vb1 0 mq_input imb={imb}
-xdut s1 s2 c1 0 mode mq_dbl1
+xdut s1 s2 c1 0 mode pd mq_dbl1
 xmid c1 s3 s4 vb2 vdbl1 0 mq_interstage imb={imb}
 xload s3 s4 c2 0 mode mq_dbl2
 xtank c2 vdbl2 0 mq_tank

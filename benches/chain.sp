@@ -10,17 +10,19 @@
 vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
-rref refsup iref 200k
 
 * mode pin: starts in the other mode, switches to {mode} at 0.3 ns, as the input reaches full drive
 vmode modesrc 0 pwl(0 {vdd*(1-mode)} 0.3n {vdd*(1-mode)} 0.4n {vdd*mode})
 rmode modesrc mode 1k
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * 50 ohm source, off until 0.2 ns, ramped on in 100 ps
 bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-0.2n)/100p, 0), 1)
 rsrc src rfin 50
 
-xdut vcc 0 rfin lo_out mode iref mapquad imb={imb}
+xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}
 rload lo_out 0 50
 
 * only what the figures need

@@ -9,16 +9,18 @@ mapquad quiet: a 1 ns burst at 0 dbm, then silence; whatever the output still ca
 vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
-rref refsup iref 200k
 
 vmode modesrc 0 {vdd*mode}
 rmode modesrc mode 1k
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * burst from 1 ns to 2 ns with 100 ps ramps
 bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)*min(max((2.1n-time)/100p, 0), 1)
 rsrc src rfin 50
 
-xdut vcc 0 rfin lo_out mode iref mapquad imb={imb}
+xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}
 rload lo_out 0 50
 
 * only what the figures need

@@ -9,15 +9,17 @@ mapquad settle: 0 dbm at 15 ghz; mode to high-output at 5 ns and back to low-pow
 vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
-rref refsup iref 200k
 
 vmode modesrc 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0)
 rmode modesrc mode 1k
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)
 rsrc src rfin 50
 
-xdut vcc 0 rfin lo_out mode iref mapquad imb={imb}
+xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}
 rload lo_out 0 50
 
 * only what the figures need

@@ -13,15 +13,17 @@ vdbl2 vdbl2 0 {vdd}
 vbuf vbuf 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
-rref refsup iref 200k
 
 vmode modesrc 0 {vdd*mode}
 rmode modesrc mode 1k
+* enable pin, held on
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)
 rsrc src rfin 50
 
-xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode iref mq_core imb={imb}
+xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode en iref mq_core imb={imb}
 rload lo_out 0 50
 
 * only what the figures need

@@ -19,10 +19,14 @@ LOW_PHASE_DEG = 10.0
 
 
 class Break:
-    """One loop, opened at one pin of the one device of a kind that has that pin on a net."""
+    """One loop, opened at one pin of the one device of a kind that has that pin on a net.
 
-    def __init__(self, name, kind, pin, net, side):
+    Where several such devices share the net, gate names the net on the device's pin 2.
+    """
+
+    def __init__(self, name, kind, pin, net, side, gate=None):
         self.name, self.kind, self.pin, self.net, self.side = name, kind, pin, net, side
+        self.gate = gate
 
     @property
     def split(self):
@@ -38,11 +42,12 @@ class Break:
 
 
 # the replica loop and the local loop through the miller capacitor share the
-# gain stage's drain (pin 1 of the pmos on drive), so both open there; each
-# line's vbe multiplier opens at its npn's base (pin 2). drive, vb1_base and
-# vb2_base are labelled nets, to be labelled in the layout too
+# gain stage's drain (pin 1 of the pmos on drive whose gate is sense; the power-down
+# pull-up also has its drain there), so both open there; each line's vbe multiplier
+# opens at its npn's base (pin 2). drive, sense, vb1_base and vb2_base are labelled
+# nets, to be labelled in the layout too
 LOOPS = [
-    Break("replica", "pmos", 1, "drive", "return"),
+    Break("replica", "pmos", 1, "drive", "return", gate="sense"),
     Break("vb1", "npn13g2", 2, "vb1_base", "forward"),
     Break("vb2", "npn13g2", 2, "vb2_base", "forward"),
 ]
@@ -138,10 +143,12 @@ def broken_cell(netlist, loop):
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) > loop.pin and words[0][0] in "Xx" and any(loop.kind in word.lower() for word in words):
-            if words[loop.pin] == loop.net:
+            if words[loop.pin] == loop.net and (loop.gate is None or words[2] == loop.gate):
                 hits.append(index)
     if len(hits) != 1:
-        raise MeasurementError(f"loop {loop.name}: expected one {loop.kind} with pin {loop.pin} on {loop.net}, found {len(hits)}")
+        where = f" and its gate on {loop.gate}" if loop.gate else ""
+        raise MeasurementError(
+            f"loop {loop.name}: expected one {loop.kind} with pin {loop.pin} on {loop.net}{where}, found {len(hits)}")
     words = lines[hits[0]].split()
     words[loop.pin] = loop.split
     lines[hits[0]] = " ".join(words)
@@ -163,15 +170,15 @@ def deck(header, cell, loop, root, vdd, mode, folder):
 
 vsupply vcc 0 {vdd}
 iref vcc iref 20u
-rref vcc iref 200k
+ven en 0 {vdd}
 vmode mode 0 {mode * vdd}
-xbias vcc 0 iref mode vb1 vb2 vbb {loop.forward} {loop.back} {CELL}_{loop.name}
+xbias vcc 0 iref en vb1 vb2 vbb pd {loop.forward} {loop.back} {CELL}_{loop.name}
 
 * probe: series source from the return side to the forward side, current into the forward side
 vprobe {loop.forward} {loop.back} dc 0 ac 1
 iprobe 0 {loop.forward} dc 0 ac 0
 
-xbuf in vbb out 0 mq_buf
+xbuf in vbb out 0 mode mq_buf
 rin in 0 50
 rcol vcc out 20
 xrct1 vb1 ct1 0 rppd w=0.5e-6 l=3.62e-6

@@ -1,9 +1,9 @@
 * mapquad top cell: four leaf cells, the passive networks, feeds, dc blocks and decoupling
 * wl_CELL scales the estimated wire loads of that cell's nets; set it to 0 once the cell is extracted
 
-.subckt mapquad vcc gnd rfin lo_out mode iref imb=0
+.subckt mapquad vcc gnd rfin lo_out mode en iref imb=0
 + wl_mq_bias=0 wl_mq_dbl1=0 wl_mq_dbl2=0 wl_mq_buf=0
-xcore vcc vcc vcc vcc gnd rfin lo_out mode iref mq_core imb={imb}
+xcore vcc vcc vcc vcc gnd rfin lo_out mode en iref mq_core imb={imb}
 + wl_mq_bias={wl_mq_bias} wl_mq_dbl1={wl_mq_dbl1} wl_mq_dbl2={wl_mq_dbl2} wl_mq_buf={wl_mq_buf}
 
 * supply decoupling
@@ -11,15 +11,15 @@ xdec vcc gnd cap_cmim w=60e-6 l=60e-6 m=4
 .ends
 
 * the core with one supply pin per stage, so that stage benches can meter each feed
-.subckt mq_core vbias vdbl1 vdbl2 vbuf gnd rfin lo_out mode iref imb=0
+.subckt mq_core vbias vdbl1 vdbl2 vbuf gnd rfin lo_out mode en iref imb=0
 + wl_mq_bias=0 wl_mq_dbl1=0 wl_mq_dbl2=0 wl_mq_buf=0
-xbias vbias gnd iref mode vb1 vb2 vbb mq_bias
+xbias vbias gnd iref en vb1 vb2 vbb pd mq_bias
 xin rfin s1 s2 vb1 gnd mq_input imb={imb}
-xdbl1 s1 s2 c1 gnd mode mq_dbl1
+xdbl1 s1 s2 c1 gnd mode pd mq_dbl1
 xmid c1 s3 s4 vb2 vdbl1 gnd mq_interstage imb={imb}
 xdbl2 s3 s4 c2 gnd mode mq_dbl2
 xtank c2 vdbl2 gnd mq_tank
-xbuf c2 vbb c3 gnd mq_buf
+xbuf c2 vbb c3 gnd mode mq_buf
 xout c3 lo_out vbuf gnd mq_output
 
 * estimated wire loads
@@ -27,7 +27,9 @@ cw_vb1 vb1 gnd {wl_mq_bias*5f}
 cw_vb2 vb2 gnd {wl_mq_bias*5f}
 cw_vbb vbb gnd {wl_mq_bias*5f}
 cw_iref iref gnd {wl_mq_bias*5f}
-cw_mode mode gnd {wl_mq_bias*5f + wl_mq_dbl1*3f + wl_mq_dbl2*3f}
+cw_mode mode gnd {wl_mq_dbl1*3f + wl_mq_dbl2*3f + wl_mq_buf*3f}
+cw_en en gnd {wl_mq_bias*3f}
+cw_pd pd gnd {wl_mq_bias*3f + wl_mq_dbl1*3f}
 cw_s1 s1 gnd {wl_mq_dbl1*5f}
 cw_s2 s2 gnd {wl_mq_dbl1*5f}
 cw_c1 c1 gnd {wl_mq_dbl1*8f}

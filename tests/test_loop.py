@@ -124,9 +124,10 @@ def test_read_complex_columns(tmp_path):
     assert second[2] == 3 - 4j
 
 
-CELL = """.subckt mq_bias vcc gnd iref mode vb1 vb2 vbb
-XMgain drive sense vcc vcc sg13_lv_pmos w=8u l=0.5u ng=1 m=1
-XMout vbb drive vcc vcc sg13_lv_pmos w=15u l=0.25u ng=2 m=1
+CELL = """.subckt mq_bias vcc gnd iref en vb1 vb2 vbb pd
+XMgain drive sense vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 m=3
+XMdrive_off drive en vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMout vbb drive vcc vcc sg13_lv_pmos w=30u l=0.25u ng=4 m=1
 XQvb1 vb1 vb1_base gnd gnd npn13G2 Nx=10
 XRvb1_bottom vb1_base gnd gnd rppd w=0.5e-6 l=100e-6 m=1 b=0
 XQvb2 vb2 vb2_base gnd gnd npn13G2 Nx=10
@@ -140,6 +141,7 @@ def test_broken_cell_splits_gain_drain():
     assert text.split("\n")[0].split()[-2:] == ["drive", "drive_return"]
     assert "XMgain drive_return sense vcc vcc" in text
     assert "XMout vbb drive vcc vcc" in text
+    assert "XMdrive_off drive en vcc vcc" in text
     assert "XQvb1 vb1 vb1_base gnd" in text
 
 
@@ -155,7 +157,9 @@ def test_broken_cell_without_its_device_fails():
     with pytest.raises(MeasurementError):
         broken_cell(CELL.replace("XMgain drive", "XMgain other"), REPLICA)
     with pytest.raises(MeasurementError):
-        broken_cell(CELL.replace("XMout vbb drive", "XMout drive drive"), REPLICA)
+        broken_cell(CELL.replace("XMout vbb drive", "XMout drive sense"), REPLICA)
+    with pytest.raises(MeasurementError):
+        broken_cell(CELL.replace("XMdrive_off drive en", "XMdrive_off drive sense"), REPLICA)
     with pytest.raises(MeasurementError):
         broken_cell(CELL.replace("XQvb2 vb2 vb2_base", "XQvb2 vb2 other"), LINE_TWO)
     with pytest.raises(MeasurementError):

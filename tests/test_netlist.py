@@ -20,9 +20,11 @@ TERMINALS = {"npn13g2": 4, "rsil": 3, "rppd": 3, "cap_cmim": 2, "sg13_lv_nmos": 
 DOUBLER_PORTS = ["bp", "bn", "c", "gnd", "mode"]
 DOUBLER_DEVICES = {"npn13g2": 8, "rsil": 8, "rppd": 2, "cap_cmim": 1, "sg13_lv_nmos": 1}
 CELLS = {
-    "mq_dbl1": (DOUBLER_PORTS, DOUBLER_DEVICES),
+    # doubler one also shorts its drive in power-down
+    "mq_dbl1": (DOUBLER_PORTS + ["pd"], {**DOUBLER_DEVICES, "sg13_lv_nmos": 2}),
     "mq_dbl2": (DOUBLER_PORTS, DOUBLER_DEVICES),
-    "mq_buf": (["in", "vbb", "out", "gnd"], {"npn13g2": 1, "rppd": 1, "rsil": 1, "cap_cmim": 2}),
+    "mq_buf": (["in", "vbb", "out", "gnd", "mode"],
+               {"npn13g2": 1, "rppd": 1, "rsil": 2, "cap_cmim": 2, "sg13_lv_nmos": 1}),
 }
 DOUBLERS = ["mq_dbl1", "mq_dbl2"]
 SCHEMATICS = sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
@@ -160,8 +162,10 @@ def test_doubler_wiring(cells, name):
         (degeneration[0].params["w"], degeneration[0].params["l"])}
     # self-bias: one rppd always, a second switched in by the mode for high-output
     assert sorted(device.nodes for device in cell.of("rppd")) == [["e", "gnd", "gnd"], ["e", "shunt", "gnd"]]
-    (switch,) = cell.of("sg13_lv_nmos")
-    assert switch.nodes == ["shunt", "mode", "gnd", "gnd"]
+    switches = {tuple(device.nodes) for device in cell.of("sg13_lv_nmos")}
+    assert ("shunt", "mode", "gnd", "gnd") in switches
+    # doubler one's power-down switch across its drive; doubler two has none
+    assert switches - {("shunt", "mode", "gnd", "gnd")} == ({("bp", "pd", "bn", "gnd")} if name == "mq_dbl1" else set())
     assert sorted(cell.of("cap_cmim")[0].nodes) == ["e", "gnd"]
 
 
@@ -172,5 +176,8 @@ def test_buffer(cells):
     assert npn.params.get("nx") == "6"
     assert npn.params.get("m", "1") == "1"
     assert cell.of("rppd")[0].nodes == ["vbb", "b", "gnd"]
-    assert cell.of("rsil")[0].nodes == ["e", "gnd", "gnd"]
+    # the mode acts on the emitter: one rsil always, a second switched in for high-output
+    assert sorted(device.nodes for device in cell.of("rsil")) == [["e", "gnd", "gnd"], ["e", "hi", "gnd"]]
+    (switch,) = cell.of("sg13_lv_nmos")
+    assert switch.nodes == ["hi", "mode", "gnd", "gnd"]
     assert sorted(sorted(device.nodes) for device in cell.of("cap_cmim")) == [["b", "in"], ["e", "gnd"]]

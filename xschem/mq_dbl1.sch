@@ -8,10 +8,10 @@ E {}
 T {q1-q4 on bp, q5-q8 on bn} 160 -640 0 0 0.25 0.25 {}
 T {unit nx=1 devices, one mismatch draw each} 160 -610 0 0 0.25 0.25 {}
 T {collectors summed: push-push} 960 -640 0 0 0.25 0.25 {}
-T {self-bias node e: vb + va - ve = vbe(peak) + d, d = 60 mv at the 1.2 ma unit peak} 160 -100 0 0 0.25 0.25 {}
-T {rsil degeneration tracks vt (tc +3100 ppm/k), so the pulse shape holds with temperature} 160 -70 0 0 0.25 0.25 {}
-T {high-output: 250 || (496 + 35 switch) = 170 ohm, 2.0 ma; low-power: 250 ohm, 1.5 ma} 160 -40 0 0 0.25 0.25 {}
-T {0.6 pf bypass: the node holds its dc level over a 15 ghz cycle} 160 -10 0 0 0.25 0.25 {}
+T {self-bias node e: vb + va - ve = vbe(peak) + d, d = 60 mV at the 1.2 mA unit peak} 160 -100 0 0 0.25 0.25 {}
+T {rsil degeneration tracks vt (tc +3100 ppm/K), so the pulse shape holds with temperature} 160 -70 0 0 0.25 0.25 {}
+T {high-output: 250 || (496 + 35 switch) = 170 ohm, 2.0 mA; low-power: 250 ohm, 1.5 mA} 160 -40 0 0 0.25 0.25 {}
+T {0.6 pF bypass: the node holds its dc level over a 15 GHz cycle} 160 -10 0 0 0.25 0.25 {}
 N 220 -430 220 -480 {lab=c}
 N 180 -400 150 -400 {lab=bp}
 N 220 -400 250 -400 {lab=gnd}
@@ -248,3 +248,14 @@ C {devices/opin.sym} 2020 -480 0 0 {name=p3 lab=c}
 C {devices/iopin.sym} 2020 -150 0 0 {name=p4 lab=gnd}
 C {devices/ipin.sym} 80 -660 0 0 {name=p1 lab=bp}
 C {devices/ipin.sym} 80 -620 0 0 {name=p2 lab=bn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -400 0 0 {name=mpd w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shorts the drive in power-down: no rectified current with the input on} 2540 -440 0 0 0.25 0.25 {}
+N 2500 -430 2500 -450 {lab=bp}
+N 2500 -370 2500 -350 {lab=bn}
+N 2500 -400 2530 -400 {lab=gnd}
+N 2460 -400 2430 -400 {lab=pd}
+C {devices/lab_pin.sym} 2500 -450 0 1 {name=l90 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 2500 -350 0 1 {name=l91 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 2530 -400 0 1 {name=l92 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2430 -400 0 0 {name=l93 sig_type=std_logic lab=pd}
+C {devices/ipin.sym} 80 -540 0 0 {name=p6 lab=pd}

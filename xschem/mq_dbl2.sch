@@ -8,10 +8,10 @@ E {}
 T {q1-q4 on bp, q5-q8 on bn} 160 -640 0 0 0.25 0.25 {}
 T {unit nx=1 devices, one mismatch draw each} 160 -610 0 0 0.25 0.25 {}
 T {collectors summed: push-push} 960 -640 0 0 0.25 0.25 {}
-T {self-bias node e: vb + va - ve = vbe(peak) + d, d = 40 mv at the 1.3 ma unit peak} 160 -100 0 0 0.25 0.25 {}
-T {rsil degeneration tracks vt (tc +3100 ppm/k), so the pulse shape holds with temperature} 160 -70 0 0 0.25 0.25 {}
-T {high-output: 210 || (293 + 35 switch) = 128 ohm, 2.2 ma; low-power: 210 ohm, 1.4 ma} 160 -40 0 0 0.25 0.25 {}
-T {0.6 pf bypass: the node holds its dc level over a 30 ghz cycle} 160 -10 0 0 0.25 0.25 {}
+T {self-bias node e: vb + va - ve = vbe(peak) + d, d = 40 mV at the 1.3 mA unit peak} 160 -100 0 0 0.25 0.25 {}
+T {rsil degeneration tracks vt (tc +3100 ppm/K), so the pulse shape holds with temperature} 160 -70 0 0 0.25 0.25 {}
+T {high-output: 210 || (293 + 35 switch) = 128 ohm, 2.2 mA; low-power: 210 ohm, 1.4 mA} 160 -40 0 0 0.25 0.25 {}
+T {0.6 pF bypass: the node holds its dc level over a 30 GHz cycle} 160 -10 0 0 0.25 0.25 {}
 N 220 -430 220 -480 {lab=c}
 N 180 -400 150 -400 {lab=bp}
 N 220 -400 250 -400 {lab=gnd}
