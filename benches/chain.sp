@@ -2,17 +2,18 @@
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 
-.param mode=1 pin_dbm=0 imb=0
+.param mode=1 pin_dbm=0 imb=0 toggle=1 iscale=1
 .param fin=15g
 .param vpeak={2*sqrt(2*50*1e-3*pwr(10,pin_dbm/10))}
 
-* supply and reference
+* supply and reference, exactly 20 uA (iscale sets it 10 % off for the tolerance rows)
 vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
-iref refsup iref 20u
+iref refsup iref {20u*iscale}
 
-* mode pin: starts in the other mode, switches to {mode} at 0.3 ns, as the input reaches full drive
-vmode modesrc 0 pwl(0 {vdd*(1-mode)} 0.3n {vdd*(1-mode)} 0.4n {vdd*mode})
+* mode pin: with toggle = 1 it leaves {mode} at 1 ps and switches back at 0.3 ns, as the input
+* reaches full drive; the operating point is {mode}'s, so the buffer starts at its own temperature
+vmode modesrc 0 pwl(0 {vdd*mode} 1p {vdd*(mode+toggle*(1-2*mode))} 0.3n {vdd*(mode+toggle*(1-2*mode))} 0.4n {vdd*mode})
 rmode modesrc mode 1k
 * enable pin, held on
 ven ensrc 0 {vdd}
@@ -26,17 +27,19 @@ xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}
 rload lo_out 0 50
 
 * only what the figures need
-.save v(lo_out) v(vcc) v(iref) i(vvcc) i(vref)
+.save v(lo_out) v(vcc) v(iref) i(vvcc) i(vref) v(src) v(rfin)
 .save v(xdut.xcore.c1) v(xdut.xcore.xdbl1.e) v(xdut.xcore.c2) v(xdut.xcore.xdbl2.e) v(xdut.xcore.c3) v(xdut.xcore.xbuf.e) v(xdut.xcore.xbias.sense) v(xdut.xcore.xbias.remit) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
 
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 22.3n 0 0.5p
+tran 0.5p 9.3n 0 0.5p
 let vout = v(lo_out)
 let isup = -i(vvcc)
 let pdc = v(vcc)*isup + v(iref)*(-i(vref))
+let vsrc = v(src)
+let vrfin = v(rfin)
 * VCE-LIST-BEGIN
 * doubler units: collector to the common emitter e, through each unit's rsil;
 * an upper bound, tight at the collector's peak where the units are off
@@ -47,6 +50,6 @@ let vce_xbias_xqreplica = v(xdut.xcore.xbias.sense) - v(xdut.xcore.xbias.remit)
 let vce_xbias_xqvb1 = v(xdut.xcore.vb1)
 let vce_xbias_xqvb2 = v(xdut.xcore.vb2)
 * VCE-LIST-END
-write chain.raw vout pdc isup vce_xdbl1_units vce_xdbl2_units vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
+write chain.raw vout pdc isup vsrc vrfin vce_xdbl1_units vce_xdbl2_units vce_xbuf_xq1 vce_xbias_xqreplica vce_xbias_xqvb1 vce_xbias_xqvb2
 .endc
 .end

@@ -1,4 +1,4 @@
-mapquad quiet: a 1 ns burst at 0 dbm, then silence; whatever the output still carries is oscillation
+mapquad quiet: a 1 ns burst at 0 dBm, then silence; whatever the output still carries is oscillation
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 
@@ -22,6 +22,8 @@ rsrc src rfin 50
 
 xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}
 rload lo_out 0 50
+* small-signal output match at the bias point: 1 A into lo_out, against the 50 ohm load
+iout 0 lo_out dc 0 ac 1
 
 * only what the figures need
 .save v(lo_out)
@@ -30,6 +32,10 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
+ac lin 1 60g 60g
+let zout = 1/(1/v(lo_out)-1/50)
+let rl_out_db = -20*log10(abs((zout-50)/(zout+50)))
+print rl_out_db
 tran 0.5p 25n 0 0.5p
 let vout = v(lo_out)
 write quiet.raw vout

@@ -1,4 +1,4 @@
-mapquad settle: 0 dbm at 15 ghz; mode to high-output at 5 ns and back to low-power at 35 ns
+mapquad settle: 0 dBm at 15 GHz; mode to high-output at 8 ns and back to low-power at 23 ns
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 
@@ -10,13 +10,13 @@ vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
 
-vmode modesrc 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0)
+vmode modesrc 0 pwl(0 0 8n 0 8.1n {vdd} 23n {vdd} 23.1n 0)
 rmode modesrc mode 1k
 * enable pin, held on
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 
-bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)
+bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-0.2n)/100p, 0), 1)
 rsrc src rfin 50
 
 xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}
@@ -29,7 +29,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 65n 0 0.5p
+tran 0.5p 38n 0 0.5p
 let vout = v(lo_out)
 write settle.raw vout
 .endc

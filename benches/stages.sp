@@ -20,7 +20,7 @@ rmode modesrc mode 1k
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 
-bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-1n)/100p, 0), 1)
+bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-0.2n)/100p, 0), 1)
 rsrc src rfin 50
 
 xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode en iref mq_core imb={imb}
@@ -35,7 +35,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 12n 0 0.5p
+tran 0.5p 9.3n 0 0.5p
 let i_bias = -i(vbias)
 let i_dbl1 = -i(vdbl1)
 let i_dbl2 = -i(vdbl2)

@@ -297,3 +297,95 @@ def check_settled(drift, tone_db=SETTLED_TONE_DB, supply=SETTLED_SUPPLY):
             f"(at most {100 * supply:g} %)"
         )
     return drift
+
+
+def phasor(t, v, f, t_start, t_stop, points=64):
+    """Complex amplitude A of the tone at f over the window, v ~ Re(A exp(j 2 pi f t)).
+
+    The window must hold a whole number of periods of f; it is resampled
+    with `points` samples a period and mixed down, so every other multiple
+    of f averages out.
+    """
+    t, v = check_record(t, v)
+    f = _check_positive(f, "frequency")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    cycles = (t_stop - t_start) * f
+    whole = round(cycles)
+    if whole < 1 or abs(cycles - whole) > BIN_TOLERANCE * max(1.0, cycles):
+        raise MeasurementError(f"window holds {cycles:.6g} periods of {f / 1e9:.6g} GHz, not a whole number")
+    count = int(whole) * int(points)
+    grid = t_start + np.arange(count) * ((t_stop - t_start) / count)
+    samples = resample(t, v, grid)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * f * grid)))
+
+
+def return_loss_db(t, emf, port, f, t_start, t_stop):
+    """Return loss at a port driven by a source of EMF emf behind its reference resistance.
+
+    The incident wave is emf/2 and the reflected one port - emf/2, so
+    S11 = 2 port/emf - 1; the loss is -20 log10 |S11|.
+    """
+    source = phasor(t, emf, f, t_start, t_stop)
+    if abs(source) == 0.0:
+        raise MeasurementError(f"the source carries no tone at {f / 1e9:.6g} GHz")
+    reflection = abs(2.0 * phasor(t, port, f, t_start, t_stop) / source - 1.0)
+    if reflection == 0.0:
+        raise MeasurementError("the port reflects nothing: the return loss is unbounded")
+    return -20.0 * math.log10(reflection)
+
+
+def _period_means(t, y, f0, points):
+    # y averaged over one period of f0 on a uniform grid, with the centre of each average
+    step = 1.0 / (f0 * points)
+    count = int(math.floor((t[-1] - t[0]) / step * (1.0 + 1e-12))) + 1
+    if count <= points:
+        raise MeasurementError(f"record is shorter than one period of {f0 / 1e9:.6g} GHz")
+    grid = t[0] + np.arange(count) * step
+    grid[-1] = min(grid[-1], t[-1])
+    total = np.concatenate(([0.0], np.cumsum(resample(t, y, grid))))
+    mean = (total[points:] - total[:-points]) / points
+    return grid[: mean.size] + 0.5 * (points - 1) * step, mean
+
+
+def settling_after(t, v, supply, fc, f0, t_event, t_final, tone_db=0.1, supply_rel=0.01, load=50.0, points=64):
+    """Time from t_event after which the carrier and the supply current stay near their final values.
+
+    The final values are the means over the window t_final = (start, stop):
+    the carrier's power, and the supply current. From t_event to the
+    window's start, the carrier's envelope (averaged over one period of f0)
+    must stay within tone_db and the supply current (likewise averaged)
+    within supply_rel of them. A record still outside either band when the
+    window starts raises.
+    """
+    t, v = check_record(t, v)
+    t, supply = check_record(t, supply, "supply")
+    tone_db = _check_positive(tone_db, "tone tolerance")
+    supply_rel = _check_positive(supply_rel, "supply tolerance")
+    start, stop = _window(t, *t_final)
+    t_event = float(t_event)
+    if not t[0] <= t_event < start:
+        raise MeasurementError(
+            f"event at {t_event * 1e9:.6g} ns is not before the final window at {start * 1e9:.6g} ns")
+    envelope = carrier_envelope(t, v, fc, f0, load=load, points=points)
+    inside = (envelope.t >= start) & (envelope.t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("too few envelope points in the final window")
+    final_dbm = _mean_dbm(envelope.dbm[inside])
+    final_supply = time_average(t, supply, start, stop)
+    if not final_supply > 0.0:
+        raise MeasurementError(f"mean supply current over the final window is {final_supply:.3g} A, not positive")
+    centres, current = _period_means(t, supply, f0, points)
+    # both on the envelope's grid
+    current = np.interp(envelope.t, centres, current)
+    span = (envelope.t >= t_event + 0.5 * envelope.span) & (envelope.t <= start)
+    ts = envelope.t[span]
+    if ts.size < 2:
+        raise MeasurementError("no envelope points between the event and the final window")
+    outside = (np.abs(envelope.dbm[span] - final_dbm) > tone_db) | (np.abs(current[span] / final_supply - 1.0) > supply_rel)
+    where = np.flatnonzero(outside)
+    if where.size == 0:
+        return 0.0
+    j = int(where[-1])
+    if j == ts.size - 1:
+        raise MeasurementError(f"not settled within {tone_db:g} dB and {100 * supply_rel:g} % when the final window starts")
+    return float(ts[j + 1] - t_event)

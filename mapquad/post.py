@@ -7,16 +7,21 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from mapquad.errors import MeasurementError, check_operating_point
-from mapquad.harmonics import spectrum
+from mapquad.harmonics import check_record, spectrum
 from mapquad.measure import (
     carrier_envelope,
     check_settled,
     final_level,
+    final_level,
     flatness,
     max_of,
     mean_power_dbm,
+    return_loss_db,
     saturation_margin,
+    settling_after,
     settling_time,
     time_average,
     window_drift,
@@ -99,6 +104,11 @@ def chain(args, folder):
     figures["spurnh_dbc"] = analysis.nonharmonic(carrier)[1]
     figures["pdc_mw"] = time_average(t, pdc, analysis.t_start, analysis.t_stop) * 1e3
     figures["vce_max_v"] = max_of(vce_vectors(vectors, path))
+    # large-signal input match at fin: rfin against the source's EMF behind its 50 ohm
+    figures["rl_in_db"] = return_loss_db(
+        t, need(vectors, "vsrc", path), need(vectors, "vrfin", path), fin, analysis.t_start, analysis.t_stop)
+    figures["settle_ns"] = settling_after(
+        t, vout, supply, carrier, fin, args.step_ns * NS, (analysis.t_start, analysis.t_stop), load=args.load) / NS
     return figures
 
 
@@ -217,6 +227,74 @@ def stages(args, folder):
         figures[f"sat_{stage}_v"] = saturation_margin(
             t, need(vectors, collector, path), [need(vectors, base, path) for base in bases], t_start, t_stop)
     figures["sat_min_v"] = min(figures[f"sat_{stage}_v"] for stage in PAIRS)
+    # after the input switches on: the output tone and the stages' total current
+    total = sum(supplies.values())
+    figures["settle_ns"] = settling_after(
+        t, need(vectors, "tone_out", path), total, CARRIER * fin, fin, args.step_ns * NS, (t_start, t_stop)) / NS
+    return figures
+
+
+def edges(t, signal, rising):
+    """Times where signal crosses half its peak, upward (rising) or downward."""
+    t, signal = check_record(t, signal, "enable")
+    half = 0.5 * float(np.max(signal))
+    if not half > 0.0:
+        raise MeasurementError("the enable pin never rises")
+    above = signal > half
+    where = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    return [float(t[i] + (half - signal[i]) * (t[i + 1] - t[i]) / (signal[i + 1] - signal[i])) for i in where]
+
+
+def vectors_named(vectors, prefix, path):
+    found = [values for name, values in vectors.items() if name.startswith(prefix)]
+    if not found:
+        raise MeasurementError(f"{path}: no {prefix}* vectors")
+    return found
+
+
+def powerdown(args, folder):
+    path = folder / "powerdown.raw"
+    vectors = load_vectors(path)
+    t = vectors["time"]
+    vout = need(vectors, "vout", path)
+    supply = need(vectors, "isup", path)
+    enable = need(vectors, "ven", path)
+    fin = args.fin_ghz * GHZ
+    carrier = CARRIER * fin
+    rises = edges(t, enable, rising=True)
+    falls = edges(t, enable, rising=False)
+    if not rises or rises[0] < args.periods / fin + args.on_ns * NS:
+        raise MeasurementError(f"{path}: the enable pin must stay low for a window after the input comes on")
+    # off with the input on: the window that ends where the enable pin starts to rise
+    first = rises[0]
+    quiet = np.flatnonzero((t < first) & (enable < 1e-3 * float(np.max(enable))))
+    if quiet.size == 0:
+        raise MeasurementError(f"{path}: the enable pin is never low before it rises")
+    off = spectrum(t, vout, fin, periods=args.periods, load=args.load, t_stop=float(t[quiet[-1]]))
+    figures = {
+        "pd_supply_ua": time_average(t, supply, off.t_start, off.t_stop) * 1e6,
+        "pd_tone_dbm": max(off.tone_dbm(f) for f in off.freqs[off.periods::off.periods]),
+        "pd_vbe_min_v": min(float(np.min(values[(t >= args.on_ns * NS) & (t <= off.t_stop)]))
+                            for values in vectors_named(vectors, "vbe_", path)),
+        "wake_vce_max_v": max(float(np.max(values[t >= off.t_stop])) for values in vectors_named(vectors, "vce_", path)),
+    }
+    envelope = carrier_envelope(t, vout, carrier, fin, load=args.load)
+    if falls:
+        # after en falls, the tone must drop below the floor and stay there until en rises again
+        fall = falls[0]
+        later = [rise for rise in rises if rise > fall]
+        if not later:
+            raise MeasurementError(f"{path}: the enable pin does not rise again after it falls")
+        span = (envelope.t >= fall + 0.5 * envelope.span) & (envelope.t <= later[0] - 0.5 * envelope.span)
+        loud = np.flatnonzero(envelope.dbm[span] > args.floor_dbm)
+        ts = envelope.t[span]
+        if loud.size and loud[-1] == ts.size - 1:
+            raise MeasurementError(f"{path}: lo_out stays above {args.floor_dbm:g} dBm until en rises again")
+        figures["off_ns"] = (float(ts[loud[-1] + 1]) - fall) / NS if loud.size else 0.0
+    last = rises[-1]
+    check_settled(window_drift(t, vout, supply, fin, CARRIER, args.periods, load=args.load))
+    figures["wake_ns"] = settling_time(envelope, last, t[-1], tol_db=args.tol_db, final_periods=args.periods) / NS
+    figures["wake_pout_dbm"] = final_level(envelope, last, t[-1], args.periods)
     return figures
 
 
@@ -240,6 +318,7 @@ def parser():
     one = benches.add_parser("chain", parents=[common], help="tone, spurs, DC power and peak Vce")
     one.add_argument("--fin-ghz", type=float, default=15.0)
     one.add_argument("--periods", type=int, default=30)
+    one.add_argument("--step-ns", type=float, required=True, help="when the last step (input or mode) is complete")
 
     many = benches.add_parser("band", parents=[common], help="output power flatness over the band")
     many.add_argument("--fin-ghz", required=True, help="input frequencies, comma separated, in the order of the steps")
@@ -259,10 +338,18 @@ def parser():
     split = benches.add_parser("stages", parents=[common], help="supply current, peak Vce and conversion gain of each stage")
     split.add_argument("--fin-ghz", type=float, default=15.0)
     split.add_argument("--periods", type=int, default=30)
+    split.add_argument("--step-ns", type=float, required=True, help="when the input reaches full drive")
+
+    sleep = benches.add_parser("powerdown", parents=[common], help="off with the input on, wake, off again")
+    sleep.add_argument("--fin-ghz", type=float, default=15.0)
+    sleep.add_argument("--periods", type=int, default=16)
+    sleep.add_argument("--on-ns", type=float, default=0.3, help="when the input reaches full drive")
+    sleep.add_argument("--tol-db", type=float, default=1.0)
+    sleep.add_argument("--floor-dbm", type=float, default=-40.0)
     return main
 
 
-BENCHES = {"chain": chain, "band": band, "quiet": quiet, "settle": settle, "stages": stages}
+BENCHES = {"chain": chain, "band": band, "quiet": quiet, "settle": settle, "stages": stages, "powerdown": powerdown}
 
 
 def main(argv=None):

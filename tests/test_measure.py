@@ -11,7 +11,10 @@ from mapquad import (
     flatness,
     max_of,
     mean_power_dbm,
+    phasor,
+    return_loss_db,
     saturation_margin,
+    settling_after,
     settling_time,
     time_average,
     window_drift,
@@ -234,3 +237,93 @@ def test_window_drift_bad_input():
         window_drift(t, v, supply[:-5], 15e9, 4, 30)
     with pytest.raises(MeasurementError):
         window_drift(t[:2000], v[:2000], supply[:2000], 15e9, 4, 30)
+
+
+# phasor, return loss and settling after a drive step
+
+def tone_record(amplitude, phase, f=15e9, stop=2e-9, step=0.25e-12):
+    t = np.arange(0.0, stop + step / 2, step)
+    return t, amplitude * np.cos(2 * np.pi * f * t + phase)
+
+
+def test_phasor_reads_amplitude_and_phase():
+    t, v = tone_record(0.3, math.radians(40))
+    value = phasor(t, v, 15e9, 0.0, 2e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-5)
+    assert math.degrees(np.angle(value)) == pytest.approx(40.0, abs=1e-3)
+    # a sine lags the cosine by 90 degrees
+    value = phasor(t, 0.3 * np.sin(2 * np.pi * 15e9 * t), 15e9, 0.0, 2e-9)
+    assert math.degrees(np.angle(value)) == pytest.approx(-90.0, abs=1e-3)
+
+
+def test_phasor_ignores_other_harmonics():
+    t, v = tone_record(0.3, 0.0)
+    v = v + 0.5 * np.cos(2 * np.pi * 30e9 * t) + 0.2
+    assert abs(phasor(t, v, 15e9, 0.0, 2e-9)) == pytest.approx(0.3, rel=1e-5)
+
+
+def test_phasor_needs_whole_periods():
+    t, v = tone_record(0.3, 0.0)
+    with pytest.raises(MeasurementError):
+        phasor(t, v, 15e9, 0.0, 1.98e-9)
+
+
+@pytest.mark.parametrize(
+    "ratio, expected",
+    [(2.0 / 3.0, 20 * math.log10(3.0)), (0.25, 20 * math.log10(2.0)), (1.0, 0.0), (0.0, 0.0)],
+)
+def test_return_loss_of_known_loads(ratio, expected):
+    # 100 ohm, 16.7 ohm, open and short behind a 50 ohm source
+    t, emf = tone_record(2.0, 0.3)
+    assert return_loss_db(t, emf, ratio * emf, 15e9, 0.0, 2e-9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_return_loss_of_a_reactance():
+    # j50 ohm reflects all: port = emf j50 / (50 + j50)
+    t, emf = tone_record(2.0, 0.0)
+    gain = 1j / (1 + 1j)
+    port = 2.0 * abs(gain) * np.cos(2 * np.pi * 15e9 * t + np.angle(gain))
+    assert return_loss_db(t, emf, port, 15e9, 0.0, 2e-9) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_return_loss_of_a_matched_port_or_no_source_fails():
+    t, emf = tone_record(2.0, 0.0)
+    with pytest.raises(MeasurementError):
+        return_loss_db(t, emf, emf / 2, 15e9, 0.0, 2e-9)
+    with pytest.raises(MeasurementError):
+        return_loss_db(t, 0 * emf, emf / 2, 15e9, 0.0, 2e-9)
+
+
+def stepped_record(tone_tau, supply_tau, supply_step=0.05, stop=12e-9, event=1e-9):
+    t = np.arange(0.0, stop + 0.25e-12, 0.5e-12)
+    after = np.clip(t - event, 0.0, None)
+    on = (t >= event).astype(float)
+    amplitude = 0.4 * on * (1 + 0.2 * np.exp(-after / tone_tau))
+    v = amplitude * np.cos(2 * np.pi * 60e9 * t)
+    supply = 0.01 * (1 + supply_step * np.exp(-after / supply_tau))
+    return t, v, supply
+
+
+def supply_crossing(tau, step=0.05, event=1e-9, window=(10e-9, 12e-9)):
+    # the supply's final value is its mean over the window, a little above the asymptote
+    start, stop = (x - event for x in window)
+    offset = step * tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+    return tau * math.log(step / (0.01 * (1 + offset) + offset))
+
+
+def test_settling_after_takes_the_later_of_tone_and_supply():
+    # tone within 0.1 dB after 2.85 tau, supply within 1 % after about 1.6 tau
+    t, v, supply = stepped_record(1e-9, 2e-9)
+    value = settling_after(t, v, supply, 60e9, 15e9, 1e-9, (10e-9, 12e-9))
+    assert value == pytest.approx(supply_crossing(2e-9), abs=0.02e-9)
+    t, v, supply = stepped_record(1e-9, 0.5e-9)
+    value = settling_after(t, v, supply, 60e9, 15e9, 1e-9, (10e-9, 12e-9))
+    assert value == pytest.approx(1e-9 * math.log(0.2 / (10 ** 0.005 - 1)), abs=0.02e-9)
+
+
+def test_settling_after_a_record_still_moving_fails():
+    t, v, supply = stepped_record(1e-9, 8e-9, supply_step=0.5)
+    with pytest.raises(MeasurementError):
+        settling_after(t, v, supply, 60e9, 15e9, 1e-9, (10e-9, 12e-9))
+    with pytest.raises(MeasurementError):
+        settling_after(t, v, supply, 60e9, 15e9, 11e-9, (10e-9, 12e-9))

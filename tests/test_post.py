@@ -58,6 +58,7 @@ def figures(out):
 
 
 SPUR_DBC = {15: 30.0, 30: 35.0, 45: 28.0, 75: 40.0}
+SOURCE_GAIN = 0.6 * np.exp(-0.4j)
 
 
 def chain_vectors(fin=15 * GHZ, duration=3e-9):
@@ -73,13 +74,18 @@ def chain_vectors(fin=15 * GHZ, duration=3e-9):
     vce_b = 0.8 + 0.2 * np.sin(w * fin)
     vce_b[np.argmin(np.abs(t - 0.2e-9))] = 1.37
     isup = 0.015 + 0.002 * np.sin(w * 4 * fin)
-    return {"time": t, "v(vout)": vout, "pdc": pdc, "isup": isup, "vce_q1": vce_a, "v(vce_q2)": vce_b}
+    # the output comes on at 0.6 ns; the input port reflects SOURCE_GAIN of the EMF
+    vout[t < 0.6e-9] = 0.0
+    emf = 1.2 * np.cos(w * fin)
+    rfin = 1.2 * abs(SOURCE_GAIN) * np.cos(w * fin + np.angle(SOURCE_GAIN))
+    return {"time": t, "v(vout)": vout, "pdc": pdc, "isup": isup, "vce_q1": vce_a, "v(vce_q2)": vce_b,
+            "v(vsrc)": emf, "v(vrfin)": rfin}
 
 
 @pytest.mark.parametrize("binary", [True, False])
 def test_chain_figures(tmp_path, capsys, monkeypatch, binary):
     write_raw(tmp_path / "chain.raw", chain_vectors(), binary=binary)
-    code, out, err = run(["chain", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     got = figures(out)
     assert list(got) == [
@@ -93,6 +99,8 @@ def test_chain_figures(tmp_path, capsys, monkeypatch, binary):
         "spurnh_dbc",
         "pdc_mw",
         "vce_max_v",
+        "rl_in_db",
+        "settle_ns",
     ]
     assert got["fout_ghz"] == pytest.approx(60.0, abs=0.01)
     assert got["pout_dbm"] == pytest.approx(-10.0, abs=0.05)
@@ -102,11 +110,29 @@ def test_chain_figures(tmp_path, capsys, monkeypatch, binary):
     assert got["spurnh_dbc"] == pytest.approx(45.0, abs=0.05)
     assert got["pdc_mw"] == pytest.approx(22.5, rel=1e-4)
     assert got["vce_max_v"] == 1.37
+    assert got["rl_in_db"] == pytest.approx(-20 * math.log10(abs(2 * SOURCE_GAIN - 1)), abs=1e-3)
+    # the first envelope point averaged wholly after the output comes on, against the step at 0.5 ns
+    assert got["settle_ns"] == pytest.approx(0.1 + 0.5 / 15, abs=0.003)
+
+
+def test_chain_settling_reads_from_its_step(tmp_path, capsys, monkeypatch):
+    write_raw(tmp_path / "chain.raw", chain_vectors())
+    code, out, err = run(["chain", "--step-ns", "0.3"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(0.3 + 0.5 / 15, abs=0.003)
+
+
+def test_chain_without_input_port_fails(tmp_path, capsys, monkeypatch):
+    vectors = chain_vectors()
+    del vectors["v(vrfin)"]
+    write_raw(tmp_path / "chain.raw", vectors)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
+    assert (code, out) == (1, "") and "vrfin" in err
 
 
 def test_chain_names_mean_harmonics_at_any_input(tmp_path, capsys, monkeypatch):
     write_raw(tmp_path / "chain.raw", chain_vectors(fin=14.5 * GHZ))
-    code, out, err = run(["chain", "--fin-ghz", "14.5", "--dir", str(tmp_path)], capsys, monkeypatch)
+    code, out, err = run(["chain", "--step-ns", "0.5", "--fin-ghz", "14.5", "--dir", str(tmp_path)], capsys, monkeypatch)
     assert code == 0, err
     got = figures(out)
     assert got["fout_ghz"] == pytest.approx(58.0, abs=0.01)
@@ -119,10 +145,10 @@ def test_dir_option_beats_environment(tmp_path, capsys, monkeypatch):
     good.mkdir()
     empty.mkdir()
     write_raw(good / "chain.raw", chain_vectors())
-    assert run(["chain"], capsys, monkeypatch, empty)[0] == 1
-    assert run(["chain", "--dir", str(good)], capsys, monkeypatch, empty)[0] == 0
+    assert run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, empty)[0] == 1
+    assert run(["chain", "--step-ns", "0.5", "--dir", str(good)], capsys, monkeypatch, empty)[0] == 0
     monkeypatch.chdir(good)
-    assert run(["chain"], capsys, monkeypatch)[0] == 0
+    assert run(["chain", "--step-ns", "0.5"], capsys, monkeypatch)[0] == 0
 
 
 def damage(vectors, how):
@@ -144,18 +170,18 @@ def damage(vectors, how):
 @pytest.mark.parametrize("how", ["nan", "no vce", "no pdc", "no isup", "short"])
 def test_chain_bad_data_fails(tmp_path, capsys, monkeypatch, how):
     write_raw(tmp_path / "chain.raw", damage(chain_vectors(), how))
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert code != 0
     assert out == ""
     assert err.strip()
 
 
 def test_chain_truncated_or_missing_fails(tmp_path, capsys, monkeypatch):
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert (code, out) == (1, "") and "chain.raw" in err
     data = raw_bytes(chain_vectors())
     (tmp_path / "chain.raw").write_bytes(data[: len(data) * 3 // 4])
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert (code, out) == (1, "") and "truncated" in err
 
 
@@ -164,7 +190,7 @@ def test_command_line(tmp_path):
     (tmp_path / "run.log").write_text(CLEAN_LOG)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run(
-        [sys.executable, "-m", "mapquad.post", "chain", "--fin-ghz", "15", "--periods", "30", "--load", "50"],
+        [sys.executable, "-m", "mapquad.post", "chain", "--fin-ghz", "15", "--step-ns", "0.5", "--periods", "30", "--load", "50"],
         cwd=ROOT,
         env=environment,
         capture_output=True,
@@ -336,6 +362,9 @@ v50 n5 0 sin(0 1e-3 50g)
 rload out 0 50
 vsup vdd 0 1.2
 rsup vdd 0 72
+vin src 0 sin(0 1 15g)
+rsrc src rfin 50
+rin rfin 0 100
 .tran 0.2p 3n 0 0.2p
 .control
 set num_threads=1
@@ -344,8 +373,10 @@ let vout = v(out)
 let pdc = -v(vdd) * i(vsup)
 let isup = -i(vsup)
 let vce_q1 = v(out) + 1
+let vsrc = v(src)
+let vrfin = v(rfin)
 set filetype={filetype}
-write {path} vout pdc isup vce_q1
+write {path} vout pdc isup vce_q1 vsrc vrfin
 .endc
 .end
 """
@@ -358,7 +389,7 @@ def test_chain_on_real_ngspice_output(tmp_path, capsys, monkeypatch, filetype):
     deck.write_text(CHAIN_DECK.format(filetype=filetype, path=tmp_path / "chain.raw"))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=120)
     (tmp_path / "run.log").write_bytes(done.stdout + done.stderr)
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     got = figures(out)
     assert got["fout_ghz"] == pytest.approx(60.0, abs=0.01)
@@ -371,6 +402,9 @@ def test_chain_on_real_ngspice_output(tmp_path, capsys, monkeypatch, filetype):
     # 1.2 V across 72 ohm
     assert got["pdc_mw"] == pytest.approx(20.0, rel=1e-6)
     assert 1.1 < got["vce_max_v"] < 1.12
+    # 100 ohm behind the 50 ohm source
+    assert got["rl_in_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert got["settle_ns"] == 0.0
 
 
 def test_stages_currents_and_vce(tmp_path, capsys, monkeypatch):
@@ -387,7 +421,7 @@ def test_stages_currents_and_vce(tmp_path, capsys, monkeypatch):
     }
     vectors.update(stage_tones(w))
     write_raw(tmp_path / "stages.raw", vectors)
-    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["stages", "--step-ns", "0.5", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     result = figures(out)
     # each point also carries a stronger tone at another harmonic, which must not be read
@@ -431,7 +465,7 @@ def test_stages_saturation_margin(tmp_path, capsys, monkeypatch):
     vectors["tone_c1"] = 1.0 + 0.3 * np.cos(w * 30 * GHZ)
     vectors["tone_c2"] = 1.1 + 0.2 * np.sin(w * 60 * GHZ)
     write_raw(tmp_path / "stages.raw", vectors)
-    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["stages", "--step-ns", "0.5", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     result = figures(out)
     assert result["sat_dbl1_v"] == pytest.approx(-0.15, abs=2e-3)
@@ -443,7 +477,7 @@ def test_stages_without_a_base_fails(tmp_path, capsys, monkeypatch):
     t, w, vectors = stage_record()
     del vectors["base_s4"]
     write_raw(tmp_path / "stages.raw", vectors)
-    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["stages", "--step-ns", "0.5", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code != 0 and out == "" and "base_s4" in err
 
 
@@ -452,7 +486,7 @@ def test_stages_gain_reads_output_over_input(tmp_path, capsys, monkeypatch):
     t, w, vectors = stage_record()
     vectors["tone_out"] = 0.025 * np.sin(w * 60 * GHZ)
     write_raw(tmp_path / "stages.raw", vectors)
-    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["stages", "--step-ns", "0.5", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     assert figures(out)["gbuf_db"] == pytest.approx(20 * math.log10(0.025 / 0.1), abs=0.01)
 
@@ -461,7 +495,7 @@ def test_stages_without_tone_fails(tmp_path, capsys, monkeypatch):
     t, w, vectors = stage_record()
     del vectors["tone_s34"]
     write_raw(tmp_path / "stages.raw", vectors)
-    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["stages", "--step-ns", "0.5", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code != 0 and out == "" and "tone_s34" in err
 
 
@@ -469,14 +503,14 @@ def test_stages_silent_point_fails(tmp_path, capsys, monkeypatch):
     t, w, vectors = stage_record()
     vectors["tone_c2"] = np.zeros_like(t)
     write_raw(tmp_path / "stages.raw", vectors)
-    code, out, err = run(["stages", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["stages", "--step-ns", "0.5", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code != 0 and out == "" and "c2" in err
 
 
 def test_stages_without_supplies_fails(tmp_path, capsys, monkeypatch):
     t = np.linspace(0.0, 3e-9, 3001)
     write_raw(tmp_path / "stages.raw", {"time": t, "vce_buf_xq1": np.ones_like(t)})
-    code, out, err = run(["stages"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["stages", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert code != 0 and out == "" and "i_*" in err
 
 
@@ -499,7 +533,7 @@ def drifting(vectors, tone_db=0.0, supply=0.0, fin=15 * GHZ):
 )
 def test_chain_refuses_a_drifting_window(tmp_path, capsys, monkeypatch, tone_db, supply):
     write_raw(tmp_path / "chain.raw", drifting(chain_vectors(), tone_db, supply))
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert (code, out) == (1, "")
     assert "not settled" in err
 
@@ -507,7 +541,7 @@ def test_chain_refuses_a_drifting_window(tmp_path, capsys, monkeypatch, tone_db,
 @pytest.mark.parametrize("tone_db, supply", [(0.1, 0.0), (-0.1, 0.0), (0.0, 0.01), (0.0, -0.01)])
 def test_chain_takes_a_window_that_barely_moves(tmp_path, capsys, monkeypatch, tone_db, supply):
     write_raw(tmp_path / "chain.raw", drifting(chain_vectors(), tone_db, supply))
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
 
 
@@ -537,7 +571,7 @@ def test_failed_operating_point_fails_the_run(tmp_path, capsys, monkeypatch, ben
         t = jittered_time(20e-9, 2e-12)
         write_raw(tmp_path / raw, {"time": t, "v(vout)": 1e-4 * np.sin(2 * np.pi * 60 * GHZ * t)})
     (tmp_path / "run.log").write_text(CLEAN_LOG + FAILED_LOG)
-    code, out, err = run([bench], capsys, monkeypatch, tmp_path)
+    code, out, err = run([bench, "--step-ns", "0.5"] if bench == "chain" else [bench], capsys, monkeypatch, tmp_path)
     assert (code, out) == (1, "")
     assert "operating point failed" in err and "run.log:" in err
 
@@ -546,13 +580,13 @@ def test_gmin_stepping_that_succeeds_is_a_found_operating_point(tmp_path, capsys
     write_raw(tmp_path / "chain.raw", chain_vectors())
     (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
                                       "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
 
 
 def test_missing_log_fails(tmp_path, capsys, monkeypatch):
     write_raw(tmp_path / "chain.raw", chain_vectors())
-    code, out, err = run(["chain"], capsys, monkeypatch, tmp_path, log=False)
+    code, out, err = run(["chain", "--step-ns", "0.5"], capsys, monkeypatch, tmp_path, log=False)
     assert (code, out) == (1, "")
     assert "run.log" in err
 
@@ -561,3 +595,19 @@ def test_ac_operating_point_failure_fails_the_loop_log_check():
     check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "ok.log")
     with pytest.raises(MeasurementError, match="bad.log:2"):
         check_operating_point("Note: Starting source stepping\nAC operating point failed -\n", "bad.log")
+
+
+@pytest.mark.parametrize("tone_on_ns, supply_ns, expected_ns", [(0.8, 0.3, 0.5 + 0.5 / 15), (0.4, 1.0, 1.0)])
+def test_stages_settling_after_the_input(tmp_path, capsys, monkeypatch, tone_on_ns, supply_ns, expected_ns):
+    # the output tone comes on at tone_on_ns; the stages' current is within 1 % supply_ns after the step
+    t = jittered_time(6e-9, 0.5e-12)
+    w = 2 * np.pi * t
+    after = np.clip(t - 0.3e-9, 0.0, None)
+    vectors = {"time": t, "vce_buf_xq1": np.ones_like(t),
+               "i_buf": 8e-3 * (1 + 0.04 * np.exp(-after * math.log(4.0) / (supply_ns * 1e-9)))}
+    vectors.update(stage_tones(w))
+    vectors["tone_out"] = np.where(t < tone_on_ns * 1e-9, 0.0, vectors["tone_out"])
+    write_raw(tmp_path / "stages.raw", vectors)
+    code, out, err = run(["stages", "--step-ns", "0.3", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(expected_ns, abs=0.02)

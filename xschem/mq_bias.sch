@@ -170,80 +170,100 @@ C {lab_pin.sym} 600 590 0 0 {name=l59 sel=true lab=vbb}
 N 600 670 600 690 {lab=gnd}
 C {lab_pin.sym} 600 690 0 0 {name=l60 sel=true lab=gnd}
 T {24.5 kohm keeps the output stage on} 710 578 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 790 0 0 {name=Mvbb_off w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 760 640 760 {lab=vbb}
+C {lab_pin.sym} 640 760 0 1 {name=l61 sel=true lab=vbb}
+N 580 790 560 790 {lab=pd}
+C {lab_pin.sym} 560 790 0 0 {name=l62 sel=true lab=pd}
+N 620 820 640 820 {lab=gnd}
+C {lab_pin.sym} 640 820 0 1 {name=l63 sel=true lab=gnd}
+N 620 790 740 790 {lab=gnd}
+C {lab_pin.sym} 740 790 0 1 {name=l64 sel=true lab=gnd}
+T {pulls vbb down in power-down: the buffer is off at once} 710 728 0 0 0.25 0.25 {}
 T {line reference: 40 uA, off the replica loop} 1140 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -860 0 0 {name=Mline_ref w=7.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -830 1240 -830 {lab=lineg}
-C {lab_pin.sym} 1240 -830 0 1 {name=l61 sel=true lab=lineg}
+C {lab_pin.sym} 1240 -830 0 1 {name=l65 sel=true lab=lineg}
 N 1180 -860 1160 -860 {lab=lineg}
-C {lab_pin.sym} 1160 -860 0 0 {name=l62 sel=true lab=lineg}
+C {lab_pin.sym} 1160 -860 0 0 {name=l66 sel=true lab=lineg}
 N 1220 -890 1240 -890 {lab=vcc}
-C {lab_pin.sym} 1240 -890 0 1 {name=l63 sel=true lab=vcc}
+C {lab_pin.sym} 1240 -890 0 1 {name=l67 sel=true lab=vcc}
 N 1220 -860 1340 -860 {lab=vcc}
-C {lab_pin.sym} 1340 -860 0 1 {name=l64 sel=true lab=vcc}
+C {lab_pin.sym} 1340 -860 0 1 {name=l68 sel=true lab=vcc}
 T {line reference diode} 1310 -922 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -710 0 0 {name=Mline_off w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1220 -680 1240 -680 {lab=lineg}
+C {lab_pin.sym} 1240 -680 0 1 {name=l69 sel=true lab=lineg}
+N 1180 -710 1160 -710 {lab=en}
+C {lab_pin.sym} 1160 -710 0 0 {name=l70 sel=true lab=en}
+N 1220 -740 1240 -740 {lab=vcc}
+C {lab_pin.sym} 1240 -740 0 1 {name=l71 sel=true lab=vcc}
+N 1220 -710 1340 -710 {lab=vcc}
+C {lab_pin.sym} 1340 -710 0 1 {name=l72 sel=true lab=vcc}
+T {turns the line sources off in power-down} 1310 -772 0 0 0.25 0.25 {}
 T {doubler one base line: vbe multiplier} 1740 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -860 0 0 {name=Mvb1_source w=7.6u l=0.2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 N 1820 -830 1840 -830 {lab=vb1}
-C {lab_pin.sym} 1840 -830 0 1 {name=l65 sel=true lab=vb1}
+C {lab_pin.sym} 1840 -830 0 1 {name=l73 sel=true lab=vb1}
 N 1780 -860 1760 -860 {lab=lineg}
-C {lab_pin.sym} 1760 -860 0 0 {name=l66 sel=true lab=lineg}
+C {lab_pin.sym} 1760 -860 0 0 {name=l74 sel=true lab=lineg}
 N 1820 -890 1840 -890 {lab=vcc}
-C {lab_pin.sym} 1840 -890 0 1 {name=l67 sel=true lab=vcc}
+C {lab_pin.sym} 1840 -890 0 1 {name=l75 sel=true lab=vcc}
 N 1820 -860 1940 -860 {lab=vcc}
-C {lab_pin.sym} 1940 -860 0 1 {name=l68 sel=true lab=vcc}
+C {lab_pin.sym} 1940 -860 0 1 {name=l76 sel=true lab=vcc}
 T {five reference copies, about 200 uA} 1910 -922 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1800 -410 0 0 {name=Rvb1_level w=0.5e-6 l=97e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 1800 -440 1800 -460 {lab=vb1}
-C {lab_pin.sym} 1800 -460 0 0 {name=l69 sel=true lab=vb1}
+C {lab_pin.sym} 1800 -460 0 0 {name=l77 sel=true lab=vb1}
 N 1800 -380 1800 -360 {lab=vb1_base}
-C {lab_pin.sym} 1800 -360 0 0 {name=l70 sel=true lab=vb1_base}
+C {lab_pin.sym} 1800 -360 0 0 {name=l78 sel=true lab=vb1_base}
 T {1.32 kohm level, both modes} 1910 -472 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1800 -110 0 0 {name=Rvb1_bottom w=0.5e-6 l=15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1800 -140 1800 -160 {lab=vb1_base}
-C {lab_pin.sym} 1800 -160 0 0 {name=l71 sel=true lab=vb1_base}
+C {lab_pin.sym} 1800 -160 0 0 {name=l79 sel=true lab=vb1_base}
 N 1800 -80 1800 -60 {lab=gnd}
-C {lab_pin.sym} 1800 -60 0 0 {name=l72 sel=true lab=gnd}
+C {lab_pin.sym} 1800 -60 0 0 {name=l80 sel=true lab=gnd}
 T {7.8 kohm: one vbe across it, 100 uA} 1910 -172 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1800 40 0 0 {name=Qvb1 model=npn13G2 spiceprefix=X Nx=1}
 N 1820 10 1840 10 {lab=vb1}
-C {lab_pin.sym} 1840 10 0 1 {name=l73 sel=true lab=vb1}
+C {lab_pin.sym} 1840 10 0 1 {name=l81 sel=true lab=vb1}
 N 1780 40 1760 40 {lab=vb1_base}
-C {lab_pin.sym} 1760 40 0 0 {name=l74 sel=true lab=vb1_base}
+C {lab_pin.sym} 1760 40 0 0 {name=l82 sel=true lab=vb1_base}
 N 1820 70 1840 70 {lab=gnd}
-C {lab_pin.sym} 1840 70 0 1 {name=l75 sel=true lab=gnd}
+C {lab_pin.sym} 1840 70 0 1 {name=l83 sel=true lab=gnd}
 N 1820 40 1940 40 {lab=gnd}
-C {lab_pin.sym} 1940 40 0 1 {name=l76 sel=true lab=gnd}
+C {lab_pin.sym} 1940 40 0 1 {name=l84 sel=true lab=gnd}
 T {one npn13G2, Nx = 1: about 400 ohm out} 1910 -22 0 0 0.25 0.25 {}
 T {doubler two base line: vbe multiplier} 2340 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -860 0 0 {name=Mvb2_source w=7.6u l=0.2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -830 2440 -830 {lab=vb2}
-C {lab_pin.sym} 2440 -830 0 1 {name=l77 sel=true lab=vb2}
+C {lab_pin.sym} 2440 -830 0 1 {name=l85 sel=true lab=vb2}
 N 2380 -860 2360 -860 {lab=lineg}
-C {lab_pin.sym} 2360 -860 0 0 {name=l78 sel=true lab=lineg}
+C {lab_pin.sym} 2360 -860 0 0 {name=l86 sel=true lab=lineg}
 N 2420 -890 2440 -890 {lab=vcc}
-C {lab_pin.sym} 2440 -890 0 1 {name=l79 sel=true lab=vcc}
+C {lab_pin.sym} 2440 -890 0 1 {name=l87 sel=true lab=vcc}
 N 2420 -860 2540 -860 {lab=vcc}
-C {lab_pin.sym} 2540 -860 0 1 {name=l80 sel=true lab=vcc}
+C {lab_pin.sym} 2540 -860 0 1 {name=l88 sel=true lab=vcc}
 T {five reference copies, about 200 uA} 2510 -922 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 2400 -410 0 0 {name=Rvb2_level w=0.5e-6 l=155e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 2400 -440 2400 -460 {lab=vb2}
-C {lab_pin.sym} 2400 -460 0 0 {name=l81 sel=true lab=vb2}
+C {lab_pin.sym} 2400 -460 0 0 {name=l89 sel=true lab=vb2}
 N 2400 -380 2400 -360 {lab=vb2_base}
-C {lab_pin.sym} 2400 -360 0 0 {name=l82 sel=true lab=vb2_base}
+C {lab_pin.sym} 2400 -360 0 0 {name=l90 sel=true lab=vb2_base}
 T {2.10 kohm level, both modes} 2510 -472 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2400 -110 0 0 {name=Rvb2_bottom w=0.5e-6 l=15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2400 -140 2400 -160 {lab=vb2_base}
-C {lab_pin.sym} 2400 -160 0 0 {name=l83 sel=true lab=vb2_base}
+C {lab_pin.sym} 2400 -160 0 0 {name=l91 sel=true lab=vb2_base}
 N 2400 -80 2400 -60 {lab=gnd}
-C {lab_pin.sym} 2400 -60 0 0 {name=l84 sel=true lab=gnd}
+C {lab_pin.sym} 2400 -60 0 0 {name=l92 sel=true lab=gnd}
 T {7.8 kohm: one vbe across it, 100 uA} 2510 -172 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 2400 40 0 0 {name=Qvb2 model=npn13G2 spiceprefix=X Nx=1}
 N 2420 10 2440 10 {lab=vb2}
-C {lab_pin.sym} 2440 10 0 1 {name=l85 sel=true lab=vb2}
+C {lab_pin.sym} 2440 10 0 1 {name=l93 sel=true lab=vb2}
 N 2380 40 2360 40 {lab=vb2_base}
-C {lab_pin.sym} 2360 40 0 0 {name=l86 sel=true lab=vb2_base}
+C {lab_pin.sym} 2360 40 0 0 {name=l94 sel=true lab=vb2_base}
 N 2420 70 2440 70 {lab=gnd}
-C {lab_pin.sym} 2440 70 0 1 {name=l87 sel=true lab=gnd}
+C {lab_pin.sym} 2440 70 0 1 {name=l95 sel=true lab=gnd}
 N 2420 40 2540 40 {lab=gnd}
-C {lab_pin.sym} 2540 40 0 1 {name=l88 sel=true lab=gnd}
+C {lab_pin.sym} 2540 40 0 1 {name=l96 sel=true lab=gnd}
 T {one npn13G2, Nx = 1: about 400 ohm out} 2510 -22 0 0 0.25 0.25 {}
