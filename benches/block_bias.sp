@@ -86,5 +86,11 @@ let pd_bias_ua = ipd*1e6
 let wake_lines_err_mv = max(max(abs(vb1_wake-op1.vb1_op),abs(vb2_wake-op1.vb2_op)),abs(vbb_wake-op1.vbb_op))*1000
 print ibuf_ma vb1_v vb2_v vbb_v viref_v iref_headroom_v pmos_headroom_v ibias_ma
 print iref_shift_mv settle_ns start_ibuf_err_pct start_vb_err_mv pd_bias_ua wake_lines_err_mv
+
+* the buffer current with the reference exactly 20 uA, against the one with iscale
+alter iref dc=20u
+op
+let ibuf_iref_pct = abs(op1.ibuf_op/((v(vs)-v(out))/20)-1)*100
+print ibuf_iref_pct
 .endc
 .end

@@ -7,8 +7,8 @@
 .param vhigh={2*sqrt(2*50*1e-3*pwr(10,0.6))} vlow={2*sqrt(2*50*1e-3)}
 * events: en rises at ten1, falls at tfall, the input steps to 0 dBm at tlevel, en rises at ten2;
 * with toggle = 1 only the last wake is run, at 0 dBm, and the mode switches into {mode} on its edge
-.param ten1={toggle ? 0 : 2.3n} tfall={toggle ? 0 : 8.3n} tlevel={toggle ? 0 : 9.3n} ten2={toggle ? 1.3n : 10.3n}
-.csparam tstop={toggle ? 11.3n : 20.3n}
+.param ten1={toggle ? 0 : 2.3n} tfall={toggle ? 0 : 8.3n} tlevel={toggle ? 0 : 9.3n} ten2={toggle ? 1.5n : 10.3n}
+.csparam tstop={toggle ? 11.5n : 20.3n}
 
 * supply and reference
 vvcc vcc 0 {vdd}
