@@ -1,10 +1,8 @@
 """Truncated-cosine harmonic model of the Mapquad chain, fitted to block simulations."""
 
 import argparse
-import ast
 import json
 import math
-import operator
 import os
 import re
 import subprocess
@@ -18,7 +16,7 @@ from scipy.optimize import least_squares
 
 from mapquad.errors import MeasurementError, check_operating_point
 from mapquad.rawfile import read_table
-from mapquad.harmonics import spectrum
+from mapquad.harmonics import check_record, resample, spectrum
 from mapquad.measure import check_settled, time_average, window_drift
 from mapquad.post import load_vectors, need
 
@@ -27,11 +25,6 @@ LOAD = 50.0
 THERMAL_VOLTAGE_PER_KELVIN = 1.380649e-23 / 1.602176634e-19
 SPURS = {"spur15": 1, "spur30": 2, "spur45": 3, "spur75": 5}
 CARRIER = 4
-
-# the sheet values that spice/mapquad.sp sizes its kit devices with
-CMIM_F_PER_M2 = 1.5e-15 / 1e-12
-RPPD_OHM_PER_SQUARE = 258.4
-RPPD_END_OHM_M = 70.0 * 1e-6
 
 
 # truncated cosine: i = gm va (cos theta - cos alpha) where positive
@@ -126,7 +119,8 @@ class Buffer:
 
 @dataclass
 class Coupling:
-    """A network between stages: its passive voltage transfer, corrected in dB linearly in its input level."""
+    """A network between stages: its voltage transfer with the bases loading it, corrected in dB
+    linearly in its input level."""
 
     passive: float
     offset_db: float
@@ -137,274 +131,158 @@ class Coupling:
         return amplitude * self.passive * 10 ** ((self.offset_db + self.slope * level) / 20)
 
 
-# passive networks as written in spice/passives.sp and spice/mapquad.sp
+@dataclass
+class BaseLoad:
+    """What one side of a pair loads its balun end with: a conductance and a capacitance to ground,
+    each a line in the network's input level (dBV)."""
 
-_OPERATORS = {
-    ast.Add: operator.add,
-    ast.Sub: operator.sub,
-    ast.Mult: operator.mul,
-    ast.Div: operator.truediv,
-    ast.Pow: operator.pow,
+    conductance: float
+    conductance_slope: float
+    capacitance: float
+    capacitance_slope: float
+
+    def admittance(self, amplitude, frequency):
+        level = 20 * math.log10(amplitude)
+        conductance = self.conductance + self.conductance_slope * level
+        capacitance = self.capacitance + self.capacitance_slope * level
+        return conductance + 2j * math.pi * frequency * capacitance
+
+
+# passive networks: the subcircuits of spice/mapquad.sp in ngspice's .ac at the corner
+
+TONES_HZ = tuple(n * FIN for n in range(1, 6))
+# each network: its subcircuit, the subcircuit's pins in order, and the ports among them;
+# every other pin (bias, supply, ground) is AC ground
+NETWORKS = {
+    "input": ("mq_input", ("rfin", "s1", "s2", "vb1", "gnd"), ("rfin", "s1", "s2")),
+    "interstage": ("mq_interstage", ("c1", "s3", "s4", "vb2", "vcc", "gnd"), ("c1", "s3", "s4")),
+    "tank": ("mq_tank", ("c2", "vcc", "gnd"), ("c2",)),
+    "output": ("mq_output", ("c3", "lo_out", "vcc", "gnd"), ("c3", "lo_out")),
 }
-_FUNCTIONS = {"sqrt": math.sqrt, "pwr": math.pow, "abs": abs}
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-_NUMBER = re.compile(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+BALUNS = ("input", "interstage")
+# the spur curves and statistics of every run take the baluns at this imbalance
+IMBALANCED = 1.0
 
 
-def spice_number(text):
-    match = _NUMBER.fullmatch(text.strip())
-    if not match:
-        raise MeasurementError(f"not a SPICE number: {text!r}")
-    value = float(match.group(1))
-    return value * _SUFFIX.get((match.group(2) or "").lower(), 1.0)
+def network_copies(imb):
+    """(file tag, network, imb or None) of every network the deck solves."""
+    copies = [(name, name, imb if name in BALUNS else None) for name in NETWORKS]
+    return copies + [(f"{name}_imbalanced", name, IMBALANCED) for name in BALUNS]
 
 
-def evaluate(text, scope):
-    """Value of a SPICE parameter expression ({...} or a plain number) in the given scope."""
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        text = text[1:-1]
-    elif _NUMBER.fullmatch(text):
-        return spice_number(text)
-    text = re.sub(r"(?<![\w.])([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])(?![\w(])",
-                  lambda m: repr(spice_number(m.group(0))), text, flags=re.I)
+def networks_deck(header, root, imb):
+    """Every network once for each of its ports, that port driven with 1 V and the others shorted:
+    the currents in the shorts are that column of its admittance matrix.
 
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
-            return -walk(node.operand)
-        if isinstance(node, ast.Name) and node.id.lower() in scope:
-            return scope[node.id.lower()]
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id.lower() in _FUNCTIONS:
-            return _FUNCTIONS[node.func.id.lower()](*(walk(argument) for argument in node.args))
-        raise MeasurementError(f"cannot evaluate {text!r}")
+    ngspice 45's .sp analysis stalls with ten ports or more in a circuit, and the networks have
+    fifteen, hence .ac.
+    """
+    lines = ["mapquad model networks: the passive subcircuits in .ac, each port driven in turn, the others shorted",
+             f".include {header}", f".include {root}/spice/mapquad.sp", f".include {root}/spice/passives.sp"]
+    writes = []
+    for tag, name, value in network_copies(imb):
+        cell, pins, ports = NETWORKS[name]
+        parameter = "" if value is None else f" imb={value:g}"
+        lines.append("")
+        for driven in ports:
+            node = {pin: f"{tag}_{driven}_{pin}" if pin in ports else "0" for pin in pins}
+            lines.append(f"x{tag}_{driven} {' '.join(node[pin] for pin in pins)} {cell}{parameter}")
+            for port in ports:
+                lines.append(f"v{tag}_{driven}_{port} {node[port]} 0 dc 0 ac {1 if port == driven else 0}")
+        currents = " ".join(f"i(v{tag}_{driven}_{port})" for driven in ports for port in ports)
+        writes.append(f"wrdata {tag}.txt {currents}")
+    return "\n".join(lines) + f"""
 
-    try:
-        return float(walk(ast.parse(text, mode="eval")))
-    except (SyntaxError, ZeroDivisionError, ValueError, TypeError) as error:
-        raise MeasurementError(f"cannot evaluate {text!r} ({error})") from None
-
-
-def _assignments(words, scope):
-    values = {}
-    for word in words:
-        name, _, value = word.partition("=")
-        values[name.lower()] = evaluate(value, scope)
-    return values
+.control
+set num_threads=1
+set wr_singlescale
+ac lin {len(TONES_HZ)} {TONES_HZ[0]:g} {TONES_HZ[-1]:g}
+""" + "\n".join(writes) + "\n.endc\n.end\n"
 
 
-def _join_words(text):
-    # key={expression with spaces} stays one word
-    words, depth, current = [], 0, ""
-    for character in text:
-        depth += character == "{"
-        depth -= character == "}"
-        if character.isspace() and depth == 0:
-            if current:
-                words.append(current)
-            current = ""
-        else:
-            current += character
-    if current:
-        words.append(current)
-    return words
+def read_network(path, ports):
+    """A scikit-rf network from the deck's short-circuit currents, one column of Y a driven port."""
+    data = read_table(path)
+    count = len(ports)
+    if data.shape != (len(TONES_HZ), 1 + 2 * count * count):
+        raise MeasurementError(f"{path}: expected {len(TONES_HZ)} rows of {1 + 2 * count * count} numbers, "
+                               f"got {data.shape}")
+    if not np.allclose(data[:, 0], TONES_HZ, rtol=1e-9, atol=0):
+        raise MeasurementError(f"{path}: frequencies {data[:, 0]} are not the tones {TONES_HZ}")
+    currents = data[:, 1::2] + 1j * data[:, 2::2]
+    # a source's current flows out of the network into its positive node
+    y = -currents.reshape(-1, count, count).transpose(0, 2, 1)
+    if not np.all(np.isfinite(y)):
+        raise MeasurementError(f"{path}: admittances are not finite")
+    # a passive network is reciprocal: a garbled or misordered file is not
+    if np.max(np.abs(y - y.transpose(0, 2, 1))) > 1e-6 * np.max(np.abs(y)):
+        raise MeasurementError(f"{path}: the admittance matrix is not symmetric")
+    frequency = skrf.Frequency.from_f(data[:, 0], unit="hz")
+    return skrf.Network(frequency=frequency, s=skrf.network.y2s(y, z0=LOAD), z0=LOAD, name=Path(path).stem)
 
 
-class Library:
-    """The global .params and the subcircuits of a set of SPICE files."""
-
-    def __init__(self, texts):
-        self.params = {}
-        self.subcircuits = {}
-        for text in texts:
-            lines = []
-            for raw in text.splitlines():
-                line = raw.split(";")[0].rstrip()
-                if line.startswith("+") and lines:
-                    lines[-1] += " " + line[1:]
-                elif line.strip() and not line.lstrip().startswith("*"):
-                    lines.append(line.strip())
-            current = None
-            for line in lines:
-                words = _join_words(line)
-                key = words[0].lower()
-                if key == ".subckt":
-                    pins = [word.lower() for word in words[2:] if "=" not in word]
-                    defaults = [word for word in words[2:] if "=" in word]
-                    current = {"pins": pins, "defaults": defaults, "lines": []}
-                    self.subcircuits[words[1].lower()] = current
-                elif key == ".ends":
-                    current = None
-                elif key == ".param" and current is None:
-                    self.params.update(_assignments(words[1:], self.params))
-                elif current is not None:
-                    current["lines"].append(words)
-        if not self.subcircuits:
-            raise MeasurementError("no subcircuit found in the passives")
-
-    def flatten(self, name, nodes, overrides=None, prefix=""):
-        """Elements (kind, nodes, value) of subcircuit name, its pins on the given nodes."""
-        name = name.lower()
-        if name not in self.subcircuits:
-            raise MeasurementError(f"no subcircuit {name} in the passives")
-        cell = self.subcircuits[name]
-        if len(nodes) != len(cell["pins"]):
-            raise MeasurementError(f"{name} has {len(cell['pins'])} pins, given {len(nodes)}")
-        scope = dict(self.params)
-        scope.update(_assignments(cell["defaults"], scope))
-        scope.update({key.lower(): value for key, value in (overrides or {}).items()})
-        mapping = dict(zip(cell["pins"], nodes))
-
-        def node(word):
-            word = word.lower()
-            return mapping.get(word, "0" if word in ("0", "gnd") else prefix + word)
-
-        elements = []
-        inductors = {}
-        couplings = []
-        for words in cell["lines"]:
-            head = words[0].lower()
-            if head[0] == "l":
-                inductors[head] = len(elements)
-                elements.append(("l", (node(words[1]), node(words[2])), evaluate(words[3], scope), prefix + head))
-            elif head[0] == "r":
-                elements.append(("r", (node(words[1]), node(words[2])), evaluate(words[3], scope), prefix + head))
-            elif head[0] == "c":
-                elements.append(("c", (node(words[1]), node(words[2])), evaluate(words[3], scope), prefix + head))
-            elif head[0] == "k":
-                couplings.append((words[1].lower(), words[2].lower(), evaluate(words[3], scope)))
-            elif head[0] == "x":
-                pins = [word for word in words[1:] if "=" not in word]
-                model, pins = pins[-1].lower(), pins[:-1]
-                values = _assignments([word for word in words[1:] if "=" in word], scope)
-                if model == "cap_cmim":
-                    value = values["w"] * values["l"] * values.get("m", 1) * CMIM_F_PER_M2
-                    elements.append(("c", (node(pins[0]), node(pins[1])), value, prefix + head))
-                elif model == "rppd":
-                    value = (RPPD_OHM_PER_SQUARE * values["l"] + RPPD_END_OHM_M) / values["w"] / values.get("m", 1)
-                    elements.append(("r", (node(pins[0]), node(pins[1])), value, prefix + head))
-                else:
-                    elements += self.flatten(model, [node(pin) for pin in pins], values, prefix + head + ".")
-            else:
-                raise MeasurementError(f"{name}: element {words[0]} is not a passive one")
-        for first, second, k in couplings:
-            if first not in inductors or second not in inductors:
-                raise MeasurementError(f"{name}: coupling of {first} and {second}, not both inductors here")
-            one, two = elements[inductors[first]], elements[inductors[second]]
-            elements.append(("k", (one[3], two[3]), k * math.sqrt(one[2] * two[2]), prefix + first + second))
-        return elements
-
-
-def impedance_matrix(elements, ports, frequency):
-    """Open-circuit impedance matrix at the port nodes (to ground), by nodal analysis."""
-    nodes = sorted({n for kind, pair, *_ in elements if kind != "k" for n in pair} - {"0"})
-    index = {n: i for i, n in enumerate(nodes)}
-    inductors = [e for e in elements if e[0] == "l"]
-    where = {e[3]: len(nodes) + i for i, e in enumerate(inductors)}
-    size = len(nodes) + len(inductors)
-    omega = 2 * math.pi * frequency
-    matrix = np.zeros((size, size), dtype=complex)
-
-    def stamp(a, b, admittance):
-        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            if x != "0" and y != "0":
-                matrix[index[x], index[y]] += sign * admittance
-
-    for kind, (a, b), value, name in elements:
-        if kind == "r":
-            stamp(a, b, 1 / value)
-        elif kind == "c":
-            stamp(a, b, 1j * omega * value)
-        elif kind == "l":
-            row = where[name]
-            for node_name, sign in ((a, 1), (b, -1)):
-                if node_name != "0":
-                    matrix[index[node_name], row] += sign
-                    matrix[row, index[node_name]] += sign
-            matrix[row, row] -= 1j * omega * value
-        elif kind == "k":
-            first, second = where[a], where[b]
-            matrix[first, second] -= 1j * omega * value
-            matrix[second, first] -= 1j * omega * value
-    drive = np.zeros((size, len(ports)), dtype=complex)
-    for column, port in enumerate(ports):
-        drive[index[port], column] = 1.0
-    solution = np.linalg.solve(matrix, drive)
-    return np.array([[solution[index[row], column] for column in range(len(ports))] for row in ports])
-
-
-def network(library, cell, nodes, ports, frequencies, overrides=None, elements=None):
-    """A scikit-rf network of a passive cell between the named port nodes (ground the reference)."""
-    if elements is None:
-        elements = library.flatten(cell, nodes, overrides)
-    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
-    z = np.array([impedance_matrix(elements, ports, f) for f in frequencies])
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), z=z, name=cell)
+def read_networks(folder, imb):
+    """The run's networks and the same with the baluns at IMBALANCED, as Passives."""
+    found = {tag: read_network(Path(folder) / f"{tag}.txt", NETWORKS[name][2]) for tag, name, _ in network_copies(imb)}
+    imbalanced = {name: found[f"{name}_imbalanced"] if name in BALUNS else found[name] for name in NETWORKS}
+    return Passives({name: found[name] for name in NETWORKS}), Passives(imbalanced)
 
 
 class Passives:
-    """The chain's networks, each port to ground; bias and supply nets are AC ground."""
+    """The chain's networks at one corner, each port to ground, from ngspice."""
 
-    def __init__(self, root, imbalance=0):
-        texts = [(Path(root) / "spice" / name).read_text() for name in ("passives.sp", "mapquad.sp")]
-        self.library = Library(texts)
-        self.imbalance = imbalance
-        self.networks = {}
+    def __init__(self, networks):
+        missing = [name for name in NETWORKS if name not in networks]
+        if missing:
+            raise MeasurementError(f"no network {', '.join(missing)}")
+        self.networks = networks
+        # scikit-rf converts s to y at every call: keep each once
+        self._y = {name: (network.f, network.y) for name, network in networks.items()}
 
-    def _network(self, cell, nodes, ports, frequency, overrides=None):
-        # one network a cell and frequency: the spur statistics ask for the same ones many times
-        key = (cell, float(frequency))
-        if key not in self.networks:
-            elements = self.networks.setdefault((cell, "elements"), self.library.flatten(cell, nodes, overrides))
-            found = network(self.library, cell, nodes, ports, frequency, elements=elements)
-            self.networks[key] = (found, found.z[0])
-        return self.networks[key]
+    def admittance(self, name, frequency):
+        """The network's admittance matrix at one of its frequencies."""
+        frequencies, y = self._y[name]
+        index = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-9, atol=0))
+        if index.size != 1:
+            raise MeasurementError(f"the {name} network has no point at {frequency / 1e9:g} GHz")
+        return y[index[0]]
 
-    def input_network(self, frequency):
-        """The network and its impedance matrix at one frequency."""
-        return self._network("mq_input", ["rfin", "s1", "s2", "0", "0"], ["rfin", "s1", "s2"],
-                             frequency, {"imb": self.imbalance})
+    def base_admittance(self, name, frequency, voltages):
+        """Mean admittance that loads the two secondary ends, from the phasors of all three ports."""
+        voltages = np.asarray(voltages, dtype=complex)
+        current = self.admittance(name, frequency) @ voltages
+        return complex(np.mean(-current[1:] / voltages[1:]))
 
-    def interstage(self, frequency):
-        return self._network("mq_interstage", ["c1", "s3", "s4", "0", "0", "0"], ["c1", "s3", "s4"],
-                             frequency, {"imb": self.imbalance})
+    def input_sides(self, frequency, load):
+        """Each secondary end over the source EMF: 50 ohm on rfin, each end loaded by the admittance load."""
+        y = self.admittance("input", frequency) + np.diag([1 / LOAD, load, load])
+        v = np.linalg.solve(y, np.array([1 / LOAD, 0, 0], dtype=complex))
+        return v[1], v[2]
 
-    def tank(self, frequency):
-        return self._network("mq_tank", ["c2", "0", "0"], ["c2"], frequency)
+    def interstage_sides(self, frequency, load):
+        """Each secondary end over the primary voltage at c1, each end loaded by the admittance load."""
+        y = self.admittance("interstage", frequency)
+        v = np.linalg.solve(y[1:, 1:] + load * np.eye(2), -y[1:, 0])
+        return v[0], v[1]
 
-    def output(self, frequency):
-        return self._network("mq_output", ["c3", "lo_out", "0", "0"], ["c3", "lo_out"], frequency)
-
-    def input_transfer(self, frequency):
-        """Each secondary end over the source EMF, 50 ohm source, secondary open: (s1, s2)."""
-        z = self.input_network(frequency)[1]
-        return z[1, 0] / (LOAD + z[0, 0]), z[2, 0] / (LOAD + z[0, 0])
-
-    def interstage_transfer(self, frequency):
-        """Each secondary end over the primary voltage, driven from a current: (s3, s4)."""
-        z = self.interstage(frequency)[1]
-        return z[1, 0] / z[0, 0], z[2, 0] / z[0, 0]
-
-    def interstage_impedance(self, frequency):
-        return self.interstage(frequency)[1][0, 0]
+    def interstage_impedance(self, frequency, load=0.0):
+        """At c1, each secondary end loaded by the admittance load (open by default)."""
+        y = self.admittance("interstage", frequency)
+        inner = y[1:, 1:] + load * np.eye(2)
+        return 1 / (y[0, 0] - y[0, 1:] @ np.linalg.solve(inner, y[1:, 0]))
 
     def tank_impedance(self, frequency):
-        return self.tank(frequency)[1][0, 0]
+        return 1 / self.admittance("tank", frequency)[0, 0]
 
     def output_impedance(self, frequency):
         """At c3, 50 ohm on lo_out."""
-        z = self.output(frequency)[1]
-        return z[0, 0] - z[0, 1] * z[1, 0] / (z[1, 1] + LOAD)
+        y = self.admittance("output", frequency)
+        return 1 / (y[0, 0] - y[0, 1] * y[1, 0] / (y[1, 1] + 1 / LOAD))
 
     def output_transfer(self, frequency):
         """lo_out voltage over c3 voltage, 50 ohm on lo_out."""
-        z = self.output(frequency)[1]
-        return z[1, 0] * LOAD / (LOAD + z[1, 1]) / self.output_impedance(frequency)
+        y = self.admittance("output", frequency)
+        return -y[1, 0] / (y[1, 1] + 1 / LOAD)
 
 
 # block and chain decks, written from the sign-off header and the cells' netlists
@@ -436,12 +314,21 @@ def source_amplitude(pin_dbm):
     return 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (pin_dbm / 10))
 
 
+# the decks' supplies and instances, one place each
 def _supplies():
     return """vref refsup 0 {vdd}
 iref refsup iref 20u
 rref refsup iref 200k
 vmode modesrc 0 {vdd*mode}
 rmode modesrc mode 1k"""
+
+
+def _top(imb):
+    return f"xdut vcc 0 rfin lo_out mode iref mapquad imb={imb:g}"
+
+
+def _core(imb):
+    return f"xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode iref mq_core imb={imb:g}"
 
 
 def _includes(header, netlist, root):
@@ -451,7 +338,7 @@ def _includes(header, netlist, root):
 .include {root}/spice/passives.sp"""
 
 
-def blocks_deck(header, netlist, root, levels, timing):
+def blocks_deck(header, netlist, root, levels, timing, imb=0.0):
     steps = []
     previous = 0.0
     for index, level in enumerate(levels):
@@ -474,35 +361,36 @@ vbuf vbuf 0 {{vdd}}
 bsrc src 0 v=({envelope})*sin(6.283185307*{FIN:g}*time)
 rsrc src rfin 50
 
-xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode iref mq_core
+{_core(imb)}
 rload lo_out 0 50
 
-.save v(xcore.s1) v(xcore.s2) v(xcore.s3) v(xcore.s4) v(xcore.c1) v(xcore.c2) v(lo_out)
+.save v(rfin) v(xcore.s1) v(xcore.s2) v(xcore.s3) v(xcore.s4) v(xcore.c1) v(xcore.c2) v(lo_out)
 .save v(xcore.xdbl1.e) v(xcore.xdbl2.e) v(iref) v(vbias) i(vbias) i(vdbl1) i(vdbl2) i(vbuf) i(vref)
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
 tran 0.5p {stop:.6g} 0 0.5p
-let drive1 = v(xcore.s1) - v(xcore.s2)
-let drive2 = v(xcore.s3) - v(xcore.s4)
+let s1 = v(xcore.s1)
+let s2 = v(xcore.s2)
+let s3 = v(xcore.s3)
+let s4 = v(xcore.s4)
+let c1 = v(xcore.c1)
+let c2 = v(xcore.c2)
 let base1 = (v(xcore.s1) + v(xcore.s2))/2 - v(xcore.xdbl1.e)
 let base2 = (v(xcore.s3) + v(xcore.s4))/2 - v(xcore.xdbl2.e)
-let collector1 = v(xcore.c1)
-let collector2 = v(xcore.c2)
-let output = v(lo_out)
 let idc1 = -i(vdbl1)
 let idc2 = -i(vdbl2)
 let ibuf = -i(vbuf)
 let pbias = v(vbias)*(-i(vbias)) + v(iref)*(-i(vref))
 let isup = idc1 + idc2 + ibuf
-write blocks.raw drive1 drive2 base1 base2 collector1 collector2 output idc1 idc2 ibuf pbias isup
+write blocks.raw v(rfin) s1 s2 c1 s3 s4 c2 v(lo_out) base1 base2 idc1 idc2 ibuf pbias isup
 .endc
 .end
 """
 
 
-def chain_deck(header, netlist, root, pin_dbm, timing):
+def chain_deck(header, netlist, root, pin_dbm, timing, imb=0.0):
     return f"""mapquad model chain: the top cell at {pin_dbm:g} dBm, mode held from the start
 {_includes(header, netlist, root)}
 
@@ -512,7 +400,7 @@ vvcc vcc 0 {{vdd}}
 bsrc src 0 v={source_amplitude(pin_dbm):.6g}*sin(6.283185307*{FIN:g}*time)*min(max((time-{START:g})/{RAMP:g}, 0), 1)
 rsrc src rfin 50
 
-xdut vcc 0 rfin lo_out mode iref mapquad
+{_top(imb)}
 rload lo_out 0 50
 
 .save v(lo_out) i(vvcc)
@@ -529,7 +417,7 @@ write chain.raw vout isup
 """
 
 
-def noise_deck(header, netlist, root, folder):
+def noise_deck(header, netlist, root, folder, imb=0.0):
     return f"""mapquad model noise: output noise at the bias point, no drive
 {_includes(header, netlist, root)}
 
@@ -538,7 +426,7 @@ vvcc vcc 0 {{vdd}}
 
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
-xdut vcc 0 rfin lo_out mode iref mapquad
+{_top(imb)}
 rload lo_out 0 50
 
 .control
@@ -555,32 +443,71 @@ wrdata {folder}/noise.txt onoise_spectrum
 
 # measurements on the block record
 
+# phasors: complex peak volts against cos(2 pi f t) of the record's own time
+PHASORS = {"rfin": 1, "s1": 1, "s2": 1, "c1": 2, "s3": 2, "s4": 2, "c2": 4, "lo_out": 4}
+MEANS = ("base1", "base2", "idc1", "idc2", "ibuf", "pbias")
+POINTS_PER_PERIOD = 128
+
+
+def phasor(t, v, frequency, periods, t_stop):
+    """The tone at frequency over the periods of 1/FIN that end at t_stop, as a complex peak amplitude."""
+    t, v = check_record(t, v)
+    duration = periods / FIN
+    if t_stop - duration < t[0] or t_stop > t[-1] * (1 + 1e-9):
+        raise MeasurementError(f"window ending at {t_stop * 1e9:.6g} ns is not inside the record")
+    count = periods * POINTS_PER_PERIOD
+    grid = t_stop - duration + np.arange(count) * (duration / count)
+    return complex(2 * np.mean(resample(t, v, grid) * np.exp(-2j * math.pi * frequency * grid)))
+
+
 @dataclass
 class Level:
-    """What the block record gives at one input level; tones as peak volts, currents in A."""
+    """What the block record gives at one input level: each net's phasor at its network's tone
+    (rfin, s1, s2 at 15 GHz; c1, s3, s4 at 30 GHz; c2, lo_out at 60 GHz), DC levels and currents."""
 
     pin_dbm: float
-    drive1: float
+    rfin: complex
+    s1: complex
+    s2: complex
+    c1: complex
+    s3: complex
+    s4: complex
+    c2: complex
+    lo_out: complex
     base1: float
-    idc1: float
-    collector1: float
-    drive2: float
     base2: float
+    idc1: float
     idc2: float
-    collector2: float
-    output: float
     ibuf: float
     pbias: float
     drift_db: float = 0.0
     drift_supply: float = 0.0
 
+    @property
+    def drive1(self):
+        return abs(self.s1 - self.s2)
+
+    @property
+    def collector1(self):
+        return abs(self.c1)
+
+    @property
+    def drive2(self):
+        return abs(self.s3 - self.s4)
+
+    @property
+    def collector2(self):
+        return abs(self.c2)
+
+    @property
+    def output(self):
+        return abs(self.lo_out)
+
 
 def measure_blocks(path, levels, timing):
     vectors = load_vectors(path)
     t = vectors["time"]
-    found = {name: need(vectors, name, path) for name in
-             ("drive1", "drive2", "base1", "base2", "collector1", "collector2", "output",
-              "idc1", "idc2", "ibuf", "pbias", "isup")}
+    found = {name: need(vectors, name, path) for name in (*PHASORS, *MEANS, "isup")}
     result = []
     for index, level in enumerate(levels):
         end = timing.window_end(index)
@@ -588,31 +515,19 @@ def measure_blocks(path, levels, timing):
         if start < end - timing.hold + RAMP or end > t[-1] * (1 + 1e-9):
             raise MeasurementError(f"{path}: the window of level {index} is not inside its step or the record")
         try:
-            drift = window_drift(t, found["output"], found["isup"], FIN, CARRIER, timing.periods, t_stop=end)
+            drift = window_drift(t, found["lo_out"], found["isup"], FIN, CARRIER, timing.periods, t_stop=end)
             check_settled(drift, tone_db=BLOCK_TONE_DB, supply=BLOCK_SUPPLY)
         except MeasurementError as error:
             raise MeasurementError(f"{path}: level {level:g} dBm: {error}") from None
-
-        def tone(name, harmonic):
-            analysis = spectrum(t, found[name], FIN, periods=timing.periods, t_stop=end)
-            value = analysis.amplitude(harmonic * FIN)
-            if not value > 0:
-                raise MeasurementError(f"{path}: no tone at {harmonic} x 15 GHz in {name} at {level:g} dBm")
-            return value
-
-        def mean(name):
-            return time_average(t, found[name], start, end)
-
-        result.append(Level(
-            pin_dbm=level,
-            drive1=tone("drive1", 1), base1=mean("base1"), idc1=mean("idc1"), collector1=tone("collector1", 2),
-            drive2=tone("drive2", 2), base2=mean("base2"), idc2=mean("idc2"), collector2=tone("collector2", 4),
-            output=tone("output", 4), ibuf=mean("ibuf"), pbias=mean("pbias"),
-            drift_db=drift.tone_db, drift_supply=drift.supply,
-        ))
+        values = {name: phasor(t, found[name], harmonic * FIN, timing.periods, end) for name, harmonic in PHASORS.items()}
+        values.update({name: time_average(t, found[name], start, end) for name in MEANS})
+        for name in PHASORS:
+            if not abs(values[name]) > 0:
+                raise MeasurementError(f"{path}: no tone at {PHASORS[name]} x 15 GHz in {name} at {level:g} dBm")
+        result.append(Level(pin_dbm=level, **values, drift_db=drift.tone_db, drift_supply=drift.supply))
     for entry in result:
         for name, value in asdict(entry).items():
-            if not math.isfinite(value):
+            if not np.isfinite(value):
                 raise MeasurementError(f"{path}: {name} at {entry.pin_dbm:g} dBm came out as {value}")
         if not (entry.idc1 > 0 and entry.idc2 > 0 and entry.ibuf > 0):
             raise MeasurementError(f"{path}: a stage draws no current at {entry.pin_dbm:g} dBm")
@@ -624,7 +539,6 @@ def measure_blocks(path, levels, timing):
 def parallel_resistance(impedance):
     """The network's own loss at a tone, as the resistance of 1/Re(Y)."""
     return 1 / (1 / impedance).real
-
 
 def fit_doubler(amplitude, vbe, idc, tone, passive_ohm):
     """Doubler parameters from side drive amplitudes, base-emitter DC, pair DC current and collector tone."""
@@ -689,9 +603,22 @@ def fit_buffer(into, out, current):
                   idle_current=float(idle), current_slope=float(slope))
 
 
+def fit_base_load(into, admittances, frequency):
+    """A side's load as conductance and capacitance, each a line in the network's input level."""
+    into, admittances = np.asarray(into, dtype=float), np.asarray(admittances, dtype=complex)
+    if into.size < 2 or into.size != admittances.size or np.any(into <= 0) or not np.all(np.isfinite(admittances)):
+        raise MeasurementError("a base load fit needs two levels or more of finite admittances")
+    level = 20 * np.log10(into)
+    conductance_slope, conductance = np.polyfit(level, admittances.real, 1)
+    capacitance_slope, capacitance = np.polyfit(level, admittances.imag / (2 * math.pi * frequency), 1)
+    return BaseLoad(conductance=float(conductance), conductance_slope=float(conductance_slope),
+                    capacitance=float(capacitance), capacitance_slope=float(capacitance_slope))
+
+
 @dataclass
 class Chain:
-    """The fitted chain: input network, doubler one, interstage, doubler two, buffer."""
+    """The fitted chain: input network, doubler one, interstage, doubler two, buffer; each balun's
+    secondary loaded by its pair's bases."""
 
     vdd: float
     input: Coupling
@@ -700,14 +627,17 @@ class Chain:
     second: Doubler
     buffer: Buffer
     bias_power: float
+    load1: BaseLoad
+    load2: BaseLoad
 
     def stages(self, pin_dbm):
-        drive1 = self.input.output(source_amplitude(pin_dbm))
+        source = source_amplitude(pin_dbm)
+        drive1 = self.input.output(source)
         collector1, idc1 = self.first.output(drive1 / 2)
         drive2 = self.interstage.output(collector1)
         collector2, idc2 = self.second.output(drive2 / 2)
         output = self.buffer.output(collector2)
-        return {"drive1": drive1, "collector1": collector1, "idc1": idc1, "drive2": drive2,
+        return {"source": source, "drive1": drive1, "collector1": collector1, "idc1": idc1, "drive2": drive2,
                 "collector2": collector2, "idc2": idc2, "output": output, "ibuf": self.buffer.dc(collector2)}
 
     def pout_dbm(self, pin_dbm):
@@ -732,29 +662,42 @@ def fit_chain(levels, passives, vdd):
         return np.array([getattr(entry, name) for entry in levels])
 
     into = np.array([source_amplitude(entry.pin_dbm) for entry in levels])
-    s1, s2 = passives.input_transfer(FIN)
-    s3, s4 = passives.interstage_transfer(2 * FIN)
+    collector1 = column("collector1")
+    load1 = fit_base_load(into, [passives.base_admittance("input", FIN, (entry.rfin, entry.s1, entry.s2))
+                                 for entry in levels], FIN)
+    load2 = fit_base_load(collector1, [passives.base_admittance("interstage", 2 * FIN, (entry.c1, entry.s3, entry.s4))
+                                       for entry in levels], 2 * FIN)
+    # each coupling's passive transfer is the loaded network's at the middle level; its
+    # correction line takes up the rest, so the choice of level moves no prediction
+    middle = len(levels) // 2
+    s1, s2 = passives.input_sides(FIN, load1.admittance(into[middle], FIN))
+    s3, s4 = passives.interstage_sides(2 * FIN, load2.admittance(collector1[middle], 2 * FIN))
     return Chain(
         vdd=vdd,
         input=fit_coupling(into, column("drive1"), abs(s1 - s2)),
-        first=fit_doubler(column("drive1") / 2, column("base1"), column("idc1"), column("collector1"),
+        first=fit_doubler(column("drive1") / 2, column("base1"), column("idc1"), collector1,
                           parallel_resistance(passives.interstage_impedance(2 * FIN))),
-        interstage=fit_coupling(column("collector1"), column("drive2"), abs(s3 - s4)),
+        interstage=fit_coupling(collector1, column("drive2"), abs(s3 - s4)),
         second=fit_doubler(column("drive2") / 2, column("base2"), column("idc2"), column("collector2"),
                            parallel_resistance(passives.tank_impedance(4 * FIN))),
         buffer=fit_buffer(column("collector2"), column("output"), column("ibuf")),
         bias_power=float(np.mean(column("pbias"))),
+        load1=load1,
+        load2=load2,
     )
 
 
 def measure_chain(path, timing):
-    """60 GHz output power of the chain record, refused unless its window has settled."""
+    """60 GHz output power and each spur below it in the chain record, refused unless its window has settled."""
     vectors = load_vectors(path)
     t = vectors["time"]
     vout = need(vectors, "vout", path)
     supply = need(vectors, "isup", path)
     check_settled(window_drift(t, vout, supply, FIN, CARRIER, timing.chain_periods))
-    return spectrum(t, vout, FIN, periods=timing.chain_periods).tone_dbm(CARRIER * FIN)
+    analysis = spectrum(t, vout, FIN, periods=timing.chain_periods)
+    reading = {"pout_dbm": analysis.tone_dbm(CARRIER * FIN)}
+    reading.update({name: analysis.dbc(n * FIN, CARRIER * FIN) for name, n in SPURS.items()})
+    return reading
 
 
 def read_noise(path, frequency=CARRIER * FIN):
@@ -836,36 +779,32 @@ class Loaded:
         return 1 / (1 / self.impedance(frequency) + 2j * math.pi * frequency * self.capacitance + self.conductance)
 
 
-# balun imbalance of the spur statistics: side b against side a
-IMBALANCE_DB = 0.5
-IMBALANCE_DEG = 5.0
 
+def spur_levels(chain, passives, pin_dbm, rng=None, temp_c=27.0):
+    """Each spur below the 60 GHz tone at the output in dB, from the pulse model; rng draws the units.
 
-def split(differential, first, second, imbalance):
-    """Each side's share of a differential drive, the halves set apart by the given imbalance."""
-    if imbalance:
-        skew = 10 ** (IMBALANCE_DB / 40) * np.exp(1j * math.radians(IMBALANCE_DEG) / 2)
-        first, second = first * skew, second / skew
-    scale = differential / (first - second)
-    return scale * first, scale * second
-
-
-def spur_levels(chain, passives, pin_dbm, rng=None, temp_c=27.0, imbalance=False):
-    """Each spur below the 60 GHz tone at the output in dB, from the pulse model; rng draws the units."""
+    The baluns' halves stand as far apart as their networks, loaded by the fitted bases, put them.
+    """
     stage = chain.stages(pin_dbm)
     harmonics = range(1, 6)
-    s1, s2 = split(stage["drive1"], *passives.input_transfer(FIN), imbalance)
+    t1, t2 = passives.input_sides(FIN, chain.load1.admittance(stage["source"], FIN))
+    s1, s2 = stage["drive1"] * t1 / (t1 - t2), stage["drive1"] * t2 / (t1 - t2)
     vbe1 = chain.first.bias(stage["drive1"] / 2)
     current1 = pulse_harmonics(chain.first, vbe1, [{1: s1}, {1: s2}], unit_thresholds(chain.first, rng, temp_c))
-    first_load = Loaded(passives.interstage_impedance, 2 * FIN, chain.first.load_ohm)
-    correction = stage["drive2"] / (stage["collector1"] * chain.interstage.passive)
+
+    def load2(frequency):
+        return chain.load2.admittance(stage["collector1"], frequency)
+
+    first_load = Loaded(lambda frequency: passives.interstage_impedance(frequency, load2(frequency)), 2 * FIN,
+                        chain.first.load_ohm)
+    t3, t4 = passives.interstage_sides(2 * FIN, load2(2 * FIN))
+    correction = stage["drive2"] / (stage["collector1"] * abs(t3 - t4))
     sides = [{}, {}]
     current1[2] *= chain.first.compression(chain.first.load_ohm * abs(current1[2]))
     for n in harmonics:
         collector = current1[n] * first_load(n * FIN)
-        s3, s4 = passives.interstage_transfer(n * FIN)
-        s3, s4 = split(correction * collector * (s3 - s4), s3, s4, imbalance)
-        sides[0][n], sides[1][n] = s3, s4
+        s3, s4 = passives.interstage_sides(n * FIN, load2(n * FIN))
+        sides[0][n], sides[1][n] = correction * collector * s3, correction * collector * s4
     vbe2 = chain.second.bias(stage["drive2"] / 2)
     current2 = pulse_harmonics(chain.second, vbe2, sides, unit_thresholds(chain.second, rng, temp_c))
     second_load = Loaded(passives.tank_impedance, CARRIER * FIN, chain.second.load_ohm)
@@ -878,9 +817,9 @@ def spur_levels(chain, passives, pin_dbm, rng=None, temp_c=27.0, imbalance=False
 
 
 def spur_statistics(chain, passives, pin_dbm, draws, seed, temp_c):
-    """Spurs over seeded draws of every unit's area, with the balun imbalance."""
+    """Spurs over seeded draws of every unit's area, with the given networks."""
     rng = np.random.default_rng(seed)
-    samples = [spur_levels(chain, passives, pin_dbm, rng, temp_c, imbalance=True) for _ in range(draws)]
+    samples = [spur_levels(chain, passives, pin_dbm, rng, temp_c) for _ in range(draws)]
     result = {}
     for name in SPURS:
         values = np.array([sample[name] for sample in samples])
@@ -889,7 +828,7 @@ def spur_statistics(chain, passives, pin_dbm, draws, seed, temp_c):
     return result
 
 
-# the bench: block decks, fit, the chain on transistors, the comparison
+# the bench: networks, block decks, fit, the chain on transistors, the comparison
 
 FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no convergence|iteration limit", re.I | re.M)
 SWEEP_DBM = [0.5 * step for step in range(13)]
@@ -919,46 +858,78 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError(f"{', '.join(missing)} must be set")
-    return {name: os.environ[name] for name in names}
+    settings = {name: os.environ[name] for name in names}
+    # a row that sets imb passes it on; without one the baluns are balanced
+    settings["SIGNOFF_IMB"] = os.environ.get("SIGNOFF_IMB", "0")
+    for name in ("SIGNOFF_VDD", "SIGNOFF_MODE", "SIGNOFF_TEMP", "SIGNOFF_IMB"):
+        try:
+            settings[name] = float(settings[name])
+        except ValueError:
+            raise MeasurementError(f"{name} = {settings[name]!r} is not a number") from None
+    return settings
+
+
+def worst(spurs):
+    return min(spurs[name] for name in SPURS)
+
+
+def _plain(value):
+    """JSON form of a model.json entry: complex phasors as [real, imaginary]."""
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_plain(item) for item in value]
+    if isinstance(value, complex):
+        return [value.real, value.imag]
+    return value
 
 
 def bench(folder, root, timing=Timing()):
     settings = environment()
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    vdd, mode, temp = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_MODE"]), float(settings["SIGNOFF_TEMP"])
+    vdd, mode, temp, imb = (settings[name] for name in ("SIGNOFF_VDD", "SIGNOFF_MODE", "SIGNOFF_TEMP", "SIGNOFF_IMB"))
     folder = Path(folder).resolve()
-    for stale in ("blocks.raw", "chain.raw", "noise.txt", "model.json"):
-        (folder / stale).unlink(missing_ok=True)
+    stale = ["blocks.raw", "chain.raw", "noise.txt", "model.json"] + [f"{tag}.txt" for tag, *_ in network_copies(imb)]
+    for name in stale:
+        (folder / name).unlink(missing_ok=True)
     cpu = {
-        "blocks": simulate(folder, "blocks", blocks_deck(header, netlist, root, LEVELS_DBM, timing)),
-        "chain": simulate(folder, "chain", chain_deck(header, netlist, root, 0.0, timing)),
-        "noise": simulate(folder, "noise", noise_deck(header, netlist, root, folder)),
+        "networks": simulate(folder, "networks", networks_deck(header, root, imb)),
+        "blocks": simulate(folder, "blocks", blocks_deck(header, netlist, root, LEVELS_DBM, timing, imb)),
+        "chain": simulate(folder, "chain", chain_deck(header, netlist, root, 0.0, timing, imb)),
+        "noise": simulate(folder, "noise", noise_deck(header, netlist, root, folder, imb)),
     }
+    passives, imbalanced = read_networks(folder, imb)
+    for name, network in passives.networks.items():
+        network.write_touchstone(filename=name, dir=str(folder))
     levels = measure_blocks(folder / "blocks.raw", LEVELS_DBM, timing)
-    passives = Passives(root)
     chain = fit_chain(levels, passives, vdd)
     transistors = measure_chain(folder / "chain.raw", timing)
     predicted = chain.pout_dbm(0.0)
+    spurs = spur_levels(chain, passives, 0.0, temp_c=temp)
     density = read_noise(folder / "noise.txt")
 
     pout = [chain.pout_dbm(pin) for pin in SWEEP_DBM]
-    imbalanced = [spur_levels(chain, passives, pin, temp_c=temp, imbalance=True) for pin in SWEEP_DBM]
-    statistics = {pin: spur_statistics(chain, passives, pin, DRAWS, SEED, temp) for pin in STATISTICS_DBM}
+    swept = [spur_levels(chain, imbalanced, pin, temp_c=temp) for pin in SWEEP_DBM]
+    statistics = {pin: spur_statistics(chain, imbalanced, pin, DRAWS, SEED, temp) for pin in STATISTICS_DBM}
     carrier = chain.stages(0.0)["output"]
     floor = floor_dbc_hz(density, carrier)
     document = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "mode": mode,
+        "imb": imb,
         "source": "model fitted to the extracted cells' block benches at this corner and mode",
         "pin_dbm": SWEEP_DBM,
         "pout_dbm": pout,
         "pdc_mw": [chain.pdc_mw(pin) for pin in SWEEP_DBM],
-        "spur_dbc": {name: [entry[name] for entry in imbalanced] for name in SPURS},
+        "spur_dbc": {name: [entry[name] for entry in swept] for name in SPURS},
+        "spur_balun": f"imb = {IMBALANCED:g}, carried by the networks with the fitted base loads",
         "spur_statistics": {
             "pin_dbm": list(STATISTICS_DBM), "draws": DRAWS, "seed": SEED,
-            "balun": f"{IMBALANCE_DB} dB and {IMBALANCE_DEG} degrees", "area_sigma": AREA_SIGMA,
+            "balun": f"imb = {IMBALANCED:g}", "area_sigma": AREA_SIGMA,
             "spurs": {name: [statistics[pin][name] for pin in STATISTICS_DBM] for name in SPURS},
         },
+        "spurs_0dbm": {"imb": imb, "model_dbc": spurs,
+                       "chain_dbc": {name: transistors[name] for name in SPURS}},
         "conduction_deg": {"doubler1": [chain.conduction_deg(pin)[0] for pin in SWEEP_DBM],
                            "doubler2": [chain.conduction_deg(pin)[1] for pin in SWEEP_DBM]},
         "phase_noise": {
@@ -971,18 +942,26 @@ def bench(folder, root, timing=Timing()):
         "parameters": {
             "input": asdict(chain.input), "doubler1": asdict(chain.first), "interstage": asdict(chain.interstage),
             "doubler2": asdict(chain.second), "buffer": asdict(chain.buffer), "bias_power_w": chain.bias_power,
+            "base_load1": asdict(chain.load1), "base_load2": asdict(chain.load2),
         },
-        "blocks": [asdict(entry) for entry in levels],
-        "pout_transistors_dbm": transistors,
+        "blocks": [_plain(asdict(entry)) for entry in levels],
+        "pout_transistors_dbm": transistors["pout_dbm"],
         "cpu_s": cpu,
     }
 
     first0, second0 = chain.conduction_deg(0.0)
     first3, second3 = chain.conduction_deg(3.0)
     figures = {
-        "err_db": abs(predicted - transistors),
+        "err_db": abs(predicted - transistors["pout_dbm"]),
         "pout_model_dbm": predicted,
-        "pout_chain_dbm": transistors,
+        "pout_chain_dbm": transistors["pout_dbm"],
+        "spur_model_dbc": worst(spurs),
+        "spur_chain_dbc": worst(transistors),
+    }
+    # with balanced baluns the model's odd spurs cancel to nothing, so only unbalanced ones compare
+    if imb != 0:
+        figures["spur_err_db"] = abs(worst(spurs) - worst(transistors))
+    figures.update({
         "conduction1_0dbm_deg": first0,
         "conduction1_3dbm_deg": first3,
         "conduction2_0dbm_deg": second0,
@@ -996,10 +975,11 @@ def bench(folder, root, timing=Timing()):
         "pdc_model_0dbm_mw": chain.pdc_mw(0.0),
         "spur_least_model_dbc": min(entry[name]["least"] for entry in statistics.values() for name in SPURS),
         "phase_noise_floor_estimate_dbc_hz": floor,
+        "cpu_networks_s": cpu["networks"],
         "cpu_blocks_s": cpu["blocks"],
         "cpu_chain_s": cpu["chain"],
         "cpu_noise_s": cpu["noise"],
-    }
+    })
     document["fitted"] = figures
     (folder / "model.json").write_text(json.dumps(document, indent=1))
     return figures

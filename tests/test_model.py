@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -9,15 +10,17 @@ from mapquad import MeasurementError
 from mapquad.model import (
     FIN,
     LEVELS_DBM,
+    NETWORKS,
+    TONES_HZ,
+    BaseLoad,
     Buffer,
     Chain,
     Coupling,
     Doubler,
     Level,
-    Library,
     Passives,
     Timing,
-    evaluate,
+    fit_base_load,
     fit_buffer,
     fit_chain,
     fit_coupling,
@@ -26,17 +29,23 @@ from mapquad.model import (
     main,
     measure_blocks,
     measure_chain,
+    networks_deck,
     phase_noise,
     pulse_coefficients,
     pulse_harmonics,
     push_push,
+    read_network,
+    read_networks,
     read_noise,
+    simulate,
     source_amplitude,
     spur_levels,
+    worst,
 )
 from rawwriter import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 def numeric_pulse(alpha, amplitude=1.0, phase=0.0, points=4096):
@@ -148,39 +157,231 @@ def test_buffer_and_coupling_fits_recover_their_parameters():
     assert fitted.slope == pytest.approx(0.05, abs=1e-9)
 
 
-def synthetic_chain():
+# the passive networks, from ngspice at the typical corner
+
+def solve_networks(folder, imb):
+    header = folder / "header.spice"
+    header.write_text(f".lib {KIT}/models/cornerRES.lib res_typ\n.lib {KIT}/models/cornerCAP.lib cap_typ\n.temp 27\n")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SPICE_USERINIT_DIR", str(KIT))
+        patch.setenv("PDK", "ihp-sg13g2")
+        simulate(folder, "networks", networks_deck(header, ROOT, imb))
+    return read_networks(folder, imb)
+
+
+@pytest.fixture(scope="module")
+def networks(tmp_path_factory):
+    """The networks with balanced baluns and with imb = 1."""
+    balanced, imbalanced = solve_networks(tmp_path_factory.mktemp("networks"), 0)
+    return {0: balanced, 1: imbalanced}
+
+
+def side_ratio(first, second):
+    """Amplitude (dB) and phase (degrees) of one end against the other, taken in antiphase."""
+    return 20 * math.log10(abs(first / second)), math.degrees(np.angle(-first / second))
+
+
+# the bases' load as the block record gives it at typical: about 13 kohm and 34 fF a side on
+# doubler one, 3 kohm and 35 fF on doubler two
+BASES1 = 1 / 13e3 + 2j * math.pi * FIN * 34e-15
+BASES2 = 1 / 3.05e3 + 2j * math.pi * 2 * FIN * 35e-15
+
+
+def test_balanced_networks_have_equal_halves(networks):
+    for load in (0.0, BASES1):
+        first, second = networks[0].input_sides(FIN, load)
+        assert abs(first) == pytest.approx(abs(second), rel=1e-3)
+        assert abs(first + second) < 2e-3 * abs(first)
+    first, second = networks[0].interstage_sides(2 * FIN, BASES2)
+    assert abs(first + second) < 2e-3 * abs(first)
+
+
+def test_imbalance_at_the_bases_as_in_the_circuit(networks):
+    # the chain on transistors at tt, imb = 1: 0.27 dB and 0.3 degrees at doubler one's bases,
+    # 1.28 dB and 3.0 degrees at doubler two's; the loaded networks alone give the same
+    gain, phase = side_ratio(*networks[1].input_sides(FIN, BASES1))
+    assert abs(gain) == pytest.approx(0.27, abs=0.05)
+    assert abs(phase) == pytest.approx(0.3, abs=0.1)
+    gain, phase = side_ratio(*networks[1].interstage_sides(2 * FIN, BASES2))
+    assert abs(gain) == pytest.approx(1.28, abs=0.1)
+    assert abs(phase) == pytest.approx(3.0, abs=0.3)
+    # with the ends open the input balun's halves stand ten times closer in amplitude
+    gain, _ = side_ratio(*networks[1].input_sides(FIN, 0.0))
+    assert abs(gain) < 0.03
+
+
+def test_network_transfers_and_impedances(networks):
+    passives = networks[0]
+    # 50 ohm source to the open secondary at 15 GHz; the interstage primary's own loss at 30 GHz
+    first, second = passives.input_sides(FIN, 0.0)
+    assert abs(first - second) == pytest.approx(1.24, abs=0.02)
+    assert (1 / passives.interstage_impedance(2 * FIN)).real == pytest.approx(1 / 150, rel=0.05)
+    assert (1 / passives.tank_impedance(4 * FIN)).real == pytest.approx(1 / 79, rel=0.05)
+    # the same by the open-circuit impedances that scikit-rf gives
+    for frequency in TONES_HZ:
+        z = passives.networks["output"].z[TONES_HZ.index(frequency)]
+        impedance = z[0, 0] - z[0, 1] * z[1, 0] / (z[1, 1] + 50)
+        assert passives.output_impedance(frequency) == pytest.approx(impedance, rel=1e-9)
+        assert passives.output_transfer(frequency) == pytest.approx(z[1, 0] * 50 / (z[1, 1] + 50) / impedance,
+                                                                    rel=1e-9)
+        z = passives.networks["interstage"].z[TONES_HZ.index(frequency)]
+        assert passives.interstage_impedance(frequency) == pytest.approx(z[0, 0], rel=1e-9)
+        third, fourth = passives.interstage_sides(frequency, 0.0)
+        assert (third, fourth) == pytest.approx((z[1, 0] / z[0, 0], z[2, 0] / z[0, 0]), rel=1e-9)
+        z = passives.networks["input"].z[TONES_HZ.index(frequency)]
+        first, second = passives.input_sides(frequency, 0.0)
+        assert (first, second) == pytest.approx((z[1, 0] / (50 + z[0, 0]), z[2, 0] / (50 + z[0, 0])), rel=1e-9)
+    with pytest.raises(MeasurementError, match="no point"):
+        passives.tank_impedance(50e9)
+
+
+def test_base_admittance_known_answer(networks):
+    passives = networks[1]
+    load = 1 / 5e3 + 2j * math.pi * FIN * 30e-15
+    y = passives.admittance("input", FIN) + np.diag([1 / 50, load, load])
+    voltages = 0.7 * np.linalg.solve(y, np.array([1 / 50, 0, 0], dtype=complex))
+    assert passives.base_admittance("input", FIN, voltages) == pytest.approx(load, rel=1e-6)
+    load = 1 / 2e3 + 2j * math.pi * 2 * FIN * 40e-15
+    first, second = passives.interstage_sides(2 * FIN, load)
+    assert passives.base_admittance("interstage", 2 * FIN, (0.3, 0.3 * first, 0.3 * second)) == pytest.approx(
+        load, rel=1e-6)
+
+
+def write_currents(path, y, frequencies=TONES_HZ):
+    """A wrdata table of the deck's short-circuit currents for an admittance matrix y (at every tone)."""
+    count = y.shape[0]
+    rows = []
+    for frequency in frequencies:
+        values = [-y[port, driven] for driven in range(count) for port in range(count)]
+        rows.append(" ".join([f"{frequency:.8e}"] + [f"{v.real:.12e} {v.imag:.12e}" for v in values]))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_network_known_answer_and_refusals(tmp_path):
+    # two shunt 50 ohm arms joined by a series 100 ohm
+    y = np.array([[1 / 50 + 1 / 100, -1 / 100], [-1 / 100, 1 / 50 + 1 / 100]], dtype=complex)
+    network = read_network(write_currents(tmp_path / "pi.txt", y), ("a", "b"))
+    assert np.allclose(network.y, y)
+    assert network.z[0, 0, 0] == pytest.approx(np.linalg.inv(y)[0, 0])
+    with pytest.raises(MeasurementError, match="missing"):
+        read_network(tmp_path / "none.txt", ("a", "b"))
+    with pytest.raises(MeasurementError, match="expected"):
+        read_network(write_currents(tmp_path / "three.txt", y), ("a", "b", "c"))
+    with pytest.raises(MeasurementError, match="not symmetric"):
+        read_network(write_currents(tmp_path / "one_way.txt", y + np.array([[0, 0.01], [0, 0]])), ("a", "b"))
+    with pytest.raises(MeasurementError, match="not the tones"):
+        read_network(write_currents(tmp_path / "off.txt", y, [f * 1.01 for f in TONES_HZ]), ("a", "b"))
+    (tmp_path / "garbled.txt").write_text("1.5e10 abc\n")
+    with pytest.raises(MeasurementError):
+        read_network(tmp_path / "garbled.txt", ("a", "b"))
+
+
+def test_missing_network_file_fails(tmp_path, networks):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_networks(tmp_path, 0)
+    with pytest.raises(MeasurementError, match="no network"):
+        Passives({})
+
+
+def test_networks_deck_wires_each_subcircuit_by_its_pins():
+    text = (ROOT / "spice" / "mapquad.sp").read_text()
+    deck = networks_deck("header.spice", ROOT, 0.5)
+    for name, (cell, pins, ports) in NETWORKS.items():
+        declared = re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
+        assert [pin for pin in declared if "=" not in pin] == list(pins)
+        instances = re.findall(rf"^x{name}_(?:{'|'.join(ports)}) (.*) {cell}(.*)$", deck, re.M)
+        assert len(instances) == len(ports)
+        for nodes, parameter in instances:
+            assert len(nodes.split()) == len(pins)
+            assert parameter == (" imb=0.5" if name in ("input", "interstage") else "")
+    assert len(re.findall(r"^xinput_imbalanced_\w+ .* mq_input imb=1$", deck, re.M)) == 3
+    assert re.search(r"^ac lin 5 1\.5e\+10 7\.5e\+10$", deck, re.M)
+
+
+def test_deck_instances_match_the_top_cell_and_core():
+    from mapquad.model import _core, _top
+    text = (ROOT / "spice" / "mapquad.sp").read_text()
+    for cell, line in (("mapquad", _top(1)), ("mq_core", _core(1))):
+        declared = [pin for pin in re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split() if "=" not in pin]
+        words = line.split()
+        assert words[-2] == cell and words[-1] == "imb=1"
+        assert len(words) - 3 == len(declared)
+
+
+# the chain and its fit
+
+LOAD1 = BaseLoad(conductance=1 / 9e3, conductance_slope=0.0, capacitance=34e-15, capacitance_slope=0.0)
+LOAD2 = BaseLoad(conductance=1 / 3e3, conductance_slope=0.0, capacitance=35e-15, capacitance_slope=0.0)
+
+
+def synthetic_chain(passives):
+    first, second = passives.input_sides(FIN, LOAD1.admittance(1.0, FIN))
+    third, fourth = passives.interstage_sides(2 * FIN, LOAD2.admittance(1.0, 2 * FIN))
     return Chain(
         vdd=1.2,
-        input=Coupling(passive=1.24, offset_db=0.3, slope=-0.01),
+        input=Coupling(passive=abs(first - second), offset_db=0.3, slope=-0.01),
         first=Doubler(gm=0.024, threshold=0.77, bias_open=0.88, bias_slope=0.79, load_ohm=137.0,
                       passive_ohm=155.0, limit=0.43),
-        interstage=Coupling(passive=1.40, offset_db=-0.4, slope=0.008),
+        interstage=Coupling(passive=abs(third - fourth), offset_db=0.0, slope=0.0),
         second=Doubler(gm=0.047, threshold=0.81, bias_open=0.85, bias_slope=0.67, load_ohm=47.0,
                        passive_ohm=77.9, limit=2.0),
         buffer=Buffer(gain=2.2, limit=0.77, idle_current=8.2e-3, current_slope=0.024),
         bias_power=6.4e-4,
+        load1=LOAD1,
+        load2=LOAD2,
     )
 
 
-def synthetic_levels(chain):
+def synthetic_levels(chain, passives):
+    """Block readings that the chain would give, the networks loaded as the chain's bases load them."""
     levels = []
     for pin in LEVELS_DBM:
         stage = chain.stages(pin)
+        load = chain.load1.admittance(stage["source"], FIN)
+        y = passives.admittance("input", FIN) + np.diag([1 / 50, load, load])
+        rfin, s1, s2 = np.linalg.solve(y, np.array([1 / 50, 0, 0], dtype=complex))
+        # the coupling's correction scales the three ports alike, which leaves the load as it is
+        scale = stage["drive1"] / abs(s1 - s2)
+        s3, s4 = passives.interstage_sides(2 * FIN, chain.load2.admittance(stage["collector1"], 2 * FIN))
+        c1 = stage["collector1"] * np.exp(0.4j)
         levels.append(Level(
-            pin_dbm=pin, drive1=stage["drive1"], base1=chain.first.bias(stage["drive1"] / 2), idc1=stage["idc1"],
-            collector1=stage["collector1"], drive2=stage["drive2"], base2=chain.second.bias(stage["drive2"] / 2),
-            idc2=stage["idc2"], collector2=stage["collector2"], output=stage["output"], ibuf=stage["ibuf"],
-            pbias=chain.bias_power))
+            pin_dbm=pin, rfin=scale * rfin, s1=scale * s1, s2=scale * s2, c1=c1, s3=c1 * s3, s4=c1 * s4,
+            c2=stage["collector2"] * np.exp(-1j), lo_out=stage["output"] * np.exp(2j),
+            base1=chain.first.bias(stage["drive1"] / 2), base2=chain.second.bias(stage["drive2"] / 2),
+            idc1=stage["idc1"], idc2=stage["idc2"], ibuf=stage["ibuf"], pbias=chain.bias_power))
     return levels
 
 
-def test_chain_fit_predicts_what_it_was_given():
-    chain = synthetic_chain()
-    passives = Passives(ROOT)
-    refit = fit_chain(list(reversed(synthetic_levels(chain))), passives, 1.2)
+def test_chain_fit_predicts_what_it_was_given(networks):
+    passives = networks[1]
+    chain = synthetic_chain(passives)
+    refit = fit_chain(list(reversed(synthetic_levels(chain, passives))), passives, 1.2)
     for pin in (0.0, 1.5, 4.5, 6.0):
         assert refit.pout_dbm(pin) == pytest.approx(chain.pout_dbm(pin), abs=0.02)
         assert refit.pdc_mw(pin) == pytest.approx(chain.pdc_mw(pin), rel=1e-3)
+    for fitted, planted in ((refit.load1, LOAD1), (refit.load2, LOAD2)):
+        assert fitted.conductance == pytest.approx(planted.conductance, rel=1e-4)
+        assert fitted.capacitance == pytest.approx(planted.capacitance, rel=1e-4)
+        assert abs(fitted.conductance_slope) < 1e-4 * planted.conductance
+        assert abs(fitted.capacitance_slope) < 1e-4 * planted.capacitance
+
+
+def test_base_load_fit_known_answer():
+    into = np.array([0.6, 0.85, 1.2])
+    level = 20 * np.log10(into)
+    planted = BaseLoad(conductance=1e-4, conductance_slope=2e-5, capacitance=34e-15, capacitance_slope=-1e-16)
+    fitted = fit_base_load(into, [planted.admittance(a, FIN) for a in into], FIN)
+    assert fitted.conductance == pytest.approx(1e-4, rel=1e-9)
+    assert fitted.conductance_slope == pytest.approx(2e-5, rel=1e-9)
+    assert fitted.capacitance == pytest.approx(34e-15, rel=1e-9)
+    assert fitted.capacitance_slope == pytest.approx(-1e-16, rel=1e-9)
+    assert planted.admittance(1.0, FIN).imag == pytest.approx(2 * math.pi * FIN * 34e-15)
+    assert level[0] < 0 < level[2]
+    with pytest.raises(MeasurementError):
+        fit_base_load(into[:1], [1e-4], FIN)
+    with pytest.raises(MeasurementError):
+        fit_base_load(into, [1e-4, math.nan, 1e-4], FIN)
 
 
 def test_source_amplitude():
@@ -189,13 +390,21 @@ def test_source_amplitude():
     assert source_amplitude(6.0) / source_amplitude(0.0) == pytest.approx(10 ** (6 / 20))
 
 
-def test_spurs_balanced_and_imbalanced():
-    chain, passives = synthetic_chain(), Passives(ROOT)
-    balanced = spur_levels(chain, passives, 0.0)
-    imbalanced = spur_levels(chain, passives, 0.0, imbalance=True)
+def test_spurs_balanced_and_imbalanced(networks):
+    chain = synthetic_chain(networks[0])
+    balanced = spur_levels(chain, networks[0], 0.0)
+    imbalanced = spur_levels(chain, networks[1], 0.0)
     for name in ("spur15", "spur45", "spur75"):
         assert balanced[name] > 80
         assert imbalanced[name] < balanced[name] - 20
+    # doubler two's halves, 1.3 dB apart, leave its drive's 30 GHz at the output
+    assert imbalanced["spur30"] < 40
+    assert worst(imbalanced) == imbalanced["spur30"]
+
+
+def test_worst_spur_is_the_least_in_either_order():
+    assert worst({"spur15": 50.0, "spur30": 26.0, "spur45": 35.0, "spur75": 53.0}) == 26.0
+    assert worst({"spur15": 50.0, "spur30": 35.0, "spur45": 26.0, "spur75": 53.0}) == 26.0
 
 
 def test_phase_noise_floor_and_multiplication():
@@ -207,67 +416,35 @@ def test_phase_noise_floor_and_multiplication():
         floor_dbc_hz(0.0, 1.0)
 
 
-# the passives as the netlists write them
-
-def test_parameters_read_from_the_netlists():
-    text = (ROOT / "spice" / "passives.sp").read_text()
-    written = re.search(r"\blp15=([0-9.]+)p", text).group(1)
-    library = Library([text, (ROOT / "spice" / "mapquad.sp").read_text()])
-    assert library.params["lp15"] == pytest.approx(float(written) * 1e-12)
-    winding = library.flatten("mq_winding", ["a", "b"], {"l": 100e-12, "fc": 60e9})
-    inductance = next(value for kind, _, value, _ in winding if kind == "l")
-    resistance = next(value for kind, _, value, _ in winding if kind == "r")
-    # q of 12 at the centre frequency
-    assert 2 * math.pi * 60e9 * inductance / resistance == pytest.approx(12)
-
-
-def test_expression_evaluation():
-    assert evaluate("{sqrt(cpri/1.5e-15)*1e-6}", {"cpri": 150e-15}) == pytest.approx(1e-5)
-    assert evaluate("2.5k", {}) == pytest.approx(2500)
-    assert evaluate("{6.283185307*fc*l*lscale/12}", {"fc": 60e9, "l": 100e-12, "lscale": 1}) == pytest.approx(
-        3.1415926535, rel=1e-6)
-    with pytest.raises(MeasurementError):
-        evaluate("{unknown*2}", {})
-    with pytest.raises(MeasurementError):
-        evaluate("{__import__('os')}", {})
-
-
-def test_balun_halves_are_balanced_without_imbalance():
-    first, second = Passives(ROOT).input_transfer(FIN)
-    assert abs(first) == pytest.approx(abs(second), rel=1e-3)
-    assert abs(first + second) < 1e-3 * abs(first)
-
-
 # bench output
 
 TIMING = Timing(hold=2.5e-9, periods=16, chain_stop=6e-9, chain_periods=30)
+PHASOR_NAMES = {"rfin": 1, "s1": 1, "s2": 1, "c1": 2, "s3": 2, "s4": 2, "c2": 4, "lo_out": 4}
+MEAN_NAMES = ("base1", "base2", "idc1", "idc2", "ibuf", "pbias")
 
 
 def block_record(levels, drift=0.0):
     t = np.arange(0, TIMING.window_end(len(levels) - 1) + 1e-13, 0.5e-12)
     w = 2 * np.pi * FIN
     vectors = {"time": t}
-    names = ("drive1", "drive2", "base1", "base2", "collector1", "collector2", "output", "idc1", "idc2", "ibuf",
-             "pbias", "isup")
-    for name in names:
+    for name in (*PHASOR_NAMES, *MEAN_NAMES, "isup"):
         vectors[name] = np.zeros_like(t)
     step = np.clip(((t - 0.2e-9) // TIMING.hold).astype(int), 0, len(levels) - 1)
     for index, level in enumerate(levels):
         here = step == index
         grow = 1 + drift * (t[here] - t[here][0]) / TIMING.hold
-        vectors["drive1"][here] = level.drive1 * np.cos(w * t[here])
-        vectors["drive2"][here] = level.drive2 * np.cos(2 * w * t[here])
-        vectors["collector1"][here] = level.collector1 * np.cos(2 * w * t[here])
-        vectors["collector2"][here] = level.collector2 * np.cos(4 * w * t[here])
-        vectors["output"][here] = level.output * grow * np.cos(4 * w * t[here])
-        for name in ("base1", "base2", "idc1", "idc2", "ibuf", "pbias"):
+        for name, harmonic in PHASOR_NAMES.items():
+            value = getattr(level, name)
+            wave = abs(value) * np.cos(harmonic * w * t[here] + np.angle(value))
+            vectors[name][here] = wave * grow if name == "lo_out" else wave
+        for name in MEAN_NAMES:
             vectors[name][here] = getattr(level, name)
         vectors["isup"][here] = level.idc1 + level.idc2 + level.ibuf
     return vectors
 
 
-def test_blocks_read_back_each_level(tmp_path):
-    levels = synthetic_levels(synthetic_chain())
+def test_blocks_read_back_each_level(tmp_path, networks):
+    levels = synthetic_levels(synthetic_chain(networks[1]), networks[1])
     path = write_raw(tmp_path / "blocks.raw", block_record(levels))
     measured = measure_blocks(path, LEVELS_DBM, TIMING)
     for got, given in zip(measured, levels):
@@ -278,15 +455,15 @@ def test_blocks_read_back_each_level(tmp_path):
     assert measured[2].output > measured[0].output
 
 
-def test_blocks_refuse_a_drifting_level(tmp_path):
-    levels = synthetic_levels(synthetic_chain())
+def test_blocks_refuse_a_drifting_level(tmp_path, networks):
+    levels = synthetic_levels(synthetic_chain(networks[1]), networks[1])
     path = write_raw(tmp_path / "blocks.raw", block_record(levels, drift=0.2))
     with pytest.raises(MeasurementError, match="not settled"):
         measure_blocks(path, LEVELS_DBM, TIMING)
 
 
-def test_blocks_missing_garbled_or_short_fail(tmp_path):
-    levels = synthetic_levels(synthetic_chain())
+def test_blocks_missing_garbled_or_short_fail(tmp_path, networks):
+    levels = synthetic_levels(synthetic_chain(networks[1]), networks[1])
     with pytest.raises(MeasurementError):
         measure_blocks(tmp_path / "none.raw", LEVELS_DBM, TIMING)
     record = block_record(levels)
@@ -301,16 +478,23 @@ def test_blocks_missing_garbled_or_short_fail(tmp_path):
         measure_blocks(write_raw(tmp_path / "short.raw", record), LEVELS_DBM, TIMING)
 
 
-def chain_record(amplitude, drift=0.0):
+def chain_record(amplitude, drift=0.0, spurs=None):
     t = np.arange(0, TIMING.chain_stop + 1e-13, 0.5e-12)
-    return {"time": t, "vout": amplitude * (1 + drift * t / t[-1]) * np.cos(2 * np.pi * 4 * FIN * t),
-            "isup": np.full_like(t, 0.012)}
+    vout = amplitude * (1 + drift * t / t[-1]) * np.cos(2 * np.pi * 4 * FIN * t)
+    for harmonic, dbc in (spurs or {}).items():
+        vout = vout + amplitude * 10 ** (-dbc / 20) * np.cos(2 * np.pi * harmonic * FIN * t + 0.3)
+    return {"time": t, "vout": vout, "isup": np.full_like(t, 0.012)}
 
 
-def test_chain_power_and_drift(tmp_path):
+def test_chain_power_spurs_and_drift(tmp_path):
     amplitude = math.sqrt(2 * 50 * 1e-3)
-    path = write_raw(tmp_path / "chain.raw", chain_record(amplitude))
-    assert measure_chain(path, TIMING) == pytest.approx(0.0, abs=1e-3)
+    path = write_raw(tmp_path / "chain.raw", chain_record(amplitude, spurs={2: 26.0, 3: 35.0}))
+    reading = measure_chain(path, TIMING)
+    assert reading["pout_dbm"] == pytest.approx(0.0, abs=1e-3)
+    assert reading["spur30"] == pytest.approx(26.0, abs=0.01)
+    assert reading["spur45"] == pytest.approx(35.0, abs=0.01)
+    assert reading["spur15"] > 100 and reading["spur75"] > 100
+    assert worst(reading) == pytest.approx(26.0, abs=0.01)
     path = write_raw(tmp_path / "drift.raw", chain_record(amplitude, drift=0.5))
     with pytest.raises(MeasurementError, match="not settled"):
         measure_chain(path, TIMING)
@@ -337,8 +521,16 @@ def test_bench_without_its_environment_fails(tmp_path, monkeypatch, capsys):
     assert "must be set" in capsys.readouterr().err
 
 
-def test_a_model_with_no_output_fails():
-    chain = synthetic_chain()
+def test_imb_that_is_not_a_number_fails(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_MODE", "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, "1")
+    monkeypatch.setenv("SIGNOFF_IMB", "one")
+    assert main(["bench", "--dir", str(tmp_path)]) == 1
+    assert "SIGNOFF_IMB" in capsys.readouterr().err
+
+
+def test_a_model_with_no_output_fails(networks):
+    chain = synthetic_chain(networks[0])
     chain.second.bias_open = 0.0
     with pytest.raises(MeasurementError, match="no output"):
         chain.pout_dbm(0.0)
