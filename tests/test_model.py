@@ -1,6 +1,7 @@
 import math
 import os
 import re
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -419,27 +420,31 @@ def test_phase_noise_floor_and_multiplication():
 # bench output
 
 TIMING = Timing(hold=2.5e-9, periods=16, chain_stop=6e-9, chain_periods=30)
+START = 0.2e-9
 PHASOR_NAMES = {"rfin": 1, "s1": 1, "s2": 1, "c1": 2, "s3": 2, "s4": 2, "c2": 4, "lo_out": 4}
 MEAN_NAMES = ("base1", "base2", "idc1", "idc2", "ibuf", "pbias")
 
 
-def block_record(levels, drift=0.0):
+def block_record(levels, drift=0.0, supply_drift=0.0):
+    """The block deck's vectors for the given levels; lo_out and the supply grow by the given
+    fractions over each hold."""
     t = np.arange(0, TIMING.window_end(len(levels) - 1) + 1e-13, 0.5e-12)
     w = 2 * np.pi * FIN
     vectors = {"time": t}
     for name in (*PHASOR_NAMES, *MEAN_NAMES, "isup"):
         vectors[name] = np.zeros_like(t)
-    step = np.clip(((t - 0.2e-9) // TIMING.hold).astype(int), 0, len(levels) - 1)
+    # a level holds to its window's end, where the deck's next step begins
+    step = np.clip(np.ceil((t - START) / TIMING.hold - 1e-6).astype(int) - 1, 0, len(levels) - 1)
     for index, level in enumerate(levels):
         here = step == index
-        grow = 1 + drift * (t[here] - t[here][0]) / TIMING.hold
+        elapsed = (t[here] - START - index * TIMING.hold) / TIMING.hold
         for name, harmonic in PHASOR_NAMES.items():
             value = getattr(level, name)
             wave = abs(value) * np.cos(harmonic * w * t[here] + np.angle(value))
-            vectors[name][here] = wave * grow if name == "lo_out" else wave
+            vectors[name][here] = wave * (1 + drift * elapsed) if name == "lo_out" else wave
         for name in MEAN_NAMES:
             vectors[name][here] = getattr(level, name)
-        vectors["isup"][here] = level.idc1 + level.idc2 + level.ibuf
+        vectors["isup"][here] = (level.idc1 + level.idc2 + level.ibuf) * (1 + supply_drift * elapsed)
     return vectors
 
 
@@ -453,6 +458,60 @@ def test_blocks_read_back_each_level(tmp_path, networks):
         assert got.output == pytest.approx(given.output, rel=1e-3)
         assert got.idc2 == pytest.approx(given.idc2, rel=1e-3)
     assert measured[2].output > measured[0].output
+
+
+PAIRS = (("s1", "s2"), ("s3", "s4"), ("c1", "c2"), ("base1", "base2"), ("idc1", "idc2"), ("ibuf", "pbias"))
+
+
+def distinct_levels(order):
+    """Three levels whose every field differs from every other and from level to level; order -1
+    swaps the values of each pair of like fields (base one's and two's, doubler one's current and
+    two's, ...)."""
+    values = {
+        "rfin": 0.61 * np.exp(0.3j), "s1": 0.43 * np.exp(0.2j), "s2": 0.37 * np.exp(-2.9j),
+        "s3": 0.23 * np.exp(1.1j), "s4": 0.19 * np.exp(-1.8j), "c1": 0.31 * np.exp(0.7j),
+        "c2": 0.52 * np.exp(-0.4j), "lo_out": 0.27 * np.exp(2.6j), "base1": 0.71, "base2": 0.78,
+        "idc1": 1.6e-3, "idc2": 2.9e-3, "ibuf": 8.3e-3, "pbias": 6.1e-4,
+    }
+    if order < 0:
+        for first, second in PAIRS:
+            values[first], values[second] = values[second], values[first]
+    levels = []
+    for index, pin in enumerate(LEVELS_DBM):
+        # each field moves by its own factor from level to level
+        level = {name: value * (1 + (0.11 + 0.013 * position) * index)
+                 for position, (name, value) in enumerate(values.items())}
+        levels.append(Level(pin_dbm=pin, **level))
+    return levels
+
+
+def half_means(index, growth):
+    """Mean of 1 + growth x (time into the hold / hold) over each half of level index's window."""
+    end = TIMING.window_end(index)
+    half = TIMING.periods / 2 / FIN
+    begin = START + index * TIMING.hold
+    return [1 + growth * ((end - (1.5 - k) * half) - begin) / TIMING.hold for k in (0, 1)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_blocks_read_every_field_of_every_level(tmp_path, order):
+    levels = distinct_levels(order)
+    drift, supply_drift = 0.03 * order, 0.01 * order
+    path = write_raw(tmp_path / "blocks.raw", block_record(levels, drift, supply_drift))
+    measured = measure_blocks(path, LEVELS_DBM, TIMING)
+    assert [entry.pin_dbm for entry in measured] == list(LEVELS_DBM)
+    for index, (got, given) in enumerate(zip(measured, levels)):
+        got, given = asdict(got), asdict(given)
+        assert set(got) == set(given)
+        early, late = half_means(index, drift)
+        # lo_out grows through its window: the reading is its mean
+        given["lo_out"] *= (early + late) / 2
+        for name in (*PHASOR_NAMES, *MEAN_NAMES):
+            assert abs(got[name] - given[name]) < 1e-3 * abs(given[name]), name
+        assert got["drift_db"] == pytest.approx(20 * math.log10(late / early), abs=2e-3)
+        early, late = half_means(index, supply_drift)
+        assert got["drift_supply"] == pytest.approx((late - early) / early, rel=1e-3)
+        assert abs(got["drift_db"]) > 0.02 and abs(got["drift_supply"]) > 1e-3
 
 
 def test_blocks_refuse_a_drifting_level(tmp_path, networks):
