@@ -316,9 +316,9 @@ def source_amplitude(pin_dbm):
 
 # the decks' supplies and instances, one place each
 def _supplies():
+    # exactly 20 uA into iref, drawn from a supply so that its power counts
     return """vref refsup 0 {vdd}
 iref refsup iref 20u
-rref refsup iref 200k
 vmode modesrc 0 {vdd*mode}
 rmode modesrc mode 1k"""
 

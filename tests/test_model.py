@@ -310,6 +310,25 @@ def test_deck_instances_match_the_top_cell_and_core():
         assert len(words) - 3 == len(declared)
 
 
+def deck_elements(text):
+    """Element lines of a deck's circuit part, by their nodes."""
+    circuit = text.split(".control")[0]
+    return [line.split() for line in circuit.splitlines()[1:] if line and line[0].isalpha()]
+
+
+@pytest.mark.parametrize("deck", ["blocks", "chain", "noise"])
+def test_decks_feed_exactly_20_microamps_into_iref(deck):
+    from mapquad.model import blocks_deck, chain_deck, noise_deck
+    text = {"blocks": blocks_deck("h", "n", ROOT, LEVELS_DBM, Timing(), 0.0),
+            "chain": chain_deck("h", "n", ROOT, 0.0, Timing(), 0.0),
+            "noise": noise_deck("h", "n", ROOT, "f", 0.0)}[deck]
+    touching = [words for words in deck_elements(text) if {"iref", "refsup"} & set(words[1:3])]
+    assert [" ".join(words) for words in touching] == ["vref refsup 0 {vdd}", "iref refsup iref 20u"]
+    # the reference pin reaches nothing else but the cell
+    others = [words[0] for words in deck_elements(text) if "iref" in words[1:] and words[0] != "iref"]
+    assert len(others) == 1 and others[0].startswith("x")
+
+
 # the chain and its fit
 
 LOAD1 = BaseLoad(conductance=1 / 9e3, conductance_slope=0.0, capacitance=34e-15, capacitance_slope=0.0)
