@@ -288,6 +288,8 @@ class Passives:
 # block and chain decks, written from the sign-off header and the cells' netlists
 
 LEVELS_DBM = (0.0, 3.0, 6.0)
+# the chain at a level of the fit and at one between two of them, which the fit does not use
+CHAIN_DBM = (0.0, 1.5)
 # the buffer's bias rings for about 8 ns after each drive step (low-power, ff_cold), so a block
 # window 4 ns after its step is held to twice the chain's bound; the chain keeps the post's
 BLOCK_TONE_DB = 0.2
@@ -298,15 +300,28 @@ START = 0.2e-9
 
 @dataclass
 class Timing:
-    """A stepped drive: the first level on at START, each later one after hold seconds."""
+    """Holds and windows of the stepped decks. Each level is on from its step to the end of its
+    window; the first step is at START."""
 
+    # blocks: each level held this long, its window this many input periods at its end
     hold: float = 4e-9
     periods: int = 16
-    chain_stop: float = 10e-9
+    # chain: the first level's window ends here, each later level is held chain_hold after it
+    chain_first: float = 10e-9
+    chain_hold: float = 5e-9
     chain_periods: int = 30
 
     def window_end(self, index):
         return START + (index + 1) * self.hold
+
+    def steps(self, count):
+        return [START + index * self.hold for index in range(count)]
+
+    def chain_window_end(self, index):
+        return self.chain_first + index * self.chain_hold
+
+    def chain_steps(self, count):
+        return [START] + [self.chain_window_end(index) for index in range(count - 1)]
 
 
 def source_amplitude(pin_dbm):
@@ -338,15 +353,18 @@ def _includes(header, netlist, root):
 .include {root}/spice/passives.sp"""
 
 
-def blocks_deck(header, netlist, root, levels, timing, imb=0.0):
+def stepped_source(levels, begins):
+    """The 50 ohm source's EMF, stepped to each level at its time over RAMP."""
     steps = []
     previous = 0.0
-    for index, level in enumerate(levels):
+    for level, begin in zip(levels, begins):
         amplitude = source_amplitude(level)
-        begin = START + index * timing.hold
         steps.append(f"{amplitude - previous:.6g}*min(max((time-{begin:.6g})/{RAMP:g}, 0), 1)")
         previous = amplitude
-    envelope = " + ".join(steps)
+    return f"bsrc src 0 v=({' + '.join(steps)})*sin(6.283185307*{FIN:g}*time)"
+
+
+def blocks_deck(header, netlist, root, levels, timing, imb=0.0):
     stop = timing.window_end(len(levels) - 1)
     return f"""mapquad model blocks: the core driven at {len(levels)} levels in turn, each stage metered on its own supply
 {_includes(header, netlist, root)}
@@ -358,7 +376,7 @@ vbuf vbuf 0 {{vdd}}
 {_supplies()}
 
 * 50 ohm source, its level stepped
-bsrc src 0 v=({envelope})*sin(6.283185307*{FIN:g}*time)
+{stepped_source(levels, timing.steps(len(levels)))}
 rsrc src rfin 50
 
 {_core(imb)}
@@ -390,14 +408,15 @@ write blocks.raw v(rfin) s1 s2 c1 s3 s4 c2 v(lo_out) base1 base2 idc1 idc2 ibuf 
 """
 
 
-def chain_deck(header, netlist, root, pin_dbm, timing, imb=0.0):
-    return f"""mapquad model chain: the top cell at {pin_dbm:g} dBm, mode held from the start
+def chain_deck(header, netlist, root, levels, timing, imb=0.0):
+    stop = timing.chain_window_end(len(levels) - 1)
+    return f"""mapquad model chain: the top cell at {', '.join(f'{level:g}' for level in levels)} dBm in turn, mode held from the start
 {_includes(header, netlist, root)}
 
 vvcc vcc 0 {{vdd}}
 {_supplies()}
 
-bsrc src 0 v={source_amplitude(pin_dbm):.6g}*sin(6.283185307*{FIN:g}*time)*min(max((time-{START:g})/{RAMP:g}, 0), 1)
+{stepped_source(levels, timing.chain_steps(len(levels)))}
 rsrc src rfin 50
 
 {_top(imb)}
@@ -408,7 +427,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p {timing.chain_stop:.6g} 0 0.5p
+tran 0.5p {stop:.6g} 0 0.5p
 let vout = v(lo_out)
 let isup = -i(vvcc)
 write chain.raw vout isup
@@ -687,17 +706,28 @@ def fit_chain(levels, passives, vdd):
     )
 
 
-def measure_chain(path, timing):
-    """60 GHz output power and each spur below it in the chain record, refused unless its window has settled."""
+def measure_chain(path, levels, timing):
+    """60 GHz output power and each spur below it at every level of the chain record, each window
+    refused unless it has settled as the chain bench's post requires."""
     vectors = load_vectors(path)
     t = vectors["time"]
     vout = need(vectors, "vout", path)
     supply = need(vectors, "isup", path)
-    check_settled(window_drift(t, vout, supply, FIN, CARRIER, timing.chain_periods))
-    analysis = spectrum(t, vout, FIN, periods=timing.chain_periods)
-    reading = {"pout_dbm": analysis.tone_dbm(CARRIER * FIN)}
-    reading.update({name: analysis.dbc(n * FIN, CARRIER * FIN) for name, n in SPURS.items()})
-    return reading
+    readings = []
+    for index, (level, begin) in enumerate(zip(levels, timing.chain_steps(len(levels)))):
+        end = timing.chain_window_end(index)
+        if end - timing.chain_periods / FIN < begin + RAMP or end > t[-1] * (1 + 1e-9):
+            raise MeasurementError(f"{path}: the window of level {index} is not inside its step or the record")
+        try:
+            drift = check_settled(window_drift(t, vout, supply, FIN, CARRIER, timing.chain_periods, t_stop=end))
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: level {level:g} dBm: {error}") from None
+        analysis = spectrum(t, vout, FIN, periods=timing.chain_periods, t_stop=end)
+        reading = {"pin_dbm": level, "pout_dbm": analysis.tone_dbm(CARRIER * FIN)}
+        reading.update({name: analysis.dbc(n * FIN, CARRIER * FIN) for name, n in SPURS.items()})
+        reading.update({"drift_db": drift.tone_db, "drift_supply": drift.supply})
+        readings.append(reading)
+    return readings
 
 
 def read_noise(path, frequency=CARRIER * FIN):
@@ -895,7 +925,7 @@ def bench(folder, root, timing=Timing()):
     cpu = {
         "networks": simulate(folder, "networks", networks_deck(header, root, imb)),
         "blocks": simulate(folder, "blocks", blocks_deck(header, netlist, root, LEVELS_DBM, timing, imb)),
-        "chain": simulate(folder, "chain", chain_deck(header, netlist, root, 0.0, timing, imb)),
+        "chain": simulate(folder, "chain", chain_deck(header, netlist, root, CHAIN_DBM, timing, imb)),
         "noise": simulate(folder, "noise", noise_deck(header, netlist, root, folder, imb)),
     }
     passives, imbalanced = read_networks(folder, imb)
@@ -903,7 +933,7 @@ def bench(folder, root, timing=Timing()):
         network.write_touchstone(filename=name, dir=str(folder))
     levels = measure_blocks(folder / "blocks.raw", LEVELS_DBM, timing)
     chain = fit_chain(levels, passives, vdd)
-    transistors = measure_chain(folder / "chain.raw", timing)
+    transistors, unfitted = measure_chain(folder / "chain.raw", CHAIN_DBM, timing)
     predicted = chain.pout_dbm(0.0)
     spurs = spur_levels(chain, passives, 0.0, temp_c=temp)
     density = read_noise(folder / "noise.txt")
@@ -946,6 +976,8 @@ def bench(folder, root, timing=Timing()):
         },
         "blocks": [_plain(asdict(entry)) for entry in levels],
         "pout_transistors_dbm": transistors["pout_dbm"],
+        "chain": [{**reading, "pout_model_dbm": chain.pout_dbm(reading["pin_dbm"])}
+                  for reading in (transistors, unfitted)],
         "cpu_s": cpu,
     }
 
@@ -955,6 +987,9 @@ def bench(folder, root, timing=Timing()):
         "err_db": abs(predicted - transistors["pout_dbm"]),
         "pout_model_dbm": predicted,
         "pout_chain_dbm": transistors["pout_dbm"],
+        "err_unfitted_db": abs(chain.pout_dbm(unfitted["pin_dbm"]) - unfitted["pout_dbm"]),
+        "pout_model_unfitted_dbm": chain.pout_dbm(unfitted["pin_dbm"]),
+        "pout_chain_unfitted_dbm": unfitted["pout_dbm"],
         "spur_model_dbc": worst(spurs),
         "spur_chain_dbc": worst(transistors),
     }

@@ -9,6 +9,7 @@ import pytest
 
 from mapquad import MeasurementError
 from mapquad.model import (
+    CHAIN_DBM,
     FIN,
     LEVELS_DBM,
     NETWORKS,
@@ -320,7 +321,7 @@ def deck_elements(text):
 def test_decks_feed_exactly_20_microamps_into_iref(deck):
     from mapquad.model import blocks_deck, chain_deck, noise_deck
     text = {"blocks": blocks_deck("h", "n", ROOT, LEVELS_DBM, Timing(), 0.0),
-            "chain": chain_deck("h", "n", ROOT, 0.0, Timing(), 0.0),
+            "chain": chain_deck("h", "n", ROOT, CHAIN_DBM, Timing(), 0.0),
             "noise": noise_deck("h", "n", ROOT, "f", 0.0)}[deck]
     touching = [words for words in deck_elements(text) if {"iref", "refsup"} & set(words[1:3])]
     assert [" ".join(words) for words in touching] == ["vref refsup 0 {vdd}", "iref refsup iref 20u"]
@@ -438,7 +439,7 @@ def test_phase_noise_floor_and_multiplication():
 
 # bench output
 
-TIMING = Timing(hold=2.5e-9, periods=16, chain_stop=6e-9, chain_periods=30)
+TIMING = Timing(hold=2.5e-9, periods=16, chain_first=6e-9, chain_hold=3e-9, chain_periods=30)
 START = 0.2e-9
 PHASOR_NAMES = {"rfin": 1, "s1": 1, "s2": 1, "c1": 2, "s3": 2, "s4": 2, "c2": 4, "lo_out": 4}
 MEAN_NAMES = ("base1", "base2", "idc1", "idc2", "ibuf", "pbias")
@@ -556,26 +557,63 @@ def test_blocks_missing_garbled_or_short_fail(tmp_path, networks):
         measure_blocks(write_raw(tmp_path / "short.raw", record), LEVELS_DBM, TIMING)
 
 
-def chain_record(amplitude, drift=0.0, spurs=None):
-    t = np.arange(0, TIMING.chain_stop + 1e-13, 0.5e-12)
-    vout = amplitude * (1 + drift * t / t[-1]) * np.cos(2 * np.pi * 4 * FIN * t)
-    for harmonic, dbc in (spurs or {}).items():
-        vout = vout + amplitude * 10 ** (-dbc / 20) * np.cos(2 * np.pi * harmonic * FIN * t + 0.3)
+def chain_record(amplitudes, drift=0.0, spurs=({}, {})):
+    """The chain deck's record: the 60 GHz tone at each level's amplitude with the given spurs
+    (harmonic of 15 GHz: dBc), each level growing by drift over its window."""
+    t = np.arange(0, TIMING.chain_window_end(len(amplitudes) - 1) + 1e-13, 0.5e-12)
+    vout = np.zeros_like(t)
+    ends = [TIMING.chain_window_end(index) for index in range(len(amplitudes))]
+    level = np.clip(np.searchsorted(ends, t - 1e-15), 0, len(amplitudes) - 1)
+    for index, amplitude in enumerate(amplitudes):
+        here = level == index
+        grow = 1 + drift * (t[here] - t[here][0]) / (ends[index] - t[here][0])
+        vout[here] = amplitude * grow * np.cos(2 * np.pi * 4 * FIN * t[here])
+        for harmonic, dbc in spurs[index].items():
+            vout[here] += amplitude * 10 ** (-dbc / 20) * np.cos(2 * np.pi * harmonic * FIN * t[here] + 0.3)
     return {"time": t, "vout": vout, "isup": np.full_like(t, 0.012)}
 
 
-def test_chain_power_spurs_and_drift(tmp_path):
-    amplitude = math.sqrt(2 * 50 * 1e-3)
-    path = write_raw(tmp_path / "chain.raw", chain_record(amplitude, spurs={2: 26.0, 3: 35.0}))
-    reading = measure_chain(path, TIMING)
-    assert reading["pout_dbm"] == pytest.approx(0.0, abs=1e-3)
-    assert reading["spur30"] == pytest.approx(26.0, abs=0.01)
-    assert reading["spur45"] == pytest.approx(35.0, abs=0.01)
-    assert reading["spur15"] > 100 and reading["spur75"] > 100
-    assert worst(reading) == pytest.approx(26.0, abs=0.01)
-    path = write_raw(tmp_path / "drift.raw", chain_record(amplitude, drift=0.5))
-    with pytest.raises(MeasurementError, match="not settled"):
-        measure_chain(path, TIMING)
+def test_chain_power_and_spurs_at_each_level(tmp_path):
+    # 0 dBm with a 30 GHz spur, then +1.5 dBm with a 45 GHz one: each window reads its own level
+    amplitudes = [math.sqrt(2 * 50 * 1e-3), math.sqrt(2 * 50 * 1e-3 * 10 ** 0.15)]
+    record = chain_record(amplitudes, spurs=({2: 26.0, 3: 35.0}, {3: 24.0, 5: 41.0}))
+    first, second = measure_chain(write_raw(tmp_path / "chain.raw", record), CHAIN_DBM, TIMING)
+    assert (first["pin_dbm"], second["pin_dbm"]) == CHAIN_DBM
+    assert first["pout_dbm"] == pytest.approx(0.0, abs=1e-3)
+    assert second["pout_dbm"] == pytest.approx(1.5, abs=1e-3)
+    assert first["spur30"] == pytest.approx(26.0, abs=0.01)
+    assert first["spur45"] == pytest.approx(35.0, abs=0.01)
+    assert first["spur15"] > 100 and first["spur75"] > 100
+    assert second["spur45"] == pytest.approx(24.0, abs=0.01)
+    assert second["spur75"] == pytest.approx(41.0, abs=0.01)
+    assert second["spur30"] > 100
+    assert worst(first) == pytest.approx(26.0, abs=0.01)
+    assert worst(second) == pytest.approx(24.0, abs=0.01)
+
+
+def test_chain_refuses_an_unsettled_level_or_a_short_record(tmp_path):
+    amplitudes = [0.3, 0.35]
+    path = write_raw(tmp_path / "drift.raw", chain_record(amplitudes, drift=0.1))
+    with pytest.raises(MeasurementError, match="level 0 dBm: window not settled"):
+        measure_chain(path, CHAIN_DBM, TIMING)
+    record = chain_record(amplitudes[:1])
+    with pytest.raises(MeasurementError, match="not inside"):
+        measure_chain(write_raw(tmp_path / "short.raw", record), CHAIN_DBM, TIMING)
+    short = Timing(chain_first=6e-9, chain_hold=1e-9)
+    with pytest.raises(MeasurementError, match="not inside its step"):
+        measure_chain(write_raw(tmp_path / "chain.raw", chain_record(amplitudes)), CHAIN_DBM, short)
+
+
+def test_chain_deck_steps_to_the_unfitted_level():
+    from mapquad.model import chain_deck
+    timing = Timing(chain_first=10e-9, chain_hold=5e-9)
+    deck = chain_deck("h", "n", ROOT, (0.0, 1.5), timing, 0.0)
+    assert re.search(r"^tran 0\.5p 1\.5e-08 0 0\.5p$", deck, re.M)
+    steps = re.findall(r"([-0-9.e]+)\*min\(max\(\(time-([0-9.e-]+)\)", deck)
+    assert [float(at) for _, at in steps] == pytest.approx([0.2e-9, 10e-9])
+    assert [float(size) for size, _ in steps] == pytest.approx(
+        [source_amplitude(0.0), source_amplitude(1.5) - source_amplitude(0.0)], rel=1e-5)
+    assert 1.5 not in LEVELS_DBM and 0.0 in LEVELS_DBM
 
 
 def test_noise_file(tmp_path):
