@@ -410,7 +410,8 @@ write blocks.raw v(rfin) s1 s2 c1 s3 s4 c2 v(lo_out) base1 base2 idc1 idc2 ibuf 
 
 def chain_deck(header, netlist, root, levels, timing, imb=0.0):
     stop = timing.chain_window_end(len(levels) - 1)
-    return f"""mapquad model chain: the top cell at {', '.join(f'{level:g}' for level in levels)} dBm in turn, mode held from the start
+    named = ", ".join(f"{level:g}" for level in levels)
+    return f"""mapquad model chain: the top cell at {named} dBm in turn, mode held from the start
 {_includes(header, netlist, root)}
 
 vvcc vcc 0 {{vdd}}
@@ -538,7 +539,8 @@ def measure_blocks(path, levels, timing):
             check_settled(drift, tone_db=BLOCK_TONE_DB, supply=BLOCK_SUPPLY)
         except MeasurementError as error:
             raise MeasurementError(f"{path}: level {level:g} dBm: {error}") from None
-        values = {name: phasor(t, found[name], harmonic * FIN, timing.periods, end) for name, harmonic in PHASORS.items()}
+        values = {name: phasor(t, found[name], harmonic * FIN, timing.periods, end)
+                  for name, harmonic in PHASORS.items()}
         values.update({name: time_average(t, found[name], start, end) for name in MEANS})
         for name in PHASORS:
             if not abs(values[name]) > 0:
