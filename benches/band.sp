@@ -1,4 +1,4 @@
-mapquad band: input stepped so the output covers 57 to 64 ghz, final mode from the start
+mapquad band: input stepped so the output covers 57 to 64 GHz, final mode from the start
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 

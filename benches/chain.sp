@@ -1,4 +1,4 @@
-* mapquad chain: 15 ghz tone in, 60 ghz out into 50 ohm
+* mapquad chain: 15 GHz tone in, 60 GHz out into 50 ohm
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 

@@ -1,4 +1,4 @@
-* mapquad powerdown: off with the input on, a wake at +6 dBm, off again, a wake at 0 dBm
+mapquad powerdown: off with the input on, a wake at +6 dBm, off again, a wake at 0 dBm
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 

@@ -40,7 +40,7 @@ let i_bias = -i(vbias)
 let i_dbl1 = -i(vdbl1)
 let i_dbl2 = -i(vdbl2)
 let i_buf = -i(vbuf)
-* stage tones: doubler one 15 to 30 ghz, doubler two 30 to 60 ghz, buffer 60 ghz
+* stage tones: doubler one 15 to 30 GHz, doubler two 30 to 60 GHz, buffer 60 GHz
 let tone_s12 = v(xcore.s1) - v(xcore.s2)
 let tone_c1 = v(xcore.c1)
 let tone_s34 = v(xcore.s3) - v(xcore.s4)

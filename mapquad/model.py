@@ -335,15 +335,17 @@ def _supplies():
     return """vref refsup 0 {vdd}
 iref refsup iref 20u
 vmode modesrc 0 {vdd*mode}
-rmode modesrc mode 1k"""
+rmode modesrc mode 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k"""
 
 
 def _top(imb):
-    return f"xdut vcc 0 rfin lo_out mode iref mapquad imb={imb:g}"
+    return f"xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb:g}"
 
 
 def _core(imb):
-    return f"xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode iref mq_core imb={imb:g}"
+    return f"xcore vbias vdbl1 vdbl2 vbuf 0 rfin lo_out mode en iref mq_core imb={imb:g}"
 
 
 def _includes(header, netlist, root):

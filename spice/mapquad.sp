@@ -40,7 +40,7 @@ cw_c3 c3 gnd {wl_mq_buf*8f}
 .ends
 
 * tuning and damping of the networks, one line a network; inductances in the passives
-* input balun, centred at 15.1 ghz
+* input balun, centred at 15.1 GHz
 .param cpri15=135f csec15=22f rdamp15=6.6k
 * interstage, double tuned
 .param cpri30=21f csec30=26f rdamp30=545 rpri30=1k
@@ -61,8 +61,8 @@ xrb vb1 ct gnd rppd w=0.5e-6 l=3.6e-6
 xcb ct gnd cap_cmim w=20e-6 l=20e-6
 .ends
 
-* interstage: 30 ghz balun from doubler one's collector, fed at its cold end
-* feed 100 ohm with 0.2 pf: 20 ps, so the feed drop follows the drive and caps vce at turn-on
+* interstage: 30 GHz balun from doubler one's collector, fed at its cold end
+* feed 100 ohm with 0.2 pF: 20 ps, so the feed drop follows the drive and caps vce at turn-on
 * both windings are tuned and damped and coupled loosely (k about 1/q), so the response is flat
 * topped; every centre moves about 5 % with the cap and hbt corners, which a single tuned
 * interstage turned into several db of tilt through doubler two
@@ -78,8 +78,8 @@ xrb vb2 ct gnd rppd w=0.5e-6 l=3.6e-6
 xcb ct gnd cap_cmim w=20e-6 l=20e-6
 .ends
 
-* doubler two's 60 ghz shunt tank; feed 100 ohm with 0.15 pf
-* the buffer input sets most of its q; the damping trades about 1 db of gain for 1 db of corner tilt
+* doubler two's 60 GHz shunt tank; feed 100 ohm with 0.15 pF
+* the buffer input sets most of its q; the damping trades about 1 dB of gain for 1 dB of corner tilt
 .subckt mq_tank c2 vcc gnd ctun={ctank} rdamp={rdamptank}
 xl c2 cold mq_tank60
 xct c2 gnd cap_cmim w={sqrt(ctun/1.5e-15)*1e-6} l={sqrt(ctun/1.5e-15)*1e-6}
@@ -88,7 +88,7 @@ xrf vcc cold gnd rppd w=2e-6 l=0.5e-6
 xcf cold gnd cap_cmim w=10e-6 l=10e-6
 .ends
 
-* buffer load and series-c shunt-l match to 50 ohm; feed 20 ohm with 1.35 pf
+* buffer load and series-c shunt-l match to 50 ohm; feed 20 ohm with 1.35 pF
 .subckt mq_output c3 lo_out vcc gnd ctun={cload} cser={cmatch}
 xl c3 cold mq_load60
 xct c3 gnd cap_cmim w={sqrt(ctun/1.5e-15)*1e-6} l={sqrt(ctun/1.5e-15)*1e-6}
