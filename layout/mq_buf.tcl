@@ -70,7 +70,7 @@ rect m6 2 -13.5 24 1
 set r3_x 37.5
 set r2_x 49.0
 set head_y -2.25
-rect m6 32.5 -1 [expr {$r2_x + 4.2}] 1
+rect m6 32.5 -2.4 [expr {$r2_x + 4.2}] 1
 
 # emitter end of a resistor: metal2 grown up from its head, a via stack to the strip
 proc emitter_end {x w} {
