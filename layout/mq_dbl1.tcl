@@ -6,5 +6,7 @@ set rbias_l 1.654
 set rshunt_l 3.546
 # the bottom row's resistors hang this far below the row
 set rsil_drop 13.0
+# mpd shorts the drive in power-down
+set power_down 1
 
 source [file join [file dirname [file normalize [info script]]] common pair.tcl]

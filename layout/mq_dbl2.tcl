@@ -6,5 +6,6 @@ set rbias_l 1.354
 set rshunt_l 1.995
 # the bottom row's resistors hang this far below the row
 set rsil_drop [expr {7.15 + $rsil_l}]
+set power_down 0
 
 source [file join [file dirname [file normalize [info script]]] common pair.tcl]

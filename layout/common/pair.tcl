@@ -1,6 +1,6 @@
 # common-centroid push-push pair: eight npn13G2 in two rows with end dummies, each with its
 # own rsil to the bypassed self-bias node, and the mode-switched self-bias rppd
-# set by the cell's script: cell, rsil_l, rsil_drop, rbias_l, rshunt_l
+# set by the cell's script: cell, rsil_l, rsil_drop, rbias_l, rshunt_l, power_down
 
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -31,9 +31,19 @@ set order(top) {dummy bp bn bn bp dummy}
 set order(bottom) {dummy bn bp bp bn dummy}
 set x_last [expr {5 * $pitch}]
 
-# base buses under each row, bp above bn, spaced apart to keep their coupling low
-proc bus_y {net y0} {
-    if {$net eq "bp"} {return [list [expr {$y0 - 2.0}] [expr {$y0 - 1.5}]]}
+# base buses under each row, 0.9 um apart to keep their coupling low; bp nearer the top row's
+# devices and bn nearer the bottom row's, so that each net's buses are the other's with the rows
+# exchanged
+proc bus_y {net row} {
+    global y_top y_bottom
+    if {$row eq "top"} {
+        set y0 $y_top
+        set near bp
+    } else {
+        set y0 $y_bottom
+        set near bn
+    }
+    if {$net eq $near} {return [list [expr {$y0 - 2.0}] [expr {$y0 - 1.5}]]}
     return [list [expr {$y0 - 3.4}] [expr {$y0 - 2.9}]]
 }
 
@@ -79,7 +89,7 @@ foreach row {top bottom} {
 
         # base down to its bus
         rect m1 [expr {$x0 - 0.9}] [expr {$y0 - 3.45}] [expr {$x0 - 0.3}] [expr {$y0 - 1.02}]
-        lassign [bus_y $net $y0] ya yb
+        lassign [bus_y $net $row] ya yb
         rect via1 [expr {$x0 - 0.85}] [expr {$ya + 0.05}] [expr {$x0 - 0.35}] [expr {$yb - 0.05}]
 
         # emitter on metal3 to its own resistor, above the top row and below the bottom row
@@ -107,7 +117,7 @@ foreach row {top bottom} {
     # row buses: collector on metal4, bases on metal2
     rect m4 $bus_x1 [expr {$y0 + 3.9}] $bus_x2 [expr {$y0 + 4.7}]
     foreach net {bp bn} {
-        lassign [bus_y $net $y0] ya yb
+        lassign [bus_y $net $row] ya yb
         rect m2 $bus_x1 $ya $bus_x2 $yb
     }
 }
@@ -118,16 +128,68 @@ foreach x [list -3.1 [expr {$x_last + 2.7}]] {
     rect m1 $x -16.5 [expr {$x + 0.4}] [expr {$y_top + 3.05}]
 }
 
-# both rows' buses joined at the array's centre
+# both rows' buses joined at the array's centre: collectors on metal4, each base net on a metal3
+# riser, the two risers mirror images about the centre line and of one length, each crossing the
+# other net's two buses
 rect m4 [expr {$x_centre - 0.4}] [expr {$y_bottom + 3.9}] [expr {$x_centre + 0.4}] [expr {$y_top + 4.7}]
+set riser_top [lindex [bus_y bp top] 1]
+set riser_bottom [lindex [bus_y bp bottom] 0]
+
+# mpd (doubler one): two single-finger devices, gates horizontal, one over the other on the centre
+# line under the bottom row's buses, both risers across their strips; each has one strip on bp and
+# one on bn, all four alike, where two fingers in one device would put the shared middle strip on
+# one net; the turned cell is 5.74 by 0.81 um
+if {$power_down} {
+    set mpd_upper_y [expr {$riser_bottom - 1.0 - 0.81}]
+    set mpd_lower_y [expr {$mpd_upper_y - 2.0}]
+    foreach {name y} [list mpd_upper $mpd_upper_y mpd_lower $mpd_lower_y] {
+        box values [expr {$x_centre - 2.87}] $y [expr {$x_centre - 2.87}] $y
+        magic::gencell sg13g2::sg13_lv_nmos $name w 5 l 0.13 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0
+        select cell $name
+        clockwise 90
+        select clear
+        # strips on metal1 only: upper one bp, lower one bn
+        set strip(bp,$name) [expr {$y + 0.51}]
+        set strip(bn,$name) $y
+    }
+    set riser_bottom $mpd_lower_y
+}
+
 foreach {net offset} {bp -0.9 bn 0.9} {
     set x1 [expr {$x_centre + $offset - 0.3}]
     set x2 [expr {$x_centre + $offset + 0.3}]
-    lassign [bus_y $net $y_bottom] yb1 yb2
-    lassign [bus_y $net $y_top] yt1 yt2
-    rect m3 $x1 $yb1 $x2 $yt2
-    rect via2 [expr {$x1 + 0.05}] [expr {$yb1 + 0.05}] [expr {$x2 - 0.05}] [expr {$yb2 - 0.05}]
-    rect via2 [expr {$x1 + 0.05}] [expr {$yt1 + 0.05}] [expr {$x2 - 0.05}] [expr {$yt2 - 0.05}]
+    rect m3 $x1 $riser_bottom $x2 $riser_top
+    foreach row {bottom top} {
+        lassign [bus_y $net $row] y1 y2
+        rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    }
+    if {$power_down} {
+        foreach name {mpd_upper mpd_lower} {
+            set y $strip($net,$name)
+            rect m2 $x1 $y $x2 [expr {$y + 0.3}]
+            rect via1 [expr {$x1 + 0.05}] [expr {$y + 0.05}] [expr {$x2 - 0.05}] [expr {$y + 0.25}]
+            rect via2 [expr {$x1 + 0.05}] [expr {$y + 0.05}] [expr {$x2 - 0.05}] [expr {$y + 0.25}]
+        }
+    }
+    # port pads on metal5, where the interstage lands from above
+    foreach via {via3 via4} {
+        rect $via $x1 0.4 $x2 1.4
+    }
+    rect m5 $x1 0.4 $x2 1.4
+}
+
+if {$power_down} {
+    # gate contacts joined by a bar at each end, alongside all four strips' ends alike, the bars
+    # joined well below the lower strip; pd leaves down the centre line on metal3
+    set pd_y [expr {$mpd_lower_y - 1.5}]
+    foreach {x1 x2} {-2.92 -2.62 2.62 2.92} {
+        rect m1 [expr {$x_centre + $x1}] [expr {$pd_y - 0.15}] [expr {$x_centre + $x2}] [expr {$mpd_upper_y + 0.81}]
+    }
+    rect m1 [expr {$x_centre - 2.92}] [expr {$pd_y - 0.15}] [expr {$x_centre + 2.92}] [expr {$pd_y + 0.15}]
+    rect m2 [expr {$x_centre - 0.35}] [expr {$pd_y - 0.15}] [expr {$x_centre + 0.35}] [expr {$pd_y + 0.15}]
+    rect via1 [expr {$x_centre - 0.2}] [expr {$pd_y - 0.1}] [expr {$x_centre + 0.2}] [expr {$pd_y + 0.1}]
+    rect via2 [expr {$x_centre - 0.2}] [expr {$pd_y - 0.1}] [expr {$x_centre + 0.2}] [expr {$pd_y + 0.1}]
+    rect m3 [expr {$x_centre - 0.2}] -16.5 [expr {$x_centre + 0.2}] [expr {$pd_y + 0.15}]
 }
 
 # self-bias node e: a metal2 bus at each resistor row, joined at both ends on metal3
@@ -216,20 +278,22 @@ rect via1 [expr {$mx + 1.5}] [expr {$my - 0.85}] [expr {$mx + 1.85}] [expr {$my 
 # mode leaves upwards on metal2
 rect m2 [expr {$mx - 0.3}] [expr {$my + 5.075}] [expr {$mx + 0.3}] [expr {$my + 7.5}]
 
-# ports, in the schematic's order
-set top_bus_bp [bus_y bp $y_top]
-set top_bus_bn [bus_y bn $y_top]
-foreach {name layer x1 y1 x2 y2} [list \
-    bp m2 $bus_x1 [lindex $top_bus_bp 0] [expr {$bus_x1 + 0.2}] [lindex $top_bus_bp 1] \
-    bn m2 $bus_x1 [lindex $top_bus_bn 0] [expr {$bus_x1 + 0.2}] [lindex $top_bus_bn 1] \
+# ports, in the schematic's order: bp and bn on their pads at the centre
+set ports [list \
+    bp m5 [expr {$x_centre - 1.2}] 0.4 [expr {$x_centre - 0.6}] 1.4 \
+    bn m5 [expr {$x_centre + 0.6}] 0.4 [expr {$x_centre + 1.2}] 1.4 \
     c m4 $bus_x1 [expr {$y_top + 3.9}] [expr {$bus_x1 + 0.2}] [expr {$y_top + 4.7}] \
     gnd m1 -12.0 -16.5 -10.0 -15.0 \
-    mode m2 [expr {$mx - 0.3}] [expr {$my + 6.9}] [expr {$mx + 0.3}] [expr {$my + 7.5}]] {
+    mode m2 [expr {$mx - 0.3}] [expr {$my + 6.9}] [expr {$mx + 0.3}] [expr {$my + 7.5}]]
+if {$power_down} {
+    lappend ports pd m3 [expr {$x_centre - 0.2}] -16.5 [expr {$x_centre + 0.2}] -15.9
+}
+foreach {name layer x1 y1 x2 y2} $ports {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
 }
 set index 1
-foreach name {bp bn c gnd mode} {
+foreach {name layer x1 y1 x2 y2} $ports {
     findlabel $name
     port make $index
     incr index
