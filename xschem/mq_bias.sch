@@ -114,24 +114,12 @@ C {lab_pin.sym} 640 -530 0 1 {name=l39 sel=true lab=remit}
 N 620 -560 740 -560 {lab=gnd}
 C {lab_pin.sym} 740 -560 0 1 {name=l40 sel=true lab=gnd}
 T {replica, vce near 0.45 V} 710 -622 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 -410 0 0 {name=Rbase w=0.5e-6 l=29e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 600 -440 600 -460 {lab=vbb}
-C {lab_pin.sym} 600 -460 0 0 {name=l41 sel=true lab=vbb}
-N 600 -380 600 -360 {lab=rbase}
-C {lab_pin.sym} 600 -360 0 0 {name=l42 sel=true lab=rbase}
-T {15 kohm: the 650 ohm feed scaled; short, so no slow pole} 710 -472 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -260 0 0 {name=Cbase_bypass model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 N 600 -290 600 -310 {lab=rbase}
 C {lab_pin.sym} 600 -310 0 0 {name=l43 sel=true lab=rbase}
 N 600 -230 600 -210 {lab=vbb}
 C {lab_pin.sym} 600 -210 0 0 {name=l44 sel=true lab=vbb}
 T {55 fF across the base resistor} 710 -322 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 600 -110 0 0 {name=Remit w=0.5e-6 l=100e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-N 600 -140 600 -160 {lab=remit}
-C {lab_pin.sym} 600 -160 0 0 {name=l45 sel=true lab=remit}
-N 600 -80 600 -60 {lab=gnd}
-C {lab_pin.sym} 600 -60 0 0 {name=l46 sel=true lab=gnd}
-T {1.36 kohm: the high-output emitter scaled} 710 -172 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=Mout w=30u l=0.25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 70 640 70 {lab=vbb}
 C {lab_pin.sym} 640 70 0 1 {name=l47 sel=true lab=vbb}
@@ -164,12 +152,6 @@ C {lab_pin.sym} 600 440 0 0 {name=l57 sel=true lab=miller_zero}
 N 600 520 600 540 {lab=vbb}
 C {lab_pin.sym} 600 540 0 0 {name=l58 sel=true lab=vbb}
 T {200 fF: dominant pole at drive} 710 428 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 640 0 0 {name=Rload w=0.5e-6 l=48e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 600 610 600 590 {lab=vbb}
-C {lab_pin.sym} 600 590 0 0 {name=l59 sel=true lab=vbb}
-N 600 670 600 690 {lab=gnd}
-C {lab_pin.sym} 600 690 0 0 {name=l60 sel=true lab=gnd}
-T {24.5 kohm keeps the output stage on} 710 578 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 790 0 0 {name=Mvbb_off w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 760 640 760 {lab=vbb}
 C {lab_pin.sym} 640 760 0 1 {name=l61 sel=true lab=vbb}
@@ -212,12 +194,6 @@ C {lab_pin.sym} 1840 -890 0 1 {name=l75 sel=true lab=vcc}
 N 1820 -860 1940 -860 {lab=vcc}
 C {lab_pin.sym} 1940 -860 0 1 {name=l76 sel=true lab=vcc}
 T {five reference copies, about 200 uA} 1910 -922 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1800 -410 0 0 {name=Rvb1_level w=0.5e-6 l=97e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-N 1800 -440 1800 -460 {lab=vb1}
-C {lab_pin.sym} 1800 -460 0 0 {name=l77 sel=true lab=vb1}
-N 1800 -380 1800 -360 {lab=vb1_base}
-C {lab_pin.sym} 1800 -360 0 0 {name=l78 sel=true lab=vb1_base}
-T {1.32 kohm level, both modes} 1910 -472 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1800 -110 0 0 {name=Rvb1_bottom w=0.5e-6 l=15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1800 -140 1800 -160 {lab=vb1_base}
 C {lab_pin.sym} 1800 -160 0 0 {name=l79 sel=true lab=vb1_base}
@@ -245,12 +221,6 @@ C {lab_pin.sym} 2440 -890 0 1 {name=l87 sel=true lab=vcc}
 N 2420 -860 2540 -860 {lab=vcc}
 C {lab_pin.sym} 2540 -860 0 1 {name=l88 sel=true lab=vcc}
 T {five reference copies, about 200 uA} 2510 -922 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 2400 -410 0 0 {name=Rvb2_level w=0.5e-6 l=155e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-N 2400 -440 2400 -460 {lab=vb2}
-C {lab_pin.sym} 2400 -460 0 0 {name=l89 sel=true lab=vb2}
-N 2400 -380 2400 -360 {lab=vb2_base}
-C {lab_pin.sym} 2400 -360 0 0 {name=l90 sel=true lab=vb2_base}
-T {2.10 kohm level, both modes} 2510 -472 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2400 -110 0 0 {name=Rvb2_bottom w=0.5e-6 l=15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2400 -140 2400 -160 {lab=vb2_base}
 C {lab_pin.sym} 2400 -160 0 0 {name=l91 sel=true lab=vb2_base}
@@ -267,3 +237,154 @@ C {lab_pin.sym} 2440 70 0 1 {name=l95 sel=true lab=gnd}
 N 2420 40 2540 40 {lab=gnd}
 C {lab_pin.sym} 2540 40 0 1 {name=l96 sel=true lab=gnd}
 T {one npn13G2, Nx = 1: about 400 ohm out} 2510 -22 0 0 0.25 0.25 {}
+T {resistors folded in series: each piece is shortened by its share of the end resistance that every piece adds (18 ohm in rsil, 140 ohm in rppd), so that each chain equals its single bar} -60 950 0 0 0.4 0.4 {}
+T {1.36 kohm: the high-output emitter scaled; six pieces of 15.55 um} -40 1040 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 1150 0 0 {name=Remit_1 w=0.5e-6 l=15.55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 0 1120 0 1100 {lab=remit}
+C {lab_pin.sym} 0 1100 0 0 {name=l101 sel=true lab=remit}
+N 0 1180 0 1200 {lab=remit_j1}
+C {lab_pin.sym} 0 1200 0 0 {name=l102 sel=true lab=remit_j1}
+C {sg13g2_pr/rsil.sym} 300 1150 0 0 {name=Remit_2 w=0.5e-6 l=15.55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 300 1120 300 1100 {lab=remit_j1}
+C {lab_pin.sym} 300 1100 0 0 {name=l103 sel=true lab=remit_j1}
+N 300 1180 300 1200 {lab=remit_j2}
+C {lab_pin.sym} 300 1200 0 0 {name=l104 sel=true lab=remit_j2}
+C {sg13g2_pr/rsil.sym} 600 1150 0 0 {name=Remit_3 w=0.5e-6 l=15.55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 600 1120 600 1100 {lab=remit_j2}
+C {lab_pin.sym} 600 1100 0 0 {name=l105 sel=true lab=remit_j2}
+N 600 1180 600 1200 {lab=remit_j3}
+C {lab_pin.sym} 600 1200 0 0 {name=l106 sel=true lab=remit_j3}
+C {sg13g2_pr/rsil.sym} 900 1150 0 0 {name=Remit_4 w=0.5e-6 l=15.55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 900 1120 900 1100 {lab=remit_j3}
+C {lab_pin.sym} 900 1100 0 0 {name=l107 sel=true lab=remit_j3}
+N 900 1180 900 1200 {lab=remit_j4}
+C {lab_pin.sym} 900 1200 0 0 {name=l108 sel=true lab=remit_j4}
+C {sg13g2_pr/rsil.sym} 1200 1150 0 0 {name=Remit_5 w=0.5e-6 l=15.55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1200 1120 1200 1100 {lab=remit_j4}
+C {lab_pin.sym} 1200 1100 0 0 {name=l109 sel=true lab=remit_j4}
+N 1200 1180 1200 1200 {lab=remit_j5}
+C {lab_pin.sym} 1200 1200 0 0 {name=l110 sel=true lab=remit_j5}
+C {sg13g2_pr/rsil.sym} 1500 1150 0 0 {name=Remit_6 w=0.5e-6 l=15.55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1500 1120 1500 1100 {lab=remit_j5}
+C {lab_pin.sym} 1500 1100 0 0 {name=l111 sel=true lab=remit_j5}
+N 1500 1180 1500 1200 {lab=gnd}
+C {lab_pin.sym} 1500 1200 0 0 {name=l112 sel=true lab=gnd}
+T {15 kohm: the 650 ohm feed scaled; short, so no slow pole; three pieces of 9.48 um} -40 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1370 0 0 {name=Rbase_1 w=0.5e-6 l=9.48e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 0 1340 0 1320 {lab=vbb}
+C {lab_pin.sym} 0 1320 0 0 {name=l113 sel=true lab=vbb}
+N 0 1400 0 1420 {lab=rbase_j1}
+C {lab_pin.sym} 0 1420 0 0 {name=l114 sel=true lab=rbase_j1}
+C {sg13g2_pr/rppd.sym} 300 1370 0 0 {name=Rbase_2 w=0.5e-6 l=9.48e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 300 1340 300 1320 {lab=rbase_j1}
+C {lab_pin.sym} 300 1320 0 0 {name=l115 sel=true lab=rbase_j1}
+N 300 1400 300 1420 {lab=rbase_j2}
+C {lab_pin.sym} 300 1420 0 0 {name=l116 sel=true lab=rbase_j2}
+C {sg13g2_pr/rppd.sym} 600 1370 0 0 {name=Rbase_3 w=0.5e-6 l=9.48e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 600 1340 600 1320 {lab=rbase_j2}
+C {lab_pin.sym} 600 1320 0 0 {name=l117 sel=true lab=rbase_j2}
+N 600 1400 600 1420 {lab=rbase}
+C {lab_pin.sym} 600 1420 0 0 {name=l118 sel=true lab=rbase}
+T {24.5 kohm keeps the output stage on; four pieces of 11.79 um} -40 1480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1590 0 0 {name=Rload_1 w=0.5e-6 l=11.79e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 0 1560 0 1540 {lab=vbb}
+C {lab_pin.sym} 0 1540 0 0 {name=l119 sel=true lab=vbb}
+N 0 1620 0 1640 {lab=rload_j1}
+C {lab_pin.sym} 0 1640 0 0 {name=l120 sel=true lab=rload_j1}
+C {sg13g2_pr/rppd.sym} 300 1590 0 0 {name=Rload_2 w=0.5e-6 l=11.79e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 300 1560 300 1540 {lab=rload_j1}
+C {lab_pin.sym} 300 1540 0 0 {name=l121 sel=true lab=rload_j1}
+N 300 1620 300 1640 {lab=rload_j2}
+C {lab_pin.sym} 300 1640 0 0 {name=l122 sel=true lab=rload_j2}
+C {sg13g2_pr/rppd.sym} 600 1590 0 0 {name=Rload_3 w=0.5e-6 l=11.79e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 600 1560 600 1540 {lab=rload_j2}
+C {lab_pin.sym} 600 1540 0 0 {name=l123 sel=true lab=rload_j2}
+N 600 1620 600 1640 {lab=rload_j3}
+C {lab_pin.sym} 600 1640 0 0 {name=l124 sel=true lab=rload_j3}
+C {sg13g2_pr/rppd.sym} 900 1590 0 0 {name=Rload_4 w=0.5e-6 l=11.79e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 900 1560 900 1540 {lab=rload_j3}
+C {lab_pin.sym} 900 1540 0 0 {name=l125 sel=true lab=rload_j3}
+N 900 1620 900 1640 {lab=gnd}
+C {lab_pin.sym} 900 1640 0 0 {name=l126 sel=true lab=gnd}
+T {1.32 kohm level, both modes; seven pieces of 12.71 um} -40 1700 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 1810 0 0 {name=Rvb1_level_1 w=0.5e-6 l=12.71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 0 1780 0 1760 {lab=vb1}
+C {lab_pin.sym} 0 1760 0 0 {name=l127 sel=true lab=vb1}
+N 0 1840 0 1860 {lab=rvb1_level_j1}
+C {lab_pin.sym} 0 1860 0 0 {name=l128 sel=true lab=rvb1_level_j1}
+C {sg13g2_pr/rsil.sym} 300 1810 0 0 {name=Rvb1_level_2 w=0.5e-6 l=12.71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 300 1780 300 1760 {lab=rvb1_level_j1}
+C {lab_pin.sym} 300 1760 0 0 {name=l129 sel=true lab=rvb1_level_j1}
+N 300 1840 300 1860 {lab=rvb1_level_j2}
+C {lab_pin.sym} 300 1860 0 0 {name=l130 sel=true lab=rvb1_level_j2}
+C {sg13g2_pr/rsil.sym} 600 1810 0 0 {name=Rvb1_level_3 w=0.5e-6 l=12.71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 600 1780 600 1760 {lab=rvb1_level_j2}
+C {lab_pin.sym} 600 1760 0 0 {name=l131 sel=true lab=rvb1_level_j2}
+N 600 1840 600 1860 {lab=rvb1_level_j3}
+C {lab_pin.sym} 600 1860 0 0 {name=l132 sel=true lab=rvb1_level_j3}
+C {sg13g2_pr/rsil.sym} 900 1810 0 0 {name=Rvb1_level_4 w=0.5e-6 l=12.71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 900 1780 900 1760 {lab=rvb1_level_j3}
+C {lab_pin.sym} 900 1760 0 0 {name=l133 sel=true lab=rvb1_level_j3}
+N 900 1840 900 1860 {lab=rvb1_level_j4}
+C {lab_pin.sym} 900 1860 0 0 {name=l134 sel=true lab=rvb1_level_j4}
+C {sg13g2_pr/rsil.sym} 1200 1810 0 0 {name=Rvb1_level_5 w=0.5e-6 l=12.71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1200 1780 1200 1760 {lab=rvb1_level_j4}
+C {lab_pin.sym} 1200 1760 0 0 {name=l135 sel=true lab=rvb1_level_j4}
+N 1200 1840 1200 1860 {lab=rvb1_level_j5}
+C {lab_pin.sym} 1200 1860 0 0 {name=l136 sel=true lab=rvb1_level_j5}
+C {sg13g2_pr/rsil.sym} 1500 1810 0 0 {name=Rvb1_level_6 w=0.5e-6 l=12.71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1500 1780 1500 1760 {lab=rvb1_level_j5}
+C {lab_pin.sym} 1500 1760 0 0 {name=l137 sel=true lab=rvb1_level_j5}
+N 1500 1840 1500 1860 {lab=rvb1_level_j6}
+C {lab_pin.sym} 1500 1860 0 0 {name=l138 sel=true lab=rvb1_level_j6}
+C {sg13g2_pr/rsil.sym} 1800 1810 0 0 {name=Rvb1_level_7 w=0.5e-6 l=12.71e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1800 1780 1800 1760 {lab=rvb1_level_j6}
+C {lab_pin.sym} 1800 1760 0 0 {name=l139 sel=true lab=rvb1_level_j6}
+N 1800 1840 1800 1860 {lab=vb1_base}
+C {lab_pin.sym} 1800 1860 0 0 {name=l140 sel=true lab=vb1_base}
+T {2.10 kohm level, both modes; nine pieces of 16.03 um} -40 1920 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 2030 0 0 {name=Rvb2_level_1 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 0 2000 0 1980 {lab=vb2}
+C {lab_pin.sym} 0 1980 0 0 {name=l141 sel=true lab=vb2}
+N 0 2060 0 2080 {lab=rvb2_level_j1}
+C {lab_pin.sym} 0 2080 0 0 {name=l142 sel=true lab=rvb2_level_j1}
+C {sg13g2_pr/rsil.sym} 300 2030 0 0 {name=Rvb2_level_2 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 300 2000 300 1980 {lab=rvb2_level_j1}
+C {lab_pin.sym} 300 1980 0 0 {name=l143 sel=true lab=rvb2_level_j1}
+N 300 2060 300 2080 {lab=rvb2_level_j2}
+C {lab_pin.sym} 300 2080 0 0 {name=l144 sel=true lab=rvb2_level_j2}
+C {sg13g2_pr/rsil.sym} 600 2030 0 0 {name=Rvb2_level_3 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 600 2000 600 1980 {lab=rvb2_level_j2}
+C {lab_pin.sym} 600 1980 0 0 {name=l145 sel=true lab=rvb2_level_j2}
+N 600 2060 600 2080 {lab=rvb2_level_j3}
+C {lab_pin.sym} 600 2080 0 0 {name=l146 sel=true lab=rvb2_level_j3}
+C {sg13g2_pr/rsil.sym} 900 2030 0 0 {name=Rvb2_level_4 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 900 2000 900 1980 {lab=rvb2_level_j3}
+C {lab_pin.sym} 900 1980 0 0 {name=l147 sel=true lab=rvb2_level_j3}
+N 900 2060 900 2080 {lab=rvb2_level_j4}
+C {lab_pin.sym} 900 2080 0 0 {name=l148 sel=true lab=rvb2_level_j4}
+C {sg13g2_pr/rsil.sym} 1200 2030 0 0 {name=Rvb2_level_5 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1200 2000 1200 1980 {lab=rvb2_level_j4}
+C {lab_pin.sym} 1200 1980 0 0 {name=l149 sel=true lab=rvb2_level_j4}
+N 1200 2060 1200 2080 {lab=rvb2_level_j5}
+C {lab_pin.sym} 1200 2080 0 0 {name=l150 sel=true lab=rvb2_level_j5}
+C {sg13g2_pr/rsil.sym} 1500 2030 0 0 {name=Rvb2_level_6 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1500 2000 1500 1980 {lab=rvb2_level_j5}
+C {lab_pin.sym} 1500 1980 0 0 {name=l151 sel=true lab=rvb2_level_j5}
+N 1500 2060 1500 2080 {lab=rvb2_level_j6}
+C {lab_pin.sym} 1500 2080 0 0 {name=l152 sel=true lab=rvb2_level_j6}
+C {sg13g2_pr/rsil.sym} 1800 2030 0 0 {name=Rvb2_level_7 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 1800 2000 1800 1980 {lab=rvb2_level_j6}
+C {lab_pin.sym} 1800 1980 0 0 {name=l153 sel=true lab=rvb2_level_j6}
+N 1800 2060 1800 2080 {lab=rvb2_level_j7}
+C {lab_pin.sym} 1800 2080 0 0 {name=l154 sel=true lab=rvb2_level_j7}
+C {sg13g2_pr/rsil.sym} 2100 2030 0 0 {name=Rvb2_level_8 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 2100 2000 2100 1980 {lab=rvb2_level_j7}
+C {lab_pin.sym} 2100 1980 0 0 {name=l155 sel=true lab=rvb2_level_j7}
+N 2100 2060 2100 2080 {lab=rvb2_level_j8}
+C {lab_pin.sym} 2100 2080 0 0 {name=l156 sel=true lab=rvb2_level_j8}
+C {sg13g2_pr/rsil.sym} 2400 2030 0 0 {name=Rvb2_level_9 w=0.5e-6 l=16.03e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 2400 2000 2400 1980 {lab=rvb2_level_j8}
+C {lab_pin.sym} 2400 1980 0 0 {name=l157 sel=true lab=rvb2_level_j8}
+N 2400 2060 2400 2080 {lab=vb2_base}
+C {lab_pin.sym} 2400 2080 0 0 {name=l158 sel=true lab=vb2_base}
