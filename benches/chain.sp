@@ -11,9 +11,10 @@ vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref {20u*iscale}
 
-* mode pin: with toggle = 1 it leaves {mode} at 1 ps and switches back at 0.3 ns, as the input
-* reaches full drive; the operating point is {mode}'s, so the buffer starts at its own temperature
-vmode modesrc 0 pwl(0 {vdd*mode} 1p {vdd*(mode+toggle*(1-2*mode))} 0.3n {vdd*(mode+toggle*(1-2*mode))} 0.4n {vdd*mode})
+* mode pin: with toggle = 1 it leaves {mode} at 1 ps and switches back at 1 ns, with the input on;
+* the operating point is {mode}'s, so the buffer starts near its own temperature. Through 1 kohm
+* the switches' gates take about 0.5 ns to follow, so the excursion is held 1 ns
+vmode modesrc 0 pwl(0 {vdd*mode} 1p {vdd*(mode+toggle*(1-2*mode))} 1n {vdd*(mode+toggle*(1-2*mode))} 1.1n {vdd*mode})
 rmode modesrc mode 1k
 * enable pin, held on
 ven ensrc 0 {vdd}

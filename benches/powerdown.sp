@@ -1,28 +1,28 @@
-mapquad powerdown: off with the input on, a wake at +6 dBm, off again, a wake at 0 dBm
+mapquad powerdown: off with the input on from the off operating point, then a wake
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 
-.param mode=1 imb=0 toggle=0
+.param mode=1 pin_dbm=6 imb=0 toggle=0
 .param fin=15g
-.param vhigh={2*sqrt(2*50*1e-3*pwr(10,0.6))} vlow={2*sqrt(2*50*1e-3)}
-* events: en rises at ten1, falls at tfall, the input steps to 0 dBm at tlevel, en rises at ten2;
-* with toggle = 1 only the last wake is run, at 0 dBm, and the mode switches into {mode} on its edge
-.param ten1={toggle ? 0 : 2.3n} tfall={toggle ? 0 : 8.3n} tlevel={toggle ? 0 : 9.3n} ten2={toggle ? 1.5n : 10.3n}
-.csparam tstop={toggle ? 11.5n : 20.3n}
+.param vpeak={2*sqrt(2*50*1e-3*pwr(10,pin_dbm/10))}
+* at +6 dBm: off for a window, a wake held 14 ns, off again; at 0 dBm: a wake alone, held 14 ns,
+* the mode switched into {mode} on its edge when toggle = 1
+.param ten={pin_dbm>3 ? 2.3n : 1.5n} tfall={pin_dbm>3 ? 16.3n : 1}
+.csparam tstop={pin_dbm>3 ? 21.3n : 15.5n}
 
 * supply and reference
 vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
 
-* enable with 100 ps edges through 1 kohm; a pulse of zero width adds nothing
-ben ensrc 0 v={vdd}*(min(max((time-ten1)/100p,0),1)-min(max((time-tfall)/100p,0),1)+min(max((time-ten2)/100p,0),1))
+* enable and mode with 100 ps edges through 1 kohm
+ben ensrc 0 v={vdd}*(min(max((time-ten)/100p,0),1)-min(max((time-tfall)/100p,0),1))
 ren ensrc en 1k
-bmode modesrc 0 v={vdd}*({mode}+{toggle}*(1-2*{mode})*(1-min(max((time-ten2)/100p,0),1)))
+bmode modesrc 0 v={vdd}*({mode}+{toggle}*(1-2*{mode})*(1-min(max((time-ten)/100p,0),1)))
 rmode modesrc mode 1k
 
-* 50 ohm source, on at 0.2 ns, +6 dBm until tlevel and 0 dBm after, the phase unbroken
-bsrc src 0 v=(time<tlevel ? vhigh : vlow)*sin(6.283185307*fin*time)*min(max((time-0.2n)/100p, 0), 1)
+* 50 ohm source, on at 0.2 ns
+bsrc src 0 v={vpeak}*sin(6.283185307*fin*time)*min(max((time-0.2n)/100p, 0), 1)
 rsrc src rfin 50
 
 xdut vcc 0 rfin lo_out mode en iref mapquad imb={imb}

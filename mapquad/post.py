@@ -279,24 +279,32 @@ def powerdown(args, folder):
         "wake_vce_max_v": max(float(np.max(values[t >= off.t_stop])) for values in vectors_named(vectors, "vce_", path)),
     }
     envelope = carrier_envelope(t, vout, carrier, fin, load=args.load)
+    # the wake after the first rise, up to the next fall or the record's end
+    falls = [fall for fall in falls if fall > first]
+    end = falls[0] if falls else float(t[-1])
+    quiet_end = np.flatnonzero((t < end) & (enable > 0.95 * float(np.max(enable))))
+    if quiet_end.size == 0:
+        raise MeasurementError(f"{path}: the enable pin never settles high after it rises")
+    end = float(t[quiet_end[-1]])
+    # the tone is read on its own: the buffer still warms for a few ns after a wake
+    # (self-heating, about 5 ns), which moves its current more than the tone
+    check_settled(window_drift(t, vout, supply, fin, CARRIER, args.periods, load=args.load, t_stop=end),
+                  supply=math.inf)
+    figures["wake_ns"] = settling_time(envelope, first, end, tol_db=args.tol_db, final_periods=args.periods) / NS
+    figures["wake_pout_dbm"] = final_level(envelope, first, end, args.periods)
+    through = (t >= off.t_stop) & (t <= end)
+    figures["wake_vbe_min_v"] = min(float(np.min(values[through])) for values in vectors_named(vectors, "vbe_", path))
     if falls:
-        # after en falls, the tone must drop below the floor and stay there until en rises again
+        # after en falls, the tone must drop below the floor and stay there to the record's end
         fall = falls[0]
-        later = [rise for rise in rises if rise > fall]
-        if not later:
-            raise MeasurementError(f"{path}: the enable pin does not rise again after it falls")
-        span = (envelope.t >= fall + 0.5 * envelope.span) & (envelope.t <= later[0] - 0.5 * envelope.span)
+        span = envelope.t >= fall + 0.5 * envelope.span
         loud = np.flatnonzero(envelope.dbm[span] > args.floor_dbm)
         ts = envelope.t[span]
+        if ts.size < 2:
+            raise MeasurementError(f"{path}: the record ends too soon after en falls")
         if loud.size and loud[-1] == ts.size - 1:
-            raise MeasurementError(f"{path}: lo_out stays above {args.floor_dbm:g} dBm until en rises again")
+            raise MeasurementError(f"{path}: lo_out stays above {args.floor_dbm:g} dBm to the record's end")
         figures["off_ns"] = (float(ts[loud[-1] + 1]) - fall) / NS if loud.size else 0.0
-    last = rises[-1]
-    # the wake is read on the tone alone: the buffer still warms for a few ns after it
-    # (self-heating, about 5 ns), which moves its current more than the tone
-    check_settled(window_drift(t, vout, supply, fin, CARRIER, args.periods, load=args.load), supply=math.inf)
-    figures["wake_ns"] = settling_time(envelope, last, t[-1], tol_db=args.tol_db, final_periods=args.periods) / NS
-    figures["wake_pout_dbm"] = final_level(envelope, last, t[-1], args.periods)
     return figures
 
 
