@@ -3,11 +3,11 @@ mapquad band: input stepped so the output covers 57 to 64 GHz, final mode from t
 .include ../spice/passives.sp
 
 .param mode=1 pin_dbm=0 imb=0
-* eight inputs in one record, each held until its window ends: the first to 8.3 ns, its window
-* starting 7 ns after the input reaches full drive, twice the worst settling after a drive step;
+* eight inputs in one record, each held until its window ends: the first to 6.3 ns, its window
+* starting 5 ns after the input reaches full drive, twice the worst settling after a drive step;
 * the others 2 ns, 1 ns to settle and about 1 ns of window; the phase runs on without a jump
 .param f0=14.25g f1=14.5g f2=14.75g f3=15g f4=15.25g f5=15.5g f6=15.75g f7=16g
-.param first=8.3n step=2n
+.param first=6.3n step=2n
 .param s1={first} s2={first+step} s3={first+2*step} s4={first+3*step}
 .param s5={first+4*step} s6={first+5*step} s7={first+6*step}
 .param p1={6.283185307*f0*s1}
@@ -41,7 +41,7 @@ rload lo_out 0 50
 set num_threads=1
 option method=gear reltol=1e-4 klu
 * first + 7 steps
-tran 0.5p 22.3n 0 0.5p
+tran 0.5p 20.3n 0 0.5p
 let vout = v(lo_out)
 let isup = -i(vvcc)
 let pdc = v(vcc)*isup + v(iref)*(-i(vref))

@@ -35,7 +35,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 9.3n 0 0.5p
+tran 0.5p 8.3n 0 0.5p
 let vout = v(lo_out)
 let isup = -i(vvcc)
 let pdc = v(vcc)*isup + v(iref)*(-i(vref))

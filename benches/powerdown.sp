@@ -5,10 +5,10 @@ mapquad powerdown: off with the input on from the off operating point, then a wa
 .param mode=1 pin_dbm=6 imb=0 toggle=0
 .param fin=15g
 .param vpeak={2*sqrt(2*50*1e-3*pwr(10,pin_dbm/10))}
-* at +6 dBm: off for a window, a wake held 14 ns, off again; at 0 dBm: a wake alone, held 14 ns,
-* the mode switched into {mode} on its edge when toggle = 1
-.param ten={pin_dbm>3 ? 2.3n : 1.5n} tfall={pin_dbm>3 ? 16.3n : 1}
-.csparam tstop={pin_dbm>3 ? 21.3n : 15.5n}
+* at +6 dBm: off for a window, a wake held 12 ns, off again for 4 ns; at 0 dBm: a wake alone,
+* held 14 ns, the mode switched into {mode} on its edge when toggle = 1
+.param ten={pin_dbm>3 ? 2.3n : 1.5n} tfall={pin_dbm>3 ? 14.3n : 1}
+.csparam tstop={pin_dbm>3 ? 18.3n : 15.5n}
 
 * supply and reference
 vvcc vcc 0 {vdd}

@@ -1,4 +1,4 @@
-mapquad settle: 0 dBm at 15 GHz; mode to high-output at 8 ns and back to low-power at 23 ns
+mapquad settle: 0 dBm at 15 GHz; mode to high-output at 6 ns and back to low-power at 16 ns
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 
@@ -10,7 +10,7 @@ vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 20u
 
-vmode modesrc 0 pwl(0 0 8n 0 8.1n {vdd} 23n {vdd} 23.1n 0)
+vmode modesrc 0 pwl(0 0 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0)
 rmode modesrc mode 1k
 * enable pin, held on
 ven ensrc 0 {vdd}
@@ -29,7 +29,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 38n 0 0.5p
+tran 0.5p 26n 0 0.5p
 let vout = v(lo_out)
 write settle.raw vout
 .endc
