@@ -27,6 +27,7 @@ from PIL import Image, PngImagePlugin
 from mapquad import post
 from mapquad.errors import MeasurementError
 from mapquad.measure import carrier_envelope
+from mapquad.model import CHAIN_DBM as MODEL_CHAIN_DBM, IMBALANCED
 
 MODES = {0: "low-power", 1: "high-output"}
 SPURS = ("spur15", "spur30", "spur45", "spur75")
@@ -48,6 +49,11 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold":
 SPUR_COLOURS = {"spur15": "tab:blue", "spur30": "tab:red", "spur45": "tab:green", "spur75": "tab:purple"}
 # relative agreement of a value in values.csv with the post log of its run, both printed to 10 digits
 SAME = 1e-8
+# the same against a simulator log, whose print gives seven digits, and the model bench's six
+PRINTED = 1e-6
+MODEL_PRINTED = 1e-5
+# a figure recomputed from a raw file against its post log
+RECOMPUTED = 1e-6
 
 
 @dataclass(frozen=True)
@@ -249,6 +255,24 @@ def read_figures(path):
     return figures
 
 
+def read_printed(path, name):
+    """Every value that a simulator log prints as 'name = number' (print, meas), in order."""
+    found = []
+    for number, line in enumerate(_text(path).splitlines(), start=1):
+        match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", line)
+        if match:
+            found.append(_number(match.group(1), f"{path}:{number}"))
+    return found
+
+
+def printed_figure(path, name):
+    """The one value that a simulator log prints under name; none or several raise."""
+    found = read_printed(path, name)
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} '{name} = number' lines, expected one")
+    return found[0]
+
+
 def post_arguments(folder):
     """The arguments that the run's post script was given, from its post.log.cmd."""
     path = Path(folder) / "post.log.cmd"
@@ -257,7 +281,10 @@ def post_arguments(folder):
     words = shlex.split(script)
     if "mapquad.post" not in words:
         raise MeasurementError(f"{path}: no mapquad.post command")
-    return post.parser().parse_args(words[words.index("mapquad.post") + 1:])
+    try:
+        return post.parser().parse_args(words[words.index("mapquad.post") + 1:])
+    except SystemExit as error:
+        raise MeasurementError(f"{path}: the post script's arguments do not parse: {script!r}") from error
 
 
 def _series(data, key, source, length=None):
@@ -407,12 +434,19 @@ def worst(values, minimum=None, maximum=None):
 
 
 def figure_text(value):
+    """A figure to three significant digits, four where its leading digit is 1."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasurementError(f"figure {value} is not finite")
     if value == 0.0:
         return "0"
-    if abs(value) >= 1e-3:
-        text = f"{value:.5g}"
-        return text if "e" not in text else f"{value:.0f}"
-    return f"{value:.3e}"
+    digits = 4 if f"{abs(value):.3e}".startswith("1") else 3
+    if abs(value) < 1e-3:
+        return f"{value:.{digits - 1}e}"
+    exponent = int(f"{value:.{digits - 1}e}".split("e")[1])
+    if exponent >= digits:
+        return f"{round(value, digits - 1 - exponent):.0f}"
+    return f"{value:#.{digits}g}".rstrip(".")
 
 
 # the run
@@ -431,6 +465,7 @@ class Run:
         self.table = read_table(self.spec / "table.md")
         self.pending = set(pending)
         self._sources = {}
+        self._logs = {}
 
     def bench_folder(self, bench, where):
         folder = self.spec / bench / where.folder()
@@ -447,16 +482,17 @@ class Run:
         return [value for value in self.values if value.row == name]
 
     def check_values(self):
-        """Each value against its run folder: the folder exists and its post log prints the same figure.
+        """Each value against its run folder: the folder exists and the run printed the same figure.
 
-        A bench configured with a post script must have left its post log; a command bench has none.
+        A figure comes from the post log where the bench has a post script (which must have left its
+        post log), else from what the deck printed in its simulator log (run.log); the model bench's
+        from its model.json. Another command bench leaves nothing to check against.
         """
         unknown = sorted({value.row for value in self.values} - set(self.rows))
         if unknown:
             raise MeasurementError(
                 f"{self.spec / 'values.csv'}: rows {', '.join(unknown)} are not in the configuration"
             )
-        logs = {}
         for value in self.values:
             row = self.rows[value.row]
             bench, figure = row.figure.split(".", 1)
@@ -466,23 +502,45 @@ class Run:
                     f"does not list"
                 )
             folder = self.bench_folder(bench, parse_where(value.where, self.corners))
-            log = folder / "post.log"
-            if not log.is_file():
-                if self.benches[bench].get("post"):
-                    raise MeasurementError(
-                        f"{log}: missing, though bench {bench} has a post script; {value.row} at {value.where} "
-                        f"cannot be checked against it"
-                    )
+            found = self.printed(bench, folder, figure, f"{value.row} at {value.where}")
+            if found is None:
                 continue
-            if log not in logs:
-                logs[log] = read_figures(log)
-            printed = logs[log].get(figure)
-            if printed is None:
-                raise MeasurementError(f"{log}: no {figure}, which values.csv gives for {value.row} at {value.where}")
-            if abs(printed - value.value) > SAME * max(abs(printed), abs(value.value), 1e-30):
+            source, printed, tolerance = found
+            if not any(abs(item - value.value) <= tolerance * max(abs(item), abs(value.value), 1e-30)
+                       for item in printed):
+                shown = ", ".join(f"{item:.10g}" for item in printed)
                 raise MeasurementError(
-                    f"{log}: {figure} = {printed:.10g}, values.csv {value.value:.10g} for {value.row} at {value.where}"
+                    f"{source}: {figure} = {shown}, values.csv {value.value:.10g} for {value.row} at {value.where}"
                 )
+
+    def printed(self, bench, folder, figure, what):
+        """(source, values, relative tolerance) of a figure as its run printed it, or None for a command
+        bench other than the model's."""
+        config = self.benches[bench]
+        if "command" in config:
+            if bench != "model":
+                return None
+            path = folder / "model.json"
+            fitted = _json(path).get("fitted")
+            if not isinstance(fitted, dict) or figure not in fitted:
+                raise MeasurementError(f"{path}: no fitted {figure}, which values.csv gives for {what}")
+            return path, [_number(str(fitted[figure]), f"{path} fitted {figure}")], MODEL_PRINTED
+        log = folder / "post.log"
+        if config.get("post"):
+            if not log.is_file():
+                raise MeasurementError(
+                    f"{log}: missing, though bench {bench} has a post script; {what} cannot be checked against it"
+                )
+            if log not in self._logs:
+                self._logs[log] = read_figures(log)
+            if figure in self._logs[log]:
+                return log, [self._logs[log][figure]], SAME
+        simulator = folder / "run.log"
+        printed = read_printed(simulator, figure)
+        if not printed:
+            logs = f"{log.name} or {simulator.name}" if config.get("post") else simulator.name
+            raise MeasurementError(f"{folder}: no {figure} in {logs}, which values.csv gives for {what}")
+        return simulator, printed, PRINTED
 
     def row_source(self, name):
         found = set()
@@ -568,6 +626,22 @@ def verify_layout(commit, root):
 
 # curves
 
+def recompute(folder, bench):
+    """The post script's arguments and figures of a run, recomputed from its raw file and held to its post log."""
+    args = post_arguments(folder)
+    if args.bench != bench:
+        raise MeasurementError(f"{folder / 'post.log.cmd'}: post script of bench {args.bench}, expected {bench}")
+    post.check_run_log(folder)
+    figures = post.BENCHES[bench](args, folder)
+    printed = read_figures(folder / "post.log")
+    for name, value in figures.items():
+        if name not in printed or abs(printed[name] - value) > RECOMPUTED * max(abs(value), 1.0):
+            raise MeasurementError(
+                f"{folder}: {name} from {bench}.raw is {value:.10g}, its post log {printed.get(name)}"
+            )
+    return args, figures
+
+
 def band_curves(run, mode, pin_dbm):
     """Output power at each band step, per corner, recomputed from band.raw and checked against its post log."""
     curves = {}
@@ -575,15 +649,7 @@ def band_curves(run, mode, pin_dbm):
         folder = run.spec / "band" / f"{corner}_mode_{mode}_pin_dbm_{pin_dbm}"
         if not folder.is_dir():
             raise MeasurementError(f"{folder}: no band run")
-        args = post_arguments(folder)
-        post.check_run_log(folder)
-        figures = post.band(args, folder)
-        printed = read_figures(folder / "post.log")
-        for name, value in figures.items():
-            if name not in printed or abs(printed[name] - value) > 1e-6 * max(abs(value), 1.0):
-                raise MeasurementError(
-                    f"{folder}: {name} from band.raw is {value:.10g}, its post log {printed.get(name)}"
-                )
+        args, figures = recompute(folder, "band")
         fins = [float(item) for item in args.fin_ghz.split(",")]
         powers = [figures[f"pout_dbm_{index}"] for index in range(len(fins))]
         curves[corner] = (np.asarray(fins) * post.CARRIER, np.asarray(powers), run.source(folder))
@@ -594,20 +660,49 @@ def settle_curve(run):
     folder = run.spec / "settle" / run.corners[0]
     if not folder.is_dir():
         raise MeasurementError(f"{folder}: no settle run")
-    args = post_arguments(folder)
-    post.check_run_log(folder)
-    figures = post.settle(args, folder)
-    printed = read_figures(folder / "post.log")
-    for name, value in figures.items():
-        if name not in printed or abs(printed[name] - value) > 1e-6 * max(abs(value), 1.0):
-            raise MeasurementError(
-                f"{folder}: {name} from settle.raw is {value:.10g}, its post log {printed.get(name)}"
-            )
+    args, figures = recompute(folder, "settle")
     vectors = post.load_vectors(folder / "settle.raw")
     fin = args.fin_ghz * post.GHZ
     envelope = carrier_envelope(vectors["time"], post.need(vectors, "vout", folder / "settle.raw"),
                                 post.CARRIER * fin, fin, load=args.load)
     return envelope, args, figures, run.source(folder)
+
+
+def powerdown_folder(run, corner, mode, toggled=False):
+    params = {"mode": str(mode), **({"toggle": "1"} if toggled else {})}
+    folder = run.spec / "powerdown" / Where(corner, params, None).folder()
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no powerdown run")
+    return folder
+
+
+def powerdown_figures(run, corner, mode, toggled=False):
+    """A powerdown run's figures, recomputed from powerdown.raw and held to its post log, with the
+    idle current that its deck prints from the operating point."""
+    folder = powerdown_folder(run, corner, mode, toggled)
+    args, figures = recompute(folder, "powerdown")
+    figures["pd_idle_ua"] = printed_figure(folder / "run.log", "pd_idle_ua")
+    return folder, args, figures
+
+
+def wake_curve(folder, args):
+    """The 60 GHz envelope of a powerdown run and the time of the last rise of en, its wake at 0 dBm."""
+    path = folder / "powerdown.raw"
+    vectors = post.load_vectors(path)
+    t = vectors["time"]
+    rises = post.edges(t, post.need(vectors, "ven", path), rising=True)
+    if not rises:
+        raise MeasurementError(f"{path}: the enable pin never rises")
+    fin = args.fin_ghz * post.GHZ
+    envelope = carrier_envelope(t, post.need(vectors, "vout", path), post.CARRIER * fin, fin, load=args.load)
+    return envelope, rises[-1]
+
+
+def quiet_folder(run, corner, mode):
+    folder = run.spec / "quiet" / Where(corner, {"mode": str(mode)}, None).folder()
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no quiet run")
+    return folder
 
 
 # plots
@@ -734,6 +829,42 @@ def plot_settle(run, path):
     return source, figures
 
 
+def plot_wake(run, path):
+    """The 60 GHz envelope through the wake at 0 dBm at the typical corner, both modes and the toggled wake."""
+    corner = run.corners[0]
+    cases = ((1, False, "high-output", "tab:red", "-"), (0, False, "low-power", "tab:blue", "-"),
+             (1, True, "low-power to high-output on en's edge", "dimgray", "--"))
+    figure, axes = _figure(1)
+    axis = axes[0]
+    sources = set()
+    ends = []
+    finals = []
+    tops = []
+    for mode, toggled, label, colour, style in cases:
+        folder, args, figures = powerdown_figures(run, corner, mode, toggled)
+        sources.add(run.source(folder))
+        envelope, rise = wake_curve(folder, args)
+        ns = (envelope.t - rise) / post.NS
+        axis.plot(ns, envelope.dbm, style, color=colour, linewidth=1.0, label=label)
+        axis.axvline(figures["wake_ns"], color=colour, linewidth=0.8, linestyle=":")
+        ends.append(float(ns[-1]))
+        finals.append(figures["wake_pout_dbm"])
+        tops.append(float(np.max(envelope.dbm[ns >= 0.0])))
+    axis.axvline(0.0, color="black", linewidth=0.8)
+    axis.annotate("en rises", (0.0, 0.04), xycoords=("data", "axes fraction"), fontsize=7,
+                  xytext=(3, 0), textcoords="offset points")
+    axis.set_xlim(-1.5, min(ends))
+    axis.set_ylim(min(finals) - 70.0, max(tops) + 3.0)
+    axis.set_xlabel("time after en rises (ns)")
+    axis.set_ylabel("60 GHz output power (dBm)")
+    axis.set_title(f"wake at {corner}, 0 dBm in; solid line en's edge, dotted within 1 dB", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="center right")
+    source = sources.pop() if len(sources) == 1 else "mixed"
+    _save(figure, path, run.provenance.footer(f"powerdown bench on the {source}"))
+    return source
+
+
 def plot_phase_noise(run, models, path):
     figure, axes = _figure()
     for axis, (mode, label) in zip(axes, sorted(MODES.items(), reverse=True)):
@@ -791,7 +922,10 @@ def electrical_table(run):
             found = [value.value for value in values if parse_where(value.where, run.corners).corner == corner]
             per_corner.append(figure_text(worst(found, row.minimum, row.maximum)) if found else "")
         unit = f" {entry['Unit']}" if entry["Unit"] else ""
-        worst_text = f"{entry['Worst']}{unit}" if entry["Worst"] else "not measured"
+        if entry["Worst"]:
+            worst_text = figure_text(_number(entry["Worst"], f"{run.spec / 'table.md'}: worst of {row.name}")) + unit
+        else:
+            worst_text = "not measured"
         parameter = f"{about} (`{row.name}`{', stretch' if row.stretch else ''})"
         status = entry["Status"]
         if f"{run.folder.name}:spec:{row.name}" in run.pending:
@@ -820,6 +954,74 @@ def typical_table(run):
     return markdown_table(header, rows)
 
 
+POWERDOWN_COLUMNS = (
+    ("pd_idle_ua", "supply, no input (uA)"),
+    ("pd_supply_ua", "supply, +6 dBm in (uA)"),
+    ("pd_vbe_min_v", "least Vbe (V)"),
+    ("pd_tone_dbm", "largest output tone (dBm)"),
+    ("off_ns", "off after en falls (ns)"),
+    ("wake_ns", "wake, 0 dBm in (ns)"),
+    ("wake_pout_dbm", "output after the wake (dBm)"),
+    ("wake_vce_max_v", "highest Vce from the first wake on (V)"),
+)
+TOGGLED_COLUMN = "wake with the mode switched on en's edge (ns)"
+
+
+def powerdown_table(run):
+    """The powerdown bench's figures by corner and mode, and the post's settings that they share."""
+    rows = []
+    sources = set()
+    settings = set()
+    for corner in run.corners:
+        for mode in (1, 0):
+            folder, args, figures = powerdown_figures(run, corner, mode)
+            sources.add(run.source(folder))
+            settings.add((args.floor_dbm, args.tol_db, args.periods, args.fin_ghz))
+            cells = []
+            for name, _ in POWERDOWN_COLUMNS:
+                if name not in figures:
+                    raise MeasurementError(f"{folder}: no {name} from powerdown.raw")
+                cells.append(figure_text(figures[name]))
+            toggled = ""
+            if mode == 1:
+                folder, args, figures = powerdown_figures(run, corner, mode, toggled=True)
+                sources.add(run.source(folder))
+                settings.add((args.floor_dbm, args.tol_db, args.periods, args.fin_ghz))
+                toggled = figure_text(figures["wake_ns"])
+            rows.append([corner, MODES[mode], *cells, toggled])
+    if len(settings) != 1:
+        raise MeasurementError(f"the powerdown runs' post scripts differ in their settings: {sorted(settings)}")
+    header = ["corner", "mode", *(text for _, text in POWERDOWN_COLUMNS), TOGGLED_COLUMN]
+    source = sources.pop() if len(sources) == 1 else "mixed"
+    return markdown_table(header, rows), source, settings.pop()
+
+
+def match_table(run):
+    """Input return loss from the chain at both input levels and output return loss from the quiet bench."""
+    rows = []
+    sources = set()
+    for corner in run.corners:
+        for mode in (1, 0):
+            cells = []
+            for pin in CHAIN_PIN_DBM:
+                folder = run.chain_folder(corner, mode, pin)
+                figures = read_figures(folder / "post.log")
+                if "rl_in_db" not in figures:
+                    raise MeasurementError(f"{folder / 'post.log'}: no rl_in_db")
+                sources.add(run.source(folder))
+                cells.append(figure_text(figures["rl_in_db"]))
+            folder = quiet_folder(run, corner, mode)
+            post.check_run_log(folder)
+            sources.add(run.source(folder))
+            cells.append(figure_text(printed_figure(folder / "run.log", "rl_out_db")))
+            rows.append([corner, MODES[mode], *cells])
+    levels = [f"{pin:+d} dBm in".replace("+0 ", "0 ") for pin in CHAIN_PIN_DBM]
+    header = ["corner", "mode", *(f"input at 15 GHz, large-signal, {level} (dB)" for level in levels),
+              "output at 60 GHz, small-signal at the bias point (dB)"]
+    source = sources.pop() if len(sources) == 1 else "mixed"
+    return markdown_table(header, rows), source
+
+
 def corner_table(run):
     header = ["corner", "process", "supply (V)", "temperature (C)", "resistors", "capacitors", "HBT"]
     rows = [[c["name"], c.get("process", ""), f"{c.get('vdd', '')}", f"{c.get('temp', '')}",
@@ -836,6 +1038,30 @@ def model_errors(run):
     if missing:
         raise MeasurementError(f"values.csv: no model_agree value at {', '.join(missing)}")
     return errors
+
+
+def imbalanced_spurs(run):
+    """The worst spur at 0 dBm from the model and from its own chain, both with the baluns unbalanced, by
+    corner and mode: from the model.json of each run of a row on spur_err_db, the only figure that the
+    model bench prints with imb set."""
+    spurs = {}
+    names = [row.name for row in run.rows.values() if row.figure == "model.spur_err_db"]
+    for value in (value for name in names for value in run.row_values(name)):
+        where = parse_where(value.where, run.corners)
+        path = run.bench_folder("model", where) / "model.json"
+        data = _json(path)
+        if "imb" not in where.params or data.get("imb") != _number(where.params["imb"], value.where) \
+                or data.get("imb") == 0:
+            raise MeasurementError(f"{path}: imb {data.get('imb')!r}, where {value.where!r} sets unbalanced baluns")
+        fitted = read_model(path).fitted
+        for name in ("spur_model_dbc", "spur_chain_dbc"):
+            if name not in fitted:
+                raise MeasurementError(f"{path}: no fitted {name}")
+        key = (where.corner, int(_number(where.params.get("mode", "nan"), value.where)))
+        if key in spurs:
+            raise MeasurementError(f"{path}: a second run with unbalanced baluns at {where.corner} mode={key[1]}")
+        spurs[key] = (fitted["spur_model_dbc"], fitted["spur_chain_dbc"])
+    return spurs
 
 
 # the document
@@ -908,8 +1134,8 @@ def _generate(run, doc, scratch, with_model):
         if not (doc / f"{cell}_layout.png").is_file():
             raise MeasurementError(f"{doc / f'{cell}_layout.png'}: no layout picture (make pictures)")
         total += area
-        rows.append([f"`{cell}`", f"{area:.0f}", f"{wiring:.0f}", f"SIGNOFF {report.get('verdict', '?')}"])
-    rows.append(["core, the sum of the cells", f"{total:.0f}", "", ""])
+        rows.append([f"`{cell}`", figure_text(area), figure_text(wiring), f"SIGNOFF {report.get('verdict', '?')}"])
+    rows.append(["core, the sum of the cells", figure_text(total), "", ""])
     pictures = "\n\n".join(f"![layout of {cell}]({cell}_layout.png)" for cell in run.cells)
     blocks["area"] = (
         markdown_table(["cell", "area (um2)", "wiring (fF)", "cell's own sign-off"], rows) + "\n\n"
@@ -930,10 +1156,12 @@ def _generate(run, doc, scratch, with_model):
     blocks["spurs"] = image("datasheet_spurs.png", "spurs against input power",
                             f"Spurs below the 60 GHz tone against input power, the least over the corners "
                             f"({spurs}), {said}."
-                            + (" The model's lines have the baluns' halves 0.5 dB and 5 degrees apart at the doubler "
-                               "bases and nominal devices; the chain's points have balanced baluns. The rows "
-                               "spur_mismatch (imbalanced baluns and mismatch samples) and spur15 to spur75 are in the "
-                               "electrical table." if with_model else ""))
+                            + (f" The model's lines have both baluns unbalanced as the circuit's imb = {IMBALANCED:g} "
+                               "unbalances their components, the networks taken from ngspice and loaded at the doubler "
+                               "bases by the bases' fitted conductance and capacitance, and nominal devices; the "
+                               "chain's points have balanced baluns. The rows spur_mismatch (imbalanced baluns and "
+                               "mismatch samples) and spur15 to spur75 are in the electrical table."
+                               if with_model else ""))
     pdc = plot_pdc(run, models, scratch / "datasheet_pdc.png")
     blocks["pdc"] = image("datasheet_pdc.png", "DC power against input power",
                           f"DC power against input power, each corner ({pdc}), {said}.")
@@ -945,6 +1173,35 @@ def _generate(run, doc, scratch, with_model):
         f"change to low-power, {said}.",
     )
 
+    pd_table, pd_source, (floor_dbm, tol_db, periods, fin_ghz) = powerdown_table(run)
+    blocks["powerdown"] = (
+        pd_table + "\n\n"
+        f"Power-down at each corner and mode, powerdown bench on the {pd_source}: en low with +6 dBm at rfin, a wake "
+        f"at +6 dBm, en low again, then a wake at 0 dBm. Supply current (iref's own current not included) with no "
+        f"input, at the deck's operating point, and with +6 dBm in, over the last {periods} input periods before en "
+        f"first rises, and the largest output tone at a multiple of {fin_ghz:g} GHz over the same periods; the least "
+        f"base-emitter voltage of any npn13G2 from the input's full drive until en first rises; the time from en's "
+        f"fall until the 60 GHz tone stays below {floor_dbm:g} dBm; the time from en's last rise until the output "
+        f"stays within {tol_db:g} dB of its final value, and that value; the highest collector-emitter voltage of any npn13G2 from the first wake to the end. "
+        f"The last column is the same wake with the mode switched from low-power to high-output on en's edge (the "
+        f"bench with toggle = 1). Each figure is recomputed from the run's raw file and held to its post log, the "
+        f"idle current read from the deck's own log; {said}."
+    )
+    wake = plot_wake(run, scratch / "datasheet_wake.png")
+    blocks["wake"] = image(
+        "datasheet_wake.png", "wake",
+        f"60 GHz output power through the wake at 0 dBm in, powerdown bench at {run.corners[0]} on the {wake}, time "
+        f"from en's half swing; the wake times are in the table above, {said}.",
+    )
+    rl_table, rl_source = match_table(run)
+    blocks["match"] = (
+        rl_table + "\n\n"
+        f"Return loss against 50 ohm at each corner and mode on the {rl_source}. The input's is a large-signal "
+        f"figure from the chain bench at each input level: the tone at rfin against the source's EMF over the "
+        f"chain's window. The output's is small-signal, from an AC run of the quiet bench at the bias point, as its "
+        f"deck prints it in its log; {said}."
+    )
+
     if with_model:
         plot_phase_noise(run, models, scratch / "datasheet_phase_noise.png")
         blocks["phase_noise"] = image(
@@ -954,6 +1211,8 @@ def _generate(run, doc, scratch, with_model):
         )
         plot_model(run, errors, scratch / "datasheet_model.png")
         fitted = [name for name in FITTED_COLUMNS if any(name in model.fitted for model in models.values())]
+        unfitted = any("err_unfitted_db" in model.fitted for model in models.values())
+        spurs = imbalanced_spurs(run)
         rows = []
         for corner in run.corners:
             for mode in (1, 0):
@@ -962,19 +1221,36 @@ def _generate(run, doc, scratch, with_model):
                     transistors = model.fitted["pout_chain_dbm"]
                 else:
                     transistors = run.chain(corner, mode, 0)["pout_dbm"]
+                agreement = [figure_text(errors[(corner, mode)])]
+                if unfitted:
+                    agreement.append(figure_text(model.fitted["err_unfitted_db"])
+                                     if "err_unfitted_db" in model.fitted else "")
+                if spurs:
+                    agreement += [figure_text(item) for item in spurs[(corner, mode)]] \
+                        if (corner, mode) in spurs else ["", ""]
                 rows.append([corner, MODES[mode], figure_text(float(np.interp(0.0, model.pin_dbm, model.pout_dbm))),
-                             figure_text(transistors), figure_text(errors[(corner, mode)]),
+                             figure_text(transistors), *agreement,
                              *(figure_text(model.fitted[name]) if name in model.fitted else "" for name in fitted)])
-        table = markdown_table(["corner", "mode", "model (dBm)", "transistors (dBm)", "err_db", *fitted], rows)
+        imbalanced = f"imb = {IMBALANCED:g}"
+        header = ["corner", "mode", "model (dBm)", "transistors (dBm)", "err_db",
+                  *(["err_unfitted_db"] if unfitted else []),
+                  *([f"spur_model_dbc, {imbalanced}", f"spur_chain_dbc, {imbalanced}"] if spurs else []), *fitted]
+        table = markdown_table(header, rows)
         blocks["model"] = (
             image("datasheet_model.png", "model against the transistors",
                   f"The harmonic model against the transistors at 0 dBm in (model bench, err_db of the row model_agree; "
                   f"the chain on the {run.chain_source()}), {said}.")
             + "\n\n" + table + "\n\n"
             f"Output power at 0 dBm in from the {MODEL} and from the model bench's own chain on the "
-            f"{run.chain_source()}, err_db as the model bench prints it, and the figures fitted at each corner and mode "
-            f"(conduction angles in degrees at 0 and +3 dBm, gm in mS, tank losses and buffer gain and compression in "
-            f"dB), {said}."
+            f"{run.chain_source()}, err_db as the model bench prints it"
+            + (f", err_unfitted_db the same agreement at {MODEL_CHAIN_DBM[1]:+g} dBm in, a level that the fit does not "
+               f"use" if unfitted else "")
+            + (f", the worst of the four spurs at 0 dBm in from the {MODEL} and from its own chain with both baluns at "
+               f"{imbalanced} (spur_model_dbc and spur_chain_dbc, in dBc, where the run has the row "
+               f"{', '.join(sorted({row.name for row in run.rows.values() if row.figure == 'model.spur_err_db'}))})"
+               if spurs else "")
+            + f", and the figures fitted at each corner and mode (conduction angles in degrees at 0 and +3 dBm, gm in "
+            f"mS, tank losses and buffer gain and compression in dB), {said}."
         )
     else:
         blocks["phase_noise"] = NOT_YET

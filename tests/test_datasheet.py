@@ -270,6 +270,16 @@ deck = "benches/settle.sp"
 post = "python3 -m mapquad.post settle"
 
 [[bench]]
+name = "quiet"
+deck = "benches/quiet.sp"
+post = "python3 -m mapquad.post quiet --window-ns 5"
+
+[[bench]]
+name = "powerdown"
+deck = "benches/powerdown.sp"
+post = "python3 -m mapquad.post powerdown --fin-ghz 15"
+
+[[bench]]
 name = "model"
 cell = ["mq_buf"]
 command = "python3 -m mapquad.model bench"
@@ -308,6 +318,48 @@ about = "Model against transistors"
 figure = "model.err_db"
 max = 1.5
 unit = "dB"
+
+[[spec]]
+name = "model_spur_agree"
+about = "Model's worst spur against the transistors', baluns unbalanced"
+figure = "model.spur_err_db"
+max = 3
+unit = "dB"
+
+[[spec]]
+name = "model_agree_unfitted"
+about = "Model against transistors at an unfitted level"
+figure = "model.err_unfitted_db"
+max = 1.5
+unit = "dB"
+
+[[spec]]
+name = "pd_supply_idle"
+about = "Supply current in power-down, no input"
+figure = "powerdown.pd_idle_ua"
+max = 5
+unit = "uA"
+
+[[spec]]
+name = "pd_vbe"
+about = "Least Vbe in power-down"
+figure = "powerdown.pd_vbe_min_v"
+min = -1
+unit = "V"
+
+[[spec]]
+name = "pd_wake"
+about = "Wake at 0 dBm"
+figure = "powerdown.wake_ns"
+max = 20
+unit = "ns"
+
+[[spec]]
+name = "pd_wake_toggled"
+about = "Wake at 0 dBm with the mode switched"
+figure = "powerdown.wake_ns"
+max = 20
+unit = "ns"
 """
 
 BAND = "band --fin-ghz 15,16 --first-ns 2 --step-ns 1 --periods 15"
@@ -320,10 +372,10 @@ def amplitude(dbm, load=50.0):
     return math.sqrt(2.0 * load * 1e-3 * 10 ** (dbm / 10.0))
 
 
-def post_folder(folder, arguments, vectors, name):
+def post_folder(folder, arguments, vectors, name, log=""):
     folder.mkdir(parents=True)
     write_raw(folder / name, vectors)
-    (folder / "run.log").write_text("Initial Transient Solution\n")
+    (folder / "run.log").write_text("Initial Transient Solution\n" + log)
     (folder / "post.log.cmd").write_text(f"cd /project && bash -e -o pipefail -c 'python3 -m mapquad.post {arguments}'\n")
     (folder / "cells.spice").write_text(EXTRACTED_HEAD)
     args = post.parser().parse_args(arguments.split())
@@ -347,6 +399,72 @@ def settle_vectors():
     return {"time": t, "vout": level * np.cos(2 * np.pi * 60e9 * t)}
 
 
+# powerdown records: en rises at 1.5 ns, falls at 4 ns and rises again at 6 ns, each edge 100 ps
+# with its half swing 50 ps in; the toggled record has the last rise alone, at 1.5 ns. The 60 GHz
+# tone rises as 1 - exp(-t / tau) from each half swing and falls as exp(-t / tau) from the fall's.
+POWERDOWN = "powerdown --fin-ghz 15"
+PD_EDGES_NS = (1.5, 4.0, 6.0)
+PD_END_NS = {False: 16.0, True: 17.6}
+PD_FIRST_TAU_NS = 0.3
+PD_OFF_TAU_NS = 0.25
+PD_FLOOR_DBM = -90.0
+# each record's known answers: supply currents in uA, the least Vbe, the 15 GHz leak in
+# power-down, the tone at +6 dBm before the fall, the wake's tau, the level after it, the peak Vce
+PD = {
+    1: {"idle": 1.2, "supply": 1.5, "vbe": -0.35, "tone": -70.0, "on6": -1.5, "tau": 1.0, "pout": -2.5, "vce": 1.25},
+    0: {"idle": 0.8, "supply": 0.9, "vbe": -0.3, "tone": -75.0, "on6": -8.0, "tau": 1.25, "pout": -9.5, "vce": 1.2},
+    "toggled": {"idle": 1.2, "supply": 1.5, "vbe": -0.35, "tone": -70.0, "on6": None, "tau": 1.75, "pout": -2.5,
+                "vce": 1.25},
+}
+# the wake in units of tau: 1 - exp(-x) = 10^(-1/20), within 1 dB of the final level
+WAKE_TAUS = -math.log(1.0 - 10 ** (-1.0 / 20.0))
+RL_OUT_DB = {1: 18.5, 0: 17.25}
+
+
+def off_ns(case):
+    # exp(-x / tau) from the level at +6 dBm down to -40 dBm
+    return PD_OFF_TAU_NS * (case["on6"] + 40.0) / 20.0 * math.log(10.0)
+
+
+def powerdown_vectors(case, toggled=False):
+    ns = 1e-9
+    t = np.arange(0.0, PD_END_NS[toggled] * ns + 1e-16, 0.25e-12)
+
+    def ramp(start_ns):
+        return np.clip((t - start_ns * ns) / 100e-12, 0.0, 1.0)
+
+    def since(start_ns):
+        return np.maximum(t - (start_ns + 0.05) * ns, 0.0) / ns
+
+    first, fall, last = PD_EDGES_NS
+    if toggled:
+        en = 1.2 * ramp(first)
+        tone = amplitude(case["pout"]) * (1.0 - np.exp(-since(first) / case["tau"]))
+    else:
+        en = 1.2 * (ramp(first) - ramp(fall) + ramp(last))
+        woken = amplitude(case["on6"]) * (1.0 - np.exp(-since(first) / PD_FIRST_TAU_NS))
+        tone = woken * np.exp(-since(fall) / PD_OFF_TAU_NS)
+        tone += amplitude(case["pout"]) * (1.0 - np.exp(-since(last) / case["tau"]))
+    tone += amplitude(PD_FLOOR_DBM)
+    vout = tone * np.cos(2 * np.pi * 60e9 * t) + amplitude(case["tone"]) * np.cos(2 * np.pi * 15e9 * t)
+    off = t < first * ns
+    early = (t > 0.1 * ns) & (t < 0.2 * ns)
+    bump = (t > 5.0 * ns) & (t < 5.1 * ns)
+    return {
+        "time": t, "vout": vout, "isup": np.where(off, case["supply"] * 1e-6, 0.01), "ven": en,
+        # a spike before the input is at full drive, and a dip then, which no figure may read
+        "vce_a": np.where(early, 1.4, np.where(bump, case["vce"], np.where(off, 0.3, 1.1))),
+        "vce_b": np.where(off, 0.2, 1.0),
+        "vbe_a": np.where(early, -0.9, np.where(off, -0.2, 0.85)),
+        "vbe_b": np.where(off, case["vbe"], 0.8),
+    }
+
+
+def powerdown_folder(spec, name, case, toggled=False):
+    return post_folder(spec / "powerdown" / name, POWERDOWN, powerdown_vectors(case, toggled), "powerdown.raw",
+                       log=f"pd_idle_ua = {case['idle']:.6e}\n")
+
+
 @pytest.fixture(scope="module")
 def made_run(tmp_path_factory):
     root = tmp_path_factory.mktemp("project")
@@ -360,14 +478,33 @@ def made_run(tmp_path_factory):
             pout = -2.5 + pin / 6.0 - 7.0 * (1 - mode)
             (folder / "post.log").write_text(
                 f"fout_ghz = 60.001\npout_dbm = {pout}\nspur15_dbc = 70\nspur30_dbc = {40 + pin}\nspur45_dbc = 55\n"
-                f"spur75_dbc = 60\nspur_dbc = {40 + pin}\npdc_mw = {7.5 + 8 * mode + 0.1 * pin}\nvce_max_v = 1.2\n")
+                f"spur75_dbc = 60\nspur_dbc = {40 + pin}\npdc_mw = {7.5 + 8 * mode + 0.1 * pin}\nvce_max_v = 1.2\n"
+                f"rl_in_db = {12 + mode + pin / 2}\n")
             levels = tuple(level - 7.0 * (1 - mode) for level in BAND_DBM[pin // 6])
             band = post_folder(spec / "band" / f"tt_mode_{mode}_pin_dbm_{pin}", BAND, band_vectors(levels), "band.raw")
             if mode == 1 and pin == 0:
                 rows.append(f"flat_ho,tt mode=1 pin_dbm=0,{band['flat_db']:.10g},dB,configured")
         rows.append(f"model_agree,tt mode={mode},{0.3 + 0.2 * mode},dB,configured")
-        write(spec / "model" / f"tt_mode_{mode}" / "model.json", (CASES / "model.json").read_text())
+        rows.append(f"model_agree_unfitted,tt mode={mode},{0.4 + 0.2 * mode:.10g},dB,configured")
+        model = model_data()
+        model["fitted"].update(err_db=0.3 + 0.2 * mode, err_unfitted_db=0.4 + 0.2 * mode)
+        write(spec / "model" / f"tt_mode_{mode}" / "model.json", json.dumps(model))
         (spec / "model" / f"tt_mode_{mode}" / "cells.spice").write_text(EXTRACTED_HEAD)
+        # the model bench with both baluns unbalanced
+        model["imb"] = 1.0
+        model["fitted"].update(spur_model_dbc=22.5 + mode, spur_chain_dbc=24.0 + mode, spur_err_db=1.5)
+        write(spec / "model" / f"tt_imb_1_mode_{mode}" / "model.json", json.dumps(model))
+        (spec / "model" / f"tt_imb_1_mode_{mode}" / "cells.spice").write_text(EXTRACTED_HEAD)
+        rows.append(f"model_spur_agree,tt imb=1 mode={mode},1.5,dB,configured")
+        powerdown = powerdown_folder(spec, f"tt_mode_{mode}", PD[mode])
+        rows.append(f"pd_supply_idle,tt mode={mode},{PD[mode]['idle']:.6e},uA,configured")
+        rows.append(f"pd_wake,tt mode={mode},{powerdown['wake_ns']:.10g},ns,configured")
+        rows.append(f"pd_vbe,tt mode={mode},{powerdown['pd_vbe_min_v']:.10g},V,configured")
+        quiet = write(spec / "quiet" / f"tt_mode_{mode}" / "run.log",
+                      f"Initial Transient Solution\nrl_out_db = {RL_OUT_DB[mode]:.6e}\n").parent
+        (quiet / "cells.spice").write_text(EXTRACTED_HEAD)
+    toggled = powerdown_folder(spec, "tt_mode_1_toggle_1", PD["toggled"], toggled=True)
+    rows.append(f"pd_wake_toggled,tt mode=1 toggle=1,{toggled['wake_ns']:.10g},ns,configured")
     rows.insert(0, "pout_ho,tt mode=1 pin_dbm=0,-2.5,dBm,configured")
     settle = post_folder(spec / "settle" / "tt", SETTLE, settle_vectors(), "settle.raw")
     rows.append(f"settle_to_ho,tt,{settle['settle_ho_ns']:.10g},ns,configured")
@@ -377,6 +514,14 @@ def made_run(tmp_path_factory):
         "| Flatness, high-output | at most 3 | 1.5 | dB | tt mode=1 pin_dbm=0 | 1.5 | 1.5 | met |\n",
         "| Settling to high-output | at most 20 | 0.1 | ns | tt | 0.1 | 0.1 | met |\n",
         "| Model against transistors | at most 1.5 | 0.5 | dB | tt mode=1 | 0.3 | 0.5 | met |\n",
+        "| Model's worst spur against the transistors', baluns unbalanced | at most 3 | 1.5 | dB | tt imb=1 mode=0 "
+        "| 1.5 | 1.5 | met |\n",
+        "| Model against transistors at an unfitted level | at most 1.5 | 0.6 | dB | tt mode=1 | 0.4 | 0.6 | met |\n",
+        "| Supply current in power-down, no input | at most 5 | 1.2 | uA | tt mode=1 | 0.8 | 1.2 | met |\n",
+        "| Least Vbe in power-down | at least -1 | -0.35 | V | tt mode=1 | -0.35 | -0.3 | met |\n",
+        "| Wake at 0 dBm | at most 20 | 2.7739 | ns | tt mode=0 | 2.2191 | 2.7739 | met |\n",
+        "| Wake at 0 dBm with the mode switched | at most 20 | 3.8835 | ns | tt mode=1 toggle=1 | 3.8835 | 3.8835 "
+        "| met |\n",
     ]))
     write(root / "signoff_run" / "mq_buf" / "report.json",
           json.dumps({"figures": {"mq_buf.area_um2": 2123.32, "mq_buf.wiring_fF": 59.8}, "verdict": "PASS"}))
@@ -410,10 +555,13 @@ def test_datasheet_without_the_model(made_run, tmp_path):
     shutil.copytree(made_run / "doc", doc)
     text = datasheet.generate(open_run(made_run, {"mapquad:spec:model_agree"}), doc, with_model=False).read_text()
     assert text.count(datasheet.NOT_YET) == 2
-    assert "commit abc1234" in text and "| `mq_buf` | 2123 | 60 | SIGNOFF PASS |" in text
-    assert "| Model against transistors (`model_agree`) | at most 1.5 dB | 0.5 | 0.5 dB | tt mode=1 |" in text
+    assert "commit abc1234" in text and "| `mq_buf` | 2120 | 59.8 | SIGNOFF PASS |" in text
+    assert "| Model against transistors (`model_agree`) | at most 1.5 dB | 0.500 | 0.500 dB | tt mode=1 |" in text
     assert "met, pending" in text
-    for name in ("pout", "band", "spurs", "pdc", "settle"):
+    assert "| tt | high-output | 1.200 | 1.500 | -0.350 | -70.0 | 1.109 | 2.22 | -2.50 | 1.250 | 3.88 |" in text
+    assert "| tt | low-power | 0.800 | 0.900 | -0.300 | -75.0 | 0.924 | 2.77 | -9.50 | 1.200 |  |" in text
+    assert "| tt | high-output | 13.00 | 16.00 | 18.50 |\n| tt | low-power | 12.00 | 15.00 | 17.25 |" in text
+    for name in ("pout", "band", "spurs", "pdc", "settle", "wake"):
         assert (doc / f"datasheet_{name}.png").stat().st_size > 1000
     for name in datasheet.MODEL_PLOTS:
         assert not (doc / name).exists()
@@ -424,8 +572,14 @@ def test_datasheet_with_the_model(made_run, tmp_path):
     shutil.copytree(made_run / "doc", doc)
     text = datasheet.generate(open_run(made_run), doc).read_text()
     assert datasheet.NOT_YET not in text
-    assert "| tt | high-output | -2.5 | -2.5 | 0.5 | 121.5 | 110 | 118 | 116 | 18 | 24 | -3.1 | -2.4 | 6.5 | 1 |" in text
-    assert "| tt | low-power | -2.5 | -9.5 | 0.3 |" in text
+    assert ("| corner | mode | model (dBm) | transistors (dBm) | err_db | err_unfitted_db | spur_model_dbc, imb = 1 "
+            "| spur_chain_dbc, imb = 1 | conduction1_0dbm_deg |") in text
+    assert ("| tt | high-output | -2.50 | -2.50 | 0.500 | 0.600 | 23.5 | 25.0 | 121.5 | 110.0 | 118.0 | 116.0 | 18.00 "
+            "| 24.0 | -3.10 | -2.40 | 6.50 | 1.000 |") in text
+    assert "| tt | low-power | -2.50 | -9.50 | 0.300 | 0.400 | 22.5 | 24.0 |" in text
+    assert "err_unfitted_db the same agreement at +1.5 dBm in" in text
+    assert "as the circuit's imb = 1 unbalances their components" in text
+    assert "0.5 dB and 5 degrees apart" not in text
     assert "| tt mode=1 | model against extracted layout | met |" in text
     for name in datasheet.MODEL_PLOTS:
         assert (doc / name).stat().st_size > 1000
@@ -472,3 +626,235 @@ def test_value_from_a_bench_the_configuration_does_not_list_fails(made_run, tmp_
     config.write_text(config.read_text().replace('name = "band"', 'name = "sweep"'))
     with pytest.raises(MeasurementError, match="band"):
         open_run(root).check_values()
+
+
+# figures to three significant digits, four where the leading digit is 1
+
+@pytest.mark.parametrize("value, text", [
+    (-2.523268806, "-2.52"), (-14.688, "-14.69"), (60.001, "60.0"), (114.11, "114.1"), (0.56565, "0.566"),
+    (1.3436, "1.344"), (5.0, "5.00"), (9.996, "10.0"), (0.99996, "1.000"), (-160.79, "-160.8"), (255.4, "255"),
+    (14457.0, "14460"), (23449.0, "23400"), (3.696e-05, "3.70e-05"), (1.435e-04, "1.435e-04"), (0.0, "0"),
+])
+def test_figure_text_to_three_or_four_digits(value, text):
+    assert datasheet.figure_text(value) == text
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_figure_text_of_no_number_fails(value):
+    with pytest.raises(MeasurementError, match="not finite"):
+        datasheet.figure_text(value)
+
+
+def test_worst_column_in_three_or_four_digits_and_garbled_worst_fails(made_run, tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(made_run, root, symlinks=True)
+    table = datasheet.electrical_table(open_run(root))
+    assert "| -2.50 dBm | tt mode=1 pin_dbm=0 |" in table and "| 2.77 ns | tt mode=0 |" in table
+    table = root / "signoff_run" / "mapquad" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 2.7739 | ns |", "| 2.77x | ns |"))
+    with pytest.raises(MeasurementError, match="worst of pd_wake"):
+        datasheet.electrical_table(open_run(root))
+
+
+# figures that a deck prints in its simulator log
+
+def test_printed_figure_from_a_simulator_log(tmp_path):
+    log = write(tmp_path / "run.log", "Initial Transient Solution\nNo. of Data Rows : 1\n"
+                                      "rl_out_db = 1.850000e+01\nrl_out_db_x = 3.0e+00\n")
+    assert datasheet.printed_figure(log, "rl_out_db") == 18.5
+    with pytest.raises(MeasurementError, match="0 'pd_idle_ua = number' lines"):
+        datasheet.printed_figure(log, "pd_idle_ua")
+    write(tmp_path / "run.log", "rl_out_db = 1.850000e+01\nrl_out_db = 1.20e+01\n")
+    with pytest.raises(MeasurementError, match="2 'rl_out_db = number' lines"):
+        datasheet.printed_figure(log, "rl_out_db")
+    write(tmp_path / "run.log", "rl_out_db = 1.85e+01dB\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.printed_figure(log, "rl_out_db")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        datasheet.printed_figure(tmp_path / "none.log", "rl_out_db")
+
+
+def copied(made_run, tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(made_run, root, symlinks=True)
+    return root, root / "signoff_run" / "mapquad" / "spec"
+
+
+def test_value_printed_by_a_deck_is_held_to_its_simulator_log(made_run, tmp_path):
+    root, spec = copied(made_run, tmp_path)
+    values = spec / "values.csv"
+    text = values.read_text()
+    # within the seven digits of ngspice's print, and a factor of 2 off
+    values.write_text(text.replace("tt mode=1,1.200000e+00,uA", "tt mode=1,1.2000004,uA"))
+    open_run(root).check_values()
+    values.write_text(text.replace("tt mode=1,1.200000e+00,uA", "tt mode=1,2.4,uA"))
+    with pytest.raises(MeasurementError, match="run.log: pd_idle_ua = 1.2, values.csv 2.4"):
+        open_run(root).check_values()
+    values.write_text(text)
+    log = spec / "powerdown" / "tt_mode_0" / "run.log"
+    log.write_text(log.read_text().replace("pd_idle_ua", "pd_idle"))
+    with pytest.raises(MeasurementError, match="no pd_idle_ua in post.log or run.log"):
+        open_run(root).check_values()
+
+
+def test_model_value_is_held_to_its_model_json(made_run, tmp_path):
+    root, spec = copied(made_run, tmp_path)
+    values = spec / "values.csv"
+    text = values.read_text()
+    values.write_text(text.replace("model_agree_unfitted,tt mode=1,0.6,", "model_agree_unfitted,tt mode=1,0.3,"))
+    with pytest.raises(MeasurementError, match="model.json: err_unfitted_db = 0.6, values.csv 0.3"):
+        open_run(root).check_values()
+    values.write_text(text)
+    path = spec / "model" / "tt_imb_1_mode_0" / "model.json"
+    data = json.loads(path.read_text())
+    del data["fitted"]["spur_err_db"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(MeasurementError, match="no fitted spur_err_db"):
+        open_run(root).check_values()
+
+
+# power-down
+
+@pytest.mark.parametrize("mode, toggled", [(1, False), (0, False), (1, True)], ids=["high", "low", "toggled"])
+def test_powerdown_figures_have_their_known_answers(made_run, mode, toggled):
+    case = PD["toggled" if toggled else mode]
+    folder, _, figures = datasheet.powerdown_figures(open_run(made_run), "tt", mode, toggled)
+    assert folder.name == f"tt_mode_{mode}" + ("_toggle_1" if toggled else "")
+    assert figures["pd_idle_ua"] == case["idle"]
+    assert figures["pd_supply_ua"] == pytest.approx(case["supply"], rel=1e-9)
+    # the spike of Vce and the dip of Vbe before the input's full drive are not read
+    assert figures["pd_vbe_min_v"] == case["vbe"]
+    assert figures["wake_vce_max_v"] == case["vce"]
+    assert figures["pd_tone_dbm"] == pytest.approx(case["tone"], abs=0.05)
+    assert figures["wake_ns"] == pytest.approx(WAKE_TAUS * case["tau"], abs=0.01)
+    assert figures["wake_pout_dbm"] == pytest.approx(case["pout"], abs=0.01)
+    if toggled:
+        assert "off_ns" not in figures
+    else:
+        assert figures["off_ns"] == pytest.approx(off_ns(case), abs=0.003)
+
+
+def test_wake_curve_starts_at_the_last_rise_of_en(made_run):
+    run = open_run(made_run)
+    for mode, toggled, rise_ns in ((1, False, 6.05), (1, True, 1.55)):
+        folder, args, figures = datasheet.powerdown_figures(run, "tt", mode, toggled)
+        envelope, rise = datasheet.wake_curve(folder, args)
+        assert rise / 1e-9 == pytest.approx(rise_ns, abs=1e-4)
+        settled = envelope.t >= rise + (figures["wake_ns"] + 0.1) * 1e-9
+        assert np.all(np.abs(envelope.dbm[settled] - figures["wake_pout_dbm"]) < 1.0)
+
+
+def test_powerdown_table_rows_by_corner_and_mode(made_run):
+    table, source, settings = datasheet.powerdown_table(open_run(made_run))
+    lines = table.splitlines()
+    assert lines[0].startswith("| corner | mode | supply, no input (uA) | supply, +6 dBm in (uA) |")
+    assert lines[2] == "| tt | high-output | 1.200 | 1.500 | -0.350 | -70.0 | 1.109 | 2.22 | -2.50 | 1.250 | 3.88 |"
+    assert lines[3] == "| tt | low-power | 0.800 | 0.900 | -0.300 | -75.0 | 0.924 | 2.77 | -9.50 | 1.200 |  |"
+    assert source == "extracted layout"
+    assert settings == (-40.0, 1.0, 16, 15.0)
+
+
+def test_powerdown_worst_of_the_modes_in_both_orders(made_run, tmp_path):
+    root, spec = copied(made_run, tmp_path)
+    values = spec / "values.csv"
+    lines = values.read_text().splitlines()
+    wake = [line for line in lines if line.startswith("pd_wake,")]
+    vbe = [line for line in lines if line.startswith("pd_vbe,")]
+    rest = [line for line in lines if line not in wake + vbe]
+    for order in (1, -1):
+        values.write_text("\n".join(rest + wake[::order] + vbe[::order]) + "\n")
+        table = datasheet.electrical_table(open_run(root))
+        assert "| Wake at 0 dBm (`pd_wake`) | at most 20 ns | 2.77 |" in table
+        assert "| Least Vbe in power-down (`pd_vbe`) | at least -1 V | -0.350 |" in table
+
+
+def test_powerdown_run_missing_or_garbled_fails(made_run, tmp_path):
+    root, spec = copied(made_run, tmp_path)
+    folder = spec / "powerdown" / "tt_mode_0"
+    log = (folder / "run.log").read_text()
+    cases = [
+        (folder / "run.log", log.replace("pd_idle_ua", "pd_idle"), "0 'pd_idle_ua = number' lines"),
+        (folder / "run.log", log + "pd_idle_ua = 2.0e+00\n", "2 'pd_idle_ua = number' lines"),
+        (folder / "run.log", log + "Warning: transient op started\n", "operating point failed"),
+        (folder / "post.log", (folder / "post.log").read_text().replace("wake_ns = 2.7", "wake_ns = 5.4"),
+         "wake_ns from powerdown.raw"),
+        (folder / "post.log.cmd", "python3 -m mapquad.post settle --to-ho-ns 1 --to-lp-ns 3\n", "expected powerdown"),
+    ]
+    for path, text, match in cases:
+        before = path.read_text()
+        path.write_text(text)
+        with pytest.raises(MeasurementError, match=match):
+            datasheet.powerdown_table(open_run(root))
+        path.write_text(before)
+    datasheet.powerdown_table(open_run(root))
+    raw = (folder / "powerdown.raw").read_bytes()
+    (folder / "powerdown.raw").unlink()
+    with pytest.raises(MeasurementError, match="powerdown.raw"):
+        datasheet.powerdown_table(open_run(root))
+    (folder / "powerdown.raw").write_bytes(raw)
+    shutil.rmtree(spec / "powerdown" / "tt_mode_1_toggle_1")
+    with pytest.raises(MeasurementError, match="tt_mode_1_toggle_1: no powerdown run"):
+        datasheet.powerdown_table(open_run(root))
+    with pytest.raises(MeasurementError, match="tt_mode_1_toggle_1: no powerdown run"):
+        datasheet.plot_wake(open_run(root), tmp_path / "wake.png")
+
+
+def test_wake_plot_is_a_small_png(made_run, tmp_path):
+    source = datasheet.plot_wake(open_run(made_run), tmp_path / "wake.png")
+    assert source == "extracted layout"
+    assert 1000 < (tmp_path / "wake.png").stat().st_size < 60000
+
+
+# port match
+
+def test_match_table_and_a_missing_figure_fails(made_run, tmp_path):
+    table, source = datasheet.match_table(open_run(made_run))
+    assert table.splitlines()[2:] == ["| tt | high-output | 13.00 | 16.00 | 18.50 |",
+                                      "| tt | low-power | 12.00 | 15.00 | 17.25 |"]
+    assert "large-signal, 0 dBm in" in table and "large-signal, +6 dBm in" in table
+    assert "small-signal at the bias point" in table and source == "extracted layout"
+    root, spec = copied(made_run, tmp_path)
+    log = spec / "quiet" / "tt_mode_0" / "run.log"
+    log.write_text("Initial Transient Solution\n")
+    with pytest.raises(MeasurementError, match="0 'rl_out_db = number' lines"):
+        datasheet.match_table(open_run(root))
+    log.unlink()
+    with pytest.raises(MeasurementError, match="cannot read|no simulator log"):
+        datasheet.match_table(open_run(root))
+    shutil.rmtree(log.parent)
+    with pytest.raises(MeasurementError, match="no quiet run"):
+        datasheet.match_table(open_run(root))
+    root, spec = copied(made_run, tmp_path / "again")
+    chain = spec / "chain" / "tt_mode_1_pin_dbm_6" / "post.log"
+    chain.write_text(chain.read_text().replace("rl_in_db", "rl_db"))
+    with pytest.raises(MeasurementError, match="no rl_in_db"):
+        datasheet.match_table(open_run(root))
+
+
+# the model with unbalanced baluns
+
+def test_imbalanced_spurs_where_the_run_has_them(made_run, tmp_path):
+    assert datasheet.imbalanced_spurs(open_run(made_run)) == {("tt", 0): (22.5, 24.0), ("tt", 1): (23.5, 25.0)}
+    root, spec = copied(made_run, tmp_path)
+    path = spec / "model" / "tt_imb_1_mode_1" / "model.json"
+    data = json.loads(path.read_text())
+    for change, match in (({"imb": 0.0}, "imb 0.0"), ({"imb": None}, "imb None")):
+        path.write_text(json.dumps({**data, **change}))
+        with pytest.raises(MeasurementError, match=match):
+            datasheet.imbalanced_spurs(open_run(root))
+    broken = json.loads(json.dumps(data))
+    del broken["fitted"]["spur_chain_dbc"]
+    path.write_text(json.dumps(broken))
+    with pytest.raises(MeasurementError, match="no fitted spur_chain_dbc"):
+        datasheet.imbalanced_spurs(open_run(root))
+    shutil.rmtree(path.parent)
+    with pytest.raises(MeasurementError, match="tt_imb_1_mode_1: no run folder"):
+        datasheet.imbalanced_spurs(open_run(root))
+
+
+def test_post_arguments_that_do_not_parse_fail(tmp_path):
+    write(tmp_path / "post.log.cmd", "bash -e -c 'python3 -m mapquad.post powerdown --fin-ghz 15'\n")
+    assert datasheet.post_arguments(tmp_path).fin_ghz == 15.0
+    write(tmp_path / "post.log.cmd", "bash -e -c 'python3 -m mapquad.post powerdown --fin-ghz fifteen'\n")
+    with pytest.raises(MeasurementError, match="do not parse"):
+        datasheet.post_arguments(tmp_path)
