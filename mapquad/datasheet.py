@@ -668,25 +668,31 @@ def settle_curve(run):
     return envelope, args, figures, run.source(folder)
 
 
-def powerdown_folder(run, corner, mode, toggled=False):
-    params = {"mode": str(mode), **({"toggle": "1"} if toggled else {})}
+# the powerdown bench's two input levels: off, a wake and off again at +6 dBm; a wake alone at 0 dBm
+PD_OFF_DBM = 6
+PD_WAKE_DBM = 0
+
+
+def powerdown_folder(run, corner, mode, pin_dbm, toggled=False):
+    """A powerdown run's folder, named as the rows' conditions order them: mode, pin_dbm, toggle."""
+    params = {"mode": str(mode), "pin_dbm": str(pin_dbm), **({"toggle": "1"} if toggled else {})}
     folder = run.spec / "powerdown" / Where(corner, params, None).folder()
     if not folder.is_dir():
         raise MeasurementError(f"{folder}: no powerdown run")
     return folder
 
 
-def powerdown_figures(run, corner, mode, toggled=False):
+def powerdown_figures(run, corner, mode, pin_dbm, toggled=False):
     """A powerdown run's figures, recomputed from powerdown.raw and held to its post log, with the
     idle current that its deck prints from the operating point."""
-    folder = powerdown_folder(run, corner, mode, toggled)
+    folder = powerdown_folder(run, corner, mode, pin_dbm, toggled)
     args, figures = recompute(folder, "powerdown")
     figures["pd_idle_ua"] = printed_figure(folder / "run.log", "pd_idle_ua")
     return folder, args, figures
 
 
 def wake_curve(folder, args):
-    """The 60 GHz envelope of a powerdown run and the time of the last rise of en, its wake at 0 dBm."""
+    """The 60 GHz envelope of a powerdown run and the time en first rises, from which its post reads the wake."""
     path = folder / "powerdown.raw"
     vectors = post.load_vectors(path)
     t = vectors["time"]
@@ -695,7 +701,7 @@ def wake_curve(folder, args):
         raise MeasurementError(f"{path}: the enable pin never rises")
     fin = args.fin_ghz * post.GHZ
     envelope = carrier_envelope(t, post.need(vectors, "vout", path), post.CARRIER * fin, fin, load=args.load)
-    return envelope, rises[-1]
+    return envelope, rises[0]
 
 
 def quiet_folder(run, corner, mode):
@@ -841,7 +847,7 @@ def plot_wake(run, path):
     finals = []
     tops = []
     for mode, toggled, label, colour, style in cases:
-        folder, args, figures = powerdown_figures(run, corner, mode, toggled)
+        folder, args, figures = powerdown_figures(run, corner, mode, PD_WAKE_DBM, toggled)
         sources.add(run.source(folder))
         envelope, rise = wake_curve(folder, args)
         ns = (envelope.t - rise) / post.NS
@@ -857,7 +863,7 @@ def plot_wake(run, path):
     axis.set_ylim(min(finals) - 70.0, max(tops) + 3.0)
     axis.set_xlabel("time after en rises (ns)")
     axis.set_ylabel("60 GHz output power (dBm)")
-    axis.set_title(f"wake at {corner}, 0 dBm in; solid line en's edge, dotted within 1 dB", fontsize=9)
+    axis.set_title(f"wake at {corner}, {PD_WAKE_DBM} dBm in; solid line en's edge, dotted within 1 dB", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="center right")
     source = sources.pop() if len(sources) == 1 else "mixed"
@@ -954,46 +960,64 @@ def typical_table(run):
     return markdown_table(header, rows)
 
 
-POWERDOWN_COLUMNS = (
-    ("pd_idle_ua", "supply, no input (uA)"),
-    ("pd_supply_ua", "supply, +6 dBm in (uA)"),
-    ("pd_vbe_min_v", "least Vbe (V)"),
-    ("pd_tone_dbm", "largest output tone (dBm)"),
-    ("off_ns", "off after en falls (ns)"),
-    ("wake_ns", "wake, 0 dBm in (ns)"),
-    ("wake_pout_dbm", "output after the wake (dBm)"),
-    ("wake_vce_max_v", "highest Vce from the first wake on (V)"),
-)
-TOGGLED_COLUMN = "wake with the mode switched on en's edge (ns)"
+# (figure, heading) of each column, the first group from the +6 dBm run, the second from the 0 dBm run
+POWERDOWN_COLUMNS = {
+    PD_OFF_DBM: (
+        ("pd_idle_ua", "supply, no input (uA)"),
+        ("pd_supply_ua", "supply, +6 dBm in (uA)"),
+        ("pd_vbe_min_v", "least Vbe, +6 dBm in (V)"),
+        ("pd_tone_dbm", "largest output tone, +6 dBm in (dBm)"),
+        ("off_ns", "off after en falls, +6 dBm in (ns)"),
+        ("wake_vbe_min_v", "least Vbe through a wake, +6 dBm in (V)"),
+        ("wake_vce_max_v", "highest Vce from a wake on, +6 dBm in (V)"),
+    ),
+    PD_WAKE_DBM: (
+        ("wake_ns", "wake, 0 dBm in (ns)"),
+        ("wake_pout_dbm", "output after the wake, 0 dBm in (dBm)"),
+    ),
+}
+TOGGLED_COLUMN = "wake with the mode switched on en's edge, 0 dBm in (ns)"
+
+
+def _settings(args):
+    """Every setting of a post script but its folder, to hold the runs of a table to the same ones."""
+    return tuple(sorted((key, value) for key, value in vars(args).items() if key != "dir"))
 
 
 def powerdown_table(run):
-    """The powerdown bench's figures by corner and mode, and the post's settings that they share."""
+    """The powerdown bench's figures by corner and mode, each from the run at its input level, and the
+    post's settings that every run shares: (floor_dbm, tol_db, periods, fin_ghz)."""
     rows = []
     sources = set()
-    settings = set()
+    settings = {}
+
+    def figures_of(corner, mode, pin_dbm, names, toggled=False):
+        folder, args, figures = powerdown_figures(run, corner, mode, pin_dbm, toggled)
+        sources.add(run.source(folder))
+        settings.setdefault(_settings(args), (folder, args))
+        cells = []
+        for name in names:
+            if name not in figures:
+                raise MeasurementError(f"{folder}: no {name} from powerdown.raw")
+            cells.append(figure_text(figures[name]))
+        return cells
+
     for corner in run.corners:
         for mode in (1, 0):
-            folder, args, figures = powerdown_figures(run, corner, mode)
-            sources.add(run.source(folder))
-            settings.add((args.floor_dbm, args.tol_db, args.periods, args.fin_ghz))
             cells = []
-            for name, _ in POWERDOWN_COLUMNS:
-                if name not in figures:
-                    raise MeasurementError(f"{folder}: no {name} from powerdown.raw")
-                cells.append(figure_text(figures[name]))
-            toggled = ""
-            if mode == 1:
-                folder, args, figures = powerdown_figures(run, corner, mode, toggled=True)
-                sources.add(run.source(folder))
-                settings.add((args.floor_dbm, args.tol_db, args.periods, args.fin_ghz))
-                toggled = figure_text(figures["wake_ns"])
+            for pin_dbm, columns in POWERDOWN_COLUMNS.items():
+                cells += figures_of(corner, mode, pin_dbm, [name for name, _ in columns])
+            toggled = figures_of(corner, mode, PD_WAKE_DBM, ["wake_ns"], toggled=True)[0] if mode == 1 else ""
             rows.append([corner, MODES[mode], *cells, toggled])
     if len(settings) != 1:
-        raise MeasurementError(f"the powerdown runs' post scripts differ in their settings: {sorted(settings)}")
-    header = ["corner", "mode", *(text for _, text in POWERDOWN_COLUMNS), TOGGLED_COLUMN]
+        listed = "; ".join(f"{folder}: {' '.join(f'{key}={value}' for key, value in found if key != 'bench')}"
+                           for found, (folder, _) in settings.items())
+        raise MeasurementError(f"the powerdown runs' post scripts differ in their settings: {listed}")
+    header = ["corner", "mode", *(text for columns in POWERDOWN_COLUMNS.values() for _, text in columns),
+              TOGGLED_COLUMN]
     source = sources.pop() if len(sources) == 1 else "mixed"
-    return markdown_table(header, rows), source, settings.pop()
+    (_, args), = settings.values()
+    return markdown_table(header, rows), source, (args.floor_dbm, args.tol_db, args.periods, args.fin_ghz)
 
 
 def match_table(run):
@@ -1176,16 +1200,17 @@ def _generate(run, doc, scratch, with_model):
     pd_table, pd_source, (floor_dbm, tol_db, periods, fin_ghz) = powerdown_table(run)
     blocks["powerdown"] = (
         pd_table + "\n\n"
-        f"Power-down at each corner and mode, powerdown bench on the {pd_source}: en low with +6 dBm at rfin, a wake "
-        f"at +6 dBm, en low again, then a wake at 0 dBm. Supply current (iref's own current not included) with no "
-        f"input, at the deck's operating point, and with +6 dBm in, over the last {periods} input periods before en "
-        f"first rises, and the largest output tone at a multiple of {fin_ghz:g} GHz over the same periods; the least "
-        f"base-emitter voltage of any npn13G2 from the input's full drive until en first rises; the time from en's "
-        f"fall until the 60 GHz tone stays below {floor_dbm:g} dBm; the time from en's last rise until the output "
-        f"stays within {tol_db:g} dB of its final value, and that value; the highest collector-emitter voltage of any npn13G2 from the first wake to the end. "
-        f"The last column is the same wake with the mode switched from low-power to high-output on en's edge (the "
-        f"bench with toggle = 1). Each figure is recomputed from the run's raw file and held to its post log, the "
-        f"idle current read from the deck's own log; {said}."
+        f"Power-down at each corner and mode, powerdown bench on the {pd_source}, each run from the off operating "
+        f"point: at +6 dBm at rfin en low, a wake and en low again; at 0 dBm a wake alone, and in "
+        f"high-output the same wake with the mode switched from low-power on en's edge (the bench with toggle = 1). "
+        f"Supply current (iref's own current not included) with no input, at the deck's operating point, and with "
+        f"+6 dBm in, over the last {periods} input periods before en rises; the largest output tone at a multiple of "
+        f"{fin_ghz:g} GHz over the same periods; the least base-emitter voltage of any npn13G2 from the input's full "
+        f"drive until en rises, and from then until en falls; the time from en's fall until the 60 GHz tone stays "
+        f"below {floor_dbm:g} dBm; the highest collector-emitter voltage of any npn13G2 through the wake and "
+        f"after en falls, to the record's end. From the 0 dBm runs, the time from en's rise until the output stays "
+        f"within {tol_db:g} dB of its final value, and that value. Each figure is recomputed from the run's raw file "
+        f"and held to its post log, the idle current read from the deck's own log; {said}."
     )
     wake = plot_wake(run, scratch / "datasheet_wake.png")
     blocks["wake"] = image(

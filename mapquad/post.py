@@ -15,7 +15,6 @@ from mapquad.measure import (
     carrier_envelope,
     check_settled,
     final_level,
-    final_level,
     flatness,
     max_of,
     mean_power_dbm,

@@ -10,6 +10,7 @@ import pytest
 
 from mapquad import datasheet, post
 from mapquad.errors import MeasurementError
+from powerdown_records import WAKE_TAUS, amplitude, off_ns, powerdown_vectors
 from rawwriter import write_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -368,10 +369,6 @@ EXTRACTED_HEAD = "* The cells of bench x\n* mq_buf, extracted by the project\n* 
 BAND_DBM = {0: (-3.0, -4.0), 1: (-1.0, -2.5)}
 
 
-def amplitude(dbm, load=50.0):
-    return math.sqrt(2.0 * load * 1e-3 * 10 ** (dbm / 10.0))
-
-
 def post_folder(folder, arguments, vectors, name, log=""):
     folder.mkdir(parents=True)
     write_raw(folder / name, vectors)
@@ -399,69 +396,33 @@ def settle_vectors():
     return {"time": t, "vout": level * np.cos(2 * np.pi * 60e9 * t)}
 
 
-# powerdown records: en rises at 1.5 ns, falls at 4 ns and rises again at 6 ns, each edge 100 ps
-# with its half swing 50 ps in; the toggled record has the last rise alone, at 1.5 ns. The 60 GHz
-# tone rises as 1 - exp(-t / tau) from each half swing and falls as exp(-t / tau) from the fall's.
+# powerdown records as the bench makes them (powerdown_records): at +6 dBm off, a wake and off
+# again; at 0 dBm a wake alone, and the toggled wake at 0 dBm. Each record's known answers:
+# supply currents in uA (the idle one at the operating point, where the toggled run is still in
+# low-power), the least Vbe while off and through the wake, the 15 GHz leak while off, the wake's
+# tau and the level after it, the peak Vce.
 POWERDOWN = "powerdown --fin-ghz 15"
-PD_EDGES_NS = (1.5, 4.0, 6.0)
-PD_END_NS = {False: 16.0, True: 17.6}
-PD_FIRST_TAU_NS = 0.3
-PD_OFF_TAU_NS = 0.25
-PD_FLOOR_DBM = -90.0
-# each record's known answers: supply currents in uA, the least Vbe, the 15 GHz leak in
-# power-down, the tone at +6 dBm before the fall, the wake's tau, the level after it, the peak Vce
 PD = {
-    1: {"idle": 1.2, "supply": 1.5, "vbe": -0.35, "tone": -70.0, "on6": -1.5, "tau": 1.0, "pout": -2.5, "vce": 1.25},
-    0: {"idle": 0.8, "supply": 0.9, "vbe": -0.3, "tone": -75.0, "on6": -8.0, "tau": 1.25, "pout": -9.5, "vce": 1.2},
-    "toggled": {"idle": 1.2, "supply": 1.5, "vbe": -0.35, "tone": -70.0, "on6": None, "tau": 1.75, "pout": -2.5,
-                "vce": 1.25},
+    (1, 6): {"idle": 1.2, "supply": 1.5, "vbe": -0.35, "wake_vbe": -0.45, "tone": -70.0, "tau": 0.3, "pout": -1.5,
+             "vce": 1.25},
+    (0, 6): {"idle": 0.8, "supply": 0.9, "vbe": -0.3, "wake_vbe": -0.4, "tone": -75.0, "tau": 0.35, "pout": -8.0,
+             "vce": 1.2},
+    (1, 0): {"idle": 1.2, "supply": 1.1, "vbe": -0.2, "wake_vbe": -0.25, "tone": -82.0, "tau": 1.0, "pout": -2.5,
+             "vce": 1.15},
+    (0, 0): {"idle": 0.8, "supply": 0.7, "vbe": -0.15, "wake_vbe": -0.2, "tone": -85.0, "tau": 1.25, "pout": -9.5,
+             "vce": 1.12},
+    "toggled": {"idle": 0.8, "supply": 0.7, "vbe": -0.15, "wake_vbe": -0.2, "tone": -85.0, "tau": 1.75,
+                "pout": -2.5, "vce": 1.15},
 }
-# the wake in units of tau: 1 - exp(-x) = 10^(-1/20), within 1 dB of the final level
-WAKE_TAUS = -math.log(1.0 - 10 ** (-1.0 / 20.0))
 RL_OUT_DB = {1: 18.5, 0: 17.25}
 
 
-def off_ns(case):
-    # exp(-x / tau) from the level at +6 dBm down to -40 dBm
-    return PD_OFF_TAU_NS * (case["on6"] + 40.0) / 20.0 * math.log(10.0)
+def pd_name(mode, pin_dbm, toggled=False):
+    return f"tt_mode_{mode}_pin_dbm_{pin_dbm}" + ("_toggle_1" if toggled else "")
 
 
-def powerdown_vectors(case, toggled=False):
-    ns = 1e-9
-    t = np.arange(0.0, PD_END_NS[toggled] * ns + 1e-16, 0.25e-12)
-
-    def ramp(start_ns):
-        return np.clip((t - start_ns * ns) / 100e-12, 0.0, 1.0)
-
-    def since(start_ns):
-        return np.maximum(t - (start_ns + 0.05) * ns, 0.0) / ns
-
-    first, fall, last = PD_EDGES_NS
-    if toggled:
-        en = 1.2 * ramp(first)
-        tone = amplitude(case["pout"]) * (1.0 - np.exp(-since(first) / case["tau"]))
-    else:
-        en = 1.2 * (ramp(first) - ramp(fall) + ramp(last))
-        woken = amplitude(case["on6"]) * (1.0 - np.exp(-since(first) / PD_FIRST_TAU_NS))
-        tone = woken * np.exp(-since(fall) / PD_OFF_TAU_NS)
-        tone += amplitude(case["pout"]) * (1.0 - np.exp(-since(last) / case["tau"]))
-    tone += amplitude(PD_FLOOR_DBM)
-    vout = tone * np.cos(2 * np.pi * 60e9 * t) + amplitude(case["tone"]) * np.cos(2 * np.pi * 15e9 * t)
-    off = t < first * ns
-    early = (t > 0.1 * ns) & (t < 0.2 * ns)
-    bump = (t > 5.0 * ns) & (t < 5.1 * ns)
-    return {
-        "time": t, "vout": vout, "isup": np.where(off, case["supply"] * 1e-6, 0.01), "ven": en,
-        # a spike before the input is at full drive, and a dip then, which no figure may read
-        "vce_a": np.where(early, 1.4, np.where(bump, case["vce"], np.where(off, 0.3, 1.1))),
-        "vce_b": np.where(off, 0.2, 1.0),
-        "vbe_a": np.where(early, -0.9, np.where(off, -0.2, 0.85)),
-        "vbe_b": np.where(off, case["vbe"], 0.8),
-    }
-
-
-def powerdown_folder(spec, name, case, toggled=False):
-    return post_folder(spec / "powerdown" / name, POWERDOWN, powerdown_vectors(case, toggled), "powerdown.raw",
+def powerdown_folder(spec, name, case, pin_dbm):
+    return post_folder(spec / "powerdown" / name, POWERDOWN, powerdown_vectors(case, pin_dbm), "powerdown.raw",
                        log=f"pd_idle_ua = {case['idle']:.6e}\n")
 
 
@@ -496,15 +457,16 @@ def made_run(tmp_path_factory):
         write(spec / "model" / f"tt_imb_1_mode_{mode}" / "model.json", json.dumps(model))
         (spec / "model" / f"tt_imb_1_mode_{mode}" / "cells.spice").write_text(EXTRACTED_HEAD)
         rows.append(f"model_spur_agree,tt imb=1 mode={mode},1.5,dB,configured")
-        powerdown = powerdown_folder(spec, f"tt_mode_{mode}", PD[mode])
-        rows.append(f"pd_supply_idle,tt mode={mode},{PD[mode]['idle']:.6e},uA,configured")
-        rows.append(f"pd_wake,tt mode={mode},{powerdown['wake_ns']:.10g},ns,configured")
-        rows.append(f"pd_vbe,tt mode={mode},{powerdown['pd_vbe_min_v']:.10g},V,configured")
+        off = powerdown_folder(spec, pd_name(mode, 6), PD[(mode, 6)], 6)
+        wake = powerdown_folder(spec, pd_name(mode, 0), PD[(mode, 0)], 0)
+        rows.append(f"pd_supply_idle,tt mode={mode} pin_dbm=6,{PD[(mode, 6)]['idle']:.6e},uA,configured")
+        rows.append(f"pd_wake,tt mode={mode} pin_dbm=0,{wake['wake_ns']:.10g},ns,configured")
+        rows.append(f"pd_vbe,tt mode={mode} pin_dbm=6,{off['pd_vbe_min_v']:.10g},V,configured")
         quiet = write(spec / "quiet" / f"tt_mode_{mode}" / "run.log",
                       f"Initial Transient Solution\nrl_out_db = {RL_OUT_DB[mode]:.6e}\n").parent
         (quiet / "cells.spice").write_text(EXTRACTED_HEAD)
-    toggled = powerdown_folder(spec, "tt_mode_1_toggle_1", PD["toggled"], toggled=True)
-    rows.append(f"pd_wake_toggled,tt mode=1 toggle=1,{toggled['wake_ns']:.10g},ns,configured")
+    toggled = powerdown_folder(spec, pd_name(1, 0, toggled=True), PD["toggled"], 0)
+    rows.append(f"pd_wake_toggled,tt mode=1 pin_dbm=0 toggle=1,{toggled['wake_ns']:.10g},ns,configured")
     rows.insert(0, "pout_ho,tt mode=1 pin_dbm=0,-2.5,dBm,configured")
     settle = post_folder(spec / "settle" / "tt", SETTLE, settle_vectors(), "settle.raw")
     rows.append(f"settle_to_ho,tt,{settle['settle_ho_ns']:.10g},ns,configured")
@@ -517,11 +479,11 @@ def made_run(tmp_path_factory):
         "| Model's worst spur against the transistors', baluns unbalanced | at most 3 | 1.5 | dB | tt imb=1 mode=0 "
         "| 1.5 | 1.5 | met |\n",
         "| Model against transistors at an unfitted level | at most 1.5 | 0.6 | dB | tt mode=1 | 0.4 | 0.6 | met |\n",
-        "| Supply current in power-down, no input | at most 5 | 1.2 | uA | tt mode=1 | 0.8 | 1.2 | met |\n",
-        "| Least Vbe in power-down | at least -1 | -0.35 | V | tt mode=1 | -0.35 | -0.3 | met |\n",
-        "| Wake at 0 dBm | at most 20 | 2.7739 | ns | tt mode=0 | 2.2191 | 2.7739 | met |\n",
-        "| Wake at 0 dBm with the mode switched | at most 20 | 3.8835 | ns | tt mode=1 toggle=1 | 3.8835 | 3.8835 "
-        "| met |\n",
+        "| Supply current in power-down, no input | at most 5 | 1.2 | uA | tt mode=1 pin_dbm=6 | 0.8 | 1.2 | met |\n",
+        "| Least Vbe in power-down | at least -1 | -0.35 | V | tt mode=1 pin_dbm=6 | -0.35 | -0.3 | met |\n",
+        "| Wake at 0 dBm | at most 20 | 2.7739 | ns | tt mode=0 pin_dbm=0 | 2.2191 | 2.7739 | met |\n",
+        "| Wake at 0 dBm with the mode switched | at most 20 | 3.8835 | ns | tt mode=1 pin_dbm=0 toggle=1 | 3.8835 "
+        "| 3.8835 | met |\n",
     ]))
     write(root / "signoff_run" / "mq_buf" / "report.json",
           json.dumps({"figures": {"mq_buf.area_um2": 2123.32, "mq_buf.wiring_fF": 59.8}, "verdict": "PASS"}))
@@ -558,8 +520,7 @@ def test_datasheet_without_the_model(made_run, tmp_path):
     assert "commit abc1234" in text and "| `mq_buf` | 2120 | 59.8 | SIGNOFF PASS |" in text
     assert "| Model against transistors (`model_agree`) | at most 1.5 dB | 0.500 | 0.500 dB | tt mode=1 |" in text
     assert "met, pending" in text
-    assert "| tt | high-output | 1.200 | 1.500 | -0.350 | -70.0 | 1.109 | 2.22 | -2.50 | 1.250 | 3.88 |" in text
-    assert "| tt | low-power | 0.800 | 0.900 | -0.300 | -75.0 | 0.924 | 2.77 | -9.50 | 1.200 |  |" in text
+    assert HIGH_PD_LINE in text and LOW_PD_LINE in text
     assert "| tt | high-output | 13.00 | 16.00 | 18.50 |\n| tt | low-power | 12.00 | 15.00 | 17.25 |" in text
     for name in ("pout", "band", "spurs", "pdc", "settle", "wake"):
         assert (doc / f"datasheet_{name}.png").stat().st_size > 1000
@@ -649,7 +610,7 @@ def test_worst_column_in_three_or_four_digits_and_garbled_worst_fails(made_run, 
     root = tmp_path / "project"
     shutil.copytree(made_run, root, symlinks=True)
     table = datasheet.electrical_table(open_run(root))
-    assert "| -2.50 dBm | tt mode=1 pin_dbm=0 |" in table and "| 2.77 ns | tt mode=0 |" in table
+    assert "| -2.50 dBm | tt mode=1 pin_dbm=0 |" in table and "| 2.77 ns | tt mode=0 pin_dbm=0 |" in table
     table = root / "signoff_run" / "mapquad" / "spec" / "table.md"
     table.write_text(table.read_text().replace("| 2.7739 | ns |", "| 2.77x | ns |"))
     with pytest.raises(MeasurementError, match="worst of pd_wake"):
@@ -685,13 +646,13 @@ def test_value_printed_by_a_deck_is_held_to_its_simulator_log(made_run, tmp_path
     values = spec / "values.csv"
     text = values.read_text()
     # within the seven digits of ngspice's print, and a factor of 2 off
-    values.write_text(text.replace("tt mode=1,1.200000e+00,uA", "tt mode=1,1.2000004,uA"))
+    values.write_text(text.replace("tt mode=1 pin_dbm=6,1.200000e+00,uA", "tt mode=1 pin_dbm=6,1.2000004,uA"))
     open_run(root).check_values()
-    values.write_text(text.replace("tt mode=1,1.200000e+00,uA", "tt mode=1,2.4,uA"))
+    values.write_text(text.replace("tt mode=1 pin_dbm=6,1.200000e+00,uA", "tt mode=1 pin_dbm=6,2.4,uA"))
     with pytest.raises(MeasurementError, match="run.log: pd_idle_ua = 1.2, values.csv 2.4"):
         open_run(root).check_values()
     values.write_text(text)
-    log = spec / "powerdown" / "tt_mode_0" / "run.log"
+    log = spec / "powerdown" / "tt_mode_0_pin_dbm_6" / "run.log"
     log.write_text(log.read_text().replace("pd_idle_ua", "pd_idle"))
     with pytest.raises(MeasurementError, match="no pd_idle_ua in post.log or run.log"):
         open_run(root).check_values()
@@ -715,43 +676,61 @@ def test_model_value_is_held_to_its_model_json(made_run, tmp_path):
 
 # power-down
 
-@pytest.mark.parametrize("mode, toggled", [(1, False), (0, False), (1, True)], ids=["high", "low", "toggled"])
-def test_powerdown_figures_have_their_known_answers(made_run, mode, toggled):
-    case = PD["toggled" if toggled else mode]
-    folder, _, figures = datasheet.powerdown_figures(open_run(made_run), "tt", mode, toggled)
-    assert folder.name == f"tt_mode_{mode}" + ("_toggle_1" if toggled else "")
+PD_RUNS = [(1, 6, False), (0, 6, False), (1, 0, False), (0, 0, False), (1, 0, True)]
+
+
+def pd_case(mode, pin_dbm, toggled):
+    return PD["toggled" if toggled else (mode, pin_dbm)]
+
+
+@pytest.mark.parametrize("mode, pin_dbm, toggled", PD_RUNS, ids=["high_6", "low_6", "high_0", "low_0", "toggled"])
+def test_powerdown_figures_have_their_known_answers(made_run, mode, pin_dbm, toggled):
+    case = pd_case(mode, pin_dbm, toggled)
+    folder, _, figures = datasheet.powerdown_figures(open_run(made_run), "tt", mode, pin_dbm, toggled)
+    assert folder.name == pd_name(mode, pin_dbm, toggled)
     assert figures["pd_idle_ua"] == case["idle"]
     assert figures["pd_supply_ua"] == pytest.approx(case["supply"], rel=1e-9)
-    # the spike of Vce and the dip of Vbe before the input's full drive are not read
+    # the spike of Vce and the dip of Vbe before the input's full drive are not read, nor the wake's dip while off
     assert figures["pd_vbe_min_v"] == case["vbe"]
+    assert figures["wake_vbe_min_v"] == case["wake_vbe"]
     assert figures["wake_vce_max_v"] == case["vce"]
     assert figures["pd_tone_dbm"] == pytest.approx(case["tone"], abs=0.05)
     assert figures["wake_ns"] == pytest.approx(WAKE_TAUS * case["tau"], abs=0.01)
     assert figures["wake_pout_dbm"] == pytest.approx(case["pout"], abs=0.01)
-    if toggled:
-        assert "off_ns" not in figures
-    else:
+    if pin_dbm == 6:
         assert figures["off_ns"] == pytest.approx(off_ns(case), abs=0.003)
+    else:
+        assert "off_ns" not in figures
 
 
-def test_wake_curve_starts_at_the_last_rise_of_en(made_run):
+def test_wake_curve_starts_where_en_rises(made_run):
     run = open_run(made_run)
-    for mode, toggled, rise_ns in ((1, False, 6.05), (1, True, 1.55)):
-        folder, args, figures = datasheet.powerdown_figures(run, "tt", mode, toggled)
+    for mode, pin_dbm, toggled, rise_ns in ((1, 0, False, 1.55), (0, 0, False, 1.55), (1, 0, True, 1.55),
+                                            (1, 6, False, 2.35)):
+        folder, args, figures = datasheet.powerdown_figures(run, "tt", mode, pin_dbm, toggled)
         envelope, rise = datasheet.wake_curve(folder, args)
         assert rise / 1e-9 == pytest.approx(rise_ns, abs=1e-4)
-        settled = envelope.t >= rise + (figures["wake_ns"] + 0.1) * 1e-9
+        settled = (envelope.t >= rise + (figures["wake_ns"] + 0.1) * 1e-9) & (envelope.t <= 14.0e-9)
         assert np.all(np.abs(envelope.dbm[settled] - figures["wake_pout_dbm"]) < 1.0)
 
 
 def test_powerdown_table_rows_by_corner_and_mode(made_run):
     table, source, settings = datasheet.powerdown_table(open_run(made_run))
     lines = table.splitlines()
-    assert lines[0].startswith("| corner | mode | supply, no input (uA) | supply, +6 dBm in (uA) |")
-    assert lines[2] == "| tt | high-output | 1.200 | 1.500 | -0.350 | -70.0 | 1.109 | 2.22 | -2.50 | 1.250 | 3.88 |"
-    assert lines[3] == "| tt | low-power | 0.800 | 0.900 | -0.300 | -75.0 | 0.924 | 2.77 | -9.50 | 1.200 |  |"
+    assert lines[0] == (
+        "| corner | mode | supply, no input (uA) | supply, +6 dBm in (uA) | least Vbe, +6 dBm in (V) "
+        "| largest output tone, +6 dBm in (dBm) | off after en falls, +6 dBm in (ns) "
+        "| least Vbe through a wake, +6 dBm in (V) | highest Vce from a wake on, +6 dBm in (V) "
+        "| wake, 0 dBm in (ns) | output after the wake, 0 dBm in (dBm) "
+        "| wake with the mode switched on en's edge, 0 dBm in (ns) |")
+    assert lines[2] == HIGH_PD_LINE
+    assert lines[3] == LOW_PD_LINE
     assert source == "extracted layout"
     assert settings == (-40.0, 1.0, 16, 15.0)
+
+
+HIGH_PD_LINE = "| tt | high-output | 1.200 | 1.500 | -0.350 | -70.0 | 1.109 | -0.450 | 1.250 | 2.22 | -2.50 | 3.88 |"
+LOW_PD_LINE = "| tt | low-power | 0.800 | 0.900 | -0.300 | -75.0 | 0.924 | -0.400 | 1.200 | 2.77 | -9.50 |  |"
 
 
 def test_powerdown_worst_of_the_modes_in_both_orders(made_run, tmp_path):
@@ -770,15 +749,21 @@ def test_powerdown_worst_of_the_modes_in_both_orders(made_run, tmp_path):
 
 def test_powerdown_run_missing_or_garbled_fails(made_run, tmp_path):
     root, spec = copied(made_run, tmp_path)
-    folder = spec / "powerdown" / "tt_mode_0"
-    log = (folder / "run.log").read_text()
+    off = spec / "powerdown" / pd_name(0, 6)
+    wake = spec / "powerdown" / pd_name(0, 0)
+    log = (off / "run.log").read_text()
     cases = [
-        (folder / "run.log", log.replace("pd_idle_ua", "pd_idle"), "0 'pd_idle_ua = number' lines"),
-        (folder / "run.log", log + "pd_idle_ua = 2.0e+00\n", "2 'pd_idle_ua = number' lines"),
-        (folder / "run.log", log + "Warning: transient op started\n", "operating point failed"),
-        (folder / "post.log", (folder / "post.log").read_text().replace("wake_ns = 2.7", "wake_ns = 5.4"),
+        (off / "run.log", log.replace("pd_idle_ua", "pd_idle"), "0 'pd_idle_ua = number' lines"),
+        (off / "run.log", log + "pd_idle_ua = 2.0e+00\n", "2 'pd_idle_ua = number' lines"),
+        (off / "run.log", log + "Warning: transient op started\n", "operating point failed"),
+        (off / "post.log", (off / "post.log").read_text().replace("off_ns = 0.9", "off_ns = 1.8"),
+         "off_ns from powerdown.raw"),
+        (wake / "post.log", (wake / "post.log").read_text().replace("wake_ns = 2.7", "wake_ns = 5.4"),
          "wake_ns from powerdown.raw"),
-        (folder / "post.log.cmd", "python3 -m mapquad.post settle --to-ho-ns 1 --to-lp-ns 3\n", "expected powerdown"),
+        (wake / "post.log.cmd", "python3 -m mapquad.post settle --to-ho-ns 1 --to-lp-ns 3\n", "expected powerdown"),
+        # a setting that changes none of the 0 dBm run's figures, so that only the comparison can catch it
+        (wake / "post.log.cmd", "python3 -m mapquad.post powerdown --fin-ghz 15 --floor-dbm -45\n",
+         rf"differ in their settings: .*{pd_name(0, 0)}: .*floor_dbm=-45"),
     ]
     for path, text, match in cases:
         before = path.read_text()
@@ -787,16 +772,31 @@ def test_powerdown_run_missing_or_garbled_fails(made_run, tmp_path):
             datasheet.powerdown_table(open_run(root))
         path.write_text(before)
     datasheet.powerdown_table(open_run(root))
-    raw = (folder / "powerdown.raw").read_bytes()
-    (folder / "powerdown.raw").unlink()
-    with pytest.raises(MeasurementError, match="powerdown.raw"):
+    for folder in (off, wake):
+        raw = (folder / "powerdown.raw").read_bytes()
+        (folder / "powerdown.raw").unlink()
+        with pytest.raises(MeasurementError, match=f"{folder.name}/powerdown.raw"):
+            datasheet.powerdown_table(open_run(root))
+        (folder / "powerdown.raw").write_bytes(raw)
+    datasheet.powerdown_table(open_run(root))
+    for mode, pin_dbm, toggled in PD_RUNS:
+        name = pd_name(mode, pin_dbm, toggled)
+        shutil.move(spec / "powerdown" / name, tmp_path / name)
+        with pytest.raises(MeasurementError, match=f"{name}: no powerdown run"):
+            datasheet.powerdown_table(open_run(root))
+        if pin_dbm == 0:
+            with pytest.raises(MeasurementError, match=f"{name}: no powerdown run"):
+                datasheet.plot_wake(open_run(root), tmp_path / "wake.png")
+        shutil.move(tmp_path / name, spec / "powerdown" / name)
+
+
+def test_powerdown_run_at_the_wrong_input_level_fails(made_run, tmp_path):
+    # the +6 dBm folder holding a wake alone gives no time off after en falls
+    root, spec = copied(made_run, tmp_path)
+    shutil.rmtree(spec / "powerdown" / pd_name(0, 6))
+    powerdown_folder(spec, pd_name(0, 6), PD[(0, 0)], 0)
+    with pytest.raises(MeasurementError, match=f"{pd_name(0, 6)}: no off_ns from powerdown.raw"):
         datasheet.powerdown_table(open_run(root))
-    (folder / "powerdown.raw").write_bytes(raw)
-    shutil.rmtree(spec / "powerdown" / "tt_mode_1_toggle_1")
-    with pytest.raises(MeasurementError, match="tt_mode_1_toggle_1: no powerdown run"):
-        datasheet.powerdown_table(open_run(root))
-    with pytest.raises(MeasurementError, match="tt_mode_1_toggle_1: no powerdown run"):
-        datasheet.plot_wake(open_run(root), tmp_path / "wake.png")
 
 
 def test_wake_plot_is_a_small_png(made_run, tmp_path):

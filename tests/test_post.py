@@ -10,6 +10,7 @@ import pytest
 
 from mapquad import post
 from mapquad.errors import MeasurementError, check_operating_point
+import powerdown_records
 from rawwriter import raw_bytes, write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -611,3 +612,80 @@ def test_stages_settling_after_the_input(tmp_path, capsys, monkeypatch, tone_on_
     code, out, err = run(["stages", "--step-ns", "0.3", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
     assert code == 0, err
     assert figures(out)["settle_ns"] == pytest.approx(expected_ns, abs=0.02)
+
+
+# powerdown: records shaped as the bench drives them (powerdown_records), on a jittered time grid
+
+PD_CASE = {"supply": 1.5, "vbe": -0.35, "wake_vbe": -0.45, "tone": -70.0, "tau": 0.3, "pout": -1.5, "vce": 1.25}
+PD_WAKE_CASE = {"supply": 0.7, "vbe": -0.15, "wake_vbe": -0.2, "tone": -82.0, "tau": 1.25, "pout": -9.5, "vce": 1.15}
+PD_NAMES = {"pd_supply_ua", "pd_tone_dbm", "pd_vbe_min_v", "wake_vce_max_v", "wake_ns", "wake_pout_dbm",
+            "wake_vbe_min_v"}
+
+
+def powerdown_record(folder, case, pin_dbm, **options):
+    t = jittered_time(powerdown_records.END_NS[pin_dbm] * 1e-9, 0.5e-12)
+    vectors = powerdown_records.powerdown_vectors(case, pin_dbm, t=t, **options)
+    write_raw(folder / "powerdown.raw", vectors)
+    return vectors
+
+
+def powerdown_figures(folder, capsys, monkeypatch):
+    code, out, err = run(["powerdown", "--fin-ghz", "15"], capsys, monkeypatch, folder)
+    assert code == 0, err
+    return figures(out)
+
+
+def test_powerdown_at_6_dbm_has_its_known_answers(tmp_path, capsys, monkeypatch):
+    # off with the input on, a wake, off again; the Vce spike and Vbe dip before the input's full
+    # drive are not read, nor the wake's Vbe dip as a power-down figure
+    powerdown_record(tmp_path, PD_CASE, 6)
+    found = powerdown_figures(tmp_path, capsys, monkeypatch)
+    assert set(found) == PD_NAMES | {"off_ns"}
+    assert found["pd_supply_ua"] == pytest.approx(PD_CASE["supply"], rel=1e-9)
+    assert found["pd_tone_dbm"] == pytest.approx(PD_CASE["tone"], abs=0.05)
+    assert found["pd_vbe_min_v"] == PD_CASE["vbe"]
+    assert found["wake_vbe_min_v"] == PD_CASE["wake_vbe"]
+    assert found["wake_vce_max_v"] == PD_CASE["vce"]
+    assert found["wake_ns"] == pytest.approx(powerdown_records.WAKE_TAUS * PD_CASE["tau"], abs=0.01)
+    assert found["wake_pout_dbm"] == pytest.approx(PD_CASE["pout"], abs=0.01)
+    assert found["off_ns"] == pytest.approx(powerdown_records.off_ns(PD_CASE), abs=0.003)
+
+
+def test_powerdown_at_0_dbm_is_a_wake_alone(tmp_path, capsys, monkeypatch):
+    powerdown_record(tmp_path, PD_WAKE_CASE, 0)
+    found = powerdown_figures(tmp_path, capsys, monkeypatch)
+    assert set(found) == PD_NAMES
+    assert found["pd_supply_ua"] == pytest.approx(PD_WAKE_CASE["supply"], rel=1e-9)
+    assert found["pd_tone_dbm"] == pytest.approx(PD_WAKE_CASE["tone"], abs=0.05)
+    assert found["pd_vbe_min_v"] == PD_WAKE_CASE["vbe"]
+    assert found["wake_vbe_min_v"] == PD_WAKE_CASE["wake_vbe"]
+    assert found["wake_vce_max_v"] == PD_WAKE_CASE["vce"]
+    assert found["wake_ns"] == pytest.approx(powerdown_records.WAKE_TAUS * PD_WAKE_CASE["tau"], abs=0.01)
+    assert found["wake_pout_dbm"] == pytest.approx(PD_WAKE_CASE["pout"], abs=0.01)
+
+
+def test_powerdown_without_the_enable_vector_fails(tmp_path, capsys, monkeypatch):
+    t = jittered_time(powerdown_records.END_NS[6] * 1e-9, 0.5e-12)
+    vectors = powerdown_records.powerdown_vectors(PD_CASE, 6, t=t)
+    del vectors["ven"]
+    write_raw(tmp_path / "powerdown.raw", vectors)
+    code, out, err = run(["powerdown", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 1 and out == ""
+    assert "no vector ven" in err
+
+
+def test_powerdown_tone_that_stays_loud_after_en_falls_fails(tmp_path, capsys, monkeypatch):
+    # decaying with a 100 ns time constant, the tone is still near its level 4 ns after the fall
+    powerdown_record(tmp_path, PD_CASE, 6, off_tau_ns=100.0)
+    code, out, err = run(["powerdown", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 1 and out == ""
+    assert "stays above -40 dBm to the record's end" in err
+
+
+@pytest.mark.parametrize("pin_dbm, edges_ns", [(6, (1.0, 14.3)), (0, (1.0, None)), (0, (0.1, None))])
+def test_powerdown_enable_that_rises_too_early_fails(tmp_path, capsys, monkeypatch, pin_dbm, edges_ns):
+    # the off window needs 16 input periods after the input's full drive at 0.3 ns: en low until 1.37 ns
+    powerdown_record(tmp_path, PD_CASE if pin_dbm == 6 else PD_WAKE_CASE, pin_dbm, edges_ns=edges_ns)
+    code, out, err = run(["powerdown", "--fin-ghz", "15"], capsys, monkeypatch, tmp_path)
+    assert code == 1 and out == ""
+    assert "must stay low for a window after the input comes on" in err

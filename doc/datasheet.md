@@ -171,9 +171,9 @@ that an input at rfin does not switch the units on at its peaks. The iref pin ke
 20 uA, which the supply currents below do not include. When en rises, the lines and the replica
 loop come back from ground and the output follows them.
 
-The powerdown bench holds +6 dBm at rfin with en low, wakes the IP, powers it down again, and
-wakes it once more with 0 dBm in. A second run wakes it with the mode switched from low-power to
-high-output on the same edge.
+The powerdown bench starts each run from the off operating point. At +6 dBm at rfin it holds en
+low, wakes the IP and powers it down again; at 0 dBm it wakes the IP alone in each mode, and once
+more with the mode switched from low-power to high-output on en's edge.
 
 <!-- generated: powerdown -->
 Not yet generated: the powerdown bench is newer than the sign-off run above.
@@ -181,8 +181,8 @@ Not yet generated: the powerdown bench is newer than the sign-off run above.
 
 ### Wake
 
-The plot follows the 60 GHz envelope, averaged over one input period, through the last wake of
-the bench. The wake is read on the tone alone, because the buffer's self-heating moves its
+The plot follows the 60 GHz envelope, averaged over one input period, through the wake of the
+0 dBm runs. The wake is read on the tone alone, because the buffer's self-heating moves its
 current for a few nanoseconds after the tone has settled.
 
 <!-- generated: wake -->
