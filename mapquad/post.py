@@ -349,7 +349,7 @@ def parser():
     split.add_argument("--periods", type=int, default=30)
     split.add_argument("--step-ns", type=float, required=True, help="when the input reaches full drive")
 
-    sleep = benches.add_parser("powerdown", parents=[common], help="off with the input on, wake, off again")
+    sleep = benches.add_parser("powerdown", parents=[common], help="off with the input on, a wake, and off again where en falls")
     sleep.add_argument("--fin-ghz", type=float, default=15.0)
     sleep.add_argument("--periods", type=int, default=16)
     sleep.add_argument("--on-ns", type=float, default=0.3, help="when the input reaches full drive")

@@ -83,7 +83,7 @@ C {lab_pin.sym} 40 70 0 1 {name=l27 sel=true lab=gnd}
 N 20 40 140 40 {lab=gnd}
 C {lab_pin.sym} 140 40 0 1 {name=l28 sel=true lab=gnd}
 T {pd high in power-down} 110 -22 0 0 0.25 0.25 {}
-T {buffer replica loop: high-output buffer scaled about 1/60} 540 -1000 0 0 0.4 0.4 {}
+T {buffer replica loop: about 1/60 of the high-output buffer current; its resistors are set for the buffer current over the corners, not scaled from the buffer} 540 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -860 0 0 {name=Msense w=4u l=0.5u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 N 620 -830 640 -830 {lab=sense}
 C {lab_pin.sym} 640 -830 0 1 {name=l29 sel=true lab=sense}
@@ -238,7 +238,7 @@ N 2420 40 2540 40 {lab=gnd}
 C {lab_pin.sym} 2540 40 0 1 {name=l96 sel=true lab=gnd}
 T {one npn13G2, Nx = 1: about 400 ohm out} 2510 -22 0 0 0.25 0.25 {}
 T {resistors folded in series: each piece is shortened by its share of the end resistance that every piece adds (18 ohm in rsil, 140 ohm in rppd), so that each chain equals its single bar} -60 950 0 0 0.4 0.4 {}
-T {1.36 kohm: the high-output emitter scaled; six pieces of 15.55 um} -40 1040 0 0 0.25 0.25 {}
+T {1.36 kohm: 183 mV at 134 uA, sets the replica current; six pieces of 15.55 um} -40 1040 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 0 1150 0 0 {name=Remit_1 w=0.5e-6 l=15.55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 0 1120 0 1100 {lab=remit}
 C {lab_pin.sym} 0 1100 0 0 {name=l101 sel=true lab=remit}
@@ -269,7 +269,7 @@ N 1500 1120 1500 1100 {lab=remit_j5}
 C {lab_pin.sym} 1500 1100 0 0 {name=l111 sel=true lab=remit_j5}
 N 1500 1180 1500 1200 {lab=gnd}
 C {lab_pin.sym} 1500 1200 0 0 {name=l112 sel=true lab=gnd}
-T {15 kohm: the 650 ohm feed scaled; short, so no slow pole; three pieces of 9.48 um} -40 1260 0 0 0.25 0.25 {}
+T {15 kohm: with the 55 fF bypass a doublet near 190 MHz (0.8 ns), short beside the 5 ns settling; three pieces of 9.48 um} -40 1260 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 1370 0 0 {name=Rbase_1 w=0.5e-6 l=9.48e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 0 1340 0 1320 {lab=vbb}
 C {lab_pin.sym} 0 1320 0 0 {name=l113 sel=true lab=vbb}

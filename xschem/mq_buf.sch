@@ -10,7 +10,7 @@ T {650 ohm base feed} 140 -436 0 0 0.25 0.25 {}
 T {nx=6 for output current} 470 -262 0 0 0.25 0.25 {}
 T {0.94 pF emitter bypass} 340 -100 0 0 0.25 0.25 {}
 T {58 ohm: low-power emitter, 2.5 mA} 580 -100 0 0 0.25 0.25 {}
-T {9 ohm and the switch in parallel: 9.2 ohm, 8 mA} 800 -100 0 0 0.25 0.25 {}
+T {9 ohm and the switch in parallel with the 58 ohm: about 9.7 ohm, 8 mA} 800 -100 0 0 0.25 0.25 {}
 T {200 um: about 3 ohm on} 1000 -40 0 0 0.25 0.25 {}
 T {vbb holds one level: the mode acts on the emitter} 580 -80 0 0 0.25 0.25 {}
 N 100 -300 170 -300 {lab=in}
