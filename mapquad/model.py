@@ -290,8 +290,8 @@ class Passives:
 LEVELS_DBM = (0.0, 3.0, 6.0)
 # the chain at a level of the fit and at one between two of them, which the fit does not use
 CHAIN_DBM = (0.0, 1.5)
-# the buffer's bias rings for about 8 ns after each drive step (low-power, ff_cold), so a block
-# window 4 ns after its step is held to twice the chain's bound; the chain keeps the post's
+# a block window 4 ns after its step is held to twice the chain's bound (the buffer's bias rang
+# for 8 ns in the first design; it now settles within 2.4 ns); the chain keeps the post's
 BLOCK_TONE_DB = 0.2
 BLOCK_SUPPLY = 0.02
 RAMP = 100e-12

@@ -317,46 +317,156 @@ the table comes from them.
 
 ## Bias generator
 
-The 20 uA reference is sunk by a long NMOS diode (the pin sits near 0.57 V at typical) and
-copied once, 1:1, into the drive node of a single replica loop. The replica is an npn13G2
-(Nx = 1) scaled from the buffer by about 1/70: rsil emitter, rppd base resistor in place of
-the 650 ohm feed, both switched with the mode. Its collector is loaded by a PMOS diode
-(Msense), and a one-fifth copy of that diode (Mgain) is compared with the NMOS sink at the
-drive node, so the loop holds the replica at five times the reference, about 117 uA at
-typical, in both modes. The drive node sets the PMOS output stage on vbb, which also carries
-the replica's base current, so the buffer's base current never reaches the replica. The
-dominant pole is a Miller capacitor from vbb to the drive node with a 5.7 kohm zero resistor;
-a second capacitor is switched in for low-power, where the replica's smaller emitter resistor
-raises the loop gain by about 2.3. A 6 x 6 um cap_cmim (about 55 fF, Cbase_bypass) from vbb to
-the replica's base bypasses its base resistor (52 kohm in high-output, about 15 kohm in
-low-power) above some 50 MHz, so the base node's own capacitance no longer makes a pole near
-the crossover.
+The bias generator holds three lines: vbb, the buffer's base line, and vb1 and vb2, the
+doublers' base lines (through each balun's centre tap, 2 kohm and 0.6 pF). The mode acts
+inside the doublers and the buffer (their emitter resistances), so every line has one level in
+both modes and the cell has no mode pin. Its pins are vcc, gnd, iref, en (1 = on) and pd, the
+inverse of en for doubler one's input switch.
 
-The doubler base lines are Vbe multipliers on an npn13G2 (Nx = 1), each fed from Msense's
-gate (eight-fifths of the replica current, about 190 uA). The mode acts inside the doublers
-(their self-bias resistors), so each line has one level in both modes: Vbe(1 + Rlevel/Rbottom),
-with Rlevel in rsil (vb1 97 um, vb2 155 um, 0.5 um wide) and Rbottom in rppd (15 um). rsil rises
-3100 ppm/K and rppd 170 ppm/K, so the ratio grows with temperature and takes back part of the
-Vbe's fall. Levels at typical with 5 uA drawn at each centre tap, from the bias bench: vb1
-0.914 V and vb2 0.990 V in both modes, vbb 0.979 and 0.862 V. Over the slow corners (-40 to
-85 C) vb1 falls 0.66 mV/K and vb2 0.48 mV/K.
+**Reference.** The 20 uA into iref is sunk by a long NMOS diode, Mref (4/4 um; the pin sits
+at 0.546 V at typical). Two pairs of copies take 40 uA each: Msink sinks from the loop's drive
+node, Mline_sink from the line reference. Each pair reaches its node through an NMOS cascode
+whose gate is en (Msink_switch, Mline_switch), so power-down opens the sink without moving
+the mirror's own gate.
 
-| line | level | temperature slope |
-|---|---|---|
-| vbb | Rbase_step and Remit_step (added in high-output), Rbase_low and Remit_low | set by the buffer scaling: rsil emitter |
-| vb1 | Rvb1_level (rsil) against Rvb1_bottom (rppd) | the rsil share of the ratio |
-| vb2 | Rvb2_level (rsil) against Rvb2_bottom (rppd) | the rsil share of the ratio |
+**Replica loop (vbb).** Qreplica is one npn13G2 (Nx = 1) with a 1.36 kohm rsil emitter
+(Remit) and a 15 kohm rppd base resistor (Rbase) from vbb. Its collector, sense, is loaded by a
+PMOS diode (Msense, ten 4/0.5 um units), and Mgain (three of the same units) copies 3/10 of
+its current into drive against the 40 uA sink, so the loop holds the replica at
+40 uA x 10/3, 134.8 uA at typical (operating point of the bias bench's deck, extracted cell).
+drive sets the PMOS output stage Mout (30/0.25 um, four fingers) on vbb; Rload (24.5 kohm)
+keeps Mout on when the buffer draws nothing. The dominant pole is Cmiller (200 fF) from vbb to
+drive through Rzero (6.2 kohm). A 55 fF capacitor (Cbase_bypass) across Rbase makes a doublet
+near 190 MHz, 0.8 ns, short beside the 5 ns that the wake and the drive step allow. The
+replica is not a scaled copy of the buffer: its current is about 1/60 of the buffer's in
+high-output, its emitter 140 times the buffer's 9.7 ohm and its base resistor 23 times the
+buffer's 650 ohm feed. The resistors were set by measurement for the buffer's current over
+the corners, and the buffer current moves 1.38 times as much as the reference (the row on the
+reference's tolerance, below).
 
-10 nA into any node of the cell moves no line by more than 0.5 mV (the
-replica base in high-output), and each doubler line has 0.4 to 0.5 kohm output resistance at
-typical. The cell has 12 sg13_lv devices and three npn13G2 and draws 0.48 to 0.58 mA. The loop
-bench opens three loops, each at one pin on a labelled net: the replica loop at the gain stage's
-drain (drive), where the local loop through the Miller capacitor also passes, and each
-multiplier at its npn13G2's base (vb1_base, vb2_base). The worst margin is the replica loop's,
-64.2 degrees at ff_cold in high-output on the schematic and 56.4 degrees at ff_cold in
-low-power on the drawn cell (tables under Layout / mq_bias); the multipliers keep 96 degrees or
-more.
+**Lines (vb1, vb2).** Each is a Vbe multiplier on its own npn13G2 (Nx = 1): Vbe (1 + Rlevel /
+Rbottom), Rlevel in rsil (vb1 1.32 kohm, vb2 2.10 kohm) and Rbottom in rppd (15 um, about
+7.8 kohm, so about 100 uA through the string). The multipliers are fed by five copies each of a
+PMOS diode (Mline_ref, 7.6/0.2 um) that carries the second 40 uA, about 200 uA a line. The line
+reference is separate from the replica loop, so the loop's transient after a drive step or a
+wake does not reach the doublers' bases. rsil rises 3100 ppm/K and rppd 170 ppm/K, so the
+ratio grows with temperature and takes back part of the Vbe's fall: over the slow corners
+(-40 to 85 C) vb1 falls 0.61 mV/K and vb2 0.43 mV/K (bias bench, extracted cell).
 
+**Power-down.** With en low: Mdrive_off (PMOS, gate en) pulls drive to vcc so that Mout is off;
+the cascodes open both sinks; Mline_off (PMOS, gate en) pulls lineg to vcc so that the line
+sources are off; Mvbb_off (NMOS, gate pd) pulls vbb to ground, so the buffer is off at once;
+vb1 and vb2 fall through their own strings. An inverter (Minv_p, Minv_n) makes pd. iref keeps
+sinking its 20 uA through Mref, since the chip's reference may stay on. The cell alone draws
+under 0.1 uA in power-down (row pd_bias_supply) and doubler one's switch shorts its bases, so
+a +6 dBm tone at rfin rectifies nothing (rows pd_supply and pd_vbe).
+
+| line | typical | over the five corners | set by |
+|---|---|---|---|
+| vbb | 0.985 V | 0.930 to 1.030 V | the replica loop: Remit, Rbase, Mgain against Msink |
+| vb1 | 0.914 V | 0.859 to 0.961 V | Rvb1_level (rsil) against Rvb1_bottom (rppd) |
+| vb2 | 0.988 V | 0.938 to 1.020 V | Rvb2_level (rsil) against Rvb2_bottom (rppd) |
+
+Figures from the bias bench on the extracted cell (`signoff run signoff/mapquad.toml` of commit
+6eab8ff, before the records were trimmed; the trim did not change the bias bench). The cell draws 0.537 to
+0.662 mA; the buffer current is 7.39 to 8.61 mA in high-output and 2.44 to 2.58 mA in
+low-power. With the reference 10 % low or high the buffer current moves at most 13.8 % (row
+bias_ibuf_iref, at most 15 %), and the output stays within the specification's limits at
+ss_hot (rows pout_ho_iref and pout_lp_iref).
+
+The loop bench opens three loops, each at one pin on a labelled net: the replica loop at the
+drain of Mgain (drive), where the local loop through Cmiller also passes, and each multiplier
+at its npn13G2's base. Replica loop on the drawn cell (same run), phase margin in degrees and
+crossover in MHz (same run); the buffer's mode changes the loop only through the buffer's
+base current:
+
+| buffer mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| low-power | 85.8, 129 | 91.8, 132 | 91.3, 72 | 75.2, 234 | 79.0, 126 |
+| high-output | 91.8, 114 | 96.5, 114 | 96.8, 56 | 78.1, 219 | 84.6, 114 |
+
+The multipliers keep 98.6 degrees or more.
+
+### Settling after a drive step
+
+When the input switches on, the doublers' and the buffer's self-bias draw more current from
+their lines. In the first design the mode switched vbb, the doubler lines were fed from the
+replica's mirror and the loop's crossover was 24 to 133 MHz with a 52 kohm base resistor; the
+buffer's current rang for about 8 ns. Now the mode acts on the emitters, the lines have their
+own reference and Rbase is 15 kohm: the chain's output is within 0.1 dB and its supply within
+1 % of their final values 2.39 ns after the input switches on at worst (row settle_drive,
+stage bench, every corner and mode; limit 5 ns). The chain and the stage bench now end 8.3 ns
+into the record, 7.2 ns after their last step (the end of the mode excursion at 1.1 ns), so
+their 2 ns window starts 5.2 ns after it, more than twice the worst settling; the band's
+first input holds 6.3 ns and each further step 2 ns, the settle bench toggles at 6 and 16 ns,
+and the powerdown bench holds its +6 dBm wake 12 ns.
+
+Two checks of those lengths, run once outside CI (`signoff sim` on a scratch configuration,
+extracted cells, commit b22fd58):
+- Band with 5 ns steps against 2 ns, 0 dBm: the largest difference of any point is 0.01 dB
+  (tt and ss_hot, both modes; flatness 2.431 against 2.423 dB at ss_hot in high-output).
+- Chain with a 40 ns record against 8.3 ns, high-output, 0 dBm: output -8.320 against
+  -8.308 dBm at ss_hot and 1.218 against 1.217 dBm at ff_cold; DC power 13.87 against
+  13.81 mW at ss_hot (0.48 %) and 17.93 against 17.93 mW at ff_cold. The ss_hot DC power
+  still creeps: the transistors' self-heating has a time constant of about 5 ns, and its tail
+  moves the current by about 0.5 % between 8 and 40 ns. No row stands within 5 % of a DC power
+  limit.
+
+Not done: the forty mismatch runs still start with the chain's mode excursion. They run on
+rows of the locked limits, which name no parameter that could turn the excursion off, and one
+deck serves all chain rows; the excursion was shortened to 1 ns instead, and it ends 7.2 ns
+before the record does.
+
+### The wake, by charge
+
+A wake is a start-up, so its time is the charge each node must move over the current that
+moves it. With en low the loop's capacitor is not held at its operating charge: drive is at
+vcc and vbb at ground, so Cmiller holds 1.2 V against -0.27 V in operation. A transient run of
+the powerdown bench at tt (0 dBm, high-output, extracted cells of commit b22fd58, its deck with the internal nodes saved and the record cut to 12 ns)
+shows the order of events after en's edge:
+
+| node | moves | by | estimate | measured |
+|---|---|---|---|---|
+| lineg | 1.2 to 0.64 V | 40 uA from Mline_sink | under 1 ns | 0.7 ns to 10 % |
+| drive | 1.2 to 0.66 V, Mout on | 40 uA from Msink | under 1 ns | 1 ns |
+| vbb | 0 to 1.0 V | the same 40 uA through Cmiller: 200 fF x 1.0 V / 40 uA | 5.0 ns | 4.0 ns (slope 0.24 V/ns) |
+| vb1, vb2 | 0 to 0.92 and 1.0 V | 200 uA a line less the 100 uA of its string | 3 ns | 3.1 and 3.4 ns to 10 % |
+| centre taps (0.6 pF each) | 0 to 0.92 and 0.99 V | about 100 uA through 2 kohm: 0.6 pF x 0.92 V / 100 uA | 5.5 ns | 5.4 and 5.3 ns to 10 % |
+| emitters of the pairs and the buffer | to their self-bias | the stages' own mA | under 1 ns once the bases are up | |
+
+So the wake is set by two paths of about 5 ns each, the Miller slew on vbb and the centre
+taps' charge, and the output is within 1 dB after 4.6 to 9.2 ns over the corners (row pd_wake;
+9.16 ns at ss_cold, where the lines sit highest). Holding Cmiller at its operating charge
+through power-down would shorten the first path only; the centre taps would then set the wake.
+
+### Failures on the way
+
+This revision (schematic unless said):
+- The plan's power-down, the mirrors' PMOS gates taken to vcc, was not built: by the third
+  review's arithmetic it leaves 408 fC on the old Miller capacitors for a 20 uA copy to move,
+  about 20 ns before the loop starts. Instead the sinks carry 40 uA, the loop has one Miller
+  capacitor (the mode no longer switches the loop), and the wake is bounded above.
+- Supply current about 30 % over its final value at ff_cold just after the wake, while drive
+  slews and the output stage opens fully. It lasts a few ns and no row limits it; peak Vce
+  through the wake at +6 dBm is 1.339 V at worst (row pd_wake_vce, limit 1.5 V).
+- The drive's fall after the input switched on was slow: the drive sink and the line sources
+  shared one NMOS switch, so a line's transient moved the sink's drain and the drive node with
+  it. Fix: each sink has its own cascode switch, and the lines their own 40 uA reference.
+- Rbase at 52 kohm with its 55 fF bypass made a doublet near 56 MHz, inside the loop's band,
+  whose slow tail held the buffer current off its final value after a drive step. Fix: Rbase
+  15 kohm, the doublet near 190 MHz.
+- With the line sources' gates on Msense's gate, the sense node carried their capacitance,
+  which slowed the loop. Fix: the separate line reference (lineg).
+- After en fell, vbb and the lines coasted down through their resistors. Fix: Mvbb_off pulls
+  vbb down at once and Mline_off turns the line sources off; the tone at lo_out is below
+  -40 dBm within 2.99 ns at worst (row pd_off).
+- The powerdown post first read its off window up to en's half swing, so the window took part
+  of en's rise. Fix: the window ends where en first moves (under 1e-3 of its high level).
+- The wake's end was first taken at en's half swing, so a small overshoot of en through its
+  1 kohm counted as an edge. Fix: the wake runs to the last sample with en above 95 % of its
+  high level.
+
+The first design (kept for the reasons they give):
 - Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
   the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
   Miller capacitor around the gain stage; the crossover sat above the second pole. Fix: a PMOS
@@ -398,15 +508,6 @@ more.
   crossover: with 12 um and the bypass the bias bench settled in up to 20.7 ns at ss_hot. A larger low-power capacitor (16 um) helped low-power
   but the high-output to low-power step then settled in 25.8 ns at ss_cold, since the switched
   capacitor comes in with its old charge.
-- Open: after a mode toggle the buffer current is inside 2 % of its final value in 5.8 to
-  14.5 ns over the corners on the schematic (it was 5.0 to 14.6 ns before the bypass) and in
-  8.1 to 16.5 ns on the drawn cell (5.4 to 31.2 ns before), not 10 ns everywhere. The figure
-  jumps with small changes: in high-output to low-power a slow tail hovers near the 2 % edge.
-  High-output at ss_hot has the lowest crossover (33 MHz on the schematic, 24 MHz drawn).
-- Open: over 20 mismatch samples at typical the high-output buffer current spans 7.48 to
-  8.97 mA. Mirrors twice as long and as large did not narrow it, which points at the
-  npn13G2's 10 % area spread on the replica and on the buffer (about 3 % of the current a
-  sigma between them, by arithmetic).
 
 ## Tools
 
@@ -449,6 +550,14 @@ The kit's GDS holds the npn13G2 cell with one emitter only, so q1 (Nx = 6) is si
 - The outer substrate taps, drawn as 0.5 um psc on the ring, failed Cnt.c, M1.c1 and npnG2.e (contact to TRANS 0.27 um). Cause: Magic's contact arrays have no border, so a 0.5 um box takes two 0.16 um cuts at 0.34 um pitch, flush with both ring edges. Widening the tap outwards to 1 um then failed npnG2.c and Cnt.g2, because Magic draws pSD only 0.03 um past its own Activ against 0.2 um inside an npn substrate tie. Fix: the psc box 0.3 um wide, centred in the ring (one column), with Metal1 0.1 um past the contacts at the ends. The inner taps span two abutted rings (1 um) and take three columns cleanly.
 - The TopMetal1 strip over the emitter bus, drawn 1.6 um wide, failed TM1.a (1.64 um minimum) and TV1.d (0.42 um of TopMetal1 around each TopVia1) at its ends. Fix: the strip 2 um wide, and the TopVia1 row kept 1 um inside its ends.
 - Magic writes rppd without EXTBlock (111/0). The first form of the fix took the poly under the salicide block and found two bodies for one resistor, because Magic draws rppd's poly (5/0) only at the contact heads. Fix: the EXTBlock covers the pSD of each poly resistor under a salicide block, as the kit's rppd cell draws it, added after Magic by a KLayout script in the layout rule.
+
+- The mode switch moved from the bias generator to the buffer's emitter, so vbb holds one
+  level in both modes: r2 (rsil 4 x 32 um, 58 ohm) and r3 (rsil 8 x 9 um) hang from the
+  emitter's TopMetal1 strip right of the array, and r3 drops onto m1 (sg13_lv_nmos, 20 fingers
+  of 10 um) through one Metal3 band, so the switched node hi is r3's lower head, the band and
+  the strips' ends. The first drawing ran Metal2 fingers along the switch's strips, which put
+  140 fF on hi; the strips are on Metal1 only. The emitter strip is 3.4 um wide, since it
+  carries the whole 8 mA to r3 and r2.
 
 ### mq_dbl1 and mq_dbl2
 
@@ -498,56 +607,43 @@ switch sit to the right of the array.
   high-output ceiling; the windows (0.55 to 1.35 mA and 1.3 to 3.1 mA) now hold both with at least
   19 % margin, and the low-power ceiling stays under the high-output current at every corner.
 
+- The bp and bn buses are one drawing with the rows exchanged (bp nearer the top row, bn
+  nearer the bottom one), joined by two mirror-image Metal3 risers of one length with the ports
+  on Metal5 pads at the centre, so that neither side of a pair sees a longer bus.
+- Doubler one's power-down switch is drawn under the bottom row on the centre line, as two
+  single-finger devices, each with one strip on bp and one on bn, and pd down the centre line.
+- The layout pictures mark each unit of a pair A or B by the port (bp or bn) that its base bar
+  reaches in the GDS, and `make pictures` fails when a pair's units do not trace to both.
+
 ### mq_bias
 
-The bias generator is drawn by one Magic Tcl script as a single row of devices between two
-routing channels. Each net has one Metal3 track above the row and one below. Where a net uses
-both channels or carries a label, the two tracks are joined by a Metal2 riser, and all risers
-stand in one gap beside the resistors. Every device pin leaves on a vertical Metal2 stub: MOS
-drains, sources and bodies, resistor left ends, HBT collectors and emitters, and MIM top plates
-go up; gates, resistor right ends, HBT bases and MIM bottom plates go down. From left to right
-the row holds the NMOS devices, the 22 PMOS mirror copies, then the replica loop (Mout, the
-Miller switch, the three MIM capacitors, Qreplica and its base switch), the risers, and the
-resistors. In the channels the mode lines run between the supply rails, and the loop's nets
-alternate with quiet ones. The mirror copies (Msense, Mgain, Mvb1_source, Mvb2_source) are
-separate instances, interleaved about Mgain, with their guard rings abutted. The resistors are
-unbroken horizontal bars stacked from the shortest up, each started 1 um further right, so that
-no stub crosses a bar. The loop bench's break nets (drive, vb1_base, vb2_base) are labelled
-beside the seven ports. Each MOS has its drain on the right-hand strip, which Magic writes
-first, so the extracted devices keep the schematic's pin order (the loop bench finds Mgain by
-it).
+The bias generator is drawn by one Magic Tcl script (layout/mq_bias.tcl) as two rows of devices
+between three routing channels, the upper row upside down, so that both rows turn their drains
+to the shared middle channel and the upper row's sources and ties go to the top one. Each net
+has one Metal3 track in a channel. The lower row holds the doubler lines and then the replica
+loop under its mirror, in the order of its nets (remit, rbase, vbb, drive, miller_zero), so
+that each of the loop's tracks is short; the upper row holds the line sources about their
+reference, the copies of the 20 uA reference and the replica mirror, its gain copies in the
+middle. The loop's tracks lie beside quiet ones or none, sense and drive nearest the mirror,
+and drive apart from vbb, where coupling would bypass the zero resistor. The long resistors
+are legs side by side joined at alternate ends; the schematic draws them as segments in
+series, each segment shortened by its share of the end resistance that every leg adds (about
+18 ohm in rsil and 140 ohm in rppd), so each chain is within 0.03 % of its single bar at tt.
+Each MOS has its drain on the right-hand strip, which Magic writes first, so the extracted
+devices keep the schematic's pin order (the loop bench finds the gain stage by it). The
+benches' probe and break nets are labelled beside the eight ports.
 
-`signoff run signoff/mq_bias.toml -j 2` (commit d2cac26) on the extracted layout, capacitance
-only, gives SIGNOFF PASS (DRC, LVS with 28 devices and 7 ports, the row at five corners) and
-these figures:
+`signoff run signoff/mq_bias.toml` on the extracted layout, capacitance only (commit 85fbc46,
+and again at commit ebb944b), gives SIGNOFF PASS: DRC, LVS and the cell's row
+(buffer current in high-output, 7.39 to 8.61 mA over the five corners, limit 7.2 to 8.8 mA).
+The cell is 113.6 by 49.5 um (5620 um2, aspect ratio 2.3), and its wiring 330 fF, of which the
+loop's nets carry little: sense 40.1 fF, lineg 31.0, vbb 29.0, drive 22.2, miller_zero 5.6 and
+rbase 4.7 fF (sums of the extracted capacitors on each net). The loop's margins on this cell
+are under Bias generator.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| buffer current, high-output (7.2 to 8.8 mA) | 8.224 | 7.476 | 7.965 | 8.394 | 8.545 |
+The first drawing, of the first design, was one row of devices 330 by 45 um between two
+channels with each resistor one unbroken bar; its traps still shape the script:
 
-The area is 15488 um2 and the wiring is 652 fF. The currents equal the schematic's to four
-digits.
-
-The loop bench (`python3 -m mapquad.loop`) was run on this extracted cell through a scratch
-copy of the models configuration with the layout key added (`signoff sim CONFIG loop -j 2`,
-commit d2cac26). The replica loop's phase margin in degrees, with the schematic's in brackets
-(`signoff sim signoff/mapquad.toml loop`, same commit):
-
-| mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| low-power | 72.6 (85.4) | 77.0 (90.3) | 83.0 (92.8) | 56.4 (74.7) | 64.2 (76.9) |
-| high-output | 68.6 (74.9) | 73.8 (79.9) | 80.1 (85.0) | 57.4 (64.2) | 62.0 (68.2) |
-
-Before, at commit e989183, the drawn cell gave 27.3 and 29.6 degrees at ff_cold. The shares at
-ff_cold (low-power, high-output), each with the one change undone: Cbase_bypass +33.4 and +32.0
-degrees, the zero resistor from 6.6 to 5.7 kohm +2.9 and -2.8 (both by editing the extracted
-netlist), the new order of the channel tracks +1.7 and +2.2 (a cell drawn without it). The
-crossover at ff_cold is 133 MHz in low-power and 83 MHz in high-output. The vbe-multiplier
-loops keep 91.9 degrees or more. On the same extracted cell the bias bench gives the
-schematic's currents and lines to four digits, start errors under 0.001 %, and 8.1 to 16.5 ns
-to settle within 2 % after a toggle.
-
-Failures on the way, each with its cause and fix:
 - The first generator call after loading the cell landed outside it, and later paint and moves
   failed with 'The box isn't in a window on the edit cell'. Cause: `magic::gencell` leaves its
   own new cell as the edit cell. Fix: every `load` is followed by `select top cell` and `edit`.
@@ -575,8 +671,8 @@ Failures on the way, each with its cause and fix:
   ff_hot) while the long resistors were drawn in series pieces. Cause: each R3_CMC device adds
   its own end resistance. In a scratch deck at tt, 72.4 um of rsil measured 992.6 ohm whole and
   1010.6 ohm in two halves. 69 um of rppd measured 35.18 kohm whole and 35.32 kohm in two.
-  Rvb2_level in five pieces would have read 3.4 % high and raised vb2. Fix: every resistor is
-  one unbroken bar.
+  Rvb2_level in five pieces would have read 3.4 % high and raised vb2. Fix then: every resistor
+  one unbroken bar; in the folded cell, segments shortened by their end resistance.
 - The loop bench could not open the extracted cell ('expected one pmos with pin 1 on drive').
   Cause: Magic wrote Mgain source first. Fix: drains on the right-hand strip.
 - The replica loop's phase margin on the extracted cell fell to 20 to 34 degrees at tt (from
@@ -604,13 +700,6 @@ Magic writes rppd without EXTBlock (111/0). layout/extblock.py adds it over each
 as the kit's own cell draws it. It runs from the layout rule of the Makefile.
 
 Open points:
-- The drawn cell keeps 56.4 degrees at ff_cold against the schematic's 74.7. The rest of the
-  loss is wiring: with every wiring capacitor taken out the extracted netlist gives 79.4 and
-  67.9 degrees at ff_cold. The largest loads left on the loop are sense (114 fF, the mirror's
-  gates), drive (65 fF) and vbb (49 fF). Mgain stays at the centre of the mirror for matching,
-  so drive spans half the mirror.
-- The area is set by the 155 um resistor bank and the two channels. Folded resistors drawn by
-  the kit's own bent PCell would shrink it.
 - The mirror copies are interleaved, not common-centroid, and there are no dummies. The HBTs
   have no substrate strap of their own.
 - Antenna and density rules were not run.
@@ -744,7 +833,13 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   one switch in each doubler) and 20 npn13G2 instead of 28 and 28. The kit's MOS mismatch
   scales with m (its delvto spread is over sqrt(m w l)), so a merged mirror copy keeps its
   spread; the draws of a mismatch sample follow the device count, so the samples are other
-  draws than before. signoff compares the reduced netlist with the schematic before it
+  draws than before. An npn13G2 draws one area factor (10 %, one sigma) an instance, whatever
+  its Nx or m, so merged npn13G2 copies would share one draw, which is pessimistic and leaves
+  no copy different from another: the units of a doubler pair are therefore never merged
+  (a test holds it), and in the drawn cells the merges are MOS alone (the bias generator's
+  mirror copies and multi-finger devices, the buffer's emitter switch, each doubler's mode
+  switch fingers). The buffer's six kit cells come out of the extraction as one Nx = 6 device,
+  one draw, as in the schematic. signoff compares the reduced netlist with the schematic before it
   simulates it: a copy with one MOS deleted was refused with the missing gate and body named.
   Where the rest goes, by `rusage all` on a 4 ns chain at tt: 3.7 Newton iterations a time
   point, 70 % of the time in device evaluation, the rest in factoring (564 equations). By a
@@ -837,18 +932,23 @@ as the drive grows (the rectified base current in the centre-tap feed, the pair'
 its emitter resistors), taken as a line in the side amplitude, vbe = v0 - s Va. The collector tone is
 Rt (2 I2) / sqrt(1 + (Rt 2 I2 / Vlim)^2): Rt is the loaded collector network at the tone and
 Vlim the collector's swing limit. The tank loss is 20 log(Rt / Rp), where Rp = 1/Re(Y) is the
-network's own parallel resistance at the tone (155 ohm for the interstage primary at 30 GHz,
-77.9 ohm for the tank at 60 GHz, from the netlists). The buffer gives
+network's own parallel resistance at the tone (149.6 ohm for the interstage primary at 30 GHz
+and 79.05 ohm for the tank at 60 GHz at tt, from the networks above). The buffer gives
 Vout = G Vin / sqrt(1 + (G Vin / Vsat)^2) and draws I0 + k Vin^2.
 
-The passive networks are scikit-rf networks evaluated from the netlists themselves: the model
-reads spice/passives.sp and spice/mapquad.sp, flattens mq_input, mq_interstage, mq_tank and
-mq_output down to their inductors, couplings, resistors and capacitors (an rppd and a
-cap_cmim by the sheet values the netlist sizes them with, 258.4 ohm a square plus 70 ohm um
-of ends, and 1.5 fF/um2), and solves them by nodal analysis with the bias and supply nets at AC
-ground. From the source's EMF to s1 - s2 the input network passes 1.236 at 15 GHz, and from c1 to
-s3 - s4 the interstage passes 1.399 at 30 GHz, both with the secondary open. The pairs' bases
-load both, so each is given a correction in dB that is linear in its input level in dBV.
+The passive networks come from ngspice at the run's corner. The bench writes one deck with
+mq_input, mq_interstage, mq_tank and mq_output from spice/mapquad.sp and spice/passives.sp under
+the corner's header; each network is instantiated once for each of its ports, that port driven
+with 1 V in .ac at 15, 30, 45, 60 and 75 GHz and the others shorted, and the currents in the
+shorts are the columns of its admittance matrix, which scikit-rf holds (and writes as
+Touchstone files in the run folder). Bias and supply pins are AC ground. ngspice 45's .sp
+analysis stalled with ten ports or more in one circuit, and the deck has fifteen, hence .ac. The
+two baluns are solved twice, balanced and at imb = 1, the passives' own imbalance, so the
+spurs carry the imbalance as the circuit does. The reader refuses a file with other
+frequencies, too few numbers or an admittance matrix that is not symmetric. At tt the input
+network passes 1.285 from the source's EMF to s1 - s2 at 15 GHz and the interstage 1.311 from c1
+to s3 - s4 at 30 GHz, both with the secondaries open. The pairs' bases load both, so each is
+given a correction in dB that is linear in its input level in dBV.
 
 The chain is then: source EMF 2 sqrt(2 x 50 ohm x Pin), input network, doubler one at the side
 amplitude (s1 - s2)/2, interstage, doubler two, buffer, and Pout = Vout^2 / (2 x 50 ohm). DC
@@ -886,9 +986,9 @@ Spurs come from the same pulses evaluated on a 256-point grid of one input perio
 unit: each of the four npn13G2 a side gets its own area (10 % one sigma, the kit's
 per-instance spread), which moves its threshold by VT ln(area); harmonics 1 to 5 of 15 GHz
 are carried through the interstage to doubler two's bases, each collector network resonated
-at its tone by the capacitance that the devices add and loaded to the fitted Rt; the two
-halves of each balun stand 0.5 dB and 5 degrees apart. The sweep gives the balun imbalance
-alone; 100 seeded draws at 0 and +6 dBm give each spur's mean, sigma and least value.
+at its tone by the capacitance that the devices add and loaded to the fitted Rt; the baluns are
+the imb = 1 networks. The sweep gives the balun imbalance alone; 100 seeded draws at 0 and
++6 dBm give each spur's mean, sigma and least value.
 
 Phase noise is an estimate. The output's is the input's raised by 20 log 4 = 12.04 dB, with an
 additive floor 20 log(en / A): en is the output noise density at 60 GHz from .noise at the bias
@@ -899,35 +999,34 @@ in the floor.
 
 ### Agreement
 
-err_db, the model less the transistors at 0 dBm, absolute, from `signoff sim
-signoff/mapquad.toml model -j 2` at commit f0deac9, on the extracted cells (model / chain on
-transistors in brackets, dBm):
+err_db, the model less the transistors at 0 dBm, absolute, and err_unfitted_db, the same at
++1.5 dBm, a level the fit does not use (rows model_agree and model_agree_unfitted, limit 1.5 dB
+each), from `signoff run signoff/mapquad.toml` of commit 6eab8ff on the extracted cells (model /
+chain on transistors at 0 dBm in brackets, dBm):
 
 | mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| high-output | 0.24 dB (-2.28 / -2.52) | 0.16 (-3.88 / -4.04) | 0.40 (-7.99 / -8.38) | 0.28 (1.41 / 1.13) | 0.31 (-1.45 / -1.75) |
-| low-power | 0.57 (-9.33 / -9.90) | 0.47 (-10.13 / -10.60) | 0.74 (-14.02 / -14.76) | 0.43 (-6.46 / -6.90) | 0.70 (-9.58 / -10.28) |
+| high-output, 0 dBm | 0.24 (-2.19 / -2.43) | 0.18 (-3.97 / -4.15) | 0.38 (-7.94 / -8.32) | 0.13 (1.35 / 1.22) | 0.28 (-1.18 / -1.46) |
+| high-output, +1.5 dBm | 0.23 | 0.19 | 0.15 | 0.24 | 0.26 |
+| low-power, 0 dBm | 0.44 (-9.70 / -10.14) | 0.40 (-10.56 / -10.95) | 0.70 (-14.23 / -14.93) | 0.26 (-7.17 / -7.43) | 0.50 (-9.70 / -10.20) |
+| low-power, +1.5 dBm | 0.18 | 0.25 | 0.24 | 0.15 | 0.13 |
 
-The model reads high in every case, most in low-power (0.4 to 0.7 dB); which stage's fit
-carries the difference is not yet isolated (the buffer's rests on three levels whose bias still
-rings). The chain's
-0 dBm figures equal the chain bench's to about 0.01 dB (tt high-output: -2.5215 against
--2.5233 dBm). Over 0 to +6 dBm the model gives the output rising by 0.9 dB (tt, high-output,
--2.28 to -1.43 dBm) and 1.2 dB (tt, low-power, -9.33 to -8.11 dBm), and DC power from 15.8 to
-16.6 mW and 7.6 to 8.6 mW.
+The model reads high at 0 dBm in every case, most in low-power (0.26 to 0.70 dB); which stage's
+fit carries the difference is not isolated. With the networks from ngspice (design review
+A7) and the circuit of this revision, model_agree's worst case is 0.704 dB at ss_hot in
+low-power against 0.742 dB before (clean-clone CI of f0a001c), 0.038 dB apart; the circuit
+changed between the two runs (reference at 20 uA, the bias generator and the buffer's mode
+switch), so the move is not the networks' alone.
 
-Fitted conduction angles at +3 dBm (doubler one / doubler two, degrees): tt 108 / 121 in
-high-output and 98 / 114 in low-power; ss_cold 106 / 120 and 96 / 112; ss_hot 114 / 144 and
-105 / 140; ff_cold 104 / 101 and 93 / 97; ff_hot 110 / 119 and 100 / 115. The design holds 120
-degrees at typical in the middle of the input range; the row model_conduction2 (110 to 130
-degrees) holds doubler two there, at typical only, since the corners move it by design.
+Fitted conduction angles at +3 dBm (doubler one / doubler two, degrees), same run: tt 111.6 /
+120.6 in high-output and 100.6 / 113.6 in low-power; ss_cold 110.4 / 119.7 and 98.9 / 111.9;
+ss_hot 117.3 / 145.2 and 107.5 / 140.3; ff_cold 110.0 / 101.4 and 95.3 / 96.1; ff_hot 113.1 /
+119.1 and 102.0 / 114.9. The design holds 120 degrees at typical in the middle of the input
+range; the row model_conduction2 (110 to 130 degrees) holds doubler two there, at typical only,
+since the corners move it by design.
 
-CPU a run, from the same run: blocks 41 to 70 s, chain 32 to 48 s, noise under 1 s, the fit
-and statistics about 1.5 s; 73 to 118 s a run and 92 s on average over the ten (15.3 CPU-minutes
-in all), against the 90 s aimed at and the 3 minutes allowed.
-
-In the clean-clone CI of 9fa7a6d the same ten runs gave the same err_db to 0.01 dB (0.16 to
-0.74 dB, worst ss_hot in low-power) and took 65 to 84 s of CPU each, 12.1 CPU-minutes in all.
+CPU a run, same run: networks under 0.3 s, blocks 29 to 41 s, chain 38 to 52 s (two levels),
+noise under 1 s; 68 to 92 s a run, twelve runs with the two at imb = 1.
 
 ### The planted fault on a model figure
 
@@ -958,7 +1057,9 @@ and the row was missed. Without the patch the same run gives the figures under A
   Fix: a swing limit Vlim on each collector, fitted with Rt.
 - The balun imbalance of the passives (imb = 1) came out at 0.02 dB and 0.2 degrees in the
   model. Cause: dk and dl are sized for 0.5 dB and 5 degrees with 100 ohm on each half, and the
-  model's secondaries are open. Fix: the model sets the halves 0.5 dB and 5 degrees apart itself.
+  model's secondaries are open. Fix then: the model set the halves 0.5 dB and 5 degrees apart
+  itself. Since the third review (A7) it takes the imb = 1 networks from ngspice instead, so the
+  imbalance at the bases is the circuit's.
 - With levels held 2.5 ns and a 6 ns chain, ss_cold in low-power moved 0.104 dB across its
   +6 dBm window and ff_cold in high-output 1.79 % in supply current at 0 dBm; with 3 ns and 6 ns,
   1.01 % (blocks) and 1.03 % (chain). Cause: after each drive step the buffer's DC current rings
@@ -968,19 +1069,17 @@ and the row was missed. Without the patch the same run gives the figures under A
   settled, 0.035 dB high at 8 ns and 0.004 dB at 10 ns. Fix: a 10 ns chain, and 4 ns a level. At
   4 ns the first level at ff_cold in low-power still moved 0.144 dB, so the block windows are
   held to 0.2 dB and 2 % (twice the chain's bound): the fit takes each level as it stands, and
-  the settled chain is the check on what that costs.
+  the settled chain is the check on what that costs. Since the bias revision the buffer settles
+  within 2.4 ns of a drive step (row settle_drive); the holds were kept.
 
 Open points:
-- The model's spurs with the balun imbalance are pessimistic: spur75 at 17 dBc at 0 dBm at
-  typical, where the least spur on transistors over the sign-off mismatch run was 24.1 dBc
-  (clean-clone CI of 17974db, typical, imb = 1, low-power). With the balun balanced and no
-  mismatch the model gives spur30 at 40 dBc against 45.6 dBc on transistors (tt, high-output).
-  Taking the imbalance at one balun at a time (tt, high-output, 0 dBm) puts all of spur75 on the
-  input balun: doubler one's 45 GHz, which the imbalance leaves uncancelled, meets a loaded
-  interstage primary of 223 ohm at 45 GHz against 136 ohm at 30 GHz (the passive network with
-  the capacitance that tunes it to 30 GHz), reaches doubler two's bases at 0.67 of its level,
-  and mixes there with the 30 GHz drive. Whether the drawn interstage peaks at 45 GHz as the
-  model's does is not yet checked on transistors.
+- The model's spurs with the baluns' imbalance come from the imb = 1 networks: at typical at
+  0 dBm its worst spur reads 23.91 dBc in high-output and 25.02 dBc in low-power, 1.91 and
+  1.86 dB from the chain's with imb = 1 (row model_spur_agree, limit 3 dB; signoff run of commit
+  6eab8ff). Before, with 0.5 dB and 5 degrees set at the bases, it read 17 dBc against the
+  transistors' 24.1. The interstage's loaded primary peaks near 45 GHz (223 ohm against 136 ohm
+  at 30 GHz, by the passive network), so doubler one's uncancelled 45 GHz reaches doubler two's
+  bases and mixes there with the 30 GHz drive; balance, not filtering, holds that line.
 - Phase noise is an estimate (above); the floor reads -148 to -155 dBc/Hz over the corners.
 - The transistors' imbalance is not the model's. In the chain at tt, high-output, 0 dBm, with
   imb = 1 (scratch copy of a signoff run's deck, reduced netlist, 6 ns record, the halves' tones
@@ -992,7 +1091,7 @@ Open points:
   dl gave 0.5 degrees, 20 fF from the primary to one half alone 0.02 degrees, 100 fF from one half to
   the centre tap 1.8 degrees with 1.1 dB of amplitude, so 5 degrees at the bases would take
   elements far outside any balun's asymmetry. The row spur_mismatch is therefore run with the
-  baluns unbalanced by the component's definition, and the model sets 0.5 dB and 5 degrees at
-  the bases, which is part of its pessimism on the odd spurs.
-- Doubler one conducts 98 degrees in low-power and 108 in high-output at +3 dBm at typical,
+  baluns unbalanced by the component's definition, and the model now takes the same networks,
+  so it sees the imbalance that the circuit sees.
+- Doubler one conducts 100.6 degrees in low-power and 111.6 in high-output at +3 dBm at typical,
   short of the 120 that the architecture's revision keeps there; no row holds it.
