@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
 review added four cases later (R1 to R4). The first cut was then measured and its revision
 reviewed (R5 to R12), and the revision as built went to one more reviewer (V1 to V7, below the
 first table). Every finding of the first table is taken into the design; the second table says
-which findings are still open. The last column
+which findings are still open. The third round audited the drawn design and reviewed the plan
+beyond the specification, and the fourth reviewed the revision that answered it; their tables
+close this document. The last column
 names what covers it in CI: a row of the locked limits, a row of the project's own configuration
 (``signoff/mapquad.toml``), a bench or a test. A row that is still unmet is listed in
 ``signoff/pending`` with its figure.
@@ -256,3 +258,228 @@ arithmetic on the kit's model cards (no simulation). Its findings:
        offset lies in the NMOS copy and the PMOS diode ratio at their drain voltages (not isolated
        in simulation).
      - Bias bench figures.
+
+Third round
+-----------
+
+The drawn design of the previous round was run from a clean clone and read: its netlists, one
+chain waveform at ff_cold and +6 dBm, the measurement code with its tests, and the benches'
+reference source (A1 to A9). The plan for power-down, settling and CPU (the architecture,
+"Beyond the specification") then went to one reviewer with no part in it, who worked cases by
+arithmetic from the netlists, the kit's cards and the measured figures (E1 to E9). The plan was
+corrected before anything was built; the table says what covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - A replica loop wired with the wrong sign reads 180 degrees plus its phase, 264 degrees for
+       a flipped two-pole loop, and passes loop_pm.
+     - serious
+     - The loop reader refuses a loop whose gain at the lowest swept frequency is not positive
+       real with magnitude above 1.
+     - Test ``test_loop_not_positive_real_at_the_lowest_frequency_fails`` (the flipped two-pole
+       loop among its cases); row ``loop_pm``.
+   * - A2
+     - A dead mode pin, or toggles moved out of the record: the envelope never leaves the 1 dB
+       band and the settle post reads 0 ns.
+     - serious
+     - The settle post fails unless the two modes' final levels stand at least 3 dB apart and the
+       envelope leaves the band after each event.
+     - Tests ``test_settle_toggle_that_moves_too_little_fails`` and
+       ``test_settle_first_event_after_its_toggle_fails``; rows ``settle_to_ho`` and
+       ``settle_to_lp``.
+   * - A3
+     - A bench with a post script but no post.log: the datasheet printed an edited value.
+     - minor
+     - The generator fails on such a bench.
+     - Test ``test_bench_with_a_post_script_and_no_post_log_fails``.
+   * - A4
+     - The model bench's block reader checked 4 of 11 fields, so swapped bases or currents passed.
+     - minor
+     - Every field of every level asserted, with unequal values in both orders.
+     - Test ``test_blocks_read_every_field_of_every_level``.
+   * - A5
+     - The reducer merged parallel devices without saying what that does to mismatch draws.
+     - minor
+     - The reducer and the design notes ("Tools") say which devices merge and that merged
+       npn13G2 copies would share one draw; a doubler pair's units are never merged.
+     - Tests ``test_pair_units_are_never_merged``, ``test_pair_cells_are_the_drawn_doublers`` and
+       ``test_buffer_cells_in_parallel_merge``.
+   * - A6
+     - The crossings report came from the schematic before drawing and said so whatever it ran on.
+     - minor
+     - ``make crossings`` rerun on the drawn cells; its header reads the netlist kind from its runs.
+     - The crossings report, outside CI.
+   * - A7
+     - The model's spurs with imbalanced baluns read 17 dBc against the transistors' 24.1 dBc, and
+       its networks came from its own evaluator at typical sheet values at every corner.
+     - serious
+     - The networks come from ngspice's .ac of the same subcircuits under the corner's header,
+       read with scikit-rf, balanced and at imb = 1.
+     - Row ``model_spur_agree`` (typical, both modes, imb = 1, within 3 dB: 1.91 dB at worst in
+       the signoff run of commit 6eab8ff); row ``model_agree`` (0.704 dB at worst against
+       0.742 dB before, with the circuit changed as well; design notes, "Model").
+   * - A8
+     - model_agree compared the model with the chain only at 0 dBm, a level of the fit.
+     - minor
+     - The model bench's chain also runs at +1.5 dBm, a level the fit does not use.
+     - Row ``model_agree_unfitted`` (every corner and mode, within 1.5 dB: 0.262 dB at worst in
+       the same run).
+   * - A9
+     - Every deck fed iref as 20 uA in parallel with 200 kohm from the supply, about 23.2 uA at
+       tt; at exactly 20 uA the buffer current left its rows at every corner.
+     - serious
+     - Every deck feeds exactly 20 uA; the bias generator was re-centred (the replica loop and
+       its resistors); rows hold the buffer current and output with the reference 10 % off.
+     - Every row, rerun at 20 uA; rows ``bias_ibuf_iref``, ``pout_ho_iref`` and
+       ``pout_lp_iref``; test ``test_decks_feed_exactly_20_microamps_into_iref`` on the model's
+       decks.
+   * - E1
+     - Power-down with +6 dBm at rfin: doubler one's pair rectifies 102 to 171 uA from vcc.
+     - serious
+     - A switch across doubler one's bases, gate pd, shorts the drive in power-down.
+     - Rows ``pd_supply_idle`` and ``pd_supply`` (every corner, both modes, 0 and +6 dBm; at most
+       5 uA).
+   * - E2
+     - Wake with the mirrors' gates at vcc: 408 fC on the Miller capacitors for a 20 uA copy,
+       20.4 ns before the loop starts.
+     - serious
+     - The loop has one Miller capacitor slewed by a 40 uA sink, the lines their own reference;
+       the wake bounded by charge over current (design notes, "The wake, by charge").
+     - Rows ``pd_wake`` and ``pd_wake_toggled`` (every corner, exactly 20 uA at iref).
+   * - E3
+     - Output held when hot: a linear PTAT law balances the slow corners near -6.9 dBm, 4.4 dB
+       below tt.
+     - serious
+     - Covered by later work: the output held when hot comes after the 77 GHz variant, in the
+       architecture's order.
+     - Not yet built; the pending list keeps ``corner-spread-ho``.
+   * - E4
+     - A PTAT current into the Vbe multipliers' feed steepens a line by 0.21 mV/K, not 0.75.
+     - serious
+     - Covered by later work, with E3.
+     - Not yet built.
+   * - E5
+     - CPU with the variant would pass 300 CPU-minutes at the old cost a run.
+     - serious
+     - The bias settles within 5 ns of a drive step; records shortened; CI within 120
+       CPU-minutes before the variant.
+     - Row ``settle_drive``; the clean-clone CI's CPU, in the README.
+   * - E6
+     - Power-down above about +2 dBm: the bases swing 0.78 V below their emitters.
+     - minor
+     - A row on the least base-emitter voltage in power-down at -1.0 V.
+     - Row ``pd_vbe`` (+6 dBm, every corner).
+   * - E7
+     - The lines 1 us after a 10 us power-down on an RF bench would cost 14.5 CPU-hours a run.
+     - minor
+     - Taken on the bias bench without RF.
+     - Row ``pd_lines`` (bias bench, every corner, both modes).
+   * - E8
+     - The doublers' mode switches act in power-down, so the current differs between modes.
+     - minor
+     - Stated: the doublers' switches follow mode in power-down; with no bias and the drive
+       shorted they carry no current either way.
+     - Rows ``pd_supply_idle`` and ``pd_supply`` in both mode settings.
+   * - E9
+     - The variant's spur ranges were wrong, and its 3 fin line is held by balance.
+     - minor
+     - Covered by later work: the 77 GHz variant.
+     - Not yet built.
+
+Fourth round
+------------
+
+The revision that answered the third round changed the architecture: the mode moved from the
+bias line to the buffer's emitter, the bias generator gained its own line reference, cascode
+switches on its sinks and a power-down, and doubler one a switch across its bases. It went to
+one fresh reviewer, given the specification and the plan of the revision with its schematic
+figures, who worked failing cases (P1 to P12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The wake's peak Vce and supply were read from a record that did not start from the
+       power-down operating point, so the inrush of a real wake was not seen.
+     - serious
+     - Each powerdown run starts from its off operating point; peak Vce is read over the whole
+       held wake at +6 dBm. The supply overshoots about 30 % at ff_cold for a few ns after the
+       wake; no row limits it.
+     - Rows ``pd_wake_vce`` (1.339 V at worst, limit 1.5 V) and ``pd_wake``.
+   * - P2
+     - The band's 2 ns steps might not settle after each frequency step.
+     - minor
+     - Measured once outside CI: 5 ns steps against 2 ns move no point by more than 0.01 dB
+       (tt and ss_hot, both modes, 0 dBm).
+     - Rows ``flat_ho`` and ``flat_lp``; design notes, "Settling after a drive step".
+   * - P3
+     - Low-power's DC power budget would be exceeded once the mode no longer moves vbb.
+     - wrong
+     - The doublers switch their own self-bias with the mode: low-power draws 8.13 mW at tt.
+     - Row ``pdc_lp``.
+   * - P4
+     - Every row needed a rerun after the revision, flatness in particular.
+     - minor
+     - Rerun at every corner on the drawn cells; every locked row met.
+     - The clean-clone CI.
+   * - P5
+     - The toggled wake started from a mode that the circuit was not in at the off point.
+     - serious
+     - The toggled wake is taken after a full off window, from the off operating point in the
+       other mode.
+     - Row ``pd_wake_toggled``.
+   * - P6
+     - The chain's window might start before the buffer's bias has settled.
+     - serious
+     - The chain prints its settling after the drive step (at most 2.2 ns over the rows); once
+       outside CI a 40 ns record moved the output by 0.012 dB and the DC power by 0.48 % at
+       ss_hot, the transistors' self-heating tail.
+     - The posts' settled-window check; row ``settle_drive``.
+   * - P7
+     - The chain's mode excursion was too short for the switches' gates to follow it.
+     - minor
+     - The excursion holds 1 ns.
+     - Bench ``chain``.
+   * - P8
+     - Mout runs in triode at ss_cold with the lower headroom.
+     - minor
+     - Measured and out of reach, as before the revision.
+     - Row ``bias_pmos_headroom``, pending with its attempts.
+   * - P9
+     - The plan called the replica a scaled copy of the buffer and the buffer's high-output emitter
+       9.2 ohm.
+     - wrong
+     - The replica is not an exact scale (the buffer current moves 1.38 times the reference's
+       move) and the emitter is about 9.7 ohm; labels and notes corrected.
+     - Row ``bias_ibuf_iref``.
+   * - P10
+     - In operation at ff_cold and +6 dBm the power-down switch's gate sits at 0 V while a base
+       peaks at 1.64 V, and the two bases stand up to 1.60 V apart: at or past the thin-oxide
+       device's 1.6 V.
+     - serious
+     - See below.
+     - See below.
+   * - P11
+     - The least base-emitter voltage was read only in power-down, not through the wake.
+     - minor
+     - The powerdown post reads it through the wake as well.
+     - Row ``pd_wake_vbe`` (-0.774 V at worst, limit -1.0 V).
+   * - P12
+     - The doublers' mode switches in power-down were not stated.
+     - minor
+     - Stated (E8).
+     - Rows ``pd_supply_idle`` and ``pd_supply``.

@@ -1,4 +1,5 @@
 import re
+import sys
 import subprocess
 from pathlib import Path
 
@@ -65,7 +66,7 @@ def npn_terminals(cells, cell, path, nets):
         mapped = [outer(node) for node in nodes]
         if model == "npn13g2":
             end = emitter_resistor_end(cells[cell]["instances"], cells[cell]["ports"], nodes[2])
-            yield here, mapped[0], mapped[2], None if end is None else outer(end)
+            yield here, mapped[0], mapped[1], mapped[2], None if end is None else outer(end)
         elif model in cells:
             inner = dict(zip(cells[model]["ports"], mapped))
             yield from npn_terminals(cells, model, here, inner)
@@ -79,12 +80,13 @@ def cells():
     return subcircuits(leaves + [ROOT / "spice" / "mapquad.sp", ROOT / "spice" / "passives.sp"])
 
 
-def deck_pairs(deck):
+def deck_pairs(deck, kind="vce"):
     text = (ROOT / "benches" / deck).read_text()
-    block = re.search(r"VCE-LIST-BEGIN(.*?)VCE-LIST-END", text, re.S)
-    assert block, f"{deck} has no VCE list"
+    tag = kind.upper()
+    block = re.search(rf"{tag}-LIST-BEGIN(.*?){tag}-LIST-END", text, re.S)
+    assert block, f"{deck} has no {tag} list"
     pairs = {}
-    for name, expression in re.findall(r"let\s+(vce_\w+)\s*=\s*(.+)", block.group(1)):
+    for name, expression in re.findall(rf"let\s+({kind}_\w+)\s*=\s*(.+)", block.group(1)):
         nodes = re.findall(r"v\(([^)]+)\)", expression)
         assert len(nodes) in (1, 2), f"{deck}: {name} = {expression}"
         pairs[name] = (nodes[0].lower(), nodes[1].lower() if len(nodes) == 2 else "0")
@@ -99,8 +101,18 @@ def expected(cells, top, path):
     """Each npn with the pairs that cover it: its own (c, e), or (c, far end) of its emitter resistor."""
     nets = {port: port for port in cells[top]["ports"]}
     wanted = {}
-    for inst, c, e, end in npn_terminals(cells, top, path, nets):
+    for inst, c, _, e, end in npn_terminals(cells, top, path, nets):
         wanted[inst] = {(c, ground(e))} | ({(c, ground(end))} if end else set())
+    return wanted
+
+
+def expected_vbe(cells, top, path):
+    """Each npn with the pairs that give its least Vbe: its own (b, e), or (b, far end) of its
+    emitter resistor, exact where the unit is off and no current crosses the resistor."""
+    nets = {port: port for port in cells[top]["ports"]}
+    wanted = {}
+    for inst, _, b, e, end in npn_terminals(cells, top, path, nets):
+        wanted[inst] = {(b, ground(e))} | ({(b, ground(end))} if end else set())
     return wanted
 
 
@@ -108,6 +120,7 @@ def expected(cells, top, path):
     ("chain.sp", "mapquad", "xdut"),
     ("band.sp", "mapquad", "xdut"),
     ("stages.sp", "mq_core", "xcore"),
+    ("powerdown.sp", "mapquad", "xdut"),
 ])
 def test_every_npn_has_its_vce(cells, deck, top, path):
     wanted = expected(cells, top, path)
@@ -144,3 +157,24 @@ def test_a_bound_needs_the_resistor_alone_on_the_emitter():
     assert emitter_resistor_end(instances, ["c", "b", "em"], "em") is None
     two = instances + [("xq2", ["c", "b", "em", "gnd"], "npn13g2")]
     assert emitter_resistor_end(two, ["c", "b"], "em") is None
+
+
+def test_every_npn_has_its_least_vbe_in_the_powerdown_deck(cells):
+    wanted = expected_vbe(cells, "mapquad", "xdut")
+    assert len(wanted) >= 17
+    listed = set(deck_pairs("powerdown.sp", "vbe").values())
+    missing = [inst for inst, pairs in wanted.items() if not pairs & listed]
+    assert not missing, f"powerdown.sp: no vbe line for {missing}"
+
+
+def test_a_vbe_list_missing_a_doubler_side_is_found(cells, tmp_path, monkeypatch):
+    text = (ROOT / "benches" / "powerdown.sp").read_text()
+    line = "let vbe_xdbl1_bn = v(xdut.xcore.s2) - v(xdut.xcore.xdbl1.e)\n"
+    assert line in text
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "powerdown.sp").write_text(text.replace(line, ""))
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    wanted = expected_vbe(cells, "mapquad", "xdut")
+    listed = set(deck_pairs("powerdown.sp", "vbe").values())
+    missing = [inst for inst, pairs in wanted.items() if not pairs & listed]
+    assert len(missing) == 4 and all(".xdbl1." in inst for inst in missing)
