@@ -154,10 +154,13 @@ Each corner's column is the worst value of that row at the corner, over the mode
 
 ## Port match
 
-Both RF pins are matched to 50 ohm: the input by the input balun, tuned on both windings, the
-output by the series capacitor and shunt inductor after the buffer. Doubler one conducts only near the
-peaks of its drive, so the input's match moves with the input level; it is read under drive, at
-each input level of the chain bench. The output's is read small-signal, at the bias point.
+Neither RF pin is matched for return loss. The input balun, tuned on both windings, is set for
+the drive that doubler one needs, not for a match: doubler one conducts only near the peaks of
+its drive, and the input reflects most of the available power, so the input's return loss is
+about 1 dB and moves with the input level; it is read under drive, at each input level of the
+chain bench. The output's series capacitor and shunt inductor are set for output power and
+flatness across the band; its return loss is read small-signal, at the bias point. The
+specification sets neither; the PLL's driver and the LO line must allow for them.
 
 <!-- generated: match -->
 Not yet generated: the chain's input return loss and the quiet bench's output return loss are newer than the sign-off run above.
