@@ -15,13 +15,13 @@ KIT = {
     "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
     "dantenna", "dpantenna", "ntap1", "ptap1",
 }
-TERMINALS = {"npn13g2": 4, "rsil": 3, "rppd": 3, "cap_cmim": 2, "sg13_lv_nmos": 4}
+TERMINALS = {"npn13g2": 4, "rsil": 3, "rppd": 3, "cap_cmim": 2, "sg13_lv_nmos": 4, "sg13_hv_nmos": 4}
 
 DOUBLER_PORTS = ["bp", "bn", "c", "gnd", "mode"]
 DOUBLER_DEVICES = {"npn13g2": 8, "rsil": 8, "rppd": 2, "cap_cmim": 1, "sg13_lv_nmos": 1}
 CELLS = {
-    # doubler one also shorts its drive in power-down
-    "mq_dbl1": (DOUBLER_PORTS + ["pd"], {**DOUBLER_DEVICES, "sg13_lv_nmos": 2}),
+    # doubler one also shorts its drive in power-down, through a thick-oxide switch
+    "mq_dbl1": (DOUBLER_PORTS + ["pd"], {**DOUBLER_DEVICES, "sg13_hv_nmos": 1}),
     "mq_dbl2": (DOUBLER_PORTS, DOUBLER_DEVICES),
     "mq_buf": (["in", "vbb", "out", "gnd", "mode"],
                {"npn13g2": 1, "rppd": 1, "rsil": 2, "cap_cmim": 2, "sg13_lv_nmos": 1}),
@@ -162,10 +162,11 @@ def test_doubler_wiring(cells, name):
         (degeneration[0].params["w"], degeneration[0].params["l"])}
     # self-bias: one rppd always, a second switched in by the mode for high-output
     assert sorted(device.nodes for device in cell.of("rppd")) == [["e", "gnd", "gnd"], ["e", "shunt", "gnd"]]
-    switches = {tuple(device.nodes) for device in cell.of("sg13_lv_nmos")}
-    assert ("shunt", "mode", "gnd", "gnd") in switches
-    # doubler one's power-down switch across its drive; doubler two has none
-    assert switches - {("shunt", "mode", "gnd", "gnd")} == ({("bp", "pd", "bn", "gnd")} if name == "mq_dbl1" else set())
+    (switch,) = cell.of("sg13_lv_nmos")
+    assert switch.nodes == ["shunt", "mode", "gnd", "gnd"]
+    # doubler one's power-down switch across its drive, thick oxide; doubler two has none
+    power_down = [device.nodes for device in cell.of("sg13_hv_nmos")]
+    assert power_down == ([["bp", "pd", "bn", "gnd"]] if name == "mq_dbl1" else [])
     assert sorted(cell.of("cap_cmim")[0].nodes) == ["e", "gnd"]
 
 

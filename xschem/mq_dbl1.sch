@@ -248,8 +248,11 @@ C {devices/opin.sym} 2020 -480 0 0 {name=p3 lab=c}
 C {devices/iopin.sym} 2020 -150 0 0 {name=p4 lab=gnd}
 C {devices/ipin.sym} 80 -660 0 0 {name=p1 lab=bp}
 C {devices/ipin.sym} 80 -620 0 0 {name=p2 lab=bn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -400 0 0 {name=mpd w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 -400 0 0 {name=mpd w=20u l=0.45u ng=4 m=2 model=sg13_hv_nmos spiceprefix=X}
 T {shorts the drive in power-down: no rectified current with the input on} 2540 -440 0 0 0.25 0.25 {}
+T {thick oxide: in operation a base peaks at 1.64 V over the off gate, past the lv card's 1.6 V} 2540 -415 0 0 0.25 0.25 {}
+T {40 um: 0.8 uA drawn in power-down at +6 dBm, ss_hot; 20 um drew 4.6 uA} 2540 -365 0 0 0.25 0.25 {}
+T {two devices of four 5 um fingers, bp and bn swapped between them} 2540 -390 0 0 0.25 0.25 {}
 N 2500 -430 2500 -450 {lab=bp}
 N 2500 -370 2500 -350 {lab=bn}
 N 2500 -400 2530 -400 {lab=gnd}

@@ -135,24 +135,28 @@ rect m4 [expr {$x_centre - 0.4}] [expr {$y_bottom + 3.9}] [expr {$x_centre + 0.4
 set riser_top [lindex [bus_y bp top] 1]
 set riser_bottom [lindex [bus_y bp bottom] 0]
 
-# mpd (doubler one): two single-finger devices, gates horizontal, one over the other on the centre
-# line under the bottom row's buses, both risers across their strips; each has one strip on bp and
-# one on bn, all four alike, where two fingers in one device would put the shared middle strip on
-# one net; the turned cell is 5.74 by 0.81 um
+# mpd (doubler one): two thick-oxide devices of four 5 um fingers, gates horizontal, one over the
+# other on the centre line under the bottom row's buses, both risers across all ten strips; the
+# upper device's strips read bp bn bp bn bp from the top and the lower one's the same with bp and
+# bn exchanged, so each net has five strips and either device mirrors the other; each turned cell
+# is 5.74 by 3.62 um, strips on a 0.83 um pitch
 if {$power_down} {
-    set mpd_upper_y [expr {$riser_bottom - 1.0 - 0.81}]
-    set mpd_lower_y [expr {$mpd_upper_y - 2.0}]
-    foreach {name y} [list mpd_upper $mpd_upper_y mpd_lower $mpd_lower_y] {
+    set mpd_upper_y [expr {$riser_bottom - 1.0 - 3.62}]
+    set mpd_lower_y [expr {$mpd_upper_y - 0.5 - 3.62}]
+    foreach {name y first} [list mpd_upper $mpd_upper_y bp mpd_lower $mpd_lower_y bn] {
         box values [expr {$x_centre - 2.87}] $y [expr {$x_centre - 2.87}] $y
-        magic::gencell sg13g2::sg13_lv_nmos $name w 5 l 0.13 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0
+        magic::gencell sg13g2::sg13_hv_nmos $name w 5 l 0.45 nf 4 guard 0 viagate 0 viasrc 0 viadrn 0
         select cell $name
         clockwise 90
         select clear
-        # strips on metal1 only: upper one bp, lower one bn
-        set strip(bp,$name) [expr {$y + 0.51}]
-        set strip(bn,$name) $y
+        # strips on metal1 only, counted from the top
+        set other [expr {$first eq "bp" ? "bn" : "bp"}]
+        for {set strip 0} {$strip < 5} {incr strip} {
+            set net [expr {$strip % 2 ? $other : $first}]
+            lappend strips($net) [expr {$y + 3.34 - 0.83 * $strip}]
+        }
     }
-    set riser_bottom $mpd_lower_y
+    set riser_bottom [expr {$mpd_lower_y - 0.02}]
 }
 
 foreach {net offset} {bp -0.9 bn 0.9} {
@@ -164,11 +168,10 @@ foreach {net offset} {bp -0.9 bn 0.9} {
         rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
     }
     if {$power_down} {
-        foreach name {mpd_upper mpd_lower} {
-            set y $strip($net,$name)
-            rect m2 $x1 $y $x2 [expr {$y + 0.3}]
-            rect via1 [expr {$x1 + 0.05}] [expr {$y + 0.05}] [expr {$x2 - 0.05}] [expr {$y + 0.25}]
-            rect via2 [expr {$x1 + 0.05}] [expr {$y + 0.05}] [expr {$x2 - 0.05}] [expr {$y + 0.25}]
+        foreach y $strips($net) {
+            rect m2 $x1 [expr {$y - 0.02}] $x2 [expr {$y + 0.28}]
+            rect via1 [expr {$x1 + 0.05}] [expr {$y + 0.03}] [expr {$x2 - 0.05}] [expr {$y + 0.23}]
+            rect via2 [expr {$x1 + 0.05}] [expr {$y + 0.03}] [expr {$x2 - 0.05}] [expr {$y + 0.23}]
         }
     }
     # port pads on metal5, where the interstage lands from above
@@ -179,11 +182,12 @@ foreach {net offset} {bp -0.9 bn 0.9} {
 }
 
 if {$power_down} {
-    # gate contacts joined by a bar at each end, alongside all four strips' ends alike, the bars
-    # joined well below the lower strip; pd leaves down the centre line on metal3
-    set pd_y [expr {$mpd_lower_y - 1.5}]
+    # gate contacts joined by a bar at each end, alongside all ten strips' ends alike, the bars
+    # joined below the self-bias bus, whose metal2 the pd contact must clear; pd leaves down the
+    # centre line on metal3
+    set pd_y [expr {$e_bottom_y - 1.0}]
     foreach {x1 x2} {-2.92 -2.62 2.62 2.92} {
-        rect m1 [expr {$x_centre + $x1}] [expr {$pd_y - 0.15}] [expr {$x_centre + $x2}] [expr {$mpd_upper_y + 0.81}]
+        rect m1 [expr {$x_centre + $x1}] [expr {$pd_y - 0.15}] [expr {$x_centre + $x2}] [expr {$mpd_upper_y + 3.62}]
     }
     rect m1 [expr {$x_centre - 2.92}] [expr {$pd_y - 0.15}] [expr {$x_centre + 2.92}] [expr {$pd_y + 0.15}]
     rect m2 [expr {$x_centre - 0.35}] [expr {$pd_y - 0.15}] [expr {$x_centre + 0.35}] [expr {$pd_y + 0.15}]

@@ -497,6 +497,21 @@ switch sit to the right of the array.
   2.29 mA. The first windows, set from the extracted runs alone, left the schematic 7 % under the
   high-output ceiling; the windows (0.55 to 1.35 mA and 1.3 to 3.1 mA) now hold both with at least
   19 % margin, and the low-power ceiling stays under the high-output current at every corner.
+- Doubler one's power-down switch was two single-finger sg13_lv_nmos of 5 um at l = 0.13 um.
+  In operation at ff_cold with +6 dBm in, its gate sits at 0 V while a base peaks at 1.642 V and
+  the bases differ by up to 1.60 V, at the 1.6 V that the lv card allows gate to drain and drain
+  to source. Fix: sg13_hv_nmos, 40 um at l = 0.45 um. 20 um left 4.6 uA of rectified supply
+  current in power-down at ss_hot with +6 dBm in, too near the 5 uA limit. It is drawn as two
+  four-finger devices of 5 um, turned and stacked on the centre line where the two lv devices
+  were, the upper one's strips bp bn bp bn bp from the top and the lower one's the same with bp
+  and bn exchanged, so that each net has five strips, each taken up by a via stack to its riser.
+  The pd contact joins the gate bars below the self-bias bus, clear of its Metal2. DRC and LVS
+  passed at the first run; the outline did not change (3566 um2), and the wiring rose from 85.1
+  to 91.3 fF. On the core with the extracted cells, at +6 dBm in: the power-down supply current
+  rose from 0.029 to 0.83 uA at ss_hot and from 0.003 to 0.17 uA at ff_cold, the tone at lo_out
+  from -104.7 to -89.1 dBm, the least base-emitter voltage went from -0.48 to -0.58 V, and the
+  off time from 3.0 to 3.5 ns. Flatness at ss_hot, 0 dBm in, went from 2.41 to 2.51 dB in
+  high-output and from 1.43 to 1.54 dB in low-power; at tt the output fell 0.04 dB.
 
 ### mq_bias
 
