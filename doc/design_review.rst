@@ -471,8 +471,12 @@ figures, who worked failing cases (P1 to P12).
        peaks at 1.64 V, and the two bases stand up to 1.60 V apart: at or past the thin-oxide
        device's 1.6 V.
      - serious
-     - See below.
-     - See below.
+     - The switch is an sg13_hv_nmos (thick oxide, 40 um at l = 0.45 um), rated 3.0 V gate to
+       drain and drain to source. It draws 0.83 uA in power-down at ss_hot with +6 dBm in
+       (20 um drew 4.6 uA), and flatness at ss_hot moved from 2.41 to 2.51 dB. Open: the hv
+       card limits drain to bulk at 1.6 V as the lv card does, and the base peak stands 0.04 V
+       past it against the substrate.
+     - Rows ``pd_supply``, ``pd_vbe`` and ``flat_ho``; design notes, "mq_dbl1 and mq_dbl2".
    * - P11
      - The least base-emitter voltage was read only in power-down, not through the wake.
      - minor

@@ -620,13 +620,12 @@ switch sit to the right of the array.
   rose from 0.029 to 0.83 uA at ss_hot and from 0.003 to 0.17 uA at ff_cold, the tone at lo_out
   from -104.7 to -89.1 dBm, the least base-emitter voltage went from -0.48 to -0.58 V, and the
   off time from 3.0 to 3.5 ns. Flatness at ss_hot, 0 dBm in, went from 2.41 to 2.51 dB in
-  high-output and from 1.43 to 1.54 dB in low-power; at tt the output fell 0.04 dB.
-
+  high-output and from 1.43 to 1.54 dB in low-power; at tt the output fell 0.04 dB. Still open:
+  the hv card, like the lv one, limits drain to bulk at 1.6 V, and the 1.642 V base peak stands
+  0.04 V past it against the substrate; the npn13G2's own bases see the same swing.
 - The bp and bn buses are one drawing with the rows exchanged (bp nearer the top row, bn
   nearer the bottom one), joined by two mirror-image Metal3 risers of one length with the ports
   on Metal5 pads at the centre, so that neither side of a pair sees a longer bus.
-- Doubler one's power-down switch is drawn under the bottom row on the centre line, as two
-  single-finger devices, each with one strip on bp and one on bn, and pd down the centre line.
 - The layout pictures mark each unit of a pair A or B by the port (bp or bn) that its base bar
   reaches in the GDS, and `make pictures` fails when a pair's units do not trace to both.
 
