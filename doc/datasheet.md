@@ -169,7 +169,7 @@ Not yet generated: the chain's input return loss and the quiet bench's output re
 ## Power-down
 
 With en low, the bias generator turns its mirrors, its output stage and its line sources off and
-pulls the bias lines to ground, and a switch across doubler one's bases shorts its drive, so
+pulls the bias lines to ground, and a thick-oxide switch across doubler one's bases shorts its drive, so
 that an input at rfin does not switch the units on at its peaks. The iref pin keeps sinking its
 20 uA, which the supply currents below do not include. When en rises, the lines and the replica
 loop come back from ground and the output follows them.
