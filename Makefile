@@ -113,4 +113,5 @@ crossings: venv netlist reduced
 	  echo "signoff sim band --corner $$corner --at lscale=$$scale --at pin_dbm=0" | tee $$out/case; \
 	  signoff sim signoff/mapquad.toml band --corner $$corner --at lscale=$$scale --at pin_dbm=0 --out $$out/sim \
 	    >$$out/sim.log 2>&1; echo $$? >$$out/status; done
-	$(PYTHON) -m mapquad.crossings $(CROSS) >doc/crossings.md
+	$(PYTHON) -m mapquad.crossings $(CROSS) >$(CROSS)/crossings.md
+	mv $(CROSS)/crossings.md doc/crossings.md
