@@ -76,10 +76,7 @@ def need(vectors, name, path):
 
 
 def vce_vectors(vectors, path):
-    found = [values for name, values in vectors.items() if name.startswith("vce_")]
-    if not found:
-        raise MeasurementError(f"{path}: no vce_* vectors")
-    return found
+    return vectors_named(vectors, "vce_", path)
 
 
 def chain(args, folder):
