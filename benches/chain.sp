@@ -2,7 +2,13 @@
 .include ../spice/mapquad.sp
 .include ../spice/passives.sp
 
-.param mode=1 pin_dbm=0 imb=0 toggle=1 iscale=1
+.param mode=1 pin_dbm=0 imb=0 iscale=1
+* the mismatch runs (imb = 1, at typical) start in their final mode with no excursion and end
+* 7.1 ns in, their window 4.8 ns after the input's ramp, twice the worst settling after a drive
+* step (2.37 ns); every other run takes the excursion and ends 8.9 ns in, its window 5.8 ns
+* after the excursion, twice the worst settling after it (2.85 ns, ff_hot, low-power)
+.param toggle={imb > 0.5 ? 0 : 1}
+.csparam tstop={imb > 0.5 ? 7.1n : 8.9n}
 .param fin=15g
 .param vpeak={2*sqrt(2*50*1e-3*pwr(10,pin_dbm/10))}
 
@@ -11,7 +17,7 @@ vvcc vcc 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref {20u*iscale}
 
-* mode pin: with toggle = 1 it leaves {mode} at 1 ps and switches back at 1 ns, with the input on;
+* mode pin: with the excursion it leaves {mode} at 1 ps and switches back at 1 ns, with the input on;
 * the operating point is {mode}'s, so the buffer starts near its own temperature. Through 1 kohm
 * the switches' gates take about 0.5 ns to follow, so the excursion is held 1 ns
 vmode modesrc 0 pwl(0 {vdd*mode} 1p {vdd*(mode+toggle*(1-2*mode))} 1n {vdd*(mode+toggle*(1-2*mode))} 1.1n {vdd*mode})
@@ -35,7 +41,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 8.3n 0 0.5p
+tran 0.5p $&tstop 0 0.5p
 let vout = v(lo_out)
 let isup = -i(vvcc)
 let pdc = v(vcc)*isup + v(iref)*(-i(vref))

@@ -31,11 +31,14 @@ iout 0 lo_out dc 0 ac 1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+* the bias point on ngspice's own sparse solver: with KLU it met a singular matrix at ss_cold
+* in high-output and fell back to the pseudo-transient operating point, which the post refuses
+option method=gear reltol=1e-4 sparse
 ac lin 1 60g 60g
 let zout = 1/(1/v(lo_out)-1/50)
 let rl_out_db = -20*log10(abs((zout-50)/(zout+50)))
 print rl_out_db
+option klu
 tran 0.5p 25n 0 0.5p
 let vout = v(lo_out)
 write quiet.raw vout

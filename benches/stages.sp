@@ -35,7 +35,7 @@ rload lo_out 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-tran 0.5p 8.3n 0 0.5p
+tran 0.5p 7.1n 0 0.5p
 let i_bias = -i(vbias)
 let i_dbl1 = -i(vdbl1)
 let i_dbl2 = -i(vdbl2)

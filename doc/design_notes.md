@@ -394,12 +394,23 @@ their lines. In the first design the mode switched vbb, the doubler lines were f
 replica's mirror and the loop's crossover was 24 to 133 MHz with a 52 kohm base resistor; the
 buffer's current rang for about 8 ns. Now the mode acts on the emitters, the lines have their
 own reference and Rbase is 15 kohm: the chain's output is within 0.1 dB and its supply within
-1 % of their final values 2.39 ns after the input switches on at worst (row settle_drive,
-stage bench, every corner and mode; limit 5 ns). The chain and the stage bench now end 8.3 ns
-into the record, 7.2 ns after their last step (the end of the mode excursion at 1.1 ns), so
-their 2 ns window starts 5.2 ns after it, more than twice the worst settling; the band's
-first input holds 6.3 ns and each further step 2 ns, the settle bench toggles at 6 and 16 ns,
-and the powerdown bench holds its +6 dBm wake 12 ns.
+1 % of their final values 2.37 ns after the input switches on at worst (row settle_drive,
+stage bench, every corner and mode; limit 5 ns). The records now end where the settled-window
+check allows, each window starting at least twice the worst measured settling after the last
+step (clean-clone CI of 9cb045e): the chain's runs at the corners take the mode excursion,
+which ends at 1.1 ns and after which the chain settles within 2.85 ns at worst (ff_hot,
+low-power), so they end 8.9 ns in, their 2 ns window 5.8 ns after it; the forty mismatch runs
+(imb = 1) start in their final mode with no excursion and end 7.1 ns in, their window 4.8 ns
+after the input's ramp, twice the worst settle_drive (2.37 ns); the stage bench ends 7.1 ns in
+likewise; the band's first input holds to 6.3 ns (its window 5 ns after the ramp) and each
+further step 2 ns; the settle bench toggles at 6 and 16 ns. One mismatch run (tt, low-power,
+sample 17) without the excursion read -9.961 against -9.964 dBm with it, 7.351 against
+7.352 mW, and settled 1.81 ns after the input's ramp. The powerdown bench is not held to twice
+its settling: its 0 dBm wake ends 14 ns after en rises, its window 12 ns after, 1.3 times the
+worst wake to 1 dB (9.16 ns, ss_cold); the post holds the window's tone within 0.1 dB between
+its halves, and wake_ns needs only the 1 dB band. Nor are the model bench's records: each
+block level's window starts 2.9 ns after its step and the chain's second level's 3 ns after
+its step; the block windows are held to 0.2 dB and 2 %, the chain's to the chain post's bounds.
 
 Two checks of those lengths, run once outside CI (`signoff sim` on a scratch configuration,
 extracted cells, commit b22fd58):
@@ -411,11 +422,6 @@ extracted cells, commit b22fd58):
   still creeps: the transistors' self-heating has a time constant of about 5 ns, and its tail
   moves the current by about 0.5 % between 8 and 40 ns. No row stands within 5 % of a DC power
   limit.
-
-Not done: the forty mismatch runs still start with the chain's mode excursion. They run on
-rows of the locked limits, which name no parameter that could turn the excursion off, and one
-deck serves all chain rows; the excursion was shortened to 1 ns instead, and it ends 7.2 ns
-before the record does.
 
 ### The wake, by charge
 
