@@ -472,6 +472,14 @@ This revision (schematic unless said):
   1 kohm counted as an edge. Fix: the wake runs to the last sample with en above 95 % of its
   high level.
 
+- The quiet bench failed at ss_cold in high-output in the clean-clone CI of 9cb045e: the bias
+  point for its output match, taken with KLU, met a singular matrix, and ngspice fell back to
+  its pseudo-transient operating point, which the posts refuse. ngspice's own sparse solver
+  finds it by gmin stepping. Fix: that bias point on the sparse solver, the transient on KLU as
+  before; the chain without KLU took 51 s against 24 s, so KLU stays for every transient.
+- The planted fault on the replica's emitter stopped applying in the same run: its patch held
+  the schematic's old label as context. Fix: the patch re-made from the corrected files.
+
 The first design (kept for the reasons they give):
 - Replica loop oscillated near 8 MHz from start-up. Cause: three high-impedance nodes in
   the loop (the replica collector under a PMOS current source, the drive node, vbb) and one
