@@ -306,8 +306,9 @@ class Timing:
     # blocks: each level held this long, its window this many input periods at its end
     hold: float = 4e-9
     periods: int = 16
-    # chain: the first level's window ends here, each later level is held chain_hold after it
-    chain_first: float = 10e-9
+    # chain: the first level's window ends here, 4.8 ns after the input's ramp (twice the worst
+    # settling after a drive step) and 2 ns of window; each later level is held chain_hold after it
+    chain_first: float = 7.1e-9
     chain_hold: float = 5e-9
     chain_periods: int = 30
 

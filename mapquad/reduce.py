@@ -7,7 +7,12 @@ both exact for the circuit at nominal values, shrink that list:
              the same parameters, become one device with m = the sum of their m;
              the npn13G2 of a doubler pair (PAIR_CELLS) never, whatever their nets.
              A MOS is the same device with drain and source exchanged, so its nets
-             and its ad/as and pd/ps are put in one order before they are compared.
+             are put in one order, its ad/as and pd/ps along, before they are
+             compared. MOS copies that differ only in their junctions' areas and
+             perimeters (an outer strip against a shared one) merge too, each
+             junction given the m-weighted mean: the kit's junction model scales
+             its charge and current with area and perimeter, so the sums on each
+             net, and with them the junctions, stay as drawn.
   shorted    a device with every terminal on one net (a dummy tied off) carries no
              current and holds no charge that any other node sees: it is dropped.
 
@@ -47,6 +52,23 @@ MOS = {name for name in TERMINALS if "mos" in name}
 PAIR_CELLS = ("mq_dbl1", "mq_dbl2")
 # per-side parameters of a MOS, exchanged with its drain and source
 SIDES = (("ad", "as"), ("pd", "ps"))
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text, line):
+    """A SPICE number with its scale suffix."""
+    lowered = text.lower()
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            head, factor = lowered[: -len(suffix)], SCALE[suffix]
+            break
+    else:
+        head, factor = lowered, 1.0
+    try:
+        return float(head) * factor
+    except ValueError:
+        raise MeasurementError(f"line {line}: {text!r} is not a number") from None
 
 
 class Device:
@@ -63,12 +85,29 @@ class Device:
 
     def key(self, subckt):
         nets, params = list(self.nets), dict(self.params)
-        if self.model in MOS and nets[2] < nets[0]:
-            nets[0], nets[2] = nets[2], nets[0]
-            for drain, source in SIDES:
-                if drain in params or source in params:
-                    params[drain], params[source] = params.get(source), params.get(drain)
+        if self.model in MOS:
+            # which junction values are given is part of the key; their values are not
+            for name in JUNCTIONS:
+                if name in params:
+                    params[name] = "given"
+            if nets[2] < nets[0]:
+                nets[0], nets[2] = nets[2], nets[0]
+                for drain, source in SIDES:
+                    if drain in params or source in params:
+                        params[drain], params[source] = params.get(source), params.get(drain)
         return (subckt, self.model, tuple(nets), tuple(sorted(params.items())))
+
+    def absorb(self, other):
+        """Take a parallel copy in: m adds up, and a MOS's junctions become the m-weighted mean."""
+        if self.model in MOS:
+            turned = other.nets[0] != self.nets[0]
+            for drain, source in SIDES:
+                for mine, theirs in ((drain, source), (source, drain)) if turned else ((drain, drain), (source, source)):
+                    if mine in self.params:
+                        total = number(self.params[mine], self.number) * self.m
+                        total += number(other.params[theirs], other.number) * other.m
+                        self.params[mine] = f"{total / (self.m + other.m):.10g}"
+        self.m += other.m
 
     def line(self):
         words = [self.name, *self.nets, self.model]
@@ -125,7 +164,7 @@ def reduce_netlist(text):
                 unit = subckt.lower() in PAIR_CELLS and device.model.lower() == "npn13g2"
                 key = (subckt, device.name) if unit else device.key(subckt)
                 if key in kept:
-                    kept[key].m += device.m
+                    kept[key].absorb(device)
                     merged += 1
                     continue
                 kept[key] = device

@@ -30,13 +30,56 @@ def test_parallel_copies_become_one_device_with_the_sum_of_m():
     assert multiplier(pair["X0"]) == 3  # 1 + 2
 
 
+def junctions(words):
+    return {word.split("=")[0]: float(word.split("=")[1].rstrip("pu")) if word[-1] in "pu" else
+            float(word.split("=")[1]) * (1e12 if word.startswith(("ad", "as")) else 1e6)
+            for word in words if word.split("=")[0] in ("ad", "as", "pd", "ps")}
+
+
 def test_mos_with_drain_and_source_exchanged_is_merged_with_its_sides():
     text, _, _ = reduce_netlist(CASE.read_text())
     pair = devices(text, "pair")
-    # X3 is X2 turned round, ad/as and pd/ps exchanged along: one device
-    assert "X3" not in pair and multiplier(pair["X2"]) == 2
-    # X4 has the large side on out, X2 on gnd: a different device, kept
-    assert "X4" in pair and multiplier(pair["X4"]) == 1
+    # X3 is X2 turned round, ad/as and pd/ps exchanged along; X4 has its large side on out
+    # where X2 has it on gnd: all three one device, each side's area and perimeter summed
+    assert "X3" not in pair and "X4" not in pair and multiplier(pair["X2"]) == 3
+    got = junctions(pair["X2"])
+    # X2's drain is gnd: 3.4 + 3.4 + 1.9 pF of area there, 1.9 + 1.9 + 3.4 on out
+    assert got["ad"] * 3 == pytest.approx(8.7) and got["as"] * 3 == pytest.approx(7.2)
+    assert got["pd"] * 3 == pytest.approx(50) and got["ps"] * 3 == pytest.approx(40)
+
+
+def test_mos_merge_in_either_order_keeps_the_sums():
+    lines = ["X0 a g b gnd sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=1u l=0.13u m=2",
+             "X1 b g a gnd sg13_lv_nmos ad=5p pd=12u as=7p ps=16u w=1u l=0.13u"]
+    for order in (lines, lines[::-1]):
+        text, merged, _ = reduce_netlist("\n".join([".subckt c a b g gnd", *order, ".ends c"]))
+        (words,) = devices(text, "c").values()
+        got = junctions(words)
+        m = multiplier(words)
+        assert merged == 1 and m == 3
+        # on net a: 2 x 1 + 7; on net b: 2 x 3 + 5 (pF); perimeters likewise
+        drain_net = words[1]
+        on_a = got["ad"] * m if drain_net == "a" else got["as"] * m
+        on_b = got["as"] * m if drain_net == "a" else got["ad"] * m
+        assert (on_a, on_b) == (pytest.approx(9), pytest.approx(11))
+
+
+def test_mos_with_a_junction_missing_is_kept_apart():
+    text, merged, _ = reduce_netlist("\n".join([
+        ".subckt c a b g gnd",
+        "X0 a g b gnd sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=1u l=0.13u",
+        "X1 a g b gnd sg13_lv_nmos w=1u l=0.13u",
+        ".ends c"]))
+    assert merged == 0 and set(devices(text, "c")) == {"X0", "X1"}
+
+
+def test_a_garbled_junction_value_fails():
+    with pytest.raises(MeasurementError, match="not a number"):
+        reduce_netlist("\n".join([
+            ".subckt c a b g gnd",
+            "X0 a g b gnd sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=1u l=0.13u",
+            "X1 a g b gnd sg13_lv_nmos ad=1x5p pd=4u as=3p ps=8u w=1u l=0.13u",
+            ".ends c"]))
 
 
 def test_other_sizes_other_nets_and_other_subcircuits_are_kept():
@@ -51,7 +94,7 @@ def test_tied_off_dummy_is_dropped_and_a_half_tied_one_kept():
     text, merged, dropped = reduce_netlist(CASE.read_text())
     pair = devices(text, "pair")
     assert "X6" not in pair and "X7" in pair
-    assert (merged, dropped) == (2, 1)
+    assert (merged, dropped) == (3, 1)
 
 
 def test_wiring_and_resistors_are_written_as_they_are():
@@ -123,4 +166,4 @@ def test_main_writes_the_reduced_netlist_with_its_origin(tmp_path):
     target = tmp_path / "out.spice"
     assert main([str(CASE), str(target)]) == 0
     first = target.read_text().splitlines()[0]
-    assert first.startswith("* reduced by mapquad.reduce") and "2 parallel devices merged, 1 shorted dropped" in first
+    assert first.startswith("* reduced by mapquad.reduce") and "3 parallel devices merged, 1 shorted dropped" in first

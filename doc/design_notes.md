@@ -854,7 +854,15 @@ mq_bias once its replica loop was mended; the notes below follow that order.
   configuration's `extracted` netlists). Devices of one kit model in one cell, on the same nets
   and with the same sizes, become one device with m (a MOS's drain and source are put in one
   order first, with its ad/as and pd/ps), and a device with every terminal on one net is
-  dropped: the pairs' eight dummies, which stay drawn. Both rules are exact. The same chain at
+  dropped: the pairs' eight dummies, which stay drawn. Both rules are exact. Since the
+  power-down revision, MOS copies that differ only in their junctions' areas and perimeters
+  (an outer strip against a shared one: the output stage's four fingers, doubler one's
+  thick-oxide switch, the buffer's emitter switch) merge as well, each junction given the
+  m-weighted mean, so that each net keeps the sum of its areas and perimeters, which the
+  kit's junction model scales with. That took the core from 24 to 20 PSP devices; the chain
+  at tt then read the same output within 0.001 dB and DC power within 0.01 % (spurs within
+  0.04 dB, at 43 dBc and more) and ran 5.5 % faster (17.1 against 18.1 s, the two decks run
+  side by side). The same chain at
   tt in high-output at 0 dBm (signoff sim, one run, the machine otherwise idle) gave -2.523269
   dBm with Magic's netlist and with the reduced one, and took 142 s against 101 s of CPU time,
   over the same 49,691 time points. The core then holds 14 PSP devices (the bias generator 12,
@@ -992,9 +1000,11 @@ decks from the corner's header and the four cells' netlists as signoff simulates
   level held 4 ns with a window of 16 input periods at its end. Doubler one is driven through
   its real source and input network, doubler two through doubler one and the interstage, and
   the buffer at 60 GHz by doubler two's tank.
-- chain: the top cell at 0 dBm, the mode held from the start, a 10 ns record with its window
-  the last 30 input periods, checked as the chain bench's post checks its window (the tone
-  within 0.1 dB and the supply current within 1 % between the halves).
+- chain: the top cell at 0 dBm, the mode held from the start, its window of 30 input periods
+  ending 7.1 ns in (4.8 ns after the input's ramp, twice the worst settling after a drive
+  step), then +1.5 dBm held 5 ns with a window at its end; each window checked as the chain
+  bench's post checks its window (the tone within 0.1 dB and the supply current within 1 %
+  between the halves).
 - noise: .noise of the top cell at the bias point from 57 to 64 GHz, output at lo_out, without
   KLU.
 
