@@ -323,8 +323,8 @@ corrected before anything was built; the table says what covers each finding now
      - serious
      - The networks come from ngspice's .ac of the same subcircuits under the corner's header,
        read with scikit-rf, balanced and at imb = 1.
-     - Row ``model_spur_agree`` (typical, both modes, imb = 1, within 3 dB: 1.91 dB at worst in
-       the signoff run of commit 6eab8ff); row ``model_agree`` (0.704 dB at worst against
+     - Row ``model_spur_agree`` (typical, both modes, imb = 1, within 3 dB: 2.04 dB at worst in
+       the clean-clone CI of 6b76451); row ``model_agree`` (0.709 dB at worst against
        0.742 dB before, with the circuit changed as well; design notes, "Model").
    * - A8
      - model_agree compared the model with the chain only at 0 dBm, a level of the fit.
@@ -419,7 +419,8 @@ figures, who worked failing cases (P1 to P12).
      - Each powerdown run starts from its off operating point; peak Vce is read over the whole
        held wake at +6 dBm. The supply overshoots about 30 % at ff_cold for a few ns after the
        wake; no row limits it.
-     - Rows ``pd_wake_vce`` (1.339 V at worst, limit 1.5 V) and ``pd_wake``.
+     - Rows ``pd_wake_vce`` (1.337 V at worst, limit 1.5 V, clean-clone CI of 6b76451) and
+       ``pd_wake``.
    * - P2
      - The band's 2 ns steps might not settle after each frequency step.
      - minor
@@ -445,7 +446,8 @@ figures, who worked failing cases (P1 to P12).
    * - P6
      - The chain's window might start before the buffer's bias has settled.
      - serious
-     - The chain prints its settling after the drive step (at most 2.2 ns over the rows); once
+     - The chain prints its settling after its last step (at most 2.85 ns, ff_hot, low-power),
+       and each record now ends so that its window starts twice that after the step; once
        outside CI a 40 ns record moved the output by 0.012 dB and the DC power by 0.48 % at
        ss_hot, the transistors' self-heating tail.
      - The posts' settled-window check; row ``settle_drive``.
@@ -481,7 +483,7 @@ figures, who worked failing cases (P1 to P12).
      - The least base-emitter voltage was read only in power-down, not through the wake.
      - minor
      - The powerdown post reads it through the wake as well.
-     - Row ``pd_wake_vbe`` (-0.774 V at worst, limit -1.0 V).
+     - Row ``pd_wake_vbe`` (-0.836 V at worst, limit -1.0 V, clean-clone CI of 6b76451).
    * - P12
      - The doublers' mode switches in power-down were not stated.
      - minor

@@ -407,7 +407,7 @@ further step 2 ns; the settle bench toggles at 6 and 16 ns. One mismatch run (tt
 sample 17) without the excursion read -9.961 against -9.964 dBm with it, 7.351 against
 7.352 mW, and settled 1.81 ns after the input's ramp. The powerdown bench is not held to twice
 its settling: its 0 dBm wake ends 14 ns after en rises, its window 12 ns after, 1.3 times the
-worst wake to 1 dB (9.16 ns, ss_cold); the post holds the window's tone within 0.1 dB between
+worst wake to 1 dB (9.24 ns, ss_cold, clean-clone CI of 6b76451); the post holds the window's tone within 0.1 dB between
 its halves, and wake_ns needs only the 1 dB band. Nor are the model bench's records: each
 block level's window starts 2.9 ns after its step and the chain's second level's 3 ns after
 its step; the block windows are held to 0.2 dB and 2 %, the chain's to the chain post's bounds.
@@ -441,8 +441,8 @@ shows the order of events after en's edge:
 | emitters of the pairs and the buffer | to their self-bias | the stages' own mA | under 1 ns once the bases are up | |
 
 So the wake is set by two paths of about 5 ns each, the Miller slew on vbb and the centre
-taps' charge, and the output is within 1 dB after 4.6 to 9.2 ns over the corners (row pd_wake;
-9.16 ns at ss_cold, where the lines sit highest). Holding Cmiller at its operating charge
+taps' charge, and the output is within 1 dB after 5.0 to 9.2 ns over the corners (row pd_wake,
+clean-clone CI of 6b76451; 9.24 ns at ss_cold, where the lines sit highest). Holding Cmiller at its operating charge
 through power-down would shorten the first path only; the centre taps would then set the wake.
 
 ### Failures on the way
@@ -454,7 +454,8 @@ This revision (schematic unless said):
   capacitor (the mode no longer switches the loop), and the wake is bounded above.
 - Supply current about 30 % over its final value at ff_cold just after the wake, while drive
   slews and the output stage opens fully. It lasts a few ns and no row limits it; peak Vce
-  through the wake at +6 dBm is 1.339 V at worst (row pd_wake_vce, limit 1.5 V).
+  through the wake at +6 dBm is 1.337 V at worst (row pd_wake_vce, limit 1.5 V; clean-clone CI of
+  6b76451).
 - The drive's fall after the input switched on was slow: the drive sink and the line sources
   shared one NMOS switch, so a line's transient moved the sink's drain and the drive node with
   it. Fix: each sink has its own cascode switch, and the lines their own 40 uA reference.
@@ -465,7 +466,8 @@ This revision (schematic unless said):
   which slowed the loop. Fix: the separate line reference (lineg).
 - After en fell, vbb and the lines coasted down through their resistors. Fix: Mvbb_off pulls
   vbb down at once and Mline_off turns the line sources off; the tone at lo_out is below
-  -40 dBm within 2.99 ns at worst (row pd_off).
+  -40 dBm within 3.47 ns at worst (row pd_off; 2.99 ns before doubler one's switch became
+  thick-oxide).
 - The powerdown post first read its off window up to en's half swing, so the window took part
   of en's rise. Fix: the window ends where en first moves (under 1e-3 of its high level).
 - The wake's end was first taken at en's half swing, so a small overshoot of en through its

@@ -11,6 +11,7 @@ system time of all its processes), so that CI's 120 minutes hold on a machine wi
 | 1 | fewer drawn MOS devices (line sources, doubler switches) | 269 CPU-minutes (07fc763) |
 | 2 | the extraction reduced: parallel devices merged with m, dummies dropped | 180 (17974db) |
 | 3 | the chain's mode toggle at 0.3 ns and record 22.3 ns; the time step kept at 0.5 ps | 178.5 (9fa7a6d) |
+| 4 | under the power-down issue's 120: a bias that settles within 5 ns, records to twice the settling, 20 PSP devices | 82.5 (6b76451) |
 
 Measurements of the same work on this machine (8 cores, KVM), clean clones:
 
@@ -29,4 +30,8 @@ iterations a time point over about 48,000 accepted points that the 0.5 ps step l
 12 PSP devices of the bias generator are about a fifth of it, the 20 npn13G2 about a fifth, the
 resistors' R3_CMC models about a tenth. What could still cut it: a bias generator with fewer
 MOS devices (each PSP device about 3.6 s of a chain run), each weighed against its matching
-and supply cost. The item stays open.
+and supply cost. The item stayed open until attempt 4.
+
+Since attempt 4 the budget is the power-down issue's 120 CPU-minutes. The clean-clone run of
+6b76451 took 82.5 and the item left the pending list; the machine's speed still moves a run by a
+third or more (attempt 4).
