@@ -167,20 +167,26 @@ def carrier_envelope(t, v, fc, f0, load=50.0, points=64):
     if abs(ratio - round(ratio)) > BIN_TOLERANCE * ratio:
         raise MeasurementError(f"carrier {fc / 1e9:.6g} GHz is not a multiple of {f0 / 1e9:.6g} GHz")
     per_period = int(math.ceil(points * ratio))
+    centres, mean = _period_means(
+        t, f0, per_period, lambda grid: resample(t, v, grid) * np.exp(-2j * np.pi * fc * (grid - t[0])))
+    amplitude = 2.0 * np.abs(mean)
+    power = amplitude * amplitude / (2.0 * load)
+    dbm = np.where(power < FLOOR_W, FLOOR_DBM, 10.0 * np.log10(np.maximum(power, FLOOR_W) / 1e-3))
+    return Envelope(t=centres, dbm=dbm, span=1.0 / f0, fc=fc, f0=f0)
+
+
+def _period_means(t, f0, per_period, sample):
+    # running means over one period of f0 on a uniform grid of per_period samples a period, of
+    # the values that sample gives on that grid, with the centre of each average
     step = 1.0 / (f0 * per_period)
     count = int(math.floor((t[-1] - t[0]) / step * (1.0 + 1e-12))) + 1
     if count <= per_period:
         raise MeasurementError(f"record is shorter than one period of {f0 / 1e9:.6g} GHz")
     grid = t[0] + np.arange(count) * step
     grid[-1] = min(grid[-1], t[-1])
-    mixed = resample(t, v, grid) * np.exp(-2j * np.pi * fc * (grid - t[0]))
-    total = np.concatenate(([0.0], np.cumsum(mixed)))
+    total = np.concatenate(([0.0], np.cumsum(sample(grid))))
     mean = (total[per_period:] - total[:-per_period]) / per_period
-    amplitude = 2.0 * np.abs(mean)
-    power = amplitude * amplitude / (2.0 * load)
-    dbm = np.where(power < FLOOR_W, FLOOR_DBM, 10.0 * np.log10(np.maximum(power, FLOOR_W) / 1e-3))
-    centres = grid[: mean.size] + 0.5 * (per_period - 1) * step
-    return Envelope(t=centres, dbm=dbm, span=1.0 / f0, fc=fc, f0=f0)
+    return grid[: mean.size] + 0.5 * (per_period - 1) * step, mean
 
 
 def _segment(envelope, t_event, t_end, final_periods):
@@ -334,19 +340,6 @@ def return_loss_db(t, emf, port, f, t_start, t_stop):
     return -20.0 * math.log10(reflection)
 
 
-def _period_means(t, y, f0, points):
-    # y averaged over one period of f0 on a uniform grid, with the centre of each average
-    step = 1.0 / (f0 * points)
-    count = int(math.floor((t[-1] - t[0]) / step * (1.0 + 1e-12))) + 1
-    if count <= points:
-        raise MeasurementError(f"record is shorter than one period of {f0 / 1e9:.6g} GHz")
-    grid = t[0] + np.arange(count) * step
-    grid[-1] = min(grid[-1], t[-1])
-    total = np.concatenate(([0.0], np.cumsum(resample(t, y, grid))))
-    mean = (total[points:] - total[:-points]) / points
-    return grid[: mean.size] + 0.5 * (points - 1) * step, mean
-
-
 def settling_after(t, v, supply, fc, f0, t_event, t_final, tone_db=0.1, supply_rel=0.01, load=50.0, points=64):
     """Time from t_event after which the carrier and the supply current stay near their final values.
 
@@ -374,7 +367,7 @@ def settling_after(t, v, supply, fc, f0, t_event, t_final, tone_db=0.1, supply_r
     final_supply = time_average(t, supply, start, stop)
     if not final_supply > 0.0:
         raise MeasurementError(f"mean supply current over the final window is {final_supply:.3g} A, not positive")
-    centres, current = _period_means(t, supply, f0, points)
+    centres, current = _period_means(t, f0, points, lambda grid: resample(t, supply, grid))
     # both on the envelope's grid
     current = np.interp(envelope.t, centres, current)
     span = (envelope.t >= t_event + 0.5 * envelope.span) & (envelope.t <= start)
