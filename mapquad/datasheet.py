@@ -467,10 +467,10 @@ class Run:
         self._sources = {}
         self._logs = {}
 
-    def bench_folder(self, bench, where):
+    def bench_folder(self, bench, where, missing="run folder"):
         folder = self.spec / bench / where.folder()
         if not folder.is_dir():
-            raise MeasurementError(f"{folder}: no run folder")
+            raise MeasurementError(f"{folder}: no {missing}")
         return folder
 
     def source(self, folder):
@@ -676,10 +676,7 @@ PD_WAKE_DBM = 0
 def powerdown_folder(run, corner, mode, pin_dbm, toggled=False):
     """A powerdown run's folder, named as the rows' conditions order them: mode, pin_dbm, toggle."""
     params = {"mode": str(mode), "pin_dbm": str(pin_dbm), **({"toggle": "1"} if toggled else {})}
-    folder = run.spec / "powerdown" / Where(corner, params, None).folder()
-    if not folder.is_dir():
-        raise MeasurementError(f"{folder}: no powerdown run")
-    return folder
+    return run.bench_folder("powerdown", Where(corner, params, None), "powerdown run")
 
 
 def powerdown_figures(run, corner, mode, pin_dbm, toggled=False):
@@ -705,10 +702,7 @@ def wake_curve(folder, args):
 
 
 def quiet_folder(run, corner, mode):
-    folder = run.spec / "quiet" / Where(corner, {"mode": str(mode)}, None).folder()
-    if not folder.is_dir():
-        raise MeasurementError(f"{folder}: no quiet run")
-    return folder
+    return run.bench_folder("quiet", Where(corner, {"mode": str(mode)}, None), "quiet run")
 
 
 # plots
